@@ -1,0 +1,120 @@
+Design review of the plan
+=========================
+
+The lane's plan was read before any design work by reviewers who had no part in it, with only the
+specification and the plan in hand. They worked concrete cases through it by hand, without simulation,
+and each fault below was shown with its failing case. The plan was fixed before the blocks were
+designed. A second reading of the plan later gave cases S1 to S4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pre-driver biased off keeps its loads on the RC line. At ss, 105 C, with one pre-driver on,
+       the far legs see 27, 11 and 5 mV and steer down to 54%, so the 5 Gb/s swing falls under 400 mVppd.
+     - blocks the lane
+     - An off pre-driver opens its loads through an sg13_hv PMOS in series with each. Every off leg is
+       within two segments of an on pre-driver, and every leg input sees at least 150 mV at 105 C.
+     - driver bench, row leg_switch with each leg's input swing and share printed; the planted fault
+       that leaves the loads on
+   * - R2
+     - At 5 Gb/s the doubled clock pattern reaches the pad as 1100, whose average is zero for any duty
+       code, so the duty loop walks to a rail and times out.
+     - blocks the lane at 5 Gb/s
+     - The duty step always sends 1010 at one bit per 10 Gb/s UI. A rate change reruns code load and the
+       duty loop.
+     - not built yet (logic bench)
+   * - R3
+     - The edge code was loaded after the duty loop, so the loop ran with every leg split and no
+       differential at the pad.
+     - blocks the lane
+     - Bias up, code load, duty loop, ready, in that order.
+     - not built yet (logic bench assertion)
+   * - R4
+     - A transistor lane that trains first costs 28 to 70 CPU minutes a point.
+     - breaks the CI budget
+     - A bench start state presets ready and the codes found on the model. PRBS7 goes out from the
+       first word.
+     - lane bench, which prints the bits simulated, the first compared bit and its CPU seconds
+   * - R5
+     - With 28 uA a reference, a 2 pF reference node takes 66 ns to charge, and data came back
+       8 word clocks after the tails, so no swing was defined at 30 ns.
+     - breaks a row (wake_settle)
+     - References stay charged in idle, tail_en switches each tail in its emitter or source leg, and
+       tails, clocks and data return in one word clock.
+     - every gated block has its tail_en switch; the wake bench is not built yet
+   * - R6
+     - An edge aimed at 0.28 UI falls under 0.2 UI at ff once the kit's RC and transit time move by 20%.
+     - breaks rows (rise and fall at ff)
+     - Aim at 0.30 UI at tt and freeze the codes only after ss and ff are measured.
+     - driver bench, rows rise and fall at both rates, every corner
+   * - R7
+     - At the slow corner's 648 mVppd a 4 mV detector offset is worth 2.5 ps, a bang-bang loop can stop
+       a whole step off, and a single 10 ns pole leaves millivolts of ripple sampled at one phase.
+     - degrades margin
+     - Detector held to 3.2 mV, a 7-bit DAC of about 0.55 ps a step, the loop ends on the rounded mean
+       of four reversals, and the filter has two sections.
+     - not built yet (duty and detector benches)
+   * - R8
+     - The kit draws one area factor for each npn13G2 instance whatever its Nx, so a single input pair
+       has about 3.7 mV of offset sigma and the worst of 20 samples is near 4 ps.
+     - breaks a row (detector_offset)
+     - Preamp input pair of at least 16 separate instances a side with a gain of at least 16.
+     - not built yet (detector bench)
+   * - R9
+     - An sg13_lv tail under a pair that is switched off floats to about 2 V, and an unbiased preamp
+       follower puts 2 V on StrongARM gates.
+     - degrades margin over life
+     - NMOS tails are sg13_hv or kept down by a trickle, and the preamp stays biased in idle.
+     - block benches print their largest sg13_lv voltage; the stress bench is not built yet
+   * - R10
+     - An npn tail under a two-level stack at ss, -20 C and 2.375 V would run with 0.53 V of Vbc.
+     - degrades margin
+     - NMOS tails under followers and two-level stacks, npn tails only in single-level stages.
+     - block benches at ss, -20 C; the stress bench is not built yet
+   * - R11
+     - A 2:1 stage without retiming switches lanes at the instant all eight 1.25 Gb/s lanes change.
+     - breaks a row (prbs_corners)
+     - Every 2:1 stage of both trees retimes its own inputs with a flip-flop, and a flip-flop and a
+       latch.
+     - lane bench bit compare; the retiming sweep (make retime) is not built yet
+   * - R12
+     - The power table left out the ten leg followers, 7 mA of vcc.
+     - degrades margin (energy_stretch)
+     - Followers budgeted. The stretch row needs cml_mux4 at 4 mA and the followers at 0.5 mA.
+     - lane bench, which prints each block's supply current
+   * - S1
+     - The lane has no input for the port's own data. Every row uses PRBS7 or the clock pattern, so a
+       lane that can carry no traffic would pass them all.
+     - blocks use of the lane
+     - A tx_data input on wclk and a data setting of the pattern. At 5 Gb/s bits 31 to 0 are sent, each
+       twice.
+     - not built yet (logic bench case with a word sequence that is not PRBS)
+   * - S2
+     - The clock pattern reaches the pad after the detector filter has settled on the zeros of code
+       load, so the first decision can take the wrong sign and the loop ends a quarter of the clock
+       error off (3.6 ps from a 15 ps error).
+     - breaks a row (duty_corrected)
+     - Send the clock pattern for 32 word clocks before the first decision and drop the first reversal
+       before the four that are averaged.
+     - not built yet (logic bench with both 45/55 and 55/45 clocks)
+   * - S3
+     - A rate change written while the lane is idle retrains on a dead pad, walks the duty code to its
+       end and parks the lane with it. Idle set during the duty loop does the same.
+     - blocks the lane after idle
+     - Idle takes effect only in ready, and a rate change made in idle waits for release and then
+       retrains with tails and clocks on.
+     - not built yet (logic bench, both sequences)
+   * - S4
+     - All rows sit in a configuration of kind models, which neither runs DRC and LVS nor insists on
+       the extracted driver, so a driver layout with a spacing error would pass.
+     - breaks sign-off of the drawn block
+     - A configuration of kind analog for the drawn driver, with the driver's rows, and driver and lane
+       benches that read its extracted netlist and fail without it.
+     - not built yet (the driver is not drawn yet)
