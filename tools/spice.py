@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s.*)?$")
 
 
 class SimulationError(RuntimeError):
@@ -47,7 +47,7 @@ def run(deck, rundir, name="run"):
 
 
 def figures(log):
-    """The 'name = number' lines of a log, last value of each name."""
+    """The 'name = number' lines of a log, last value of each name (a measure's from= and to= are dropped)."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
