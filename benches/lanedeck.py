@@ -22,7 +22,7 @@ class Clock:
 CLOCKS = [
     Clock("wclk", 32, "cmos", 60e-12, 0.0),
     Clock("hclk", 16, "cmos", 60e-12, 0.0),
-    Clock("c625", 8, "cmos", 60e-12, 400e-12),
+    Clock("c625", 8, "cmos", 60e-12, 1.07e-9),
     Clock("c1g25", 4, "cml", 30e-12, 300e-12),
     Clock("c2g5", 2, "cml", 30e-12, 150e-12),
     Clock("c5g", 1, "cml", 25e-12, 50e-12),

@@ -31,7 +31,7 @@ cp "$models/../.spiceinit" "$rundir/.spiceinit"
   for cell in $(sed -n 's/^\* *cells: *//p' "$deck"); do
     cat "$root/circuits/$cell.sp"
   done
-  sed "s|\$ROOT|$root|g" "$deck"
+  sed "1d; s|\$ROOT|$root|g" "$deck"
 } > "$rundir/run.sp"
 cd "$rundir"
 PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }

@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each failure met while the lane was designed, with its cause and the fix. Figures are from the
+schematic unless a note says otherwise.
+
+Channel
+-------
+
+Slow ladder
+  The first ladder, 64 sections with skin and dielectric networks on every section, took 15 CPU s
+  for a 30 ns transient. The networks now sit on every other section at twice the size, and the fit
+  accounts for it, so 80 sections take 11.5 s with the losses unchanged.
+
+Pulse shape
+  With 64 sections the lumped ladder differed from a true line by 7% of the pulse peak, because it
+  is dispersive near its cut-off. We went to 80 sections (4.9%).
+
+AC sweep check too strict
+  The check that the AC sweep reaches high enough rejected a pulse whose 50 ps ramps carry 7e-5 of
+  their energy above 50 GHz. It now weighs that energy by what the channel still passes there.
+
+Logic front
+-----------
+
+Lane started with tails and clocks off
+  d_cosim holds every output at zero at time 0 and ignores the co-simulator there, so the operating
+  point saw tail_en and clk_en low. Every output now leaves the RTL active low and passes a kit
+  inverter (sg13g2_inv_1), so the operating point has tails and clocks on.
+
+Constant selects in always_comb
+  Icarus refused the PRBS loop inside ``always_comb`` ("sorry: constant selects"). The loop moved into
+  a function.
+
+Asynchronous reset read as a load
+  Yosys with read_slang took an asynchronous-reset register without an else branch for an
+  asynchronous load. An explicit hold branch fixed it.
+
+Output cells too slow to simulate
+  Driving the 46 outputs through sg13g2_buf_1 cost 1.7 CPU s a nanosecond. sg13g2_inv_1, which has
+  the same output stage and half the devices, costs 0.8.
+
+Level shifter and bias
+----------------------
+
+npn13G2 pair had no headroom
+  An npn13G2 pair with its bases at CMOS level leaves about 0.17 V for the tail at ss, -20 C, and puts
+  about 2.2 V across the pair. The switching pair is an sg13_hv_nmos pair instead, which takes vcc on
+  its drains.
+
+Gate-drain kick
+  The pair's Cgd kicked each output about 100 mV the wrong way before it switched. Half-width
+  sg13_hv dummies on the opposite outputs cancel it.
+
+Skewed complementary drive
+  With one inversion of skew between the two gate drives the kicks did not cancel and left 60 to 100 mV
+  spikes and 12 to 22 ps of pulse-width distortion. A transmission gate on one side against an
+  inverter on the other, with the input inverter trimmed, leaves 1.5 ps at most.
+
+Slow CMOS path
+  The first sizing gave 225 ps of delay at tt and 144 ps of spread over corners. Three tapered stages
+  give 111 ps of spread against 150 ps allowed.
+
+Wide single finger
+  In the PSP model one 300 um PMOS finger carried about a nineteenth of the current of ten 30 um
+  fingers at the same bias. Mirror fingers are kept near 10 um.
+
+bias_ok too early
+  A fixed-threshold comparator raised bias_ok at about 55% of the final current. It now compares a
+  PMOS copy of the output with a copy of iref and rises at 85 to 90%.
+
+Mirror high at ff
+  Outputs ran 4 to 6% high at ff because the NMOS mirror's Vds differs from its diode's. A length of
+  8 um brought them within 3.2%.
+
+Benches
+-------
+
+PWL corners off the picosecond grid
+  PWL times at half picoseconds gave "Timestep too small" at the breakpoint. Bench PWL times sit on
+  whole picoseconds.
+
+Measure lines read as figures
+  ngspice prints a measure as ``name = value from= ... to= ...``. The lane's own parser of the log
+  reads the number and drops the rest, and a failed measure still fails the run because ngspice
+  reports it as an error.
