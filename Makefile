@@ -20,7 +20,7 @@ lane: logic
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 driver: logic
-	$(PYTHON) benches/driver.py --corner $(CORNER) --rate $(RATE) $(if $(EN),--en $(EN))
+	$(PYTHON) benches/driver.py --corner $(CORNER) $(if $(RATE),--rate $(RATE)) $(if $(EN),--en $(EN))
 
 codes: logic
 	$(PYTHON) benches/driver.py --corner tt --sweep

@@ -7,6 +7,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 F5G = 5e9
 WORD_PERIOD = 6.4e-9
+RAMP = 2e-9
 
 
 @dataclass
@@ -41,7 +42,6 @@ class Lane:
     vdd: float
     vcc: float
     clocks: list = field(default_factory=lambda: list(CLOCKS))
-    code: str = "11011"
     first_bit_estimate: float = 20e-9
 
     @property
@@ -70,18 +70,21 @@ class Lane:
                              + pulse(0, "{vdd}", clock.delay, clock.edge_2080, period))
                 lines.append(f"r{clock.name} {clock.name}_src {clock.name} 50")
             else:
-                high, low = "{vcc}", "{vcc-0.3}"
-                lines.append(f"v{clock.name}p {clock.name}p_src 0 "
-                             + pulse(low, high, clock.delay, clock.edge_2080, period))
-                lines.append(f"v{clock.name}n {clock.name}n_src 0 "
-                             + pulse(high, low, clock.delay, clock.edge_2080, period))
+                # CML clocks ride on vcc, so they come up with it
+                lines.append(f"v{clock.name}p {clock.name}p_src vcc "
+                             + pulse(-0.3, 0, clock.delay, clock.edge_2080, period))
+                lines.append(f"v{clock.name}n {clock.name}n_src vcc "
+                             + pulse(0, -0.3, clock.delay, clock.edge_2080, period))
                 lines.append(f"r{clock.name}p {clock.name}p_src {clock.name}p 50")
                 lines.append(f"r{clock.name}n {clock.name}n_src {clock.name}n 50")
         return lines
 
     def supply_sources(self):
-        lines = ["* rails, one ammeter a block", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
-                 "vvdd_logic vdd_logic 0 {vdd}"]
+        # The lane starts from zero with its rails ramped, since its operating point does not converge.
+        lines = ["* rails, one ammeter a block",
+                 f"vvcc vcc 0 pwl(0 0 {RAMP:.4e} {{vcc}})",
+                 f"vvdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+                 f"vvdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
         for block, rail, _ in self.supplies:
             lines.append(f"v_{block}_{rail} {rail} {rail}_{block} 0")
         return lines
@@ -140,7 +143,7 @@ class Lane:
             ".options method=gear reltol=1e-3",
             ".control",
             "set num_threads=1",
-            f"tran 1p {self.stop:.4e} 0 2p",
+            f"tran 1p {self.stop:.4e} 0 2p uic",
             *measures,
             "wrdata far.txt v(farp)-v(farn) v(padp)-v(padn)",
             ".endc",

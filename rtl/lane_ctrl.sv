@@ -18,8 +18,8 @@ module lane_ctrl (
 );
 
   // Stored edge codes, en[4:0]
-  localparam logic [4:0] EDGE_10G_RESET = 5'b11011;
-  localparam logic [4:0] EDGE_5G_RESET = 5'b10101;
+  localparam logic [4:0] EDGE_10G_RESET = 5'b01011;
+  localparam logic [4:0] EDGE_5G_RESET = 5'b10001;
 
   localparam logic RATE_10G = 1'b0;
 

@@ -14,7 +14,7 @@ class CodeError(ValueError):
 
 
 def stored_codes(path=SOURCE):
-    """Returns {"10G": "11011", "5G": "10101"}, each code written en4 first and en0 last.
+    """Returns the codes as {"10G": "01011", "5G": "10001"}, each written en4 first and en0 last.
 
     That is the order of the Verilog literal 5'bxxxxx, whose leftmost digit is en[4]. A parameter
     that is missing, given twice, or not a 5-bit binary literal raises CodeError."""

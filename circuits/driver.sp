@@ -1,0 +1,152 @@
+* Five-leg CML line driver with an RC line among its pre-drivers
+
+* The hv device cascodes the lv tail, whose drain would otherwise sit at the emitter (about 1.6 V).
+.subckt driver_follower b e bias cascode tail_en vcc gnd
+* 0.6 mA, one emitter
+xq vcc b e gnd npn13G2 Nx=1
+* 40 um leaves the lv tail 0.36 V at ss
+xcas e cascode c gnd sg13_hv_nmos w=40u l=0.45u ng=8
+* 6 units of the reference, same finger width
+xtail c bias s gnd sg13_lv_nmos w=15u l=0.5u ng=6
+xsw s tail_en gnd gnd sg13_lv_nmos w=15u l=0.13u ng=3
+.ends driver_follower
+
+* en = 1 pulls pg to gnd (loads on), en = 0 lifts it to vcc
+.subckt driver_shift en pg vcc vdd gnd
+xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* pull-downs overcome the latch with 1.14 V of gate drive
+xpullp pg en gnd gnd sg13_hv_nmos w=2u l=0.45u
+xpulln pgb enb gnd gnd sg13_hv_nmos w=2u l=0.45u
+xlatchp pg pgb vcc vcc sg13_hv_pmos w=0.5u l=0.4u
+xlatchn pgb pg vcc vcc sg13_hv_pmos w=0.5u l=0.4u
+.ends driver_shift
+
+* A pre-driver with en = 0 has its tail off and both loads open. Its node then carries only the leg's
+* base current, and the line stays a plain RC ladder (an off load would divide the drive down).
+.subckt driver_pre inp inn outp outn pg bias tail_en en vcc gnd
+* 1.6 mA, one emitter each
+xqa outn inp e gnd npn13G2 Nx=1
+xqb outp inn e gnd npn13G2 Nx=1
+
+* load switches, about 95 ohm on at tt
+xswp tp pg vcc vcc sg13_hv_pmos w=60u l=0.4u ng=12
+xswn tn pg vcc vcc sg13_hv_pmos w=60u l=0.4u ng=12
+* 85 ohm, 185 ohm with the switch for 300 mV
+xrp tp outp gnd rppd w=2u l=0.4u
+xrn tn outn gnd rppd w=2u l=0.4u
+* 50 kohm holds an open node near vcc while vdd is down and the level shifter is undefined. It costs
+* the far off node of a code about 3% of its swing.
+xbleedp vcc outp gnd rppd w=0.5u l=96u
+xbleedn vcc outn gnd rppd w=0.5u l=96u
+
+* tail, 16 units of the reference
+xtail e bias s1 gnd sg13_lv_nmos w=40u l=0.5u ng=16
+* two switches in series, each twice the width, drop what the reference replica drops
+xswt s1 tail_en s2 gnd sg13_lv_nmos w=80u l=0.13u ng=16
+xswe s2 en gnd gnd sg13_lv_nmos w=80u l=0.13u ng=16
+* 100 kohm trickle holds e under 1.32 V while the tail is off. It is kept small because with the
+* loads open its current comes through the bleeders.
+xtrickle e gnd gnd rppd w=0.5u l=192u
+.ends driver_pre
+
+.subckt driver_leg inp inn padp padn bias cascode tail_en vcc gnd
+xfp inp fp bias cascode tail_en vcc gnd driver_follower
+xfn inn fn bias cascode tail_en vcc gnd driver_follower
+* wire load estimate
+cw_fp fp gnd 3f
+cw_fn fn gnd 3f
+
+* 3.2 mA, one emitter per 1.6 mA near peak fT
+xqa padn fp e gnd npn13G2 Nx=2
+xqb padp fn e gnd npn13G2 Nx=2
+
+* tail, 32 units of the reference
+xtail e bias s gnd sg13_lv_nmos w=80u l=0.5u ng=32
+xsw s tail_en gnd gnd sg13_lv_nmos w=80u l=0.13u ng=16
+* 25 kohm trickle holds e under 1.32 V while the tail is off
+xtrickle e gnd gnd rppd w=0.5u l=48u
+.ends driver_leg
+
+.subckt driver dp dn en0 en1 en2 en3 en4 ib tail_en padp padn vcc vdd gnd
+
+* bias reference, 100 uA a unit
+xref ib ib rs gnd sg13_lv_nmos w=2.5u l=0.5u
+* replica of the tail switches
+xrefsw rs vdd gnd gnd sg13_lv_nmos w=2.5u l=0.13u
+xcref ib gnd cap_cmim w=20u l=20u
+
+* follower cascode bias, 0.6 vcc and 25 uA
+xcasu vcc cascode gnd rppd w=0.5u l=77u
+xcasd cascode gnd gnd rppd w=0.5u l=115u
+xccas cascode gnd cap_cmim w=10u l=10u
+
+* input followers
+xfinp dp ip ib cascode tail_en vcc gnd driver_follower
+xfinn dn in ib cascode tail_en vcc gnd driver_follower
+* wire load estimate
+cw_dp dp gnd 10f
+cw_dn dn gnd 10f
+cw_ip ip gnd 25f
+cw_in in gnd 25f
+
+* pre-drivers
+xsh0 en0 pg0 vcc vdd gnd driver_shift
+xsh1 en1 pg1 vcc vdd gnd driver_shift
+xsh2 en2 pg2 vcc vdd gnd driver_shift
+xsh3 en3 pg3 vcc vdd gnd driver_shift
+xsh4 en4 pg4 vcc vdd gnd driver_shift
+xpre0 ip in lp0 ln0 pg0 ib tail_en en0 vcc gnd driver_pre
+xpre1 ip in lp1 ln1 pg1 ib tail_en en1 vcc gnd driver_pre
+xpre2 ip in lp2 ln2 pg2 ib tail_en en2 vcc gnd driver_pre
+xpre3 ip in lp3 ln3 pg3 ib tail_en en3 vcc gnd driver_pre
+xpre4 ip in lp4 ln4 pg4 ib tail_en en4 vcc gnd driver_pre
+
+* RC line, 550 ohm a segment
+xrp01 lp0 lp1 gnd rppd w=2u l=4.0u
+xrp12 lp1 lp2 gnd rppd w=2u l=4.0u
+xrp23 lp2 lp3 gnd rppd w=2u l=4.0u
+xrp34 lp3 lp4 gnd rppd w=2u l=4.0u
+xrn01 ln0 ln1 gnd rppd w=2u l=4.0u
+xrn12 ln1 ln2 gnd rppd w=2u l=4.0u
+xrn23 ln2 ln3 gnd rppd w=2u l=4.0u
+xrn34 ln3 ln4 gnd rppd w=2u l=4.0u
+
+* 18 fF a node. With the segments it sets about 0.3 UI at both rates at tt and keeps 0.2 to 0.4 UI
+* at ss and ff.
+xcp0 lp0 vcc cap_cmim w=3.5u l=3.5u
+xcp1 lp1 vcc cap_cmim w=3.5u l=3.5u
+xcp2 lp2 vcc cap_cmim w=3.5u l=3.5u
+xcp3 lp3 vcc cap_cmim w=3.5u l=3.5u
+xcp4 lp4 vcc cap_cmim w=3.5u l=3.5u
+xcn0 ln0 vcc cap_cmim w=3.5u l=3.5u
+xcn1 ln1 vcc cap_cmim w=3.5u l=3.5u
+xcn2 ln2 vcc cap_cmim w=3.5u l=3.5u
+xcn3 ln3 vcc cap_cmim w=3.5u l=3.5u
+xcn4 ln4 vcc cap_cmim w=3.5u l=3.5u
+* wire load estimate
+cw_lp0 lp0 gnd 5f
+cw_lp1 lp1 gnd 5f
+cw_lp2 lp2 gnd 5f
+cw_lp3 lp3 gnd 5f
+cw_lp4 lp4 gnd 5f
+cw_ln0 ln0 gnd 5f
+cw_ln1 ln1 gnd 5f
+cw_ln2 ln2 gnd 5f
+cw_ln3 ln3 gnd 5f
+cw_ln4 ln4 gnd 5f
+
+* legs
+xleg0 lp0 ln0 padp padn ib cascode tail_en vcc gnd driver_leg
+xleg1 lp1 ln1 padp padn ib cascode tail_en vcc gnd driver_leg
+xleg2 lp2 ln2 padp padn ib cascode tail_en vcc gnd driver_leg
+xleg3 lp3 ln3 padp padn ib cascode tail_en vcc gnd driver_leg
+xleg4 lp4 ln4 padp padn ib cascode tail_en vcc gnd driver_leg
+
+* back-termination, 50 ohm. It carries up to 12 mA, which needs 10 um of rppd at 105 C.
+xtermp vcc padp gnd rppd w=12u l=2.04u
+xtermn vcc padn gnd rppd w=12u l=2.04u
+* wire load estimate
+cw_padp padp gnd 20f
+cw_padn padn gnd 20f
+.ends driver
