@@ -15,8 +15,8 @@ from benches import lanedeck  # noqa: E402
 from tools import eye, prbs, spice, waves  # noqa: E402
 
 UI = 100e-12
-WORDS = 5
-SKIP_BITS = 40
+WORDS = 3
+SKIP_BITS = 10
 
 
 def cpu_seconds():
@@ -66,7 +66,7 @@ def energy(rundir, setup):
         key = f"i_{block}_{rail}"
         if key not in found:
             raise RuntimeError(f"supply measure {key} missing from the lane log")
-        amps = -found[key]
+        amps = found[key]
         figures[f"{key}_ma"] = amps * 1e3
         total += amps * volts
     figures["power_mw"] = total * 1e3

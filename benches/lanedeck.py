@@ -7,8 +7,6 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 F5G = 5e9
 WORD_PERIOD = 6.4e-9
-RAMP = 2e-9
-
 
 @dataclass
 class Clock:
@@ -24,9 +22,9 @@ CLOCKS = [
     Clock("wclk", 32, "cmos", 60e-12, 0.0),
     Clock("hclk", 16, "cmos", 60e-12, 0.0),
     Clock("c625", 8, "cmos", 60e-12, 1.07e-9),
-    Clock("c1g25", 4, "cml", 30e-12, 300e-12),
-    Clock("c2g5", 2, "cml", 30e-12, 150e-12),
-    Clock("c5g", 1, "cml", 25e-12, 50e-12),
+    Clock("c1g25", 4, "cml", 30e-12, 373e-12),
+    Clock("c2g5", 2, "cml", 30e-12, 218e-12),
+    Clock("c5g", 1, "cml", 25e-12, 120e-12),
 ]
 
 
@@ -42,7 +40,7 @@ class Lane:
     vdd: float
     vcc: float
     clocks: list = field(default_factory=lambda: list(CLOCKS))
-    first_bit_estimate: float = 20e-9
+    first_bit_estimate: float = 23e-9
 
     @property
     def stop(self):
@@ -80,11 +78,8 @@ class Lane:
         return lines
 
     def supply_sources(self):
-        # The lane starts from zero with its rails ramped, since its operating point does not converge.
-        lines = ["* rails, one ammeter a block",
-                 f"vvcc vcc 0 pwl(0 0 {RAMP:.4e} {{vcc}})",
-                 f"vvdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
-                 f"vvdd_logic vdd_logic 0 pwl(0 0 {RAMP:.4e} {{vdd}})"]
+        lines = ["* rails, one ammeter a block", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
+                 "vvdd_logic vdd_logic 0 {vdd}"]
         for block, rail, _ in self.supplies:
             lines.append(f"v_{block}_{rail} {rail} {rail}_{block} 0")
         return lines
@@ -96,9 +91,7 @@ class Lane:
         lines = ["* logic through d_cosim, bridges and kit buffers",
                  f"xlogic wclk hclk {data} {en} {duty} tail_en clk_en vdd_logic 0 logic_front",
                  "* bias, iref through a real source impedance",
-                 "iiref vdd_bias iref_src 100u",
-                 "riref iref_src iref 1k",
-                 "rirefpar vdd_bias iref_src 1meg",
+                 *self.iref_source("vdd_bias"),
                  "xbias iref bias_ok " + " ".join(f"ib_ls{k}" for k in range(8))
                  + " ib_mux4e ib_mux4o ib_mux2 ib_ckbuf ib_drv ib_det vdd_bias vcc_bias 0 bias",
                  "* reference diode of the duty detector, which is not built yet",
@@ -122,6 +115,10 @@ class Lane:
         ]
         return lines
 
+    @staticmethod
+    def iref_source(rail):
+        return [f"iiref {rail} iref_src 100u", "riref iref_src iref 1k", f"rirefpar {rail} iref_src 1meg"]
+
     def deck(self, header, netlist):
         root = str(ROOT)
         front = (ROOT / "benches/logic_front.sp").read_text().replace("$ROOT", root)
@@ -143,7 +140,10 @@ class Lane:
             ".options method=gear reltol=1e-3",
             ".control",
             "set num_threads=1",
-            f"tran 1p {self.stop:.4e} 0 2p uic",
+            # Newton, gmin and source stepping all fail on the whole lane, so the operating point comes
+            # from the pseudo-transient alone, long enough for the bias mirror (about 250 ns).
+            "optran 0 0 0 1n 1u 0",
+            f"tran 1p {self.stop:.4e} 0 4p",
             *measures,
             "wrdata far.txt v(farp)-v(farn) v(padp)-v(padn)",
             ".endc",

@@ -33,7 +33,8 @@ adrive [ d0_n_dig d1_n_dig d2_n_dig d3_n_dig d4_n_dig d5_n_dig d6_n_dig d7_n_dig
 * output drivers
 * Every output leaves d_cosim active low, since d_cosim holds its outputs at zero through the
 * operating point. The inverters then give the lane tails, clocks and every leg on there. An
-* sg13g2_inv_1 has the output stage of sg13g2_buf_1 and half its devices.
+* sg13g2_inv_1 has the output stage of sg13g2_buf_1 and half its devices. tail_en and clk_en fan out
+* to every gated block, so they get sg13g2_inv_16.
 xinv_d0 d0 d0_n_drv vdd gnd sg13g2_inv_1
 xinv_d1 d1 d1_n_drv vdd gnd sg13g2_inv_1
 xinv_d2 d2 d2_n_drv vdd gnd sg13g2_inv_1
@@ -78,8 +79,8 @@ xinv_duty3 duty3 duty3_n_drv vdd gnd sg13g2_inv_1
 xinv_duty4 duty4 duty4_n_drv vdd gnd sg13g2_inv_1
 xinv_duty5 duty5 duty5_n_drv vdd gnd sg13g2_inv_1
 xinv_duty6 duty6 duty6_n_drv vdd gnd sg13g2_inv_1
-xinv_tail_en tail_en tail_en_n_drv vdd gnd sg13g2_inv_1
-xinv_clk_en clk_en clk_en_n_drv vdd gnd sg13g2_inv_1
+xinv_tail_en tail_en tail_en_n_drv vdd gnd sg13g2_inv_16
+xinv_clk_en clk_en clk_en_n_drv vdd gnd sg13g2_inv_16
 
 * wire load estimate
 cw_d0 d0 gnd 15f

@@ -41,8 +41,8 @@ xload_n vcc qn gnd rppd w=1u l=3.85u
 * The reference has an always-on copy of the tail switch, so the 1:3 ratio holds.
 xref ib ib ref_source gnd sg13_lv_nmos w=5u l=0.5u ng=2 ; 0.52 to 0.63 V at 100 uA over corners
 xref_switch ref_source vdd gnd gnd sg13_lv_nmos w=2u l=0.13u
-xtail tail ib tail_source gnd sg13_lv_nmos w=5u l=0.5u ng=2 m=3 ; 0.3 mA
-xtail_switch tail_source tail_en gnd gnd sg13_lv_nmos w=2u l=0.13u m=3 ; 32 mV at 0.3 mA
+xtail tail ib tail_source gnd sg13_lv_nmos w=15u l=0.5u ng=6 ; 0.3 mA, three reference units (m= in series gives a NaN operating point)
+xtail_switch tail_source tail_en gnd gnd sg13_lv_nmos w=6u l=0.13u ng=3 ; 32 mV at 0.3 mA
 xref_cap ib gnd cap_cmim w=8u l=8u ; 96 fF holds ib against tail kicks
 
 * wire load estimate

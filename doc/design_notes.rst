@@ -84,3 +84,48 @@ Measure lines read as figures
   ngspice prints a measure as ``name = value from= ... to= ...``. The lane's own parser of the log
   reads the number and drops the rest, and a failed measure still fails the run because ngspice
   reports it as an error.
+
+Driver
+------
+
+Follower tails starved
+  A cascode gate at vdd left the follower tails at 0.45 mA. The gate now sits at 0.6 vcc from a
+  divider, and the sg13_hv cascode is 40 um wide.
+
+Tails 9% high
+  The reference and the tails used different unit fingers. Both now use 2.5 um fingers at 0.5 um.
+
+First RC line too slow
+  300 ohm segments with 100 fF gave a 132 ps edge for 00100, because the whole line charged through
+  the loads of the one pre-driver that was on. The line is 550 ohm and 18 fF a segment.
+
+Rise and fall 10% apart
+  An operating point with the data high left one side of every pair hot, and the HBTs' thermal time
+  constant of about 5 ns outlasts the driver bench. The bench stimulus now starts at the crossing.
+
+Open line nodes floated with vdd down
+  With vdd down the load switches' level shifters are undefined, and pre-driver Vbc reached 0.95 V.
+  A 50 kohm bleeder from each line node to vcc keeps the nodes defined. It costs the farthest off
+  node of a code about 3% of its swing.
+
+Leg emitter near the sg13_lv limit in idle
+  At ss, 105 C, the idle leg emitter sat at 1.29 V. A 25 kohm trickle brings it to 1.25 V.
+
+CML serialiser
+--------------
+
+NaN operating point with m on MOS instances
+  ``m=`` on sg13 MOS instances in series gave a NaN operating point. The CML blocks size by w and ng.
+
+Self-heating NaN from a reference at 0 V
+  With ib fed by a current source from 0 V, Newton overshoots the mirrors and the npn13G2 self-heating
+  network goes to NaN. Block benches give ``.nodeset`` on ib. The lane deck starts from zero with its
+  rails ramped instead.
+
+Glitch on a held output
+  Every clock edge dipped the tail node, and the hv tail's drain capacitance turned the dip into a gap
+  in the output current, up to 173 of 330 mV on an output holding its level. Tails of 0.5 um length and
+  about 120 mV of degeneration in each clock pair cut it to about 60 mV.
+
+Transient Vbc in the latch hold pairs
+  At 270 mV of internal swing the hold pairs saw 0.32 V of Vbc. Internal swings are 250 mV.

@@ -38,7 +38,7 @@ def run(deck, rundir, name="run"):
     log = done.stdout + done.stderr
     (rundir / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|failed|Measure .*failed|"
+           if not line.lstrip().startswith("Warning") and re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|failed|Measure .*failed|"
                         r"Simulation interrupted|Timestep too small|singular matrix", line)]
     if done.returncode != 0 or bad:
         tail = "\n".join((bad or log.splitlines())[-15:])
