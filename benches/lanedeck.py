@@ -8,6 +8,12 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 F5G = 5e9
 WORD_PERIOD = 6.4e-9
 
+# Starting guesses of the reference nodes for the operating point, from a tt run
+NODESET = {"iref": 0.68, "xbias.pgate": 0.745, **{f"ib_ls{k}": 0.57 for k in range(8)},
+           "ib_mux4e": 0.84, "ib_mux4o": 0.84, "ib_mux2": 0.84, "ib_ckbuf": 0.49, "ib_drv": 0.67,
+           "ib_det": 0.79}
+
+
 @dataclass
 class Clock:
     name: str
@@ -133,6 +139,7 @@ class Lane:
         lines += self.supply_sources()
         lines += self.clock_sources()
         lines += self.blocks()
+        lines.append(".nodeset " + " ".join(f"v({node})={volts}" for node, volts in NODESET.items()))
         start = self.first_bit_estimate
         measures = [f"meas tran i_{block}_{rail} avg i(v_{block}_{rail}) from={start:.4e} to={self.stop:.4e}"
                     for block, rail, _ in self.supplies]

@@ -19,8 +19,9 @@ CML      differential, 300 mV a side: high at vcc, low at vcc - 0.3 V (collector
          lower common mode puts its own emitter followers behind its inputs.
 ib       100 uA at tt, sourced by ``bias`` from vdd into the block's own diode-connected reference to gnd.
          The node sits at most 0.95 V at -20 C. The block sets its tails as ratios of it.
-tail_en  CMOS, 1 turns the block's tails on. It drives a switch in each tail's emitter or source leg, so
-         the reference and mirror nodes stay charged in idle.
+tail_en  CMOS, 1 turns the block's tails on. It drives a switch in each tail's leg (source or emitter,
+         or between mirror and cascode in clock_buffer), so the reference and mirror nodes stay
+         charged in idle.
 ======== ============================================================================================
 
 Ports

@@ -129,3 +129,56 @@ Glitch on a held output
 
 Transient Vbc in the latch hold pairs
   At 270 mV of internal swing the hold pairs saw 0.32 V of Vbc. Internal swings are 250 mV.
+
+Clock buffer
+------------
+
+Thermal memory in the bench
+  A clock that started from a static level left 5 ps of duty error at code 0, because the npn13G2
+  self-heating (about 11 K/mW, 5 ns) remembers the level. Bench clocks start at mid-level.
+
+Source-leg tail switches collapsed the reference at wake
+  Releasing switches in the source legs had to recharge every mirror channel from ib, which fell from
+  0.43 to 0.26 V and held the swing out of its 10% band for over 20 ns. The switches sit between
+  each mirror and its cascode, with small mirror units, and ib recovers in about 1 ns.
+
+Slow cascode divider
+  A resistive divider on the cascode gate took 7 ns to recover from the wake kick. A replica bias with
+  5.4 pF replaced it.
+
+Mirror current spread
+  The sg13_lv mirrors move about 10% for 0.2 V of drain difference, and a divider-set cascode gave
+  -11% of swing at ss, -20 C. The replica holds every mirror drain near 0.43 V.
+
+Error at the major carry
+  Steering switches too narrow for their weight left a third of a step between codes -1 and 0. Switch
+  widths now scale with bit weight.
+
+Wake kick on the DAC
+  At release the DAC nodes kicked dutyb6 to 1.6 V through the steering switches and drove a Vbc of
+  0.5 V. 20 kohm in series with the switch gates and stronger inverters on bits 5 and 6 stop it.
+
+Output-pair Vbc at extreme codes
+  With a 190 ohm common load resistor the output pair reached 0.27 V of Vbc. It is 260 ohm now.
+
+Lane
+----
+
+Operating point of the whole lane
+  Newton, gmin stepping and source stepping all fail on the whole lane, and a start from zero with
+  ramped rails leaves the bias mirror gate (about 70 pF) charging for 250 ns. ``.ic`` does not hold
+  nodes that only OSDI devices load. The lane takes its operating point from ngspice's
+  pseudo-transient alone (``optran 0 0 0 1n 1u 0``), which converges in about 150 CPU s.
+
+Series m= in the level shifter
+  The level shifter's tail and tail switch used ``m=3`` in series, which the CML blocks had already
+  met as a source of NaN operating points. They are sized by width and fingers.
+
+tail_en too weak
+  One sg13g2_inv_1 drove tail_en to every gated block and took nanoseconds to rise. tail_en and clk_en
+  leave the logic through sg13g2_inv_16.
+
+Lane simulation cost
+  The lane costs about 0.1 CPU s a time point, most of it in the PSP model evaluations of the CMOS
+  serialiser and the kit cells, so a point is far over the one CPU second a bit of the plan. The run
+  keeps three words and a 4 ps step limit.
