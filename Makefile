@@ -5,7 +5,7 @@ EN ?=
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: lane driver check test signoff logic deps codes retime channel-plot clean
+.PHONY: lane driver check test signoff logic deps codes channel-plot clean
 
 deps: build/.deps
 build/.deps:

@@ -149,7 +149,7 @@ class Lane:
             "set num_threads=1",
             # Newton, gmin and source stepping all fail on the whole lane, so the operating point comes
             # from the pseudo-transient alone, long enough for the bias mirror (about 250 ns).
-            "optran 0 0 0 1n 1u 0",
+            "optran 0 0 0 0.2n 1u 0",
             f"tran 1p {self.stop:.4e} 0 4p",
             *measures,
             "wrdata far.txt v(farp)-v(farn) v(padp)-v(padn)",
