@@ -32,12 +32,39 @@ not met or not built are listed in `signoff/pending`.
 | 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.292 (tt), 0.369 to 0.371 (ss, 105 C), 0.333 (ss, -20 C), 0.235 (ff) | driver bench, schematic |
 | 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.292 to 0.294 (tt), 0.361 to 0.363 (ss, 105 C), 0.338 to 0.341 (ss, -20 C), 0.239 to 0.241 (ff) | driver bench, schematic |
 | Least leg steering within a bit | at least 95% | 99.17% (ss, 105 C) | driver bench, schematic |
-LANE_ROWS
+| PRBS7 bit errors at the far end, tt | 0 | 0 of 179 bits compared | lane bench, `benches/lane.py`, schematic, tt: 422 bits simulated, 40.5 CPU minutes (5.8 CPU s a bit) |
+| Far-end eye at 10 Gb/s, unequalised, tt | at least 120 mV and 0.55 UI at ss | 272 mV, 0.76 UI | lane bench, tt (the slow corner is in `signoff/pending` until its run is recorded) |
+| Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit (127 mW) | lane bench, tt, both rails of every block |
+
+Supply current of each block in that tt lane run, averaged over the compared bits:
+
+| Block | vcc (mA) | vdd (mA) |
+|---|---|---|
+| driver (five legs, pre-drivers, followers) | 28.66 | 0.00 |
+| cml_mux4 (two) | 9.41 | 0.00 |
+| clock_buffer | 4.68 | 0.00 |
+| cml_mux2 | 4.39 | 0.00 |
+| level_shifter (eight) | 2.26 | 0.66 |
+| cmos_mux4 (eight) | | 0.71 |
+| bias (fourteen references) | 0.00 | 1.63 |
+
+The energy counts both rails of these blocks. It leaves out the synthesised logic (lane_ctrl and
+ser2), which runs in d_cosim and is not simulated in transistors.
 
 The driver figures are in `doc/driver_codes.rst` with the sweep of all 32 codes. Bit error rates are
-not claimed: a lane run compares LANE_BITS bits, which proves no low error rate, and ngspice's devices
+not claimed: a lane run compares 179 bits, which proves no low error rate, and ngspice's devices
 are silent in transient.
 
+
+## Status
+
+Every block of the data path is first-cut transistors on the kit, and the lane carries PRBS7 from
+the logic to the far end. Not built yet: the duty detector and duty loop, the sequencer and idle
+machine of lane_ctrl, the real-number model, the wake, duty, detector, logic, flow and stress benches,
+and the driver's layout. `signoff/pending` lists each with its reason. Two departures from the plan's
+block table: the level shifter switches with an sg13_hv NMOS pair, because an npn13G2 pair with its
+bases at CMOS level leaves the tail no headroom at ss and -20 C, and the CML serialiser swings 250 to
+285 mV a side rather than 300, which keeps every npn13G2 Vbc at 0.3 V or less with the rppd spread.
 
 ## Commands
 
