@@ -180,5 +180,6 @@ tail_en too weak
 
 Lane simulation cost
   The lane costs about 0.1 CPU s a time point, most of it in the PSP model evaluations of the CMOS
-  serialiser and the kit cells, so a point is far over the one CPU second a bit of the plan. The run
-  keeps three words and a 4 ps step limit.
+  serialiser and the kit cells, so a point is far over the one CPU second a bit of the plan (5.8 CPU s
+  a bit at tt). The run keeps three words (179 bits compared) and a 4 ps step limit, and the lane
+  bench is given 90 minutes.

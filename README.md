@@ -73,7 +73,7 @@ Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt]` | installs the Python packages, builds the logic, and runs the transistor lane at one corner through `signoff sim` |
+| `make lane [CORNER=tt]` | installs the Python packages, builds the logic, and runs the transistor lane at one corner through `signoff sim` (about 40 CPU minutes a run; `signoff sim` also runs the slow corner's two temperatures at that corner) |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets: `make driver RATE=10G|5G [EN=xxxxx] [CORNER=tt]` runs the driver's edge and swing bench,
