@@ -26,8 +26,8 @@ not met or not built are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Channel loss at 2.5 / 5 GHz | 3.8 to 4.2 / 6.8 to 7.2 dB | 4.00 / 7.00 dB | channel bench, `benches/channel.py` |
-| Channel pulse against FFT of S21 | at most 5% | 0.11% | channel bench |
+| Channel loss at 2.5 / 5 GHz | 3.8 to 4.2 / 6.8 to 7.2 dB | 4.00 / 7.00 dB | channel bench, `benches/channel.py`, on the channel model |
+| Channel pulse against FFT of S21 | at most 5% | 0.11% | channel bench, on the channel model |
 | Launch swing, 10 / 5 Gb/s code | at least 600 mVppd at ss | 876 / 862 (ss, 105 C), 852 / 837 (ss, -20 C) | driver bench, schematic, fed by a 50 ohm bench source |
 | 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.292 (tt), 0.369 to 0.371 (ss, 105 C), 0.333 (ss, -20 C), 0.235 (ff) | driver bench, schematic |
 | 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.292 to 0.294 (tt), 0.361 to 0.363 (ss, 105 C), 0.338 to 0.341 (ss, -20 C), 0.239 to 0.241 (ff) | driver bench, schematic |
