@@ -32,8 +32,8 @@ not met or not built are listed in `signoff/pending`.
 | 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.292 (tt), 0.369 to 0.371 (ss, 105 C), 0.333 (ss, -20 C), 0.235 (ff) | driver bench, schematic |
 | 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.292 to 0.294 (tt), 0.361 to 0.363 (ss, 105 C), 0.338 to 0.341 (ss, -20 C), 0.239 to 0.241 (ff) | driver bench, schematic |
 | Least leg steering within a bit | at least 95% | 99.17% (ss, 105 C) | driver bench, schematic |
-| PRBS7 bit errors at the far end, tt | 0 | 0 of 179 bits compared | lane bench, `benches/lane.py`, schematic, tt: 422 bits simulated, 40.5 CPU minutes (5.8 CPU s a bit) |
-| Far-end eye at 10 Gb/s, unequalised, tt | at least 120 mV and 0.55 UI at ss | 272 mV, 0.76 UI | lane bench, tt (the slow corner is in `signoff/pending` until its run is recorded) |
+| PRBS7 bit errors at the far end | 0 | 0 of 179 bits compared at tt, ss 105 C, ss -20 C and ff | lane bench, `benches/lane.py`, schematic: 422 bits simulated a point, 40 to 49 CPU minutes a point (5.7 to 7.0 CPU s a bit) |
+| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 223 mV, 0.70 UI (ss, 105 C); 242 mV, 0.74 UI (ss, -20 C); 272 mV, 0.76 UI (tt); 301 mV, 0.79 UI (ff) | lane bench, schematic, in the CI run of `signoff run` on a clean clone, 179 bits compared at each point, 0 errors at each |
 | Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit (127 mW) | lane bench, tt, both rails of every block |
 
 Supply current of each block in that tt lane run, averaged over the compared bits:
