@@ -74,7 +74,7 @@ class Lane:
                              + pulse(0, "{vdd}", clock.delay, clock.edge_2080, period))
                 lines.append(f"r{clock.name} {clock.name}_src {clock.name} 50")
             else:
-                # CML clocks ride on vcc, so they come up with it
+                # CML clocks sit on vcc, so they follow each corner's rail
                 lines.append(f"v{clock.name}p {clock.name}p_src vcc "
                              + pulse(-0.3, 0, clock.delay, clock.edge_2080, period))
                 lines.append(f"v{clock.name}n {clock.name}n_src vcc "
@@ -97,7 +97,9 @@ class Lane:
         lines = ["* logic through d_cosim, bridges and kit buffers",
                  f"xlogic wclk hclk {data} {en} {duty} tail_en clk_en vdd_logic 0 logic_front",
                  "* bias, iref through a real source impedance",
-                 *self.iref_source("vdd_bias"),
+                 "iiref vdd_bias iref_src 100u",
+                 "riref iref_src iref 1k",
+                 "rirefpar vdd_bias iref_src 1meg",
                  "xbias iref bias_ok " + " ".join(f"ib_ls{k}" for k in range(8))
                  + " ib_mux4e ib_mux4o ib_mux2 ib_ckbuf ib_drv ib_det vdd_bias vcc_bias 0 bias",
                  "* reference diode of the duty detector, which is not built yet",
@@ -120,10 +122,6 @@ class Lane:
             "xreceiver farp farn receiver",
         ]
         return lines
-
-    @staticmethod
-    def iref_source(rail):
-        return [f"iiref {rail} iref_src 100u", "riref iref_src iref 1k", f"rirefpar {rail} iref_src 1meg"]
 
     def deck(self, header, netlist):
         root = str(ROOT)
