@@ -4,6 +4,28 @@ Design notes
 Each failure met while the lane was designed, with its cause and the fix. Figures are from the
 schematic unless a note says otherwise.
 
+Simulation budget
+-----------------
+
+CI may run on a machine with 2 cores and has 120 minutes, so ``.ci/run`` is held under 150 CPU
+minutes in all and prints its total at the end. The table gives each bench of ``signoff run`` with
+the points that its rows name (a row with ``at = {temp = ...}`` runs at a point of its own) and the
+reruns of the planted faults, which repeat their row at every corner.
+
+=========== ======================================== ================== ==================================
+Bench       Points                                   CPU min a point    Measured in
+=========== ======================================== ================== ==================================
+lane        tt, ss, ss at -20 C, ff                  40 to 49           the first lane's landing run
+                                                     (57 to 68)         (a clean-clone run of it)
+driver      tt, ss, ss at -20 C, ff, and three        not yet measured
+            reruns for the load-switch fault
+channel     one, no corners                          0.3                the channel bench
+=========== ======================================== ================== ==================================
+
+That lane alone comes to 160 to 270 CPU minutes, so the first lane cannot land in this budget. The
+target for each lane point is 25 CPU minutes with its block runs and model, and 2 CPU minutes for
+the block runs of the model at a corner.
+
 Channel
 -------
 

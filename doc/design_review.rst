@@ -4,7 +4,8 @@ Design review of the plan
 The lane's plan was read before any design work by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked concrete cases through it by hand, without simulation,
 and each fault below was shown with its failing case. The plan was fixed before the blocks were
-designed. A second reading of the plan later gave cases S1 to S4.
+designed. A second reading of the plan later gave cases S1 to S4, and a reading of the steps that
+follow the first lane, with the built project in hand, gave cases T1 to T5.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +119,45 @@ designed. A second reading of the plan later gave cases S1 to S4.
      - A configuration of kind analog for the drawn driver, with the driver's rows, and driver and lane
        benches that read its extracted netlist and fail without it.
      - not built yet (the driver is not drawn yet)
+   * - T1
+     - A row of the slow corner at both temperatures simulates 105 C twice beside the corner's own
+       point, so the lane, driver and wake benches run at five points, and with the 1 us
+       pseudo-transient operating point and block runs repeated in every script CI comes to well over
+       150 CPU minutes against 120 minutes on 2 cores.
+     - breaks CI
+     - Each such row is split into the corner's own 105 C point and a twin named _cold at -20 C, so
+       each bench runs at four points. Lane points are held to 25 CPU minutes with block runs of at
+       most 2, duty mismatch is read from the pad's crossings in a short run, and the design notes
+       keep a table of bench, points and CPU minutes.
+     - .ci/run prints its total CPU minutes, and each lane point prints its CPU seconds
+   * - T2
+     - Once the driver is drawn every bench simulates its extracted netlist, which a patch to the
+       driver's schematic does not touch, so the planted load-switch fault is no longer caught.
+     - breaks CI
+     - The load-switch slip moves into the layout script as the layout fault, and a new circuit fault
+       goes into a block that stays schematic.
+     - not built yet (the driver is not drawn yet)
+   * - T3
+     - The extracted driver is flat (xleg0/fp becomes xleg0_fp), and probes in a command's own deck
+       are not renamed, so every driver row would fail with no such vector.
+     - blocks the driver rows
+     - The driver bench finds its probes under the flat names, with a test on a small flat netlist.
+       Each side of a leg pair is drawn as one device.
+     - not built yet (the driver is not drawn yet)
+   * - T4
+     - A crossed preamp output inverts every decision but leaves the trip point, so no row sees it,
+       and a training time read at the end of a run that timed out passes at 17 us.
+     - breaks CI and hides a sign slip
+     - The detector's block run drives its input either side of the trip point and hands the
+       decision's sign to the model. training_us is the run length (at least 40 us) when ready is
+       never reached.
+     - model bench at every corner with the planted crossed-preamp fault; logic bench case where
+       calibration can't succeed
+   * - T5
+     - d_cosim holds its outputs at 0 through the operating point and the lane's front inverts them,
+       so a wake bench built on the lane deck would start running with tails on, and read a settling
+       time near 0.
+     - a row passes falsely (wake_settle)
+     - The wake bench drives tail_en and clk_en low at its operating point and fails if any gated
+       block draws more than 1% of its running current at time 0.
+     - not built yet (wake bench)
