@@ -1,29 +1,63 @@
-# lissom-slew: make lane [CORNER=tt], make driver RATE=10G|5G EN=xxxxx, make check
+# lissom-slew: make lane [CORNER=tt], make driver RATE=10G|5G EN=xxxxx, make logic, make check
 CORNER ?= tt
 RATE ?= 10G
 EN ?=
+BLOCK ?= bias
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: lane driver check test signoff logic deps codes channel-plot clean
+.PHONY: lane driver codes duty detector detector-phase model model-params logic logic-image
+.PHONY: training-plot retime block check test signoff deps channel-plot clean
 
 deps: build/.deps
-build/.deps:
+build/.deps: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
-logic: deps
+# d_cosim image of the logic front, loaded by the transistor lane
+logic-image: build/logic/logic_front.vvp
+build/logic/logic_front.vvp: tools/build_logic.sh rtl/logic_front.sv rtl/lane_ctrl.sv rtl/ser2.sv
 	bash tools/build_logic.sh
 
-lane: logic
+# transistor benches, one corner at a time through signoff sim
+lane: deps logic-image
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-driver: logic
-	$(PYTHON) benches/driver.py --corner $(CORNER) $(if $(RATE),--rate $(RATE)) $(if $(EN),--en $(EN))
+driver: deps
+	DRIVER_RATE=$(RATE) DRIVER_EN=$(EN) signoff sim signoff/lane.toml driver --corner $(CORNER)
 
-codes: logic
-	$(PYTHON) benches/driver.py --corner tt --sweep
+codes: deps
+	DRIVER_SWEEP=1 signoff sim signoff/lane.toml driver --corner tt
+
+duty: deps
+	signoff sim signoff/lane.toml duty --corner ss
+
+detector: deps
+	signoff sim signoff/lane.toml detector --corner tt
+
+detector-phase: deps
+	DETECTOR_PHASE_SWEEP=1 signoff sim signoff/lane.toml detector --corner tt --samples 1
+
+model: deps
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+model-params: deps
+	MODEL_PARAMS_OUT=$(CURDIR)/tests/cases/model_params_tt.txt signoff sim signoff/lane.toml model --corner tt
+
+retime: deps
+	signoff sim signoff/lane.toml retime --corner $(CORNER)
+
+block:
+	bash tools/blocksim.sh $(BLOCK) $(CORNER)
+
+# logic: the self-checking bench around the model and the reset test
+logic: deps
+	$(PYTHON) benches/logic.py
+
+training-plot: deps
+	$(PYTHON) benches/logic.py --rundir build/logic_bench
+	$(PYTHON) tools/plot_training.py build/logic_bench/training_trace.txt doc/training_trace.png
 
 channel-plot: deps
 	$(PYTHON) channel/plot.py doc/channel.png
@@ -31,7 +65,7 @@ channel-plot: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: deps logic-image
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

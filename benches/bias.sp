@@ -2,7 +2,7 @@
 * cells: bias
 
 * rails, vdd ramps up in the start-up run
-vdd vdd 0 dc {vdd} pwl 0 0 100n {vdd}
+vdd vdd 0 dc {vdd} pwl 0 0 10n {vdd}
 vcc vcc 0 {vcc}
 
 * iref from a current source with 1 Mohm across it
@@ -50,6 +50,9 @@ xdiode_mux2 load_mux2 load_mux2 0 0 npn13G2 Nx=1
 xdiode_ckbuf load_ckbuf load_ckbuf 0 0 npn13G2 Nx=1
 xdiode_drv load_drv load_drv 0 0 npn13G2 Nx=1
 
+* pull-up on the mirror gate, for the bias_ok threshold
+ipush vdd xdut.pgate dc 0
+
 * ib_det also takes the node sweep, through vshift in series with its diode
 vsense_det ib_det load_det 0
 vshift load_det diode_det 0
@@ -91,15 +94,26 @@ echo "i_det_at_095 = $&current_at_095"
 echo "i_det_at_050 = $&current_at_050"
 echo "node_change = $&node_change"
 
-* start-up with iref present, vdd ramping in 100 ns
-tran 1n 3u
-meas tran rail find v(vdd) at=2.9u > /dev/null
+* bias_ok threshold, output current where bias_ok falls as the mirror gate is pulled up
+dc ipush 0 1m 1u
+let ok_half = v(vdd)[0] / 2
+let current_full = i(vsense_det)[0]
+meas dc ok_current find i(vsense_det) when v(bias_ok)=$&ok_half fall=1 > /dev/null
+let ok_fraction = ok_current / current_full
+echo "bias_ok_fraction = $&ok_fraction"
+
+* start-up with iref present, vdd ramping in 10 ns
+tran 0.1n 400n
+meas tran rail find v(vdd) at=390n > /dev/null
 let half = rail / 2
-meas tran current_final find i(vsense_det) at=2.9u > /dev/null
+meas tran current_final find i(vsense_det) at=390n > /dev/null
 let current_90 = 0.9 * current_final
 meas tran settle_time when i(vsense_det)=$&current_90 rise=1 > /dev/null
-meas tran ok_time when v(bias_ok)=$&half rise=1 > /dev/null
+let settle_error = abs(i(vsense_det) / current_final - 1)
+meas tran settle_time_01pct when settle_error=1e-3 fall=last > /dev/null
+meas tran ok_time when v(bias_ok)=$&half rise=last > /dev/null
 echo "settle_time = $&settle_time"
+echo "settle_time_01pct = $&settle_time_01pct"
 echo "bias_ok_time = $&ok_time"
 
 * iref missing

@@ -1,5 +1,5 @@
 * cmos_mux4 block bench
-* cells: cmos_mux4
+* cells: cmos_mux4 cmos_clock_gate
 
 .include sg13g2_stdcell.spice
 * found on the sourcepath that the kit's .spiceinit sets
@@ -15,8 +15,9 @@
 .csparam sample_offset={sample_offset}
 .csparam hclk_first={hclk_first}
 
-* supplies, the DUT on its own source so its current can be read
+* supplies, the DUT and the clock gate each on its own source so their currents can be read
 vdut vdd_dut 0 {vdd}
+vgate vdd_gate 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * clocks, 0 to vdd with 60 ps 20-80 % edges through 50 ohm
@@ -88,7 +89,14 @@ xbuf2 d2 src2 vdd_bench 0 sg13g2_buf_1
 xbuf3 d3 src3 vdd_bench 0 sg13g2_buf_1
 xbufen clk_en srcen vdd_bench 0 sg13g2_buf_1
 
-xdut d0 d1 d2 d3 hclk c625 clk_en q vdd_dut 0 cmos_mux4
+xgate hclk c625 clk_en gh ghb gc gcb vdd_gate 0 cmos_clock_gate
+xdut d0 d1 d2 d3 gh ghb gc gcb q vdd_dut 0 cmos_mux4
+
+* the clock inputs and route of the seven other lanes, about 15 fF a phase each
+cothers_gh gh 0 105f
+cothers_ghb ghb 0 105f
+cothers_gc gc 0 105f
+cothers_gcb gcb 0 105f
 
 * level shifter stand-in, its route and input (15 fF) and one kit buffer for its CMOS gate
 cload q 0 15f
@@ -171,6 +179,46 @@ meas tran launch trig v(hclk) val=$&mid rise=1 td=$&t5 targ v(d0) val=$&mid rise
 let d_after_hclk_ps = launch*1e12
 echo "d_after_hclk_ps = $&d_after_hclk_ps"
 
+* gated clocks, hclk to gh and the skew of each phase pair at both edges
+let t12 = hclk_first + 12*3.2n - 0.5n
+let t13 = hclk_first + 12*3.2n + 1.1n
+meas tran gate_delay trig v(hclk) val=$&mid rise=1 td=$&t12 targ v(gh) val=$&mid rise=1 td=$&t12
+meas tran skew_h_rise trig v(gh) val=$&mid rise=1 td=$&t12 targ v(ghb) val=$&mid fall=1 td=$&t12
+meas tran skew_h_fall trig v(gh) val=$&mid fall=1 td=$&t13 targ v(ghb) val=$&mid rise=1 td=$&t13
+meas tran skew_c_rise trig v(gc) val=$&mid rise=1 td=$&t12 targ v(gcb) val=$&mid fall=1 td=$&t12
+meas tran skew_c_fall trig v(gc) val=$&mid fall=1 td=$&t12 targ v(gcb) val=$&mid rise=1 td=$&t12
+let hclk_to_gh_ps = gate_delay*1e12
+let skew_max = abs(skew_h_rise)
+let skew_max = (skew_max + abs(skew_h_fall) + abs(skew_max - abs(skew_h_fall))) / 2
+let skew_max = (skew_max + abs(skew_c_rise) + abs(skew_max - abs(skew_c_rise))) / 2
+let skew_max = (skew_max + abs(skew_c_fall) + abs(skew_max - abs(skew_c_fall))) / 2
+let gated_clock_skew_ps = skew_max*1e12
+echo "hclk_to_gh_ps = $&hclk_to_gh_ps"
+echo "gated_clock_skew_ps = $&gated_clock_skew_ps"
+
+* second stage, data window around its capture edge. The first stage's even output moves 1 to 0
+* at the gh edge that starts B of cycle 8 and back to 1 at the next, where A of cycle 9 starts,
+* and gc rises between them.
+let edge1 = hclk_first + 10*3.2n
+let edge1_late = edge1 + 1.3n
+meas tran window_setup trig v(xdut.even) val=$&mid cross=1 td=$&edge1 targ v(gc) val=$&mid rise=1 td=$&edge1
+meas tran window_hold trig v(gc) val=$&mid rise=1 td=$&edge1 targ v(xdut.even) val=$&mid cross=1 td=$&edge1_late
+let second_stage_setup_ps = window_setup*1e12
+let second_stage_hold_ps = window_hold*1e12
+echo "second_stage_setup_ps = $&second_stage_setup_ps"
+echo "second_stage_hold_ps = $&second_stage_hold_ps"
+
+* first stage, data launch to the capture edge of the next cycle and from the capture edge of the
+* same cycle, at the d0 rise of cycle 2
+let t14 = hclk_first + 2*3.2n - 0.5n
+let t15 = hclk_first + 3*3.2n - 0.5n
+meas tran first_setup trig v(d0) val=$&mid rise=1 td=$&t14 targ v(gh) val=$&mid rise=1 td=$&t15
+meas tran first_hold trig v(gh) val=$&mid rise=1 td=$&t14 targ v(d0) val=$&mid rise=1 td=$&t14
+let first_stage_setup_ps = first_setup*1e12
+let first_stage_hold_ps = first_hold*1e12
+echo "first_stage_setup_ps = $&first_stage_setup_ps"
+echo "first_stage_hold_ps = $&first_stage_hold_ps"
+
 * supply current, busy words (cycles 14 to 19) and clk_en low (cycles 22 to 24)
 let t6 = hclk_first + 14*3.2n
 let t7 = hclk_first + 20*3.2n
@@ -178,10 +226,13 @@ let t8 = hclk_first + 22*3.2n
 let t9 = hclk_first + 25*3.2n
 meas tran busy avg i(vdut) from=$&t6 to=$&t7
 meas tran idle avg i(vdut) from=$&t8 to=$&t9
+meas tran gate_busy avg i(vgate) from=$&t6 to=$&t7
 let ivdd_busy_ua = -busy*1e6
 let ivdd_idle_ua = -idle*1e6
+let ivdd_gate_ua = -gate_busy*1e6
 echo "ivdd_busy_ua = $&ivdd_busy_ua"
 echo "ivdd_idle_ua = $&ivdd_idle_ua"
+echo "ivdd_gate_ua = $&ivdd_gate_ua"
 
 * q must hold while clk_en is low
 let t10 = hclk_first + 21*3.2n

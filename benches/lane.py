@@ -11,12 +11,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import lanedeck  # noqa: E402
+from benches import lanedeck, modelflow  # noqa: E402
 from tools import eye, prbs, spice, waves  # noqa: E402
 
-UI = 100e-12
-WORDS = 3
-SKIP_BITS = 10
+UI = lanedeck.UI
+BITS = 127
 
 
 def cpu_seconds():
@@ -29,7 +28,7 @@ def measure(rundir, setup):
     far = columns["far"]
 
     # bit phase and alignment
-    start = setup.first_bit_estimate + SKIP_BITS * UI
+    start = setup.first_compared
     stop = t[-1] - 2 * UI
     count = int((stop - start) / UI)
     if count < 16:
@@ -76,7 +75,7 @@ def energy(rundir, setup):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--words", type=int, default=WORDS)
+    parser.add_argument("--bits", type=int, default=BITS, help="bits to compare")
     args = parser.parse_args()
 
     try:
@@ -88,18 +87,39 @@ def main():
     except KeyError as missing:
         sys.exit(f"lane: {missing} is not set; run it through signoff sim or signoff run")
 
-    setup = lanedeck.Lane(words=args.words, vdd=vdd, vcc=vcc)
+    # codes that the logic finds on the model at this corner, and the model's eye
+    before = cpu_seconds()
+    try:
+        model = modelflow.flow(header, netlist, rundir / "model")
+    except Exception as error:
+        sys.exit(f"lane: the model flow failed: {error}")
+    model_seconds = cpu_seconds() - before
+    duty = int(model["duty_code"])
+
+    setup = lanedeck.Lane(bits=args.bits, vdd=vdd, vcc=vcc, duty=duty)
     deck = setup.deck(header, netlist)
     before = cpu_seconds()
     spice.run(deck, rundir, name="lane")
     seconds = cpu_seconds() - before
 
     figures = {"bits_simulated": setup.bits_simulated, "cpu_seconds": seconds,
-               "cpu_seconds_per_bit": seconds / setup.bits_simulated}
+               "cpu_seconds_per_bit": seconds / setup.bits_simulated,
+               "model_cpu_seconds": model_seconds, "point_cpu_seconds": model_seconds + seconds,
+               "duty_code": duty}
     figures.update(measure(rundir, setup))
     figures.update(energy(rundir, setup))
+    figures["model_eye_height_mv"] = model["eye_height_mv"]
+    figures["model_eye_width_ui"] = model["eye_width_ui"]
+    figures["model_error_pct"] = model_error_pct(model["eye_height_mv"], figures["eye_height_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def model_error_pct(model_mv, transistor_mv):
+    """The model's eye height against the transistors', relative to the transistors', in %."""
+    if not transistor_mv > 0:
+        raise ValueError(f"the transistor eye is closed ({transistor_mv} mV), so no agreement can be given")
+    return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
 if __name__ == "__main__":

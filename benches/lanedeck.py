@@ -1,4 +1,5 @@
 """The transistor lane deck: bench clocks, supplies, every block, the pads and the channel."""
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -6,10 +7,10 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 F5G = 5e9
-WORD_PERIOD = 6.4e-9
+UI = 100e-12
 
 # Starting guesses of the reference nodes for the operating point, from a tt run
-NODESET = {"iref": 0.68, "xbias.pgate": 0.745, **{f"ib_ls{k}": 0.57 for k in range(8)},
+NODESET = {"iref": 0.69, "xbias.pgate": 0.745, **{f"ib_ls{k}": 0.57 for k in range(8)},
            "ib_mux4e": 0.84, "ib_mux4o": 0.84, "ib_mux2": 0.84, "ib_ckbuf": 0.49, "ib_drv": 0.67,
            "ib_det": 0.79}
 
@@ -21,45 +22,106 @@ class Clock:
     kind: str            # cmos or cml
     edge_2080: float     # s
     delay: float         # rising edge after the reference's, s
+    high: float = 0.5    # share of the period spent high
 
 
-# Phases centred at tt and kept at every corner.
+# Phases centred at tt and kept at every corner. c5g is high for 45% of its period, the duty
+# bench's clock, so the lane runs with the duty code that the logic found on the model.
 CLOCKS = [
     Clock("wclk", 32, "cmos", 60e-12, 0.0),
     Clock("hclk", 16, "cmos", 60e-12, 0.0),
     Clock("c625", 8, "cmos", 60e-12, 1.07e-9),
     Clock("c1g25", 4, "cml", 30e-12, 373e-12),
     Clock("c2g5", 2, "cml", 30e-12, 218e-12),
-    Clock("c5g", 1, "cml", 25e-12, 120e-12),
+    Clock("c5g", 1, "cml", 25e-12, 120e-12, high=0.45),
 ]
 
 
-def pulse(low, high, delay, edge_2080, period):
-    ramp = edge_2080 / 0.6
-    width = period / 2 - ramp
-    return f"pulse({low} {high} {delay:.4e} {ramp:.4e} {ramp:.4e} {width:.4e} {period:.4e})"
+def shape_terms(gain, high):
+    """Offset, centre and half-swing of tanh(gain (sin - offset)) for a clock high for the share
+    HIGH of its period once the swing is taken to -1 and 1."""
+    crossing = math.sin(math.pi * (0.5 - high))
+    offset = crossing
+    for _ in range(50):
+        top, bottom = math.tanh(gain * (1 - offset)), math.tanh(gain * (-1 - offset))
+        centre, half = (top + bottom) / 2, (top - bottom) / 2
+        offset = crossing - math.atanh(centre) / gain
+    return offset, centre, half
+
+
+def rise_time(gain, frequency, high=0.5):
+    """20-80% rise of the normalised tanh(gain (sin - offset)) at this frequency."""
+    offset, centre, half = shape_terms(gain, high)
+    points = []
+    for level in (-0.6, 0.6):
+        sine = offset + math.atanh(centre + level * half) / gain
+        points.append(math.asin(max(-1.0, min(1.0, sine))))
+    return (points[1] - points[0]) / (2 * math.pi * frequency)
+
+
+def edge_gain(edge_2080, frequency, high=0.5):
+    """Gain g for which the normalised tanh(g (sin(2 pi f t) - offset)) takes edge_2080 from 20% to
+    80%."""
+    if edge_2080 >= 0.99 * math.asin(0.6) / (math.pi * frequency):
+        raise ValueError(f"a {edge_2080:.3g} s edge is as slow as a sine at {frequency:.4g} Hz")
+    low, top = 0.01, 100.0
+    for _ in range(60):
+        gain = (low + top) / 2
+        if rise_time(gain, frequency, high) > edge_2080:
+            low = gain
+        else:
+            top = gain
+    return gain
+
+
+def clock_shape(clock):
+    """From -1 to 1, rising through 0 where a linear edge of the same 20-80% time would be
+    half-way, and with no corners, so that the clocks set no breakpoints. A clock that is high for
+    less than half its period keeps its rising crossing and falls early."""
+    if not 0.2 <= clock.high <= 0.8:
+        raise ValueError(f"clock {clock.name}: a high share of {clock.high} is outside 0.2 to 0.8")
+    frequency = F5G / clock.divide
+    omega = 2 * math.pi * frequency
+    gain = edge_gain(clock.edge_2080, frequency, clock.high)
+    offset, centre, half = shape_terms(gain, clock.high)
+    shift = math.asin(math.sin(math.pi * (0.5 - clock.high))) / omega
+    crossing = clock.delay + clock.edge_2080 / 0.6 / 2 - shift
+    return (f"(tanh({gain:.6f}*(sin({omega:.8e}*(time-{crossing:.6e}))-({offset:.8f})))-({centre:.8f}))"
+            f"/{half:.8f}")
 
 
 @dataclass
 class Lane:
-    words: int
+    bits: int
     vdd: float
     vcc: float
+    duty: int = 0
     clocks: list = field(default_factory=lambda: list(CLOCKS))
-    first_bit_estimate: float = 23e-9
+    # bit 0 of the first word at the far end, and the bits left out after it. The first 1 of PRBS7
+    # (bit 6) ends a run of about 160 zeros that fills the pipeline, which a running lane never
+    # sends. The channel's pulse response lasts about 4 ns and the npn13G2 self-heating about 5, so
+    # comparing starts 4.9 ns after bit 0: from bit 9 the eye was 10% lower (273 against 300 mV at
+    # tt, 219 against 245 mV at ss).
+    first_bit_estimate: float = 15.9e-9
+    skip_bits: int = 49
+
+    @property
+    def first_compared(self):
+        return self.first_bit_estimate + self.skip_bits * UI
 
     @property
     def stop(self):
-        return self.first_bit_estimate + self.words * WORD_PERIOD
+        # two UI for the last sampling phase and half a UI against rounding
+        return self.first_compared + (self.bits + 2.5) * UI
 
     @property
     def bits_simulated(self):
-        return int(round(self.stop / 100e-12))
+        return int(round(self.stop / UI))
 
     @property
     def supplies(self):
         rails = []
-        for block in ["bias", "mux4cmos", "shifter", "mux4cml", "mux2", "clockbuf", "driver"]:
+        for block in ["bias", "mux4cmos", "shifter", "mux4cml", "mux2", "clockbuf", "driver", "detector"]:
             rails.append((block, "vdd", self.vdd))
             if block != "mux4cmos":
                 rails.append((block, "vcc", self.vcc))
@@ -68,17 +130,14 @@ class Lane:
     def clock_sources(self):
         lines = ["* bench clocks, each through 50 ohm"]
         for clock in self.clocks:
-            period = clock.divide / F5G
+            shape = clock_shape(clock)
             if clock.kind == "cmos":
-                lines.append(f"v{clock.name} {clock.name}_src 0 "
-                             + pulse(0, "{vdd}", clock.delay, clock.edge_2080, period))
+                lines.append(f"b{clock.name} {clock.name}_src 0 v={{vdd}}/2*(1+{shape})")
                 lines.append(f"r{clock.name} {clock.name}_src {clock.name} 50")
             else:
                 # CML clocks sit on vcc, so they follow each corner's rail
-                lines.append(f"v{clock.name}p {clock.name}p_src vcc "
-                             + pulse(-0.3, 0, clock.delay, clock.edge_2080, period))
-                lines.append(f"v{clock.name}n {clock.name}n_src vcc "
-                             + pulse(0, -0.3, clock.delay, clock.edge_2080, period))
+                lines.append(f"b{clock.name}p {clock.name}p_src vcc v=-0.15+0.15*{shape}")
+                lines.append(f"b{clock.name}n {clock.name}n_src vcc v=-0.15-0.15*{shape}")
                 lines.append(f"r{clock.name}p {clock.name}p_src {clock.name}p 50")
                 lines.append(f"r{clock.name}n {clock.name}n_src {clock.name}n 50")
         return lines
@@ -95,18 +154,19 @@ class Lane:
         en = " ".join(f"en{i}" for i in range(5))
         duty = " ".join(f"duty{i}" for i in range(7))
         lines = ["* logic through d_cosim, bridges and kit buffers",
-                 f"xlogic wclk hclk {data} {en} {duty} tail_en clk_en vdd_logic 0 logic_front",
+                 f"xlogic wclk hclk bias_ok up {data} {en} {duty} tail_en clk_en vdd_logic 0 logic_front",
                  "* bias, iref through a real source impedance",
                  "iiref vdd_bias iref_src 100u",
                  "riref iref_src iref 1k",
                  "rirefpar vdd_bias iref_src 1meg",
                  "xbias iref bias_ok " + " ".join(f"ib_ls{k}" for k in range(8))
                  + " ib_mux4e ib_mux4o ib_mux2 ib_ckbuf ib_drv ib_det vdd_bias vcc_bias 0 bias",
-                 "* reference diode of the duty detector, which is not built yet",
-                 "xdetref ib_det ib_det 0 0 npn13G2 Nx=1"]
+                 "* duty detector on the pads, its decision to the logic",
+                 "xdetector padp padn wclk ib_det up vcc_detector vdd_detector 0 duty_detector"]
+        lines.append("xclockgate hclk c625 clk_en gh ghb gc gcb vdd_mux4cmos 0 cmos_clock_gate")
         for k in range(8):
             inputs = " ".join(f"d{k + 8 * j}" for j in range(4))
-            lines.append(f"xmux4cmos{k} {inputs} hclk c625 clk_en lane{k} vdd_mux4cmos 0 cmos_mux4")
+            lines.append(f"xmux4cmos{k} {inputs} gh ghb gc gcb lane{k} vdd_mux4cmos 0 cmos_mux4")
             lines.append(f"xshift{k} lane{k} ib_ls{k} tail_en lane{k}p lane{k}n "
                          f"vdd_shifter vcc_shifter 0 level_shifter")
         for name, lanes in (("e", (0, 2, 4, 6)), ("o", (1, 3, 5, 7))):
@@ -125,7 +185,10 @@ class Lane:
 
     def deck(self, header, netlist):
         root = str(ROOT)
+        if not -64 <= self.duty <= 63:
+            raise ValueError(f"duty code {self.duty} is outside -64 to 63")
         front = (ROOT / "benches/logic_front.sp").read_text().replace("$ROOT", root)
+        front = front.replace("$PLUSARGS", f'"+duty={self.duty}"')
         lines = [
             "* lissom-slew transistor lane",
             f".include {header}",
@@ -145,10 +208,16 @@ class Lane:
             ".options method=gear reltol=1e-3",
             ".control",
             "set num_threads=1",
+            # ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the
+            # logic's bridges), which the analog blocks don't need.
+            "set xtrtol=7",
             # Newton, gmin and source stepping all fail on the whole lane, so the operating point comes
-            # from the pseudo-transient alone, long enough for the bias mirror (about 250 ns).
-            "optran 0 0 0 0.2n 1u 0",
-            f"tran 1p {self.stop:.4e} 0 4p",
+            # from the pseudo-transient alone. It must outlast the clock buffer's cascode gate, whose
+            # 5.4 pF charges through 48 kohm in about 400 ns. The bias settles in 80 ns.
+            "optran 0 0 0 0.5n 500n 0",
+            # Gear damps the channel's upper band at each step. A 10 ps limit took 22% off the far-end
+            # eye height, and 5 ps keeps the loss under 2%.
+            f"tran 1p {self.stop:.4e} 0 5p",
             *measures,
             "wrdata far.txt v(farp)-v(farn) v(padp)-v(padn)",
             ".endc",

@@ -2,15 +2,15 @@
 * $ROOT stands for the project root and is replaced by the lane script. The deck must include the
 * kit's standard-cell netlist (sg13g2_stdcell.spice) and set the parameter vdd, which the bridges use.
 
-.subckt logic_front wclk hclk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
+.subckt logic_front wclk hclk bias_ok up d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 + d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 en0 en1 en2 en3 en4 duty0 duty1 duty2 duty3 duty4
 + duty5 duty6 tail_en clk_en vdd gnd
 
-* clocks in
-aclocks [wclk hclk] [wclk_dig hclk_dig] logic_front_sense
+* clocks, bias_ok and the detector's decision in
+aclocks [wclk hclk bias_ok up] [wclk_dig hclk_dig bias_ok_dig up_dig] logic_front_sense
 
 * lane_ctrl and ser2
-alogic [wclk_dig hclk_dig] [ d31_n_dig d30_n_dig d29_n_dig d28_n_dig d27_n_dig d26_n_dig d25_n_dig
+alogic [wclk_dig hclk_dig bias_ok_dig up_dig] [ d31_n_dig d30_n_dig d29_n_dig d28_n_dig d27_n_dig d26_n_dig d25_n_dig
 + d24_n_dig d23_n_dig d22_n_dig d21_n_dig d20_n_dig d19_n_dig d18_n_dig d17_n_dig d16_n_dig
 + d15_n_dig d14_n_dig d13_n_dig d12_n_dig d11_n_dig d10_n_dig d9_n_dig d8_n_dig d7_n_dig d6_n_dig
 + d5_n_dig d4_n_dig d3_n_dig d2_n_dig d1_n_dig d0_n_dig en4_n_dig en3_n_dig en2_n_dig en1_n_dig
@@ -134,8 +134,8 @@ cw_clk_en clk_en gnd 20f
 * 182 ps falling, from a 60 ps clock through 50 ohm), and the output bridges ramp like its Q.
 .model logic_front_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model logic_front_rtl d_cosim simulation="ivlng" delay=190p
-+ sim_args=["$ROOT/build/logic/logic_front.vvp"]
-* For 5 Gb/s, add "+rate=1" to sim_args.
++ sim_args=["$ROOT/build/logic/logic_front.vvp" $PLUSARGS]
+* The lane script puts its plusargs in place of the token after the image, such as "+duty=44".
 .model logic_front_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=33p t_fall=33p
 .ends logic_front

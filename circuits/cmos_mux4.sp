@@ -5,13 +5,6 @@ xn y a gnd gnd sg13_lv_nmos w={wn} l=0.13u
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
-.subckt cmos_mux4_nand a b y vdd gnd wn=0.6u wp=0.6u
-xna y a mid gnd sg13_lv_nmos w={wn} l=0.13u
-xnb mid b gnd gnd sg13_lv_nmos w={wn} l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-.ends
-
 * Clocked inverter, drives y while ck is high
 .subckt cmos_mux4_tinv a ck ckb y vdd gnd wn=0.3u wp=0.6u
 xn1 n1 a gnd gnd sg13_lv_nmos w={wn} l=0.13u
@@ -26,14 +19,21 @@ xp2 y ckb p1 vdd sg13_lv_pmos w={wp} l=0.13u
 * twice the keeper, so it overrides it at ss
 xin d ck ckb qb vdd gnd cmos_mux4_tinv wn=0.3u wp=0.5u
 
-* keeper, holds state while clk_en is low
+* keeper, holds state while the clocks are gated
 xfb qb sense vdd gnd cmos_mux4_inv wn=0.15u wp=0.15u
 xkeep sense ckb ck qb vdd gnd cmos_mux4_tinv wn=0.15u wp=0.15u
 .ends
 
-* Rising-edge flip-flop, non-inverting
+* The same latch without a keeper. Each one is transparent while the gated clock is low, where
+* the clock gate parks it, so none has to hold a level through idle. While running, it holds for
+* half a clock period at most.
+.subckt cmos_mux4_dynamic_latch d ck ckb qb vdd gnd
+xin d ck ckb qb vdd gnd cmos_mux4_tinv wn=0.3u wp=0.5u
+.ends
+
+* Rising-edge flip-flop, non-inverting. The slave holds through idle, so it keeps its keeper.
 .subckt cmos_mux4_dff d ck ckb q vdd gnd
-xmaster d ckb ck mb vdd gnd cmos_mux4_latch
+xmaster d ckb ck mb vdd gnd cmos_mux4_dynamic_latch
 xslave mb ck ckb q vdd gnd cmos_mux4_latch
 .ends
 
@@ -47,7 +47,7 @@ xrega a ck ckb qa vdd gnd cmos_mux4_dff
 * one flip-flop input, small
 xinvb b bi vdd gnd cmos_mux4_inv wn=0.3u wp=0.5u
 xregb bi ck ckb qbi vdd gnd cmos_mux4_dff
-xholdb qbi ckb ck qb vdd gnd cmos_mux4_latch
+xholdb qbi ckb ck qb vdd gnd cmos_mux4_dynamic_latch
 
 * selector
 xsela qa ckb ck sel vdd gnd cmos_mux4_tinv wn={wsel} wp={2*wsel}
@@ -57,36 +57,11 @@ cw_sel sel gnd 1f
 xout sel y vdd gnd cmos_mux4_inv wn={wout} wp={2*wout}
 .ends
 
-* Clock gate. clk_en is latched while the clock is low, so a change of clk_en never cuts a pulse.
-* The true phase goes through an always-on transmission gate where the complement has an
-* inverter, so both phases reach their drivers together. A plain NAND and inverter left them
-* 60 ps apart, and the selector then moved q at one phase or the other with the data.
-.subckt cmos_mux4_icg clk en gck gckb vdd gnd
-* latch clock only
-xclkb clk clkb vdd gnd cmos_mux4_inv wn=0.3u wp=0.6u
-xhold en clkb clk enb vdd gnd cmos_mux4_latch
-* moves only with clk_en
-xenl enb enl vdd gnd cmos_mux4_inv wn=0.15u wp=0.3u
-* drives the split stage and the pass gate
-xgate clk enl gated vdd gnd cmos_mux4_nand wn=1u wp=1u
+* gh and gc are hclk and c625 after the shared clock gate (cmos_clock_gate), ghb and gcb their
+* complements. They stop low while clk_en is low.
+.subckt cmos_mux4 d0 d1 d2 d3 gh ghb gc gcb q vdd gnd
 
-* phase split, pass gate sized as the inverter (skew within 15 ps at every corner)
-xsplit gated split vdd gnd cmos_mux4_inv wn=0.4u wp=0.8u
-xpassn gated vdd pass gnd sg13_lv_nmos w=0.4u l=0.13u
-xpassp gated gnd pass vdd sg13_lv_pmos w=0.8u l=0.13u
-
-* about 20 fF of clock gates and wire on each phase
-xdrive pass gck vdd gnd cmos_mux4_inv wn=0.8u wp=1.6u
-xdriveb split gckb vdd gnd cmos_mux4_inv wn=0.8u wp=1.6u
-.ends
-
-.subckt cmos_mux4 d0 d1 d2 d3 hclk c625 clk_en q vdd gnd
-
-* clock gates
-xgateh hclk clk_en gh ghb vdd gnd cmos_mux4_icg
-xgatec c625 clk_en gc gcb vdd gnd cmos_mux4_icg
-
-* wire load estimate
+* wire load estimate, this lane's branch of the clock route
 cw_gh gh gnd 6f
 cw_ghb ghb gnd 6f
 cw_gc gc gnd 6f

@@ -31,16 +31,68 @@ Ports
 Block            Ports, in order
 ================ ===========================================================================================
 bias             iref bias_ok ib_ls0 .. ib_ls7 ib_mux4e ib_mux4o ib_mux2 ib_ckbuf ib_drv ib_det vdd vcc gnd
-cmos_mux4        d0 d1 d2 d3 hclk c625 clk_en q vdd gnd
+cmos_clock_gate  hclk c625 clk_en gh ghb gc gcb vdd gnd
+cmos_mux4        d0 d1 d2 d3 gh ghb gc gcb q vdd gnd
 level_shifter    d ib tail_en qp qn vdd vcc gnd
 cml_mux4         d0p d0n d1p d1n d2p d2n d3p d3n c1g25p c1g25n c2g5p c2g5n ib tail_en qp qn vcc vdd gnd
 cml_mux2         ep en op on ckp ckn ib tail_en qp qn vcc vdd gnd
 clock_buffer     cp cn duty0 .. duty6 ib tail_en ckp ckn vcc vdd gnd
 driver           dp dn en0 en1 en2 en3 en4 ib tail_en padp padn vcc vdd gnd
+duty_detector    padp padn wclk ib up vcc vdd gnd
 ================ ===========================================================================================
 
 ``iref`` is 100 uA from the bench through a real source impedance. The plan put ``tail_en`` on the bias block.
 Because every reference stays on in idle, it goes instead to the tail switches of each gated block.
+
+One ``cmos_clock_gate`` serves all eight ``cmos_mux4``. It gates hclk and c625 with ``clk_en`` and sends each
+as a true and a complement phase (``gh`` and ``ghb``, ``gc`` and ``gcb``), which stop low while ``clk_en`` is low.
+
+Duty detector
+-------------
+
+The duty detector tells the duty loop on which side of zero the pads' average differential voltage lies
+while the logic sends the clock pattern. One ps of even/odd mismatch moves that average by Vppd/400 (about
+2 mV at tt), so the detector has to resolve well under a millivolt and hold its own offset within 2 ps.
+``up`` is 1 when the filtered v(padp) - v(padn) is above the trip point.
+
+Each pad feeds two RC sections, 5 kohm into 1 pF and then 8 kohm into 300 fF, so the pad sees about
+0.5 fF. The first stage's input adds about 0.33 pF a side to the second node, mostly Miller capacitance,
+and the slow pole is 10 to 14 ns over corners, against a decision every 51 ns. The 5 GHz ripple that
+reaches the preamp is 24 to 54 uV.
+
+The preamp has three npn13G2 stages. The first is built from 16 separate instances a side, because the
+kit draws one area factor for each instance whatever its Nx, and averaging them brings the pair's offset
+sigma from 3.7 mV to about 0.9 mV. The second and third stages have 4 and 1 units a side. We hold each
+stage's load drop so that no npn13G2 reaches 0.3 V of Vbc with the data held one way, with rppd at wcs and
+the rails high too. An emitter follower and a 0.6 divider a side bring the output to the StrongARM's gates
+at 0.86 to 1.01 V. The divider and a trickle resistor in every tail keep those gates under 1.1 V when ib
+or vdd is missing. 200 fF on each gate holds the StrongARM's precharge kick to 0.13 V, so no sg13_lv
+device sees more than 1.26 V.
+
+The sg13_lv StrongARM decides on the rising edge of wclk. Each output drives one inverter, so both see the
+same load whatever the latch holds. The NOR latch leaves through sg13g2_buf_1 as ``up``, 0.37 to 0.74 ns
+after the clock, and holds until the next decision. The block takes about 350 uA of vcc and 30 uA of vdd,
+and stays biased in idle.
+
+The figures below are from the block testbench (benches/duty_detector.sp, schematic) before the first
+stage's loads were shortened for the crossed corners (43.3 and 14.3 um from 48.6 and 14.9 um), which
+lowers the gain of the first two stages by about 15%.
+
+=============================== ========== =========== =========== ==========
+Figure                          tt, 27 C   ss, 105 C   ss, -20 C   ff, -20 C
+=============================== ========== =========== =========== ==========
+Gain, pads to StrongARM         96         53          157         139
+Slow filter pole (ns)           11.4       12.9        14.2        9.7
+Largest Vbc, data held (V)      0.265      0.284       0.273       0.253
+Largest StrongARM gate (V)      1.13       1.08        0.99        1.22
+wclk to up (ps)                 512        743         674         371
+=============================== ========== =========== =========== ==========
+
+The mismatch bench (bench ``detector``) takes the pads' swing and common mode from the driver's operating
+point at the stored 10 Gb/s code, with the data held each way into the channel. It then bisects on the
+StrongARM's decision with a DC input at that common mode, and prints the decision 3 mV either side of
+the trip point. That sign goes to the model, so a crossed connection turns the model's duty loop the
+wrong way.
 
 Bit order and retiming
 ----------------------
@@ -53,8 +105,8 @@ while A's flip-flop moves, so the output never switches while an input moves.
 ================ ============= ================================= ==================
 Stage            Clock         Inputs (A, B)                     Output rate
 ================ ============= ================================= ==================
-cmos_mux4 first  hclk          (d0, d2) and (d1, d3)             625 Mb/s
-cmos_mux4 second c625          (first d0/d2, first d1/d3)        1.25 Gb/s
+cmos_mux4 first  gh (hclk)     (d0, d2) and (d1, d3)             625 Mb/s
+cmos_mux4 second gc (c625)     (first d0/d2, first d1/d3)        1.25 Gb/s
 cml_mux4 first   c1g25         (d0, d2) and (d1, d3)             2.5 Gb/s
 cml_mux4 second  c2g5          (first d0/d2, first d1/d3)        5 Gb/s
 cml_mux2         5 GHz         (e, o)                            10 Gb/s

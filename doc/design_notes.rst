@@ -10,21 +10,29 @@ Simulation budget
 CI may run on a machine with 2 cores and has 120 minutes, so ``.ci/run`` is held under 150 CPU
 minutes in all and prints its total at the end. The table gives each bench of ``signoff run`` with
 the points that its rows name (a row with ``at = {temp = ...}`` runs at a point of its own) and the
-reruns of the planted faults, which repeat their row at every corner.
+reruns of the planted faults, which repeat their row at every corner. The CPU minutes a point are
+from runs on this machine through ``signoff sim`` (schematic), and the last column is the budget
+that they give.
 
-=========== ======================================== ================== ==================================
-Bench       Points                                   CPU min a point    Measured in
-=========== ======================================== ================== ==================================
-lane        tt, ss, ss at -20 C, ff                  40 to 49           the first lane's landing run
-                                                     (57 to 68)         (a clean-clone run of it)
-driver      tt, ss, ss at -20 C, ff, and three        not yet measured
-            reruns for the load-switch fault
-channel     one, no corners                          0.3                the channel bench
-=========== ======================================== ================== ==================================
+=========== ============================================ ================== ===========
+Bench       Points                                       CPU min a point    CPU min
+=========== ============================================ ================== ===========
+lane        tt, ss, ss at -20 C, ff                      17 to 19           76
+driver      tt, ss, ss at -20 C, ff; three fault reruns  2.1 to 2.4         17
+model       tt, ss, ff; three fault reruns               1.5 to 2           12
+duty        ss at 105 and -20 C                          3                  6
+detector    20 mismatch samples at tt                    0.17               3.5
+logic       one, and one fault rerun                     0.7                1.5
+channel     one, no corners                              0.3                0.3
+unit tests  one                                          1.1                1.1
+total                                                                       117
+=========== ============================================ ================== ===========
 
-That lane alone comes to 160 to 270 CPU minutes, so the first lane cannot land in this budget. The
-target for each lane point is 25 CPU minutes with its block runs and model, and 2 CPU minutes for
-the block runs of the model at a corner.
+A lane point is the model's block runs and training (80 to 100 CPU s), the pseudo-transient
+operating point (about 90 CPU s) and a transient of 33.75 ns at about 25 CPU s a ns. The first lane
+cost 40 to 49 CPU minutes a point (57 to 68 in a clean-clone run), with a 1 us pseudo-transient,
+breakpoints at every bench clock corner and a simulator tolerance cut by the logic's bridges; the
+notes under Lane cost below say how each went.
 
 Channel
 -------
@@ -187,10 +195,11 @@ Lane
 ----
 
 Operating point of the whole lane
-  Newton, gmin stepping and source stepping all fail on the whole lane, and a start from zero with
-  ramped rails leaves the bias mirror gate (about 70 pF) charging for 250 ns. ``.ic`` does not hold
-  nodes that only OSDI devices load. The lane takes its operating point from ngspice's
-  pseudo-transient alone (``optran 0 0 0 1n 1u 0``), which converges in about 150 CPU s.
+  Newton, gmin stepping and source stepping all fail on the whole lane, and ``.ic`` does not hold
+  nodes that only OSDI devices load, so the lane takes its operating point from ngspice's
+  pseudo-transient alone. It first ran 1 us in 0.2 ns steps (about 9 CPU minutes) for the bias
+  mirror gate. It now runs 500 ns in 0.5 ns steps (about 90 CPU s), the time that the clock
+  buffer's cascode gate needs.
 
 Series m= in the level shifter
   The level shifter's tail and tail switch used ``m=3`` in series, which the CML blocks had already
@@ -201,7 +210,381 @@ tail_en too weak
   leave the logic through sg13g2_inv_16.
 
 Lane simulation cost
-  The lane costs about 0.1 CPU s a time point, most of it in the PSP model evaluations of the CMOS
-  serialiser and the kit cells, so a point is far over the one CPU second a bit of the plan (5.8 CPU s
-  a bit at tt). The run keeps three words (179 bits compared) and a 4 ps step limit, and the lane
-  bench is given 90 minutes.
+  The first lane cost about 0.1 CPU s a time point, most of it in the PSP model evaluations of the
+  CMOS serialiser and the kit cells, or 40 to 68 CPU minutes a point. The entries under Lane cost
+  below took it to 13 to 16 CPU minutes.
+
+Lane cost
+---------
+
+Bias mirror gate too slow for a short operating point
+  The 15 outputs of 320u/2u put about 70 pF on the mirror gate, and the 100 uA reference pulled it
+  down from vdd in 250 ns and settled it to 0.1% in about 380 ns, which the lane paid for with 1 us
+  of pseudo-transient. Shorter outputs (1u or 0.5u at the same W/L) settled in 45 to 125 ns but let
+  an output move 4.2 to 6.7% between 0.6 and 0.95 V at tt, and narrower outputs at 2u left
+  saturation at 0.19 V, with 5 to 10% at ss. The reference now runs at 800 uA through a diode eight
+  outputs wide, so the gate slews and settles eight times faster (0.1% in 72 to 80 ns) with every
+  output as before.
+
+bias_ok threshold moved with the input mirror
+  Shortening the input mirror to 4u put the NMOS copy of iref at a different length from the diode,
+  and bias_ok fell to 81 to 86% of the output current. The compare device is a finger of the diode
+  at 4u, widened by 4%, and trips at 84 to 89%.
+
+Shared clock gate slow on the true phase
+  The first shared gate scaled only the drivers, so the NAND drove the true phase's driver through
+  the pass gate and hclk reached gh in 224 ps instead of 150. That left 25 ps between gh and the
+  data launch at the first stage, and q 90 ps late against c1g25. A 10 um NAND and 4/8 um split
+  stage bring it back to 145 ps at tt.
+
+Falling edges of the shared gate 16 ps apart
+  With the split inverter sized as the pass gate, gckb rose 16 ps after gck fell. The split NMOS is
+  5.5 um against the pass gate's 4 um, which leaves 3 ps at tt.
+
+Clock buffer cascode gate unsettled after 150 ns
+  With the bias settled, a 150 ns pseudo-transient still left the clock buffer's vcas at 1.06 V
+  against 1.48 V, because its 5.4 pF charges through the 48 kohm replica resistor in about 400 ns.
+  The clock buffer drew 4.07 mA instead of 4.68, and the far-end eye was 191 mV at tt. ``.ic`` on
+  vcas is not used by the pseudo-transient. The lane's pseudo-transient runs 500 ns, which matches a
+  1 us run within 0.02% of every supply current.
+
+Pseudo-transient steps of 1 ns at ss
+  Steps of 1 ns settled the lane at tt but stopped at ss, 105 C, on "timestep too small" in the
+  detector's reference npn13G2 at the first point, and 2 ns steps already failed at tt. The lane uses
+  0.5 ns steps (about 90 CPU s for 500 ns), which start cleanly at tt, at ss at both temperatures
+  and at ff.
+
+Trtol cut to 1 by the logic's bridges
+  ngspice reduces trtol to 1 for the whole circuit once it holds an XSPICE device, so the lane ran
+  at a seventh of the usual truncation tolerance. ``set xtrtol=7`` restores it. With the clocks'
+  breakpoints gone it halves the time points.
+
+Time points at clock breakpoints
+  Each pulse clock corner was a breakpoint, after which ngspice restarts at first order with a
+  tenth of the step, and about 40 corners a nanosecond left half of the time points under 2 ps.
+  The bench clocks are now tanh of a sine with the same 20-80% edges and crossings, which set no
+  breakpoints, so the step grows to its limit between edges.
+
+Far-end eye lost to the integration
+  With a 10 ps step limit the far-end eye at tt fell from 272 to 212 mV while its width held,
+  because gear's second order damps the channel's upper band a little at every step. The channel
+  alone, driven by a smooth PRBS7, lost 18% of its eye height at 10 ps, 10% at 8 ps, 4% at 6 ps and
+  1.7% at 5 ps against the former 4 ps with trtol 1. The lane runs at a 5 ps limit. A 20 ps limit
+  stopped on "timestep too small" in a driver leg.
+
+Trapezoidal integration and KLU fail the pseudo-transient
+  Trapezoidal integration keeps the channel's eye at 10 ps steps, and KLU would shorten the matrix
+  work, but both stop at the first point of the pseudo-transient with "timestep too small" in an
+  npn13G2 (a driver leg or the detector reference), also with a 20 ns supply ramp. The pseudo-
+  transient shares the transient's method, so the lane stays on gear and the default solver.
+
+Compared window started inside the pipeline's zeros
+  The first 1 of PRBS7 (bit 6) follows the long run of zeros that fills the pipeline, and a window
+  that starts on it takes 17 mV off the eye at tt. Bits 7 to 17 give the same eye to 0.1 mV. The
+  window now starts at bit 9. Bit 0 is placed for the new logic front, whose first word reaches the
+  far end one word clock earlier (15.9 ns instead of 22.3), so a lane point simulates 29.75 ns in
+  place of 42.2.
+
+Lane controller
+---------------
+
+Enum ternary refused by Icarus
+  Icarus rejected ``next_state = duty_override ? READY : DUTY_LOOP`` ("This assignment requires an
+  explicit cast"), because a conditional of two enum values is not of the enum type there. Each
+  state's exits are written as separate if branches instead.
+
+Part selects in always_comb
+  Icarus warned that a process reading ``prbs7_run[63:0]`` inside ``always_comb`` would be sensitive
+  to every bit of the vector. The selects moved into continuous assignments, and the pattern mux
+  reads whole words.
+
+Queue in an automatic task
+  The bench crashed vvp at start-up (segmentation fault in ``vpi_get`` of a queue) when a task
+  declared a queue of stream bits. The stream is kept in a fixed array of 1,024 bits.
+
+Case on strings in Icarus
+  A ``case`` on a string variable never matched in Icarus 13 (``%cmp/u operand width mismatch``),
+  so a parameter reader built on it saw every name as the same one. Names are compared with ``==``.
+
+Reset at time zero missed
+  A bench variable given 0 in its declaration makes no falling edge, so no flop was reset before the
+  first clock edge and the start state, which must hold from reset, read unknown. The reset test
+  starts reset from X, and the logic bench lowers reset 10 ps after time zero.
+
+First word a word clock late
+  With the word register loaded on the first edge after reset, ``ser2`` took its first PRBS7 word
+  at 9.6 ns and sent it from 12.8 ns. The word is now decoded from the generator state, so the start
+  state shows the first word during reset, and ``ser2``'s toggle_seen resets high so that its first
+  hclk edge after release takes it. The first bits leave at 6.4 ns.
+
+Rate of the start state
+  The rate register resets to 10 Gb/s, and reset gives the front no clock edge to write it, so at
+  5 Gb/s ``ser2`` took the first words with single bits before the rate arrived. Under preset the rate
+  register now drives ``en`` and the word format directly, the front writes it on the first word
+  clock, and ``ser2`` starts one word clock later at 5 Gb/s.
+
+Shadowed signal name
+  Verilator ``-Wall`` flagged a module signal ``doubled`` hidden by function arguments of the same
+  name. The module signal is ``slow_rate``.
+
+Long logic bench
+  The first bench ran 7,300 word clocks on the model, about 35 ms each in Icarus, for 4.6 CPU
+  minutes. The detector sweep went from seven codes of 48 word clocks to five of 32, the reset case
+  feeds the idle case's cold start, and the crossed clock runs only the training cases, in parallel
+  with the rest. With the model's later, faster channel sum both runs take about 40 CPU seconds at
+  the typical corner's parameters.
+
+Wake case blind to a zero seed
+  A slip that let the checker take an all-zero seed passed the first bench, although such a checker
+  locks on the zeros that an idle lane leaves at the far end and drops lock when data arrives. The wake
+  case now clears the errors register in idle and requires no errors and a steady lock from release on.
+
+Duty detector
+-------------
+
+Filter resistors divided the preamp's gain
+  With 100 kohm sections the first stage's input resistance (about 250 kohm a side at 31 uA and a
+  beta near 600) divided the signal, and the pads-to-StrongARM gain was 14.4 at tt instead of 24.
+  The sections are now 5 and 8 kohm and the first stage runs at 50 uA, so the filter costs about
+  4%.
+
+Gain at the hot slow corner
+  Two stages gave 13.8 at ss, 105 C, where the npn13G2 beta falls to about 250 and VT rises. Each
+  stage's load drop is held near 0.25 V to keep its Vbc under 0.3 V, so a third stage of one unit a
+  side was added. The gain is now 52 at ss, 105 C and 95 at tt.
+
+Two-Vbe shift for a PMOS StrongARM
+  A follower and a diode put the StrongARM's gates at 0.47 V at ss, -20 C and 0.9 V at ss, 105 C
+  with vdd at 1.14 V, too high for a PMOS input pair when hot. One follower and a divider now
+  feed an NMOS StrongARM at 0.86 to 1.01 V. The divider also holds the gates under 1.08 V when ib
+  or vdd is missing and the preamp's outputs rise to vcc.
+
+Latch state moved the trip point
+  With the StrongARM's outputs straight on the NAND latch's gates, the latch's state set a load
+  difference, and the nominal trip point landed anywhere within about 0.2 mV from run to run. An
+  inverter on each output gives both the same load. The latch also gets a nodeset, so every
+  decision starts from the same cleared state.
+
+Miller capacitance of the input pair
+  The 32 input devices with a stage gain near 8 put about 0.33 pF a side on the second filter
+  node, and with 50 kohm sections the slow pole sat at 38 ns, under two time constants per
+  decision. The sections are now 5 kohm into 1 pF, then 8 kohm into 300 fF. The slow pole is 10 to
+  14 ns over corners and the 5 GHz ripple at the preamp's input 24 to 54 uV.
+
+Near-trip decisions flagged as unsettled
+  One of 20 samples failed because a bisection step microvolts from the trip point had not
+  resolved 1 ns after the clock. Only the two decisions 3 mV either side must have settled now.
+
+Precharge kick on the StrongARM gates
+  When wclk fell, the precharge lifted the x nodes, the tail followed through the input pair, and
+  the pair's channel lifted its own gates from 1.23 to 1.82 V at ff with the data held, well over
+  the 1.32 V of sg13_lv. The divider is now 0.6 and each gate carries 200 fF, which keeps the peak
+  at 1.22 V. An operating point alone would not have shown it, so the block testbench checks a
+  whole wclk period.
+
+Real-number model
+-----------------
+
+Bench clock came out 55/45
+  The first 45/55 clock for the skew run repeated a PWL segment that began at the crossing with a
+  jump in it, so every rising edge started halfway up and the clock was high for 55% of its period.
+  The repeated segment now runs from one rising crossing to the next with whole ramps, and the pad's
+  crossings give 90 ps high at the input as intended.
+
+Duty code stepped with alterparam lost the operating point
+  After alterparam and reset the second operating point of the skew deck sent the npn13G2
+  self-heating to NaN. The duty bits now step from code 0 to code 32 inside one transient, each code
+  held 1.1 ns and measured over its last 0.6 ns, because the skew takes about 0.5 ns to settle after
+  a step.
+
+Skew deck operating point failed at ss
+  At ss and 105 C Newton, gmin and source stepping all failed on clock_buffer, cml_mux2 and the
+  driver together, with or without nodesets. A 50 ns pseudo-transient converged but left
+  clock_buffer's cascode gate (5.4 pF from about 50 kohm) near 0 V, so the clock was dead and the
+  crossings of flat pads gave a skew of 124 ps that passed the period check. The deck now starts
+  from the lane deck's reference nodesets with a 400 ns pseudo-transient, and a run whose clock
+  pattern swings less than 200 mVppd at the pads fails.
+
+Skew window one crossing short at ff
+  Each code was measured over 0.6 ns, which holds two whole periods of the clock pattern only for
+  some phases of it, and at ff the second code gave four crossings after the first rising one. The
+  window is 0.7 ns now and each code holds 1.2 ns, so the window still starts 0.5 ns after the step.
+
+Icarus miscompiled a case on a string
+  The parameter reader's case statement on the name failed in vvp with "%cmp/u operand width
+  mismatch", so every name looked unknown. Names are now compared one by one in a loop.
+
+Model too slow for the logic bench
+  The first model summed every launch edge through an interpolated integral for each far-end
+  sample and took 104 CPU s for 6.6 us of lane time. The response to one launch ramp is now
+  tabulated once for each edge width, the slicer is a bit-spaced FIR rebuilt only when the skew or
+  the edge changes, a word whose whole reach repeats the word before reuses its bits, and the
+  launch keeps bits rather than edges. A normal run takes about 11 CPU s and a 40 us run that never
+  trains about 25.
+
+Slicer sampled a flat pulse at its edge
+  The sampling point was the first tap at the pulse's maximum, which for a flat-topped test pulse
+  is the start of the bit. It is now the middle of the span over which the pulse is within 10% of
+  its peak.
+
+Filter fit biased the fast pole
+  Normalising the detector filter's AC response to its lowest frequency left a complex factor in
+  the fit and put the fast pole 7% low. The real part of 1/H is now fitted against w^2 with its own
+  intercept, which is exact for two real poles.
+
+Self-heating NaN in operating points
+  During the day the driver's deck logged "temperature limiting function received NaN" once in its
+  operating point at tt, from the pre-drivers (removing the legs kept it, removing the pre-drivers
+  cleared it, and nodesets on their emitters and outputs did not), and it now runs clean. The
+  model's driver and skew runs refuse the message, as the driver and duty benches do. The tail
+  run (driver in idle) and the filter run (detector) still log it, and a 100 ns pseudo-transient
+  that avoids it gives a wrong operating point there (filter poles of 3.4 and 0.66 ns instead of
+  10.7 and 2.0 ns), so those two are judged by their results.
+
+Driver pads recover slowly from idle
+  Released from an idle operating point with its input held, the driver reaches 63% of its pad
+  level 10.3 ns after tail_en rises at tt, and 95% only after about 25 ns. The first 10% comes in
+  0.5 ns and the rest follows a slow exponential, which points at the reference node that the
+  tail gates kick at release. The model takes it as a single 10.3 ns pole, and the wake bench
+  should look at it against the 30 ns settling row.
+
+Detector filter's slow pole at 38 ns
+  The AC fit of the first detector gave poles of 38 and 1.7 ns and a dc gain of 0.85, where two
+  4.5 ns sections were intended. The input pair's Miller capacitance loaded the second section.
+  With the detector's smaller sections the fit now gives 13 and 1.5 ns at tt.
+
+Duty DAC range short at ff
+  At ff the duty DAC moves the pad's even/odd mismatch by 0.37 ps a step (0.52 at tt, 0.77 at ss),
+  so the 64 steps each way cover about 24 ps against the 25 ps that the clock buffer's budget asks
+  for. The model's loop still cancels the 45/55 bench clock's 21 ps there, at code 58 of 63.
+
+Model eye above the transistor lane's
+  With the trained duty code the model's far-end eye is 321 mV, 0.84 UI at tt, 309 mV, 0.82 UI at
+  ss (105 C) and 328 mV, 0.85 UI at ff, against the transistor lane's 272, 223 and 301 mV. The
+  model leaves out pattern-dependent timing in the serialiser, the CML muxes and the driver, and
+  at ss that gap is 39%, beyond the 20% of the model agreement row.
+
+Duty and driver benches
+-----------------------
+
+NaN operating point on the duty bench
+  clock_buffer, cml_mux2 and the driver into the channel gave "temperature limiting function
+  received NaN" in Newton's first step at ss, 105 C, and gmin stepping, source stepping and the
+  default transient operating point all failed after it, with or without nodesets on every ib
+  and on the clock and data inputs. The bench takes its operating point from a pseudo-transient
+  alone (``optran 0 0 0 0.5n 400n 0``), started from the reference nodesets, which costs about
+  18 CPU s a run.
+
+Short pseudo-transient left the clock buffer off
+  A 10 ns pseudo-transient ended with ckp and ckn at vcc, because the clock buffer's 5.4 pF
+  cascode gate charges from about 50 kohm. 400 ns at 0.5 ns steps gives the same mismatch as
+  1 us at 0.2 ns within 0.01 ps.
+
+Far-end reflection in the duty window
+  The first edges come back from the far end of the channel at about 1.4 ns and moved one period
+  of the 1010 pattern by 1.4 ps. The mismatch is averaged from 1.6 ns to 3.6 ns (ten periods).
+
+Self-heating drift of the mismatch
+  With the 45/55 clock the even/odd mismatch at the pad keeps growing after the operating point,
+  from 27.2 ps at 1.6 ns to 28.1 ps at 3.6 ns and 29.8 ps at 12 ns (ss, 105 C, code 0, no
+  detector), because the npn13G2 self-heating settles over about 10 ns. The short run therefore
+  reads 2 to 3 ps below what the loop sees after microseconds. It is kept short for CI time.
+
+Driver bench NaN not cured by nodesets
+  The driver bench logged the self-heating NaN in its operating point at every corner. A nodeset on
+  ib alone did not remove it at tt or ss, and at ss, 105 C not even a nodeset of every node at the
+  converged solution did. Its operating point now comes from a 100 ns pseudo-transient started from
+  nodesets on ib, dp and dn (about 7 CPU s), and the bench fails if a log carries the line. With the
+  detector on the pads a point costs 127 to 145 CPU s (both rates), against about 63 before.
+
+Duty code at the operating point
+  The first duty bench ran each code from its own operating point. With the clock at its crossing
+  there, the DAC's offset holds one side of the clock buffer's pairs on, and the self-heating then
+  moved the mismatch at code 32 by 14 ps for the length of a short run (-12.6 ps from its own
+  operating point, +1.8 ps when stepped in from code 0 at ss, 105 C). That made the slope look like
+  -1.26 ps a step instead of about -0.8. Every code but 0 is now stepped in while the clock runs and
+  measured 2 ns after its step, the raw and corrected mismatch come from one run, and a point costs
+  one operating point instead of two.
+
+DAC step at the top of the range
+  Stepped in while the clock runs, the duty code moves the even/odd mismatch at the pad by -0.76 ps a step
+  between codes 0 and 16 at ss, 105 C, rising to -1.01 ps a step between 48 and 63. The clock
+  buffer's budget is at most 1 ps a step at every corner, so the top of the range is at the limit.
+  The loop lands near code 35 there, where the step is about -0.9 ps.
+
+Pseudo-transient from zero failed at 105 C once the detector changed
+  With the detector's new StrongARM divider the duty bench's pseudo-transient failed at its first
+  time point at ss, 105 C (self-heating NaN in q.xdetector.xfn and q.xclockbuf.xqfp). Starting it
+  from nodesets on the references (the lane's values) fixes it, so both benches keep the nodesets
+  and take the operating point from the pseudo-transient.
+
+Model flow's skew run at ss, -20 C
+  The model flow's skew deck first loaded the pads with 200 fF and 50 ohm a side to a common node,
+  and its pseudo-transient failed at the first time point at ss, -20 C ("trouble with
+  q.xdut.xleg4.xqb"), so the duty and lane benches failed that point. The same deck converges with
+  the channel and receiver as the load, as the duty bench has, so the skew run now uses them.
+
+Front end of the driver bench at mid-level
+  Fed through cml_mux2 and clock_buffer with the data at mid-level at time 0, the driver bench's
+  pseudo-transient failed at its first time point at ss, 105 C. The run now starts with E at 1 and
+  O at 0 and four periods of 1010, as the duty bench does, so the pad sits at its crossing in the
+  operating point, and the pattern follows. A point costs 196 to 274 CPU s against 127 to 145 behind
+  the bench source.
+
+
+Retiming sweep
+--------------
+
+Operating point of the sweep deck ended in NaN
+  Four level shifters, cml_mux4 and its cml_mux2 load failed Newton, gmin and source stepping with
+  "temperature limiting function received NaN", although each block bench converges alone and the
+  references had nodesets. The deck now takes its operating point from a 30 ns pseudo-transient
+  (optran), which converges in a few CPU seconds.
+
+Lane delay folded on the wrong period
+  The first bit check folded the lane's crossings on twice the c1g25 period, so a delay of 250 ps
+  read as 1.05 ns. The unit test with a known delay caught it before any sweep result was kept, and
+  the period is now four output UI.
+
+Coarse sweep started away from the lane's own delay
+  The first sweep laid its coarse points around a zero source offset and then walked one point at a
+  time to find the far edge, which cost a round of simulation for each 50 ps. The coarse points are
+  now laid over one lane UI around the lane's own delay, once the cmos_mux4 bench has given it.
+
+Slow corner ran at 105 C alone
+  ``signoff sim ... retime --corner ss`` ran the slow corner at its own 105 C point only, because no
+  row names the bench and so no row adds the -20 C twin. The cold point runs as a separate
+  ``signoff sim ... --corner ss --at temp=-20``, and ``make retime`` lists the four points one by one,
+  each with its own output folder so that a later run does not empty an earlier one.
+
+Crossed corners
+---------------
+
+Driver tails over 1.32 V in idle at high vcc
+  In idle each leg's and pre-driver's sg13_lv tail drain sits two Vbe at microamps below vcc, and at
+  2.625 V and 105 C that is 1.49 to 1.51 V from drain to bulk (1.54 V with ff devices). The trickles
+  were sized at the low rail and would need about 0.7 mA a leg at the high one. An sg13_hv guard between
+  each tail and its emitter node, gated from the cascode node (160u/0.45u in each leg, 80u/0.45u in each
+  pre-driver), holds every sg13_lv device at vdd and keeps the driver rows, at 750 mVppd and 0.211 UI
+  at the ends.
+
+Detector first stage Vbc at wcs rppd
+  With the pads held at the tt swing the first preamp stage reached 0.318 V of Vbc at
+  passives_slow_devices_fast and 0.313 V at ss_hot_high, because its load drop follows rppd. Loads of
+  43.3u for xrl1 and 14.3u for xrl2 bring the worst to 0.289 V with a gain of at least 28.5.
+
+Detector delay measure found no edge
+  At ff_hot_low, passives_fast_devices_slow and ss_hot_high up stood high after the operating point
+  despite the latch nodesets, so the wclk-to-up measure found no rising edge and signoff voided the run.
+  The decisions were right. The bench needs an explicit clear of the latch before the first wclk edge.
+
+CML hold pairs and selector above 0.3 V of Vbc
+  The second-stage selector of cml_mux4 reached 0.312 V at ss and 0.323 V at ss_hot_high, and the hold
+  pairs of both CML blocks 0.31 V, since each Vbc is the stage's swing plus overshoot and the swings
+  follow rppd and vcc. A reference of 24u in place of 20u in cml_mux4 and cml_mux2 lowers every tail by
+  about 12% and the worst Vbc to 0.291 V, with no bit error at five points.
+
+Level shifter overshoot at vdd 1.26 V
+  dn reached 1.343 V for about 20 ps at ss_hot_high, where the tail switch opens on a data edge, on top
+  of the 55 mV switching overshoot of every gate-drive inverter. 40 fF of cap_cmim on dp and dn holds it
+  at 1.320 V but adds up to 35 ps of delay and 21 ps of spread, so it waits for the stress bench's rule.

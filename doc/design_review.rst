@@ -5,7 +5,9 @@ The lane's plan was read before any design work by reviewers who had no part in 
 specification and the plan in hand. They worked concrete cases through it by hand, without simulation,
 and each fault below was shown with its failing case. The plan was fixed before the blocks were
 designed. A second reading of the plan later gave cases S1 to S4, and a reading of the steps that
-follow the first lane, with the built project in hand, gave cases T1 to T5.
+follow the first lane, with the built project in hand, gave cases T1 to T5. Cases C1 to C5 are the
+failures that each block's bench met once at the crossings of the specification's ranges
+(doc/crossed_corners.rst).
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +32,15 @@ follow the first lane, with the built project in hand, gave cases T1 to T5.
      - blocks the lane at 5 Gb/s
      - The duty step always sends 1010 at one bit per 10 Gb/s UI. A rate change reruns code load and the
        duty loop.
-     - not built yet (logic bench)
+     - logic bench: cold start at 5 Gb/s lands within one step of the 10 Gb/s code, then a rate change
+       to 10 Gb/s
    * - R3
      - The edge code was loaded after the duty loop, so the loop ran with every leg split and no
        differential at the pad.
      - blocks the lane
      - Bias up, code load, duty loop, ready, in that order.
-     - not built yet (logic bench assertion)
+     - logic bench monitor: en and the clock pattern are checked in the first word clock of every duty
+       loop
    * - R4
      - A transistor lane that trains first costs 28 to 70 CPU minutes a point.
      - breaks the CI budget
@@ -61,13 +65,14 @@ follow the first lane, with the built project in hand, gave cases T1 to T5.
      - degrades margin
      - Detector held to 3.2 mV, a 7-bit DAC of about 0.55 ps a step, the loop ends on the rounded mean
        of four reversals, and the filter has two sections.
-     - not built yet (duty and detector benches)
+     - duty bench at ss, both temperatures (row duty_corrected); detector bench over 20 samples; the
+       clock phase sweep of the detector (make detector-phase) at tt, within 0.0075 ps
    * - R8
      - The kit draws one area factor for each npn13G2 instance whatever its Nx, so a single input pair
        has about 3.7 mV of offset sigma and the worst of 20 samples is near 4 ps.
      - breaks a row (detector_offset)
      - Preamp input pair of at least 16 separate instances a side with a gain of at least 16.
-     - not built yet (detector bench)
+     - detector bench, row detector_offset, 20 samples at tt, with the preamp's share printed
    * - R9
      - An sg13_lv tail under a pair that is switched off floats to about 2 V, and an unbiased preamp
        follower puts 2 V on StrongARM gates.
@@ -96,7 +101,7 @@ follow the first lane, with the built project in hand, gave cases T1 to T5.
      - blocks use of the lane
      - A tx_data input on wclk and a data setting of the pattern. At 5 Gb/s bits 31 to 0 are sent, each
        twice.
-     - not built yet (logic bench case with a word sequence that is not PRBS)
+     - logic bench case with a payload sequence that is not PRBS
    * - S2
      - The clock pattern reaches the pad after the detector filter has settled on the zeros of code
        load, so the first decision can take the wrong sign and the loop ends a quarter of the clock
@@ -104,14 +109,14 @@ follow the first lane, with the built project in hand, gave cases T1 to T5.
      - breaks a row (duty_corrected)
      - Send the clock pattern for 32 word clocks before the first decision and drop the first reversal
        before the four that are averaged.
-     - not built yet (logic bench with both 45/55 and 55/45 clocks)
+     - logic bench, cold training with 45/55 and 55/45 clocks
    * - S3
      - A rate change written while the lane is idle retrains on a dead pad, walks the duty code to its
        end and parks the lane with it. Idle set during the duty loop does the same.
      - blocks the lane after idle
      - Idle takes effect only in ready, and a rate change made in idle waits for release and then
        retrains with tails and clocks on.
-     - not built yet (logic bench, both sequences)
+     - logic bench cases: idle set during the duty loop, and a rate change written in idle
    * - S4
      - All rows sit in a configuration of kind models, which neither runs DRC and LVS nor insists on
        the extracted driver, so a driver layout with a spacing error would pass.
@@ -152,7 +157,7 @@ follow the first lane, with the built project in hand, gave cases T1 to T5.
        decision's sign to the model. training_us is the run length (at least 40 us) when ready is
        never reached.
      - model bench at every corner with the planted crossed-preamp fault; logic bench case where
-       calibration can't succeed
+       calibration can't succeed (time-out flag, its step and the held codes)
    * - T5
      - d_cosim holds its outputs at 0 through the operating point and the lane's front inverts them,
        so a wake bench built on the lane deck would start running with tails on, and read a settling
@@ -161,3 +166,35 @@ follow the first lane, with the built project in hand, gave cases T1 to T5.
      - The wake bench drives tail_en and clk_en low at its operating point and fails if any gated
        block draws more than 1% of its running current at time 0.
      - not built yet (wake bench)
+   * - C1
+     - In idle with vcc at 2.625 V and 105 C the driver's sg13_lv tail drains sit two Vbe under vcc,
+       1.51 V from drain to bulk.
+     - degrades margin over life
+     - An sg13_hv guard under each tail, gated from the cascode node, holds them at vdd but costs the
+       ss swing (876 to 750 mVppd) and the ff edge (0.211 UI). It waits for the stress bench and the
+       drawn driver.
+     - not built yet (stress bench); listed in signoff/pending
+   * - C2
+     - The detector's first preamp stage reaches 0.318 V of Vbc with rppd at wcs, -20 C and high rails.
+     - degrades margin
+     - First-stage loads of 43.3 um and second-stage loads of 14.3 um bring it to 0.289 V.
+     - the crossed-corner run of the detector's block testbench (not in CI)
+   * - C3
+     - cml_mux4's second-stage selector reaches 0.323 V of Vbc at ss, 105 C with high rails (0.312 V at
+       the locked ss), and cml_mux2's hold pair 0.313 V.
+     - degrades margin
+     - A 24 um reference in each block brings them to 0.291 V with no bit error. It waits for the
+       stress bench, since it also lowers the serialiser's swing.
+     - not built yet (stress bench); listed in signoff/pending
+   * - C4
+     - The level shifter's gate drive overshoots to 1.343 V for about 20 ps at ss, 105 C with high rails.
+     - degrades margin over life
+     - 40 fF on each gate node holds it at 1.320 V but adds up to 35 ps of delay. It waits for the
+       stress bench's rule.
+     - not built yet (stress bench); listed in signoff/pending
+   * - C5
+     - The detector's block testbench finds no rising edge of up at three hot crossings, so its delay
+       figure is void there.
+     - testbench only
+     - Clear the latch before the first wclk edge.
+     - listed in signoff/pending

@@ -44,23 +44,59 @@ fast corner down by about 20%, so a tt edge a little under 0.30 UI keeps both en
 Results at the corners
 ----------------------
 
-The figures below come from ``benches/driver.py`` on the schematic, with the stored codes, the
-channel model of ``channel/channel.sp`` and its receiver as the load, and a 50 ohm bench source in
-place of ``cml_mux2``. Edges are in UI of each code's own rate.
+The figures below come from the driver bench (``benches/driver.py``) on the schematic, run through
+``signoff sim`` at the four points of the lane configuration with the stored codes. The load is the
+channel model of ``channel/channel.sp`` with its receiver, and the duty detector sits on the pads as
+in the lane. A 50 ohm bench source takes the place of ``cml_mux2``. Edges are in UI of each code's
+own rate.
 
 ============ ======== ======== ======== ======== ======== ======== ========== ==========
 Corner       Rise 10G Fall 10G Swing    Rise 5G  Fall 5G  Swing    leg_switch Least leg
              (UI)     (UI)     10G      (UI)     (UI)     5G       (%)        input (mV)
                                (mVppd)                    (mVppd)
 ============ ======== ======== ======== ======== ======== ======== ========== ==========
-tt, 27 C     0.292    0.292    860      0.294    0.292    845      99.80      239
-ss, 105 C    0.369    0.371    876      0.363    0.361    862      99.17      242
-ss, -20 C    0.333    0.334    852      0.341    0.338    837      99.83      227
-ff, -20 C    0.235    0.235    845      0.241    0.239    830      99.94      229
+tt, 27 C     0.292    0.292    855      0.294    0.292    840      99.80      239
+ss, 105 C    0.369    0.370    873      0.362    0.361    859      99.17      242
+ss, -20 C    0.333    0.334    848      0.341    0.338    833      99.83      228
+ff, -20 C    0.234    0.235    841      0.241    0.239    826      99.94      229
 ============ ======== ======== ======== ======== ======== ======== ========== ==========
 
-The swing rises at ss because the back-termination rppd is about 10% higher there. The driver draws
-27 to 30 mA of vcc depending on the code and corner, and nothing of vdd but the 100 uA reference.
+The detector costs 3 to 5 mVppd of swing and leaves the edges where they were without it (0.369
+and 0.371 UI at ss, 105 C). The swing rises at ss because the back-termination rppd is about
+10% higher there. The driver itself draws 27 to 30 mA of vcc depending on the code and corner, and
+nothing of vdd but the 100 uA reference. The bench's rails now carry the detector as well.
+
+The 10 Gb/s fall at ss, 105 C is 0.370 UI, so the code keeps 0.030 UI to the limit there and
+0.034 UI at ff. No code lies between ``01101`` (25.7 ps at tt) and ``01011`` (29.0 ps), and
+``01101`` would scale to about 0.21 UI at ff, so ``01011`` stays the better balance of the two ends.
+
+Through cml_mux2 and clock_buffer
+---------------------------------
+
+With ``DRIVER_FRONT=1`` the bench feeds the driver from ``cml_mux2`` and ``clock_buffer`` instead, as
+in the lane, with a 50/50 c5g and the even and odd bits from CML bench sources through 50 ohm (duty
+code 0). The bench's cells must then include both blocks. The run starts with four periods of
+``1010`` so that the operating point has the pad at its crossing, and the transitions are located
+from the pad's own crossings. It costs 196 to 274 CPU s a point against 127 to 145 behind the bench
+source, and gives the figures below.
+
+================ ======== ======== ======== ======== ======== ======== ========== ==========
+Point, feed      Rise 10G Fall 10G Swing    Rise 5G  Fall 5G  Swing    leg_switch Least leg
+                 (UI)     (UI)     10G      (UI)     (UI)     5G       (%)        input (mV)
+                                   (mVppd)                    (mVppd)
+================ ======== ======== ======== ======== ======== ======== ========== ==========
+tt, 27 C, bench  0.292    0.292    855      0.294    0.292    840      99.80      239
+tt, 27 C, front  0.296    0.296    857      0.291    0.292    840      99.80      238
+ss, 105 C, bench 0.369    0.370    873      0.362    0.361    859      99.17      242
+ss, 105 C, front 0.368    0.369    876      0.352    0.353    859      99.22      244
+ss, -20 C, bench 0.333    0.334    848      0.341    0.338    833      99.83      228
+ss, -20 C, front 0.331    0.333    851      0.331    0.332    833      99.84      229
+ff, -20 C, bench 0.234    0.235    841      0.241    0.239    826      99.94      229
+ff, -20 C, front 0.238    0.239    840      0.242    0.240    823      99.94      228
+================ ======== ======== ======== ======== ======== ======== ========== ==========
+
+The 10 Gb/s edge moves by at most 0.004 UI, and the 5 Gb/s edge comes out up to 2 ps faster at ss
+behind the mux.
 
 Measurement
 -----------
@@ -73,19 +109,25 @@ its pair's bases. ``leg_switch_pct`` is the least share over legs, transitions a
 leg's least share and input are printed as well. Note that the leg currents are read by device name
 (``xqa`` and ``xqb`` of each ``driver_leg``), so an extracted netlist must keep those names.
 
-``python3 benches/driver.py --rate 5G --en 10101`` runs one rate with another code. Without
-``--en`` the bench reads the stored codes through ``tools/codes.py``, and ``--code10`` and ``--code5``
-override them.
+Newton's first step sends the npn13G2 self-heating to NaN on this deck ("temperature limiting function
+received NaN"), even from nodesets at the solution, so the operating point comes from a 100 ns
+pseudo-transient that starts from nodesets on the references and inputs. A log that carries the NaN
+line fails the bench.
+
+The bench runs only through ``signoff sim``, which supplies the corner. ``make driver RATE=5G
+EN=10101 CORNER=ss`` runs one rate with another code, and without ``EN`` the bench reads the stored
+codes through ``tools/codes.py``. The make target passes its settings as ``DRIVER_RATE`` and
+``DRIVER_EN``, and ``DRIVER_FRONT=1`` selects the front end.
 
 Sweep of every code
 -------------------
 
-``python3 benches/driver.py --sweep`` runs all 32 codes at tt on the schematic, with the channel as
-the load, at the 5 Gb/s pattern. The edge in ps holds for either rate. The share and the input are
-read 100 ps (one 10 Gb/s UI) and 200 ps (one 5 Gb/s UI) after the first leg crosses, and each is the
-least over legs and transitions. A negative input means a leg had not yet crossed. The rule column
-tells whether every off leg lies within two segments of an on pre-driver. With ``00000`` every node
-floats on its bleeders, so that row shows only that the code is useless.
+``make codes`` runs all 32 codes at tt on the schematic, with the channel as the load, at the 5 Gb/s
+pattern. The table predates the detector on the pads. The edge in ps holds for either rate. The share
+and the input are read 100 ps (one 10 Gb/s UI) and 200 ps (one 5 Gb/s UI) after the first leg
+crosses, and each is the least over legs and transitions. A negative input means a leg had not yet
+crossed. The rule column tells whether every off leg lies within two segments of an on pre-driver.
+With ``00000`` every node floats on its bleeders, so that row shows only that the code is useless.
 
 ====== ===== ======= ======= ======= ======= ======= ======= =======
 Code   Rule  Rise    Fall    Swing   Share   Input   Share   Input

@@ -1,10 +1,12 @@
 `timescale 1ps / 1ps
 
 // Top that d_cosim runs in the transistor lane (Icarus only, not synthesised). The lane always starts
-// in the bench start state. The plusarg +rate=1 selects 5 Gb/s.
+// in the bench start state. The plusargs +rate=1 (5 Gb/s) and +duty=N (signed duty code) set it up.
 module logic_front (
     input  logic        wclk,
     input  logic        hclk,
+    input  logic        bias_ok,
+    input  logic        up,
     output logic [31:0] d_n,
     output logic [4:0]  en_n,
     output logic [6:0]  duty_n,
@@ -13,7 +15,12 @@ module logic_front (
 );
 
   logic        rst_n;
+  logic        serial_rst_n;
   logic        rate;
+  logic [6:0]  preset_duty;
+  logic [2:0]  reg_addr;
+  logic        reg_write;
+  logic [15:0] reg_wdata;
   logic [63:0] word;
   logic [31:0] d;
   logic [4:0]  en;
@@ -21,38 +28,65 @@ module logic_front (
   logic        tail_en;
   logic        clk_en;
 
-  // Power-on reset
+  // Power-on reset and set-up
   // The #0 lets every flop reach its event control before reset falls at time zero. Release comes on
   // the first falling edge of hclk after the first rising edge of wclk, a quarter of a word clock
-  // away from every rising edge.
+  // away from every rising edge. At 5 Gb/s the rate is written on the first word clock, and ser2
+  // waits one word clock more, so that the first word it sends already has doubled bits.
   initial begin
     int rate_arg;
+    int duty_arg;
 
     rate = 1'b0;
+    duty_arg = 0;
     if ($value$plusargs("rate=%d", rate_arg)) rate = rate_arg != 0;
+    if ($value$plusargs("duty=%d", duty_arg) && (duty_arg < -64 || duty_arg > 63))
+      $fatal(1, "logic_front: +duty=%0d is outside -64 to 63", duty_arg);
+    preset_duty = 7'(duty_arg);
+    reg_addr = 3'd0;
+    reg_wdata = {13'd0, rate, 2'b01};
+    reg_write = rate;
+
     #0 rst_n = 1'b0;
+    serial_rst_n = 1'b0;
     @(posedge wclk);
     @(negedge hclk);
     rst_n = 1'b1;
+    if (rate) begin
+      @(posedge wclk);
+      @(negedge hclk);
+      reg_write = 1'b0;
+    end
+    serial_rst_n = 1'b1;
   end
 
+  // bias_ok and up come from the bias block and the duty detector. The start state uses neither.
   lane_ctrl control (
-      .clk    (wclk),
-      .rst_n  (rst_n),
-      .start  (1'b1),
-      .rate   (rate),
-      .word   (word),
-      .en     (en),
-      .duty   (duty),
-      .tail_en(tail_en),
-      .clk_en (clk_en),
-      .ready  ()
+      .clk        (wclk),
+      .rst_n      (rst_n),
+      .reg_addr   (reg_addr),
+      .reg_write  (reg_write),
+      .reg_wdata  (reg_wdata),
+      .reg_rdata  (),
+      .preset     (1'b1),
+      .preset_duty(preset_duty),
+      .bias_ok    (bias_ok),
+      .up         (up),
+      .tx_data    (64'd0),
+      .rx_word    (64'd0),
+      .word       (word),
+      .en         (en),
+      .duty       (duty),
+      .tail_en    (tail_en),
+      .clk_en     (clk_en),
+      .ready      (),
+      .word_ok    ()
   );
 
   ser2 serialiser (
       .wclk (wclk),
       .hclk (hclk),
-      .rst_n(rst_n),
+      .rst_n(serial_rst_n),
       .word (word),
       .d    (d)
   );

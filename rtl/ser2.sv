@@ -2,8 +2,8 @@
 
 // 2:1 serialiser from the word clock to hclk, which rises with wclk at twice its rate. The word is
 // taken on the hclk edge in the middle of the word clock, half a word clock away from any change of
-// the word register, and leaves as bits 31:0 on the next wclk-aligned hclk edge and bits 63:32 on the
-// one after. The middle edge is found from a toggle on wclk, sampled on the falling edge of hclk.
+// the word, and leaves as bits 31:0 on the next wclk-aligned hclk edge and bits 63:32 on the one
+// after. The middle edge is found from a toggle on wclk, sampled on the falling edge of hclk.
 module ser2 (
     input  logic        wclk,
     input  logic        hclk,
@@ -34,9 +34,12 @@ module ser2 (
   assign mid_word = toggle_sample ^ toggle_seen;
 
   // Handoff and output
+  // toggle_seen resets high, so the first hclk edge after reset takes a word. That edge is a middle
+  // one only when reset is released in the first half of a word clock, which the front does, and
+  // the first word then leaves one word clock after reset instead of two.
   always_ff @(posedge hclk or negedge rst_n) begin
     if (!rst_n) begin
-      toggle_seen <= 1'b0;
+      toggle_seen <= 1'b1;
       held        <= '0;
       d           <= '0;
     end else begin

@@ -1,0 +1,189 @@
+* duty_detector block testbench
+* cells: duty_detector
+
+.include sg13g2_stdcell.spice
+
+* The driver's pads sit about 0.41 V below vcc and swing 0.83 Vppd with the data held (driver
+* operating point at the 10 Gb/s code into the channel, tt).
+.param cm={vcc-0.41}
+
+* supplies
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vvddb vddb 0 {vdd}
+iib vddb ib 100u
+.nodeset v(ib)=0.85
+* latch cleared at the operating point, so a decision of 1 shows its delay
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
+
+* pads through the 25 ohm of the driver's back-termination and line
+vcm cmn 0 {cm}
+vdp pps cmn dc 0 ac 0.5
+vdn cmn pns dc 0 ac 0.5
+rpp pps padp 25
+rpn pns padn 25
+
+* wclk through 50 ohm, 60 ps 20-80%, rising at 300 ps
+vclk clks 0 pulse(0 {vdd} 300p 100p 100p 3100p 6400p)
+rclk clks wclk 50
+
+xdut padp padn wclk ib up vcc vdd 0 duty_detector
+.option noinit
+
+.control
+set num_threads=1
+
+* operating point, no input
+op
+let rail = v(vcc)
+set vcc = "$&rail"
+let rail = v(vdd)
+set vdd = "$&rail"
+let rail = v(cmn)
+set cm = "$&rail"
+let ivcc = -1e6*i(vvcc)
+let ivdd = -1e6*i(vvdd)
+let iref = -1e6*i(vvddb)
+let vib = v(ib)
+let sa_cm = (v(xdut.sap) + v(xdut.san))/2
+let tail1 = v(xdut.e1)
+let tail2 = v(xdut.e2)
+let tail3 = v(xdut.e3)
+let base_drop = 1e3*(v(padp) - v(xdut.f2p))
+echo "ivcc_ua = $&ivcc"
+echo "ivdd_ua = $&ivdd"
+echo "iref_ua = $&iref"
+echo "ib_v = $&vib"
+echo "strongarm_cm_v = $&sa_cm"
+echo "tail1_v = $&tail1"
+echo "tail2_v = $&tail2"
+echo "tail3_v = $&tail3"
+echo "base_drop_mv = $&base_drop"
+
+* gain from the pads to the StrongARM gates, 0.5 mV either side
+alter vdp dc = 0.25m
+alter vdn dc = 0.25m
+op
+let up1 = v(xdut.o1p) - v(xdut.o1n)
+let up2 = v(xdut.o2p) - v(xdut.o2n)
+let up3 = v(xdut.o3p) - v(xdut.o3n)
+let upsa = v(xdut.sap) - v(xdut.san)
+set up1 = "$&up1"
+set up2 = "$&up2"
+set up3 = "$&up3"
+set upsa = "$&upsa"
+alter vdp dc = -0.25m
+alter vdn dc = -0.25m
+op
+let gain1 = ($up1 - (v(xdut.o1p) - v(xdut.o1n)))/1m
+let gain2 = ($up2 - (v(xdut.o2p) - v(xdut.o2n)))/($up1 - (v(xdut.o1p) - v(xdut.o1n)))
+let gain3 = ($up3 - (v(xdut.o3p) - v(xdut.o3n)))/($up2 - (v(xdut.o2p) - v(xdut.o2n)))
+let gain = ($upsa - (v(xdut.sap) - v(xdut.san)))/1m
+echo "gain1 = $&gain1"
+echo "gain2 = $&gain2"
+echo "gain3 = $&gain3"
+echo "gain = $&gain"
+
+* largest npn13G2 Vbc and StrongARM gate with the data held each way, then in idle (pads at vcc)
+foreach side 1 -1
+  let half = $side*0.415/2
+  alter vdp dc = $&half
+  alter vdn dc = $&half
+  op
+  let vbc = vector(8)
+  let vbc[0] = v(xdut.f2p) - v(xdut.o1n)
+  let vbc[1] = v(xdut.f2n) - v(xdut.o1p)
+  let vbc[2] = v(xdut.o1p) - v(xdut.o2n)
+  let vbc[3] = v(xdut.o1n) - v(xdut.o2p)
+  let vbc[4] = v(xdut.o2p) - v(xdut.o3n)
+  let vbc[5] = v(xdut.o2n) - v(xdut.o3p)
+  let vbc[6] = v(xdut.o3p) - v(vcc)
+  let vbc[7] = v(xdut.o3n) - v(vcc)
+  let vbc_max = vecmax(vbc)
+  let gate = vector(2)
+  let gate[0] = v(xdut.sap)
+  let gate[1] = v(xdut.san)
+  let gate_max = vecmax(gate)
+  echo "vbc_max_held_v = $&vbc_max"
+  echo "gate_max_held_v = $&gate_max"
+end
+alter vdp dc = 0
+alter vdn dc = 0
+alter vcm dc = $vcc
+op
+let vbc = vector(3)
+let vbc[0] = v(xdut.f2p) - v(xdut.o1n)
+let vbc[1] = v(xdut.o1p) - v(xdut.o2n)
+let vbc[2] = v(xdut.o2p) - v(xdut.o3n)
+let vbc_idle = vecmax(vbc)
+echo "vbc_max_idle_v = $&vbc_idle"
+
+* StrongARM gates with iref missing, then with vcc up before vdd
+alter iib dc = 0
+op
+let gate = vector(2)
+let gate[0] = v(xdut.sap)
+let gate[1] = v(xdut.san)
+let gate_max = vecmax(gate)
+echo "gate_max_no_iref_v = $&gate_max"
+alter vvdd dc = 0
+alter vvddb dc = 0
+op
+let gate = vector(2)
+let gate[0] = v(xdut.sap)
+let gate[1] = v(xdut.san)
+let gate_max = vecmax(gate)
+echo "gate_max_vcc_first_v = $&gate_max"
+alter vvdd dc = $vdd
+alter vvddb dc = $vdd
+alter iib dc = 100u
+alter vcm dc = $cm
+
+* capacitance on each pad and the filter, from a differential AC run
+ac dec 20 1meg 20g
+let h = (v(xdut.f2p) - v(xdut.f2n))/(v(padp) - v(padn))
+let ypad = -i(vdp)/v(padp)
+let yim = imag(ypad)
+meas ac phase_lf find vp(h) at=1meg
+meas ac mag_hf find vm(h) at=2g
+meas ac ripple_gain find vm(h) at=5g
+meas ac y5 find yim at=5g
+let cin_ff = 1e15*y5/(2*pi*5e9)
+* sum of the time constants from the low-frequency phase, product from the 2 GHz roll-off
+let tau_sum = -phase_lf/(2*pi*1e6)
+let tau_product = 1/(mag_hf*(2*pi*2e9)^2)
+let tau_root = sqrt(tau_sum^2 - 4*tau_product)
+let tau1 = 1e9*(tau_sum + tau_root)/2
+let tau2 = 1e9*(tau_sum - tau_root)/2
+* first harmonic of an 800 mVppd clock pattern at the preamp's input
+let ripple = 1e6*0.4*(4/pi)*ripple_gain
+echo "pad_cap_ff = $&cin_ff"
+echo "filter_tau1_ns = $&tau1"
+echo "filter_tau2_ns = $&tau2"
+echo "ripple_uv = $&ripple"
+
+* decisions 2 mV either side, and the delay from wclk to up
+alter vdp dc = 1m
+alter vdn dc = 1m
+tran 5p 1.4n
+meas tran up_above find v(up) at=1.35n
+let half = $vdd/2
+meas tran t_clk when v(wclk)=$&half rise=1
+meas tran t_up when v(up)=$&half rise=1
+let delay = 1e12*(t_up - t_clk)
+echo "up_delay_ps = $&delay"
+alter vdp dc = -1m
+alter vdn dc = -1m
+tran 5p 1.4n
+meas tran up_below find v(up) at=1.35n
+
+* StrongARM gates over a whole wclk period with the data held, kicks included
+alter vdp dc = 0.2075
+alter vdn dc = 0.2075
+tran 5p 7n
+meas tran gate_peak_held_v max v(xdut.sap)
+meas tran idd avg i(vvdd) from=0.3n to=6.7n
+let ivdd_clocked = -1e6*idd
+echo "ivdd_clocked_ua = $&ivdd_clocked"
+.endc
+.end

@@ -1,0 +1,619 @@
+"""Block runs that give the real-number model its parameters, and the model run itself."""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import channel, detector, driver  # noqa: E402
+from benches.lanedeck import NODESET  # noqa: E402
+from tools import codes, spice, waves  # noqa: E402
+
+UI = 100e-12
+F5G = 5e9
+CLOCK_EDGE = 25e-12
+# the bench clock is high for 45% of its period, which makes the odd UI short
+CLOCK_HIGH = 0.45
+SKEW_CODES = (0, 32)
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def clean(log, folder, name):
+    """Refuses a run whose operating point passed through the npn13G2 self-heating NaN, as the
+    driver and duty benches do. The tail and filter runs log it once in an operating point that
+    a pseudo-transient does not reach correctly, so they are judged by their results instead."""
+    if driver.NAN_LINE.lower() in log.lower():
+        raise FlowError(f"{folder}/{name}.log: the operating point passed through '{driver.NAN_LINE}'")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def enable_sources(code):
+    return [f"ven{k} en{k} 0 {{{'vdd' if code[driver.LEGS - 1 - k] == '1' else 0}}}"
+            for k in range(driver.LEGS)]
+
+
+def clock_source(high=CLOCK_HIGH):
+    """5 GHz CML clock through 50 ohm with real edges, both sides starting at their crossing.
+
+    A static start would leave one device of each pair hotter than its partner, and the
+    npn13G2 self-heating would hold that as a few ps of duty error for longer than the run.
+    The repeated segment runs from one rising crossing to the next, so every edge is a whole
+    ramp."""
+    period = 1 / F5G
+    ramp = CLOCK_EDGE / 0.6
+    start = 50e-12
+    fall = start + high * period
+
+    def pwl(sign):
+        top, low = -0.15 + 0.15 * sign, -0.15 - 0.15 * sign
+        points = [(0, -0.15), (start, -0.15), (start + ramp / 2, top), (fall - ramp / 2, top),
+                  (fall + ramp / 2, low), (start + period - ramp / 2, low), (start + period, -0.15)]
+        return " ".join(f"{t * 1e12:.0f}p {v:.3f}" for t, v in points)
+
+    return [f"vckp ckp_src vref pwl({pwl(1)}) r={start * 1e12:.0f}p",
+            f"vckn ckn_src vref pwl({pwl(-1)}) r={start * 1e12:.0f}p",
+            "rckp ckp_src cp 50", "rckn ckn_src cn 50"]
+
+
+def level(name, high):
+    """A static CML input through 50 ohm, at vcc when high and 0.3 V below it when low."""
+    return [f"v{name} {name}_src vref {0 if high else -0.3}", f"r{name} {name}_src {name} 50"]
+
+
+# Even/odd skew at the pad
+
+# Each code holds for SKEW_HOLD and is measured over its last SKEW_WINDOW, which holds two whole
+# periods of the pattern from any phase. The skew settles about 0.5 ns after a step of code.
+SKEW_HOLD = 1.2e-9
+SKEW_WINDOW = 0.7e-9
+DUTY_EDGE = 50e-12
+# the clock pattern at the pads, 1010 at 10 Gb/s, swings well over this
+MIN_PATTERN_SWING = 0.2
+
+
+def duty_steps(vdd, duty_codes):
+    """Duty bits that step through the codes, one every SKEW_HOLD, with 50 ps edges."""
+    lines = []
+    for bit in range(7):
+        values = [vdd if (code % 128) >> bit & 1 else 0.0 for code in duty_codes]
+        points = [(0.0, values[0])]
+        for index in range(1, len(values)):
+            change = index * SKEW_HOLD
+            points += [(change, values[index - 1]), (change + DUTY_EDGE, values[index])]
+        pwl = " ".join(f"{t * 1e12:.0f}p {v:g}" for t, v in points)
+        lines.append(f"vduty{bit} duty{bit} 0 pwl({pwl})")
+    return lines
+
+
+def skew_deck(header, netlist, vdd, code, data_file, duty_codes=SKEW_CODES):
+    """clock_buffer, cml_mux2 and the driver, with E held at 1 and O at 0, so the pad carries the
+    clock pattern and its high time is the even UI."""
+    stop = len(duty_codes) * SKEW_HOLD
+    lines = [f"* even/odd skew at duty codes {' '.join(map(str, duty_codes))}",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             "vref vref 0 {vcc}",
+             "vvcc vcc 0 {vcc}",
+             "vvdd vdd 0 {vdd}",
+             "vtail tail_en 0 {vdd}",
+             "iib_clock vdd ib_clock 100u",
+             "iib_mux vdd ib_mux 100u",
+             "iib_driver vdd ib_driver 100u",
+             *clock_source(),
+             *level("ep", True), *level("en", False), *level("op", False), *level("on", True),
+             *duty_steps(vdd, duty_codes), *enable_sources(code),
+             "xclock cp cn duty0 duty1 duty2 duty3 duty4 duty5 duty6 ib_clock tail_en ckp ckn vcc vdd 0 clock_buffer",
+             "xmux ep en op on ckp ckn ib_mux tail_en dp dn vcc vdd 0 cml_mux2",
+             "xdut dp dn en0 en1 en2 en3 en4 ib_driver tail_en padp padn vcc vdd 0 driver",
+             # The channel and its receiver, as in the lane. A lumped 200 fF and 50 ohm a side left
+             # the operating point failing at ss, -20 C.
+             f'.include "{ROOT}/channel/channel.sp"',
+             "xchannel padp padn farp farn channel",
+             "xreceiver farp farn receiver",
+             f".nodeset v(ib_clock)={NODESET['ib_ckbuf']} v(ib_mux)={NODESET['ib_mux2']} "
+             f"v(ib_driver)={NODESET['ib_drv']} v(cp)={{vcc-0.15}} v(cn)={{vcc-0.15}}",
+             ".control",
+             "set num_threads=1",
+             # Newton sends the npn13G2 self-heating to NaN at ss, and gmin and source stepping
+             # never recover, so the operating point comes from a pseudo-transient from the
+             # nodesets. It must cover clock_buffer's cascode gate (5.4 pF from about 50 kohm):
+             # 50 ns left that gate near 0 V and the clock dead.
+             "optran 0 0 0 0.5n 400n 0",
+             f"tran 1p {stop * 1e12:.0f}p 0 1p",
+             f"wrdata {data_file} v(padp)-v(padn) v(cp)-v(cn)",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(t, v, rising):
+    """Interpolated zero crossings of v one way."""
+    sign = v > 0
+    changes = np.flatnonzero((sign[1:] != sign[:-1]) & (sign[1:] == rising))
+    return t[changes] - v[changes] * (t[changes + 1] - t[changes]) / (v[changes + 1] - v[changes])
+
+
+def clock_to_pad(t, clock, pad, start, stop):
+    """Mean delay from each falling crossing of the clock input, which starts an even UI, to the
+    next rising crossing of the pad."""
+    falls = crossings(t, clock, False)
+    rises = crossings(t, pad, True)
+    delays = []
+    for fall in falls[(falls >= start) & (falls <= stop)]:
+        later = rises[rises > fall]
+        if len(later):
+            delays.append(later[0] - fall)
+    if len(delays) < 2:
+        raise FlowError("too few clock edges to time the pad against")
+    delays = np.array(delays)
+    if np.ptp(delays) > 5e-12 or not 0 < delays.mean() < 1 / F5G:
+        raise FlowError(f"clock to pad delays of {delays * 1e12} ps do not agree")
+    return float(delays.mean())
+
+
+def high_minus_low(t, v, start, stop):
+    """Mean of (high time - low time) and of the period over the whole periods of v between START
+    and STOP, from its zero crossings. Too few crossings, or two the same way, raise FlowError."""
+    inside = (t >= start) & (t <= stop)
+    t, v = t[inside], v[inside]
+    sign = v > 0
+    changes = np.flatnonzero(sign[1:] != sign[:-1])
+    times = t[changes] - v[changes] * (t[changes + 1] - t[changes]) / (v[changes + 1] - v[changes])
+    rising = sign[changes + 1]
+    if len(times) < 5:
+        raise FlowError(f"only {len(times)} crossings of the clock pattern from {start:.3g} to {stop:.3g} s")
+    if np.any(rising[1:] == rising[:-1]):
+        raise FlowError("the clock pattern has two crossings the same way in a row")
+    times = times[int(np.flatnonzero(rising)[0]):]
+    periods = (len(times) - 1) // 2
+    if periods < 2:
+        raise FlowError("fewer than two whole periods of the clock pattern")
+    highs = times[1:2 * periods:2] - times[0:2 * periods - 1:2]
+    lows = times[2:2 * periods + 1:2] - times[1:2 * periods:2]
+    return float(np.mean(highs - lows)), float(np.mean(highs + lows))
+
+
+def skew_figures(t, pad, clock, duty_codes=SKEW_CODES):
+    """(skew_raw_s, skew_per_code_s, clock to pad delay) from the skew run's pad and clock input,
+    with each code held for SKEW_HOLD in turn."""
+    if duty_codes[0] != 0:
+        raise FlowError("the first skew code must be 0")
+    found = []
+    for index, duty in enumerate(duty_codes):
+        stop = (index + 1) * SKEW_HOLD
+        inside = (t >= stop - SKEW_WINDOW) & (t <= stop)
+        if np.ptp(pad[inside]) < MIN_PATTERN_SWING:
+            raise FlowError(f"the pads carry {np.ptp(pad[inside]) * 1e3:.1f} mVppd of clock pattern at "
+                            f"duty code {duty}, so the chain is not running")
+        difference, period = high_minus_low(t, pad, stop - SKEW_WINDOW, stop)
+        if abs(period - 2 * UI) > 2e-12:
+            raise FlowError(f"the clock pattern at duty code {duty} has a period of {period * 1e12:.2f} ps")
+        found.append(difference)
+    delay = clock_to_pad(t, clock, pad, SKEW_HOLD - SKEW_WINDOW, SKEW_HOLD - 1 / F5G)
+    return found[0], (found[1] - found[0]) / (duty_codes[1] - duty_codes[0]), delay
+
+
+def skew(header, netlist, vdd, code, folder, duty_codes=SKEW_CODES):
+    """(skew_raw_s, skew_per_code_s, clock to pad delay): even UI minus odd UI at duty code 0 with
+    the 45/55 clock, its change for one step of code, and the delay from the clock's falling
+    crossing to the start of the even UI at the pad, from the pad's crossings at two codes."""
+    log = spice.run(skew_deck(header, netlist, vdd, code, "skew.data", duty_codes), folder, "skew")
+    clean(log, folder, "skew")
+    t, wave = waves.load(Path(folder) / "skew.data", ["pad", "clock"])
+    return skew_figures(t, wave["pad"], wave["clock"], duty_codes)
+
+
+# Channel pulse response
+
+CHANNEL_STEP = 5e-12
+CHANNEL_RECORD = 4e-9
+PULSE_START = 100e-12
+PULSE_RAMP = 2e-12
+
+
+def channel_deck(data_file):
+    """One UI of 1 V differential behind the driver's 50 ohm a side, with 2 ps ramps, so that the
+    model can put the driver's own edge on it."""
+    times = [0, PULSE_START, PULSE_START + PULSE_RAMP, PULSE_START + UI, PULSE_START + UI + PULSE_RAMP]
+    levels = [0, 0, 1, 1, 0]
+
+    def pwl(sign):
+        return " ".join(f"{t * 1e12:.0f}p {sign * 0.5 * v:g}" for t, v in zip(times, levels))
+
+    return "\n".join([
+        "* channel pulse response for the model",
+        f'.include "{ROOT}/channel/channel.sp"',
+        f"vp sp 0 pwl({pwl(1)})",
+        f"vn sn 0 pwl({pwl(-1)})",
+        *channel.PORTS,
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {(PULSE_START + CHANNEL_RECORD) * 1e12:.0f}p 0 1p",
+        f"wrdata {data_file} v(fp)-v(fn)",
+        ".endc",
+        ".end"]) + "\n"
+
+
+def channel_taps(folder, step=CHANNEL_STEP):
+    """Far-end pulse response every STEP from the middle of the pulse's leading ramp."""
+    spice.run(channel_deck("pulse.data"), folder, "pulse")
+    t, wave = waves.load(folder / "pulse.data", ["far"])
+    origin = PULSE_START + PULSE_RAMP / 2
+    count = int(CHANNEL_RECORD / step)
+    grid = origin + step * np.arange(count)
+    if grid[-1] > t[-1]:
+        raise FlowError("the channel run is shorter than its tap record")
+    return np.interp(grid, t, wave["far"])
+
+
+# Driver swing and edge
+
+# Both codes run at the 10 Gb/s UI: the edge in ps does not depend on the rate, and four-bit runs
+# of 400 ps settle even the 5 Gb/s code's 60 ps edge. After the driver bench's first 8 bits this
+# leaves one full rise and one full fall.
+DRIVER_BITS = driver.PATTERN[:20]
+
+
+def driver_figures(header, netlist, rate, code, folder):
+    """(swing in Vppd, mean 20-80% edge in s) of the driver at CODE, into the channel."""
+    ui = driver.RATES["10G"]
+    name = f"driver_{rate.lower()}"
+    text, names = driver.deck(header, netlist, code, ui, DRIVER_BITS, f"{name}.data", False)
+    # 2 ps steps move the 20-80% times by under 0.1 ps and halve the run
+    text, count = re.subn(r"^tran 1p (\S+) 0 1p$", r"tran 1p \1 0 2p", text, flags=re.M)
+    if count != 1:
+        raise FlowError("the driver bench's deck has no transient line of the expected form")
+    clean(spice.run(text, folder, name), folder, name)
+    t, wave = waves.load(Path(folder) / f"{name}.data", names)
+    result = driver.measure(t, wave, ui, DRIVER_BITS, [ui])
+    if not all(math.isfinite(result[name]) for name in ("swing", "rise", "fall")):
+        raise FlowError(f"the driver run at {rate} gave no swing or no edge")
+    return result["swing"], (result["rise"] + result["fall"]) / 2
+
+
+# Tails at wake
+
+TAIL_RELEASE = 100e-12
+TAIL_STOP = 16e-9
+TAIL_EDGE = 60e-12
+
+
+def tail_deck(header, netlist, code, data_file):
+    """The driver from an idle operating point (tail_en low) with its input held at 1, released
+    by a 60 ps edge through 50 ohm."""
+    ramp = TAIL_EDGE / 0.6
+    return "\n".join([
+        "* driver tail release",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "vref vref 0 {vcc}",
+        f"vtail tail_src 0 pwl(0 0 {TAIL_RELEASE * 1e12:.0f}p 0 {(TAIL_RELEASE + ramp) * 1e12:.0f}p {{vdd}})",
+        "rtail tail_src tail_en 50",
+        "iib vdd ib 100u",
+        f".nodeset v(ib)={NODESET['ib_drv']}",
+        *enable_sources(code),
+        *level("dp", True), *level("dn", False),
+        "xdut dp dn en0 en1 en2 en3 en4 ib tail_en padp padn vcc vdd 0 driver",
+        *driver.load(),
+        ".control",
+        "set num_threads=1",
+        f"tran 20p {TAIL_STOP * 1e12:.0f}p 0 20p",
+        f"wrdata {data_file} v(padp)-v(padn)",
+        ".endc",
+        ".end"]) + "\n"
+
+
+def settling_constant(t, v, start, final):
+    """Time from START until v first reaches 1 - 1/e of FINAL, the time constant of a single pole
+    that starts there."""
+    if abs(final) < 1e-3:
+        raise FlowError("the settled level is zero")
+    inside = t >= start
+    t, v = t[inside], v[inside] / final
+    target = 1 - math.exp(-1)
+    above = np.flatnonzero(v >= target)
+    if len(above) == 0:
+        raise FlowError(f"the pads reached only {v.max():.0%} of their level in {t[-1] - start:.3g} s")
+    i = above[0]
+    if i == 0:
+        raise FlowError("the pads were already up at the release")
+    return float(t[i - 1] + (target - v[i - 1]) / (v[i] - v[i - 1]) * (t[i] - t[i - 1]) - start)
+
+
+def tail_settle(header, netlist, code, swing, folder):
+    """Time constant of the pad level after tail_en rises, against the settled level swing/2."""
+    spice.run(tail_deck(header, netlist, code, "tail.data"), folder, "tail")
+    t, wave = waves.load(folder / "tail.data", ["pad"])
+    return settling_constant(t, wave["pad"], TAIL_RELEASE, swing / 2)
+
+
+# Bias start-up
+
+BIAS_RAMP = 100e-9
+BIAS_STOP = 3e-6
+BLOCK_OUTPUTS = ["ls0", "ls1", "ls2", "ls3", "ls4", "ls5", "ls6", "ls7", "mux4e", "mux4o", "mux2", "ckbuf", "drv", "det"]
+
+
+def bias_deck(header, netlist, data_file):
+    """The bias block from power-up: vdd ramps in 100 ns, iref is a 100 uA source, and every
+    output feeds a reference like the one it meets in its block."""
+    lines = ["* bias start-up",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             f"vvdd vdd 0 pwl(0 0 {BIAS_RAMP * 1e9:.0f}n {{vdd}})",
+             "vvcc vcc 0 {vcc}",
+             "iiref 0 iref 100u",
+             "riref iref 0 1meg",
+             "xdut iref bias_ok " + " ".join(f"ib_{name}" for name in BLOCK_OUTPUTS) + " vdd vcc 0 bias"]
+    for name in BLOCK_OUTPUTS:
+        if name.startswith("ls"):
+            # level_shifter: NMOS diode and its always-on switch
+            lines += [f"xdiode_{name} ib_{name} ib_{name} source_{name} 0 sg13_lv_nmos w=5u l=0.5u ng=2",
+                      f"xswitch_{name} source_{name} vdd 0 0 sg13_lv_nmos w=2u l=0.13u"]
+        else:
+            lines.append(f"xdiode_{name} ib_{name} ib_{name} 0 0 npn13G2 Nx=1")
+    lines += [".control",
+              "set num_threads=1",
+              f"tran 1n {BIAS_STOP * 1e6:.0f}u",
+              f"wrdata {data_file} v(bias_ok) v(vdd)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_up(header, netlist, folder):
+    """Time from the start of the vdd ramp to bias_ok crossing half the rail."""
+    spice.run(bias_deck(header, netlist, "bias.data"), folder, "bias")
+    t, wave = waves.load(folder / "bias.data", ["ok", "vdd"])
+    half = wave["vdd"][-1] / 2
+    if wave["ok"][-1] < half:
+        raise FlowError("bias_ok never rose")
+    above = np.flatnonzero(wave["ok"] >= half)
+    risen = above[np.flatnonzero(np.diff(np.concatenate(([-1], above))) > 1)[-1]]
+    if risen == 0:
+        raise FlowError("bias_ok was high from the start")
+    ok, before = wave["ok"][risen], wave["ok"][risen - 1]
+    return float(t[risen - 1] + (half - before) / (ok - before) * (t[risen] - t[risen - 1]))
+
+
+# Detector
+
+FILTER_FIT_STOP = 20e6
+
+
+def filter_deck(header, netlist, common_mode, data_file):
+    """AC from the pads to the filter's output, with the detector biased and wclk held low."""
+    return "\n".join([
+        "* duty detector filter",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}"',
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "iib vdd ib 100u",
+        f".nodeset v(ib)={NODESET['ib_det']}",
+        f"vcm cm 0 {common_mode:.4f}",
+        "vp padp cm dc 0 ac 0.5",
+        "vn padn cm dc 0 ac 0.5 180",
+        "vclock wclk_src 0 0",
+        "rclock wclk_src wclk 50",
+        "xdet padp padn wclk ib up vcc vdd 0 duty_detector",
+        ".control",
+        "set num_threads=1",
+        "ac dec 20 100k 1g",
+        f"wrdata {data_file} v(xdet.f2p)-v(xdet.f2n)",
+        ".endc",
+        ".end"]) + "\n"
+
+
+def two_poles(freq, transfer, stop=FILTER_FIT_STOP):
+    """(tau1, tau2), larger first, of a transfer g/((1 + s tau1)(1 + s tau2)) given at FREQ.
+
+    1/H is g' (1 + s (tau1 + tau2) + s^2 tau1 tau2): its imaginary part over w and its real part
+    against w^2 are fitted by least squares below STOP."""
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    inside = (freq > 0) & (freq <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise FlowError("too few points below the fit's stop frequency")
+    omega = 2 * np.pi * freq[inside]
+    inverse = 1 / transfer[inside]
+    slope = float(np.sum(inverse.imag * omega) / np.sum(omega ** 2))
+    curve = np.polyfit(omega ** 2, inverse.real, 1)
+    scale = float(curve[1])
+    total, product = slope / scale, -float(curve[0]) / scale
+    if not (scale > 0 and total > 0 and product > 0 and total ** 2 >= 4 * product):
+        raise FlowError(f"the filter is not two real poles (sum {total:.3g} s, product {product:.3g} s^2)")
+    root = math.sqrt(total ** 2 - 4 * product)
+    return (total + root) / 2, (total - root) / 2
+
+
+def filter_constants(header, netlist, common_mode, folder):
+    spice.run(filter_deck(header, netlist, common_mode, "filter.data"), folder, "filter")
+    freq, transfer = channel.read_ac(folder / "filter.data")
+    return two_poles(freq, transfer)
+
+
+# Parameter file
+
+SCALARS = ["driver_swing_10g_vppd", "driver_swing_5g_vppd", "driver_edge_10g_s", "driver_edge_5g_s",
+           "code_10g", "code_5g", "skew_raw_s", "skew_per_code_s", "detector_offset_v", "detector_sign",
+           "detector_tau1_s", "detector_tau2_s", "tail_settle_s", "bias_up_s", "serial_delay_s",
+           "channel_step_s", "noise_rms_v", "jitter_rms_s"]
+
+
+def write_params(values, taps, path, command):
+    """Writes the model's parameter file: the generating command on the first line, then one
+    'name value' a line. Every scalar name must be in VALUES, and nothing else."""
+    missing = [name for name in SCALARS if name not in values]
+    unknown = [name for name in values if name not in SCALARS]
+    if missing or unknown:
+        raise FlowError(f"parameters missing {missing}, unknown {unknown}")
+    lines = [f"# generated by: {command}"]
+    for name in SCALARS:
+        value = values[name]
+        lines.append(f"{name} {int(value)}" if name.startswith("code_") or name == "detector_sign"
+                     else f"{name} {value:.6e}")
+    lines += [f"channel_tap_{index} {tap:.6e}" for index, tap in enumerate(taps)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Serialiser pipeline
+
+# Bit 0 of a half word leaves ser2 on a rising edge of wclk and meets five half-rate retiming
+# stages: hclk and c625 in cmos_mux4, c1g25 and c2g5 in cml_mux4, and c5g in cml_mux2, each
+# taking it on its rising edge and sending it in its low half. With the lane deck's clock phases,
+# which are centred at tt and kept at every corner, that puts bit 0 in the cml_mux2 selector from
+# the falling crossing of c5g 42 periods after the c5g edge that follows the wclk edge.
+PIPELINE_C5G_PERIODS = 42
+
+
+def pipeline_delay():
+    """From the wclk crossing that sends a half word to the c5g falling crossing that sends its bit 0."""
+    from benches import lanedeck
+    clocks = {clock.name: clock for clock in lanedeck.CLOCKS}
+
+    def crossing(clock):
+        return clock.delay + clock.edge_2080 / 0.6 / 2
+
+    period = clocks["c5g"].divide / F5G
+    return crossing(clocks["c5g"]) + period / 2 + PIPELINE_C5G_PERIODS * period - crossing(clocks["wclk"])
+
+
+# Block runs
+
+NOISE_RMS = 1e-3
+JITTER_RMS = 1e-12
+
+
+def header_value(header, name):
+    match = re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", Path(header).read_text(), re.M)
+    if not match:
+        raise FlowError(f"the header {header} sets no {name}")
+    return float(match.group(1))
+
+
+def block_parameters(header, netlist, folder):
+    """Every parameter of the model from short runs of the blocks at the header's corner.
+
+    Returns (values, taps, seconds): the scalars by name, the channel taps, and the CPU seconds of
+    each group of runs. The noise and jitter are assumptions, not results."""
+    folder = Path(folder)
+    vdd = header_value(header, "vdd")
+    stored = codes.stored_codes()
+    values = {"code_10g": int(stored["10G"], 2), "code_5g": int(stored["5G"], 2),
+              "channel_step_s": CHANNEL_STEP, "noise_rms_v": NOISE_RMS, "jitter_rms_s": JITTER_RMS}
+    seconds = {}
+    mark = cpu_seconds()
+
+    def lap(name):
+        nonlocal mark
+        now = cpu_seconds()
+        seconds[name] = now - mark
+        mark = now
+
+    # driver
+    for rate in ("10G", "5G"):
+        swing, edge = driver_figures(header, netlist, rate, stored[rate], folder / "driver")
+        values[f"driver_swing_{rate.lower()}_vppd"] = swing
+        values[f"driver_edge_{rate.lower()}_s"] = edge
+    lap("driver")
+
+    # clock buffer and final mux
+    raw, per_code, clock_delay = skew(header, netlist, vdd, stored["10G"], folder / "skew")
+    values["skew_raw_s"] = raw
+    values["skew_per_code_s"] = per_code
+    values["serial_delay_s"] = pipeline_delay() + clock_delay
+    lap("skew")
+
+    # tails and bias
+    values["tail_settle_s"] = tail_settle(header, netlist, stored["10G"], values["driver_swing_10g_vppd"],
+                                          folder / "tail")
+    lap("tail")
+    values["bias_up_s"] = bias_up(header, netlist, folder / "bias")
+    lap("bias")
+
+    # detector
+    pads = detector.pad_levels(header, netlist, folder / "detector", stored["10G"])
+    trip, sign = detector.trip_point(header, netlist, folder / "detector", pads["common_mode"])
+    values["detector_offset_v"] = trip
+    values["detector_sign"] = sign
+    values["detector_tau1_s"], values["detector_tau2_s"] = filter_constants(
+        header, netlist, pads["common_mode"], folder / "filter")
+    lap("detector")
+
+    taps = channel_taps(folder / "channel")
+    lap("channel")
+    return values, taps, seconds
+
+
+# Model run
+
+MODEL_SOURCES = ["model/lane_model.sv", "model/model_tb.sv", "rtl/lane_ctrl.sv"]
+RUN_US = 40.0
+
+
+def run_model(params, folder, run_us=RUN_US):
+    """Runs lane_ctrl on the model with the parameter file PARAMS and returns its figures.
+
+    A run that never reaches ready still returns figures (training_us is then the run length), but
+    a model that stops on an error raises FlowError."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "model_tb.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(image),
+                            *[str(ROOT / source) for source in MODEL_SOURCES]],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise FlowError(f"iverilog failed:\n{built.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(image), f"+params={Path(params).resolve()}", f"+run_us={run_us:g}"],
+                          cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "model.log").write_text(log)
+    if done.returncode != 0 or "FATAL" in log or "ERROR" in log:
+        tail = "\n".join(log.strip().splitlines()[-8:])
+        raise FlowError(f"the model run failed (exit {done.returncode}):\n{tail}")
+    found = spice.figures(log)
+    for name in ("training_us", "trained", "wake_word_clocks"):
+        if name not in found:
+            raise FlowError(f"the model run printed no {name}")
+    return found
+
+
+def flow(header, netlist, folder):
+    """Block runs at the header's corner, then lane_ctrl on the model from reset.
+
+    HEADER and NETLIST are the corner's models and the cells (bias, clock_buffer, cml_mux2,
+    driver, duty_detector); FOLDER takes every run. Returns a dict of figures by name: the
+    model's (training_us, wake_word_clocks, duty_code, code_10g, code_5g, eye_height_mv,
+    eye_width_ui, ber_estimate_log10, ...), every parameter under its own name, and the CPU
+    seconds of the block runs (block_cpu_seconds, and cpu_NAME_seconds for each group) and of the
+    model (model_cpu_seconds). The parameter file is FOLDER/model_params.txt."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values, taps, seconds = block_parameters(header, netlist, folder)
+    params = folder / "model_params.txt"
+    write_params(values, taps, params, f"benches/modelflow.py flow at {Path(header).resolve()}")
+    before = cpu_seconds()
+    figures = run_model(params, folder / "model")
+    figures["model_cpu_seconds"] = cpu_seconds() - before
+    figures.update(values)
+    figures["block_cpu_seconds"] = sum(seconds.values())
+    figures.update({f"cpu_{name}_seconds": value for name, value in seconds.items()})
+    return figures

@@ -1,0 +1,192 @@
+Real-number model
+=================
+
+``model/lane_model.sv`` stands in for every analog block between ``lane_ctrl`` and the far end, so
+that the logic can train, wake and carry data in Icarus in seconds instead of CPU hours. It works on
+words: on each rising edge of wclk it turns the word that ser2 took half a word clock earlier into 64
+launch levels at the pads, and from those it computes the detector's decision and the far-end bits.
+Every number in it comes from a parameter file, and ``benches/modelflow.py`` writes that file from
+short runs of the blocks at the corner under test.
+
+Ports
+-----
+
+============ ====== ================================================================================
+Port         Dir    Use
+============ ====== ================================================================================
+wclk         in     word clock, 6.4 ns; any other period stops the run
+word         in     the word from lane_ctrl, bit 0 first, taken on the falling edge of wclk as ser2 does
+en           in     driver code; with tail_en high it must be code_10g or code_5g
+duty         in     duty code, two's complement
+tail_en      in     tails on; the launch swing follows it
+clk_en       in     serialiser clocks on; while low the launch holds a 0
+bias_ok      out    rises bias_up_s after time 0 (power-up)
+up           out    detector decision, taken on the rising edge of wclk, valid 0.5 ns later
+rx_word      out    far-end bits of one word, handed over on the first wclk edge after its last sample
+============ ====== ================================================================================
+
+The analog bit rate is always 10 Gb/s. At 5 Gb/s the logic sends each bit twice, and the model only
+sees the 5 Gb/s code on ``en``, which selects the 5 Gb/s swing and edge.
+
+Equations
+---------
+
+**Serialiser.** The word taken at a falling edge of wclk starts at the pads at
+:math:`t_0 = t_\mathrm{edge} + t_\mathrm{ser}` after the next rising edge, where
+:math:`t_\mathrm{ser}` is ``serial_delay_s``. Bit :math:`n` nominally occupies
+:math:`[t_0 + nT, t_0 + (n+1)T]` with :math:`T` = 100 ps.
+
+**Clock buffer and final mux.** The even/odd skew is
+
+.. math:: s = s_\mathrm{raw} + d \, s_\mathrm{code}
+
+for the duty code :math:`d`. Each bit boundary moves by a quarter of it, earlier before an even
+bit and later before an odd one, so an even bit lasts :math:`T + s/2` and an odd bit :math:`T - s/2`.
+
+**Driver.** The launch level is the driver's open-circuit voltage behind its 50 ohm a side, twice the
+pad level, so a bit carries :math:`\pm V_\mathrm{ppd} \, a(t)`, where :math:`V_\mathrm{ppd}` is the
+swing of the code on ``en`` and :math:`a` the tail factor below. Each change of level is a linear
+ramp centred on the boundary, :math:`t_r / 0.6` long from 0 to 100%, where :math:`t_r` is the
+code's 20-80% edge.
+
+**Tails and bias.** ``bias_ok`` rises at ``bias_up_s``. The tail factor moves toward 1 while
+``tail_en`` and ``bias_ok`` are both high, and toward 0 otherwise, with the time constant
+``tail_settle_s``:
+
+.. math:: a_{n+1} = a_\infty + (a_n - a_\infty) \, e^{-T/\tau_\mathrm{tail}}
+
+**Channel.** The parameter file holds the far-end response :math:`p_m` to one UI of 1 V
+differential behind 50 ohm a side, every :math:`h` = ``channel_step_s`` from the middle of the
+pulse's leading ramp. Since :math:`T` is a whole number :math:`k` of steps, the step response is
+
+.. math:: S_m = \sum_{j \ge 0} p_{m - jk}
+
+and the response to one launch ramp of width :math:`w` is the running mean of :math:`S` over
+:math:`w`, tabulated once for each width. The far end at time :math:`t` is the sum of every launch
+step :math:`\Delta_i` on that ramp response,
+
+.. math:: v_\mathrm{far}(t) = \sum_i \Delta_i \, S_w(t - t_i)
+
+where each edge older than the channel's settling time (the step within 0.2% of its final value)
+counts at the final value. Before use the taps are checked: every tap finite, the largest positive
+and larger than any negative one, the last under 1% of the peak, and a dc gain
+:math:`h \sum p_m / T` between 0.3 and 0.51, which a passive channel between 100 ohm ends must have.
+Every launch level is checked to be finite, in time order and within 2 V.
+
+**Slicer.** Each far-end bit is sampled :math:`t_\mathrm{pk}` after its nominal start, where
+:math:`t_\mathrm{pk}` is the middle of the span over which the pulse is within 10% of its peak. At
+the bit spacing the sum above is an FIR of about 50 taps, which is rebuilt whenever the edge width
+or the skew changes. A bit above 0 V is a one. Words whose whole reach repeats the word before
+(the clock pattern, idle) reuse its result.
+
+**Detector.** Every word clock the filter is driven by the mean pad level of the word that spent
+most of the last word clock at the pads,
+
+.. math:: \bar v = \frac{1}{64T} \sum_n \frac{\pm V_\mathrm{ppd} \, a_n}{2} (T \pm s/2)
+
+which for the clock pattern is :math:`V_\mathrm{ppd} \, s / 4T`, or :math:`V_\mathrm{ppd}/400` a ps.
+The two sections are solved exactly for an input held over one word clock :math:`\Delta`:
+
+.. math::
+
+   y_1' &= \bar v + (y_1 - \bar v) e^{-\Delta/\tau_1} \\
+   y_2' &= \bar v + (y_2 - \bar v) e^{-\Delta/\tau_2}
+          + (y_1 - \bar v) \frac{\tau_1}{\tau_1 - \tau_2} (e^{-\Delta/\tau_1} - e^{-\Delta/\tau_2})
+
+(with :math:`(y_1 - \bar v)(\Delta/\tau) e^{-\Delta/\tau}` for the last term when the two are
+equal), and the decision is ``up`` = :math:`\sigma (y_2 - V_\mathrm{os}) > 0` for the decision sign
+:math:`\sigma` and the trip point :math:`V_\mathrm{os}`.
+
+**Eye.** The testbench asks for the eye once PRBS7 runs. It takes the last 127 bits whose far-end
+samples are known, scans the phase in 4 ps steps from half a UI before each bit's far-end start to
+half a UI after its end, refines the height in 1 ps steps about the best phase, and interpolates the
+width where the opening crosses zero. The error-rate estimate averages, over the same bits at the
+best phase, the Gaussian tail :math:`Q(m / \sigma)` with
+:math:`\sigma^2 = \sigma_v^2 + (\mathrm{d}v/\mathrm{d}t)^2 \sigma_t^2`, where :math:`m` is the bit's
+margin and :math:`\sigma_v`, :math:`\sigma_t` are the assumed noise and jitter. It is printed as
+``ber_estimate_log10`` together with those two assumptions.
+
+Parameters
+----------
+
+The file has one ``name value`` a line in SI units, and ``#`` starts a comment. A missing or unknown
+name, a name given twice, a garbled line or a gap in the taps stops the run with ``$fatal``.
+
+===================================== ==================================================================
+Name                                  Where it comes from (``benches/modelflow.py``)
+===================================== ==================================================================
+driver_swing_10g_vppd, _5g_vppd       driver at each stored code into the channel, 0000 1111 runs at
+                                      100 ps a bit, settled levels (the driver bench's measurement)
+driver_edge_10g_s, _5g_s              the same runs, mean of the 20-80% rise and fall
+code_10g, code_5g                     reset values of the stored codes in ``rtl/lane_ctrl.sv``
+skew_raw_s                            clock_buffer, cml_mux2 and driver fed by a 5 GHz clock high for
+                                      45% of its period through 50 ohm, E held at 1 and O at 0: pad
+                                      high time minus low time at duty code 0 (the odd UI follows the
+                                      clock's high half)
+skew_per_code_s                       the same run stepped to code 32 halfway: change per step
+serial_delay_s                        the retiming chain's delay from the wclk edge to the c5g edge that
+                                      sends bit 0 (from the lane deck's clock phases), plus the
+                                      clock-to-pad delay measured in the skew run
+tail_settle_s                         driver released from idle (tail_en low at the operating point) with
+                                      its input held: time to 63% of the settled pad level
+bias_up_s                             bias block with vdd ramped in 100 ns: bias_ok at half the rail
+detector_offset_v, detector_sign      ``benches/detector.py``: trip point at the pads, and the
+                                      decision a few mV either side of it
+detector_tau1_s, detector_tau2_s      AC from the pads to the detector's filter output, fitted to two
+                                      real poles below 20 MHz
+channel_step_s, channel_tap_N         channel and receiver from one UI of 1 V behind 50 ohm a side
+                                      with 2 ps ramps, every 5 ps for 4 ns
+noise_rms_v, jitter_rms_s             assumed (1 mV and 1 ps rms at the far end), not simulated
+===================================== ==================================================================
+
+The block runs take 79 to 100 CPU s a corner (at tt: driver 28 s, skew 32 s, detector 7 s, tail 7 s,
+bias and channel 2 s each), and the model run 10 to 14 s. ``python3 benches/model.py --write-params
+tests/cases/model_params_tt.txt`` writes the tt file that the logic bench uses.
+
+The skew run loads the pads with 200 fF and 50 ohm a side instead of the channel, which is all that
+the pads' crossings see, and starts from a 400 ns pseudo-transient because Newton fails on these
+three blocks at ss. A run whose pads carry less than 200 mVppd of clock pattern fails, since a dead
+clock still gives crossings of the right period.
+
+Model bench
+-----------
+
+``benches/model.py`` runs the block runs through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, then
+``model/model_tb.sv``: lane_ctrl on the model from reset, started at 10 Gb/s. It prints:
+
+======================= =============================================================================
+Figure                  Meaning
+======================= =============================================================================
+training_us             from the write of start to ready; the run length (40 us) when ready never comes
+wake_word_clocks        word clocks from the edge that takes the release from idle to the first
+                        word_ok; 256 when the lane never trained or never recovered
+duty_code               duty code at ready, 10 Gb/s
+code_10g, code_5g       en at ready at each rate
+eye_height_mv,          far-end eye of the model at 10 Gb/s over 127 PRBS7 bits
+eye_width_ui
+ber_estimate_log10      log10 of the error-rate estimate, with assumed_noise_rms_mv and
+                        assumed_jitter_rms_ps
+bit_errors_10g, _5g     lane_ctrl's checker over 16 words of PRBS7 at each rate
+======================= =============================================================================
+
+Every parameter is printed under its own name as well, with ``block_cpu_seconds``. The lane bench
+and the duty bench call ``modelflow.flow(header, netlist, folder)``, which returns the same figures as
+a dict.
+
+What it leaves out
+------------------
+
+* Noise and random jitter. The slicer decides at 0 V with no noise, so the bit errors and the wake
+  count are those of a perfect receiver. The error-rate estimate rests only on the two assumptions.
+* Pattern-dependent timing in the serialiser, the CML muxes and the driver. Only the even/odd skew
+  moves edges. The transistor lane's eye is therefore smaller than the model's (the agreement row
+  of the lane bench holds it within 20%).
+* The pad's own pole is counted twice, in the driver's edge at the pad and in the channel taps. That
+  lengthens the launch edge by about 1 ps at 10 Gb/s.
+* Rise and fall are taken as equal, and the swing as the same at both rates apart from the code.
+* The tails settle as a single pole. The driver's pads recover from idle over about 10 ns at tt,
+  and the real recovery is faster at first and slower later.
+* The slicer uses the current skew and edge width for the whole channel memory, so the words
+  around a duty step or a rate change are sliced slightly wrongly. lane_ctrl checks none of them.
+* The detector sees only each word's mean, so the filter ripple at 5 GHz and the StrongARM's
+  sampling phase are not modelled.

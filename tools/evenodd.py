@@ -1,0 +1,74 @@
+"""Even and odd UI of a 1010 pattern from the zero crossings of its differential."""
+from dataclasses import dataclass
+
+import numpy as np
+
+from tools.waves import WaveError, checked, load
+
+MIN_PERIODS = 3
+
+# a run shorter than this part of the median run is taken for a glitch
+MIN_RUN = 0.5
+
+
+class EvenOddError(WaveError):
+    pass
+
+
+@dataclass
+class EvenOdd:
+    even: np.ndarray     # s, each positive run over the whole periods measured
+    odd: np.ndarray      # s, each negative run
+
+    @property
+    def periods(self):
+        return len(self.even)
+
+    @property
+    def mismatch(self):
+        """Mean even UI minus mean odd UI, signed."""
+        return float(np.mean(self.even) - np.mean(self.odd))
+
+
+def crossings(t, v):
+    """(times, rising) of every sign change of v, interpolated between samples."""
+    t, v = checked(t, v, EvenOddError)
+    sign = v > 0
+    index = np.flatnonzero(sign[1:] != sign[:-1])
+    before, after = v[index], v[index + 1]
+    times = t[index] - before * (t[index + 1] - t[index]) / (after - before)
+    return times, after > 0
+
+
+def even_odd(t, v, start=None, stop=None):
+    """The positive (even) and negative (odd) runs of v over the whole periods between start and stop.
+
+    A period runs from a rising crossing to the next, so every even run is paired with its odd run."""
+    t, v = checked(t, v, EvenOddError)
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise EvenOddError(f"no samples between {start:.4g} and {stop:.4g} s")
+    times, rising = crossings(t[inside], v[inside])
+
+    # whole periods only
+    rises = np.flatnonzero(rising)
+    if len(rises) < MIN_PERIODS + 1:
+        raise EvenOddError(f"need {MIN_PERIODS + 1} rising crossings for {MIN_PERIODS} periods, "
+                           f"found {len(rises)} ({len(times)} crossings in all)")
+    times = times[rises[0]:rises[-1] + 1]
+    runs = np.diff(times)
+    median = np.median(runs)
+    short = np.flatnonzero(runs < MIN_RUN * median)
+    if len(short):
+        where = times[short[0]]
+        raise EvenOddError(f"a run of {runs[short[0]] * 1e12:.2f} ps at {where * 1e9:.4f} ns is under "
+                           f"half the median {median * 1e12:.2f} ps, so the waveform has a glitch")
+    return EvenOdd(even=runs[0::2], odd=runs[1::2])
+
+
+def from_file(path, start=None, stop=None):
+    """even_odd of the one vector in a wrdata file."""
+    t, values = load(path, "difference")
+    return even_odd(t, values["difference"], start, stop)

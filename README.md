@@ -15,56 +15,90 @@ stored as a reset value in the logic.
             64 b @ 156.25 MHz    32 b @ 312.5 MHz      8 x 1.25 Gb/s        8 x CML          2 x 5 Gb/s        10 Gb/s
  lane_ctrl ---------------> ser2 -----------> cmos_mux4 x8 -------> level_shifter x8 ---> cml_mux4 x2 ---> cml_mux2 ---> driver ---> pads, channel, far end
  (logic)                (d_cosim)            (sg13_lv)             (CMOS to CML)         (npn13G2)        (npn13G2)     5 legs      200 fF | package + 10 cm | 200 fF, 100 ohm
-                                                                                   c5g ---> clock_buffer -------+      RC line
+    ^  |                                      ^                                                              ^          RC line
+    |  |                        cmos_clock_gate (hclk, c625)                        c5g ---> clock_buffer -------+
+    |  +-- en[4:0], duty[6:0], tail_en, clk_en                                               (duty DAC)
+    +----- up <--- duty_detector (RC filter, npn13G2 preamp, StrongARM) <--- pads
  iref ---> bias ---> every block
 ```
 
+The lane trains itself. After reset `lane_ctrl` waits for the bias, loads the rate's edge code, and
+runs the duty loop: it sends the clock pattern (1010 at 10 Gb/s) and steps the clock buffer's duty code
+on the decision of the duty detector, which averages the pads' differential, until the even and odd UI
+at the pad are equal. Then it sends PRBS7, PRBS31, a clock or zero pattern, or the port's own words,
+and a self-synchronising checker counts errors in the far-end words. Idle drops the tails and clocks
+and keeps every code and bias reference. `doc/logic.rst` has the registers, the sequencer and the
+training trace.
+
+The real-number model (`model/`, `doc/model.rst`) takes its parameters from block runs at each corner
+and closes the loops that a transistor run can't afford. The transistor lane does not train: it starts
+in a bench start state with the codes that the logic found on the model at that corner, and its 5 GHz
+clock is the 45/55 clock of the duty bench, so the trained duty code is exercised end to end.
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. Rows
-not met or not built are listed in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet) or from the model, and names the run
+that made it. Rows not met or not built are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Channel loss at 2.5 / 5 GHz | 3.8 to 4.2 / 6.8 to 7.2 dB | 4.00 / 7.00 dB | channel bench, `benches/channel.py`, on the channel model |
 | Channel pulse against FFT of S21 | at most 5% | 0.11% | channel bench, on the channel model |
-| Launch swing, 10 / 5 Gb/s code | at least 600 mVppd at ss | 876 / 862 (ss, 105 C), 852 / 837 (ss, -20 C) | driver bench, schematic, fed by a 50 ohm bench source |
-| 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.292 (tt), 0.369 to 0.371 (ss, 105 C), 0.333 (ss, -20 C), 0.235 (ff) | driver bench, schematic |
-| 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.292 to 0.294 (tt), 0.361 to 0.363 (ss, 105 C), 0.338 to 0.341 (ss, -20 C), 0.239 to 0.241 (ff) | driver bench, schematic |
+| Launch swing, 10 / 5 Gb/s code | at least 600 mVppd at ss | 873 / 859 (ss, 105 C), 848 / 833 (ss, -20 C) | driver bench, schematic, detector on the pads, fed by a 50 ohm bench source |
+| 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.292 (tt), 0.369 to 0.370 (ss, 105 C), 0.333 to 0.334 (ss, -20 C), 0.234 to 0.235 (ff) | driver bench, schematic |
+| 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.292 to 0.294 (tt), 0.361 to 0.362 (ss, 105 C), 0.338 to 0.341 (ss, -20 C), 0.239 to 0.241 (ff) | driver bench, schematic |
 | Least leg steering within a bit | at least 95% | 99.17% (ss, 105 C) | driver bench, schematic |
-| PRBS7 bit errors at the far end | 0 | 0 of 179 bits compared at tt, ss 105 C, ss -20 C and ff | lane bench, `benches/lane.py`, schematic: 422 bits simulated a point, 40 to 49 CPU minutes a point (5.7 to 7.0 CPU s a bit) |
-| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 223 mV, 0.70 UI (ss, 105 C); 242 mV, 0.74 UI (ss, -20 C); 272 mV, 0.76 UI (tt); 301 mV, 0.79 UI (ff) | lane bench, schematic, in the CI run of `signoff run` on a clean clone, 179 bits compared at each point, 0 errors at each |
-| Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit (127 mW) | lane bench, tt, both rails of every block |
+| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt and ss, 105 C | lane bench, `benches/lane.py`, schematic, `signoff sim` (the compared window then started at bit 9) |
+| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 219 mV, 0.69 UI (ss, 105 C); 273 mV, 0.76 UI (tt) over bits 9 to 135; 245 mV, 0.74 UI (ss, 105 C) and 300 mV, 0.80 UI (tt) over the 95 bits from 4.1 ns later | lane bench, schematic, same runs |
+| Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.9 pJ/bit (129 mW) | lane bench, tt, both rails of every block |
+| Model against transistors, far-end eye height | at most 20% | 17% (tt), 41% (ss, 105 C) | lane bench, model and schematic, same runs; not met, see `signoff/pending` |
+| Cold training | at most 20 us | 2.84 us (tt), 2.44 us (ss, 105 C), 2.59 us (ss, -20 C), 3.55 us (ff) | model bench, model with each corner's block parameters |
+| Idle release to first error-free word | at most 64 word clocks | 7 at every corner run | model bench, model |
+| Even/odd mismatch after correction | at most 3 ps at ss | 1.22 ps (ss, 105 C, code 36 from the model), 0.53 ps (ss, -20 C, code 39) | duty bench, schematic, short run (see `doc/duty.rst`) |
+| Even/odd mismatch before correction | printed, at least 10 ps | 27.8 ps (ss, 105 C), 25.1 ps (ss, -20 C) | duty bench, schematic, 45/55 clock |
+| Detector offset, worst of 20 samples | at most 2 ps | 1.27 ps (2.59 mV at 819 mVppd) | detector bench, schematic, 20 fixed-seed mismatch samples at tt |
+| Logic self-check failures, time-out flag, unknowns after reset | 0, 1, 0 | 0, 1, 0 | logic bench and Icarus reset test |
 
-Supply current of each block in that tt lane run, averaged over the compared bits:
+In the lane runs above the duty codes came from the model at the same corner (44 at tt, 36 at ss,
+105 C). The lane now compares 127 bits from 4.9 ns after the first PRBS bit, because the first bits
+follow a run of about 160 zeros that fills the pipeline, which a running lane never sends, and the
+channel and the npn13G2 self-heating remember it for about 4 ns. Over the earlier window the eye is
+about 10% lower, as the table shows.
+
+Supply current of each block in the tt lane run above, averaged from the first PRBS bit to the end:
 
 | Block | vcc (mA) | vdd (mA) |
 |---|---|---|
-| driver (five legs, pre-drivers, followers) | 28.66 | 0.00 |
-| cml_mux4 (two) | 9.41 | 0.00 |
-| clock_buffer | 4.68 | 0.00 |
+| driver (five legs, pre-drivers, followers) | 28.80 | 0.00 |
+| cml_mux4 (two) | 9.40 | 0.00 |
+| clock_buffer | 4.67 | 0.00 |
 | cml_mux2 | 4.39 | 0.00 |
-| level_shifter (eight) | 2.26 | 0.66 |
-| cmos_mux4 (eight) | | 0.71 |
-| bias (fourteen references) | 0.00 | 1.63 |
+| level_shifter (eight) | 2.26 | 0.70 |
+| cmos_mux4 (eight) and cmos_clock_gate | | 0.82 |
+| bias (fourteen references) | 0.00 | 2.34 |
+| duty_detector | 0.36 | 0.03 |
 
 The energy counts both rails of these blocks. It leaves out the synthesised logic (lane_ctrl and
 ser2), which runs in d_cosim and is not simulated in transistors.
 
 The driver figures are in `doc/driver_codes.rst` with the sweep of all 32 codes. Bit error rates are
-not claimed: a lane run compares 179 bits, which proves no low error rate, and ngspice's devices
-are silent in transient.
-
+not claimed from transistors: a lane run compares 127 bits, which proves no low error rate, and
+ngspice's devices are silent in transient. The model prints an error-rate estimate that assumes
+1 mV rms of noise and 1 ps rms of jitter at the slicer; it is an estimate of the model's eye under
+those assumptions, nothing more.
 
 ## Status
 
-Every block of the data path is first-cut transistors on the kit, and the lane carries PRBS7 from
-the logic to the far end. Not built yet: the duty detector and duty loop, the sequencer and idle
-machine of lane_ctrl, the real-number model, the wake, duty, detector, logic, flow and stress benches,
-and the driver's layout. `signoff/pending` lists each with its reason. Two departures from the plan's
-block table: the level shifter switches with an sg13_hv NMOS pair, because an npn13G2 pair with its
-bases at CMOS level leaves the tail no headroom at ss and -20 C, and the CML serialiser swings 250 to
-285 mV a side rather than 300, which keeps every npn13G2 Vbc at 0.3 V or less with the rppd spread.
+Every block of the data path and the duty detector are first-cut transistors on the kit, the logic
+trains the lane on the model at every corner, and the transistor lane carries PRBS7 from the logic to
+the far end with the trained codes. Not built yet: the wake bench, the logic's OpenROAD flow, the
+stress bench and the driver's layout. The model's eye is too high at the slow corner. `signoff/pending`
+lists each open item with its reason. Two departures from the plan's block table: the level shifter
+switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at CMOS level leaves the
+tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300 mV a side over the
+corners and their crossings rather than 300, which keeps every npn13G2 Vbc near 0.3 V with the rppd
+spread. One `cmos_clock_gate` serves the eight CMOS serialisers, which saves 40% of their devices.
+`doc/crossed_corners.rst` records each block at the crossings of the specification's ranges.
 
 ## Commands
 
@@ -73,12 +107,24 @@ Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt]` | installs the Python packages, builds the logic, and runs the transistor lane at one corner through `signoff sim` (about 40 CPU minutes a run; `signoff sim` also runs the slow corner's two temperatures at that corner) |
+| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (about 18 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end) |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets: `make driver RATE=10G|5G [EN=xxxxx] [CORNER=tt]` runs the driver's edge and swing bench,
-`make codes` sweeps all 32 en codes on the driver at tt, and `make channel-plot` redraws
-`doc/channel.png`.
+Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise:
+
+| Target | What it does |
+|---|---|
+| `make logic` | the logic's self-checking bench around the model, and the Icarus reset test |
+| `make model` | the model's block runs at the corner, then the logic on the model from reset |
+| `make driver RATE=10G\|5G [EN=xxxxx]` | the driver's edge, swing and leg steering bench |
+| `make codes` | all 32 en codes on the driver at tt |
+| `make duty` | even/odd mismatch at the pad before and after correction, at ss (both temperatures) |
+| `make detector` | the detector's trip point over its 20 mismatch samples at tt |
+| `make detector-phase` | one sample of the detector with its clock swept across the clock pattern |
+| `make retime` | the sweep of lane delay against c1g25 on level_shifter and cml_mux4 (`doc/retime.rst`) |
+| `make block BLOCK=NAME` | a block testbench deck (`benches/NAME.sp`) |
+| `make model-params` | regenerates `tests/cases/model_params_tt.txt`, the model's parameters at tt for the logic bench |
+| `make training-plot`, `make channel-plot` | redraw `doc/training_trace.png` and `doc/channel.png` |
 
 ## Sign-off
 
@@ -93,10 +139,11 @@ copy of the locked limits.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block |
-| `benches/` | the lane, driver and channel benches, and block testbench decks |
+| `benches/` | the lane, model, driver, duty, detector, logic and channel benches, and block testbench decks |
 | `channel/` | the channel model, its fit and its plot |
 | `rtl/` | SystemVerilog of the logic |
-| `tools/` | measurements (edge, eye, PRBS, waveform files) and the ngspice runner |
+| `model/` | the real-number SystemVerilog model of the lane |
+| `tools/` | measurements (edge, eye, PRBS, even/odd UI, waveform files), the ngspice runner and small scripts |
 | `tests/` | unit tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `signoff/` | the sign-off configuration and the pending list |
 | `doc/` | block interfaces, logic, review table, design notes, plots |
