@@ -2,7 +2,6 @@
 """Even/odd UI mismatch at the pad before and after duty correction."""
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -28,11 +27,6 @@ STEP_SETTLE = 2e-9
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def ps(seconds):
@@ -200,7 +194,7 @@ def main():
     except KeyError as missing:
         sys.exit(f"duty bench: {missing} is not set; run it through signoff sim or signoff run")
 
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     try:
         if not carries_detector(netlist):
             raise BenchError(f"{netlist} has no duty_detector, so add it to the bench's cells")
@@ -225,7 +219,7 @@ def main():
     except (spice.SimulationError, waves.WaveError, codes.CodeError, BenchError) as error:
         print(f"duty bench: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_seconds = {cpu_seconds() - before:.1f}")
+    print(f"cpu_seconds = {spice.cpu_seconds() - before:.1f}")
     return 0
 
 

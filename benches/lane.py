@@ -2,7 +2,6 @@
 """Transistor lane: PRBS7 words from the logic through every block, the pads and the channel."""
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -16,11 +15,6 @@ from tools import eye, prbs, spice, waves  # noqa: E402
 
 UI = lanedeck.UI
 BITS = 127
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def measure(rundir, setup):
@@ -88,19 +82,19 @@ def main():
         sys.exit(f"lane: {missing} is not set; run it through signoff sim or signoff run")
 
     # codes that the logic finds on the model at this corner, and the model's eye
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     try:
         model = modelflow.flow(header, netlist, rundir / "model")
     except Exception as error:
         sys.exit(f"lane: the model flow failed: {error}")
-    model_seconds = cpu_seconds() - before
+    model_seconds = spice.cpu_seconds() - before
     duty = int(model["duty_code"])
 
     setup = lanedeck.Lane(bits=args.bits, vdd=vdd, vcc=vcc, duty=duty)
     deck = setup.deck(header, netlist)
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     spice.run(deck, rundir, name="lane")
-    seconds = cpu_seconds() - before
+    seconds = spice.cpu_seconds() - before
 
     figures = {"bits_simulated": setup.bits_simulated, "cpu_seconds": seconds,
                "cpu_seconds_per_bit": seconds / setup.bits_simulated,

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -34,11 +33,6 @@ def clean(log, folder, name):
     a pseudo-transient does not reach correctly, so they are judged by their results instead."""
     if driver.NAN_LINE.lower() in log.lower():
         raise FlowError(f"{folder}/{name}.log: the operating point passed through '{driver.NAN_LINE}'")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def enable_sources(code):
@@ -520,11 +514,11 @@ def block_parameters(header, netlist, folder):
     values = {"code_10g": int(stored["10G"], 2), "code_5g": int(stored["5G"], 2),
               "channel_step_s": CHANNEL_STEP, "noise_rms_v": NOISE_RMS, "jitter_rms_s": JITTER_RMS}
     seconds = {}
-    mark = cpu_seconds()
+    mark = spice.cpu_seconds()
 
     def lap(name):
         nonlocal mark
-        now = cpu_seconds()
+        now = spice.cpu_seconds()
         seconds[name] = now - mark
         mark = now
 
@@ -610,9 +604,9 @@ def flow(header, netlist, folder):
     values, taps, seconds = block_parameters(header, netlist, folder)
     params = folder / "model_params.txt"
     write_params(values, taps, params, f"benches/modelflow.py flow at {Path(header).resolve()}")
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     figures = run_model(params, folder / "model")
-    figures["model_cpu_seconds"] = cpu_seconds() - before
+    figures["model_cpu_seconds"] = spice.cpu_seconds() - before
     figures.update(values)
     figures["block_cpu_seconds"] = sum(seconds.values())
     figures.update({f"cpu_{name}_seconds": value for name, value in seconds.items()})

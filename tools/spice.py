@@ -1,5 +1,6 @@
 """Runs ngspice on a deck that a bench script wrote, with the kit's OSDI models loaded."""
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -54,3 +55,9 @@ def figures(log):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def cpu_seconds():
+    """CPU seconds of every finished child process so far, ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
