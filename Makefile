@@ -45,8 +45,16 @@ model: deps
 model-params: deps
 	MODEL_PARAMS_OUT=$(CURDIR)/tests/cases/model_params_tt.txt signoff sim signoff/lane.toml model --corner tt
 
+# The retiming sweep costs 16 to 22 CPU minutes a point and no row names it, so it runs from a
+# configuration of its own, the lane's with one more bench, and stays out of CI.
+RETIME_CELLS = "cmos_mux4", "cmos_clock_gate", "level_shifter", "cml_mux4", "cml_mux2"
 retime: deps
-	signoff sim signoff/lane.toml retime --corner $(CORNER)
+	@mkdir -p build/retime
+	{ cat signoff/lane.toml; printf '\n[[bench]]\nname = "retime"\ncommand = "python3 benches/retime.py"\ncell = [%s]\nminutes = 30\n' '$(RETIME_CELLS)'; } > build/retime/retime.toml
+	signoff sim build/retime/retime.toml retime --corner tt -j 1 --out build/retime/tt
+	signoff sim build/retime/retime.toml retime --corner ss -j 1 --out build/retime/ss
+	signoff sim build/retime/retime.toml retime --corner ss --at temp=-20 -j 1 --out build/retime/ss_cold
+	signoff sim build/retime/retime.toml retime --corner ff -j 1 --out build/retime/ff
 
 block:
 	bash tools/blocksim.sh $(BLOCK) $(CORNER)

@@ -121,7 +121,7 @@ Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it 
 | `make duty` | even/odd mismatch at the pad before and after correction, at ss (both temperatures) |
 | `make detector` | the detector's trip point over its 20 mismatch samples at tt |
 | `make detector-phase` | one sample of the detector with its clock swept across the clock pattern |
-| `make retime` | the sweep of lane delay against c1g25 on level_shifter and cml_mux4 (`doc/retime.rst`) |
+| `make retime` | the sweep of lane delay against c1g25 on level_shifter and cml_mux4 at tt, ss, ss at -20 C and ff, 16 to 22 CPU minutes a point (`doc/retime.rst`) |
 | `make block BLOCK=NAME` | a block testbench deck (`benches/NAME.sp`) |
 | `make model-params` | regenerates `tests/cases/model_params_tt.txt`, the model's parameters at tt for the logic bench |
 | `make training-plot`, `make channel-plot` | redraw `doc/training_trace.png` and `doc/channel.png` |
