@@ -200,7 +200,11 @@ class Lane:
         lines += self.supply_sources()
         lines += self.clock_sources()
         lines += self.blocks()
-        lines.append(".nodeset " + " ".join(f"v({node})={volts}" for node, volts in NODESET.items()))
+        # The detector's reference sits at 0.76 to 0.89 V over the corners. From 0.79 to 0.86 V the
+        # lane's pseudo-transient sent an npn13G2 self-heating to NaN at ss, -20 C, and from 0.89 V
+        # it converged at tt, ss at both temperatures and ff.
+        nodesets = dict(NODESET, ib_det=0.89)
+        lines.append(".nodeset " + " ".join(f"v({node})={volts}" for node, volts in nodesets.items()))
         start = self.first_bit_estimate
         measures = [f"meas tran i_{block}_{rail} avg i(v_{block}_{rail}) from={start:.4e} to={self.stop:.4e}"
                     for block, rail, _ in self.supplies]

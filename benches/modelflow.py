@@ -237,21 +237,35 @@ def channel_deck(data_file):
         ".control",
         "set num_threads=1",
         f"tran 1p {(PULSE_START + CHANNEL_RECORD) * 1e12:.0f}p 0 1p",
-        f"wrdata {data_file} v(fp)-v(fn)",
+        f"wrdata {data_file} v(fp)-v(fn) v(np)-v(nn)",
         ".endc",
         ".end"]) + "\n"
 
 
+def pulse_steps(pulse, per_ui):
+    """Step response from a pulse response of one UI, PER_UI samples to the UI."""
+    pulse = np.asarray(pulse, dtype=float)
+    return np.array([pulse[index::-per_ui].sum() for index in range(len(pulse))])
+
+
 def channel_taps(folder, step=CHANNEL_STEP):
-    """Far-end pulse response every STEP from the middle of the pulse's leading ramp."""
+    """(far-end pulse response every STEP, pad step response every SHAPE_STEP), both from the
+    middle of the pulse's leading ramp. The pad step is scaled to 1 at 2 SHAPE_HALF, where the
+    driver's pad steps are scaled too."""
     spice.run(channel_deck("pulse.data"), folder, "pulse")
-    t, wave = waves.load(folder / "pulse.data", ["far"])
+    t, wave = waves.load(folder / "pulse.data", ["far", "pad"])
     origin = PULSE_START + PULSE_RAMP / 2
     count = int(CHANNEL_RECORD / step)
     grid = origin + step * np.arange(count)
     if grid[-1] > t[-1]:
         raise FlowError("the channel run is shorter than its tap record")
-    return np.interp(grid, t, wave["far"])
+    per_ui = int(round(UI / SHAPE_STEP))
+    fine = origin + SHAPE_STEP * np.arange(int(CHANNEL_RECORD / SHAPE_STEP))
+    pad = pulse_steps(np.interp(fine, t, wave["pad"]), per_ui)
+    scale = pad[int(round(2 * SHAPE_HALF / SHAPE_STEP))]
+    if not 0.3 < scale < 0.7:
+        raise FlowError(f"the pads take {scale:.3g} of the source step, where 50 ohm into the channel gives about 0.5")
+    return np.interp(grid, t, wave["far"]), pad / scale
 
 
 # Driver swing and edge
@@ -262,8 +276,73 @@ def channel_taps(folder, step=CHANNEL_STEP):
 DRIVER_BITS = driver.PATTERN[:20]
 
 
+# Driver launch shape
+
+# Each code's pad step is kept from SHAPE_HALF before its middle crossing to SHAPE_HALF after, which
+# holds the slow tail of the legs that switch late along the pre-drivers' RC line.
+SHAPE_STEP = 2e-12
+SHAPE_HALF = 160e-12
+SHAPE_POINTS = int(round(2 * SHAPE_HALF / SHAPE_STEP)) + 1
+# curvature penalty of the deconvolution, against a pad pole of about 5 ps
+SHAPE_SMOOTHING = 1e-3
+
+
+def pad_steps(t, pad, ui, bits, lead=driver.LEAD):
+    """Mean pad step, 0 to 1, of the edges after the driver bench's start-up bits, every SHAPE_STEP
+    from SHAPE_HALF before each edge's middle crossing to SHAPE_HALF after. Each edge is scaled
+    by its own two ends."""
+    offsets = (np.arange(SHAPE_POINTS) - (SHAPE_POINTS - 1) / 2) * SHAPE_STEP
+    steps = []
+    for n in range(driver.SKIP_BITS, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        middle = driver.crossing(t, pad, lead + n * ui, lead + (n + 2) * ui)
+        if middle is None:
+            raise FlowError(f"the pad does not cross within two UI of the edge at bit {n}")
+        if middle - SHAPE_HALF < t[0] or middle + SHAPE_HALF > t[-1]:
+            raise FlowError(f"the driver run does not hold the edge at bit {n} whole")
+        values = np.interp(middle + offsets, t, pad)
+        change = values[-1] - values[0]
+        if abs(change) < 0.05:
+            raise FlowError(f"the edge at bit {n} moves the pads by {change * 1e3:.1f} mV only")
+        steps.append((values - values[0]) / change)
+    if len(steps) < 2:
+        raise FlowError("the driver run holds fewer than two whole edges")
+    return np.mean(steps, axis=0)
+
+
+def launch_shape(pad_shape, pad_response, smoothing=SHAPE_SMOOTHING):
+    """The launch step (0 to 1, behind 50 ohm) whose response at the pad is PAD_SHAPE, given the
+    pad's response PAD_RESPONSE to a unit launch step, both every SHAPE_STEP.
+
+    The channel taps already hold the pad's pole, so the launch must not hold it again. The shape
+    is found by least squares with a light penalty on its curvature, and its ends are held at 0
+    and 1. Each rise between two points is taken to act from their middle, so the response is
+    averaged over neighbouring points."""
+    pad_shape = np.asarray(pad_shape, dtype=float)
+    pad_response = np.asarray(pad_response, dtype=float)
+    count = len(pad_shape)
+    if len(pad_response) <= count or not np.all(np.isfinite(pad_shape)) or not np.all(np.isfinite(pad_response)):
+        raise FlowError("the pad step or the pad response is short or not finite")
+    middle = (pad_response[:-1] + pad_response[1:]) / 2
+    convolution = np.zeros((count, count))
+    for row in range(count):
+        convolution[row, :row + 1] = middle[row::-1]
+    difference = np.eye(count) - np.eye(count, k=-1)
+    curvature = (np.eye(count) - 2 * np.eye(count, k=1) + np.eye(count, k=2))[:-2]
+    ends = np.zeros((2, count))
+    ends[0, 0] = ends[1, -1] = 1e3
+    system = np.vstack([convolution @ difference, math.sqrt(smoothing) * curvature, ends])
+    target = np.concatenate([pad_shape, np.zeros(count - 2), [0.0, 1e3]])
+    shape = np.linalg.lstsq(system, target, rcond=None)[0]
+    if np.max(np.abs(convolution @ difference @ shape - pad_shape)) > 0.02:
+        raise FlowError("no launch step reproduces the pad step within 2%")
+    shape[0], shape[-1] = 0.0, 1.0
+    return shape
+
+
 def driver_figures(header, netlist, rate, code, folder):
-    """(swing in Vppd, mean 20-80% edge in s) of the driver at CODE, into the channel."""
+    """(swing in Vppd, mean 20-80% edge in s, pad step) of the driver at CODE, into the channel."""
     ui = driver.RATES["10G"]
     name = f"driver_{rate.lower()}"
     text, names = driver.deck(header, netlist, code, ui, DRIVER_BITS, f"{name}.data", False)
@@ -276,7 +355,8 @@ def driver_figures(header, netlist, rate, code, folder):
     result = driver.measure(t, wave, ui, DRIVER_BITS, [ui])
     if not all(math.isfinite(result[name]) for name in ("swing", "rise", "fall")):
         raise FlowError(f"the driver run at {rate} gave no swing or no edge")
-    return result["swing"], (result["rise"] + result["fall"]) / 2
+    pad = pad_steps(t, wave["padp"] - wave["padn"], ui, DRIVER_BITS)
+    return result["swing"], (result["rise"] + result["fall"]) / 2, pad
 
 
 # Tails at wake
@@ -449,22 +529,28 @@ def filter_constants(header, netlist, common_mode, folder):
 SCALARS = ["driver_swing_10g_vppd", "driver_swing_5g_vppd", "driver_edge_10g_s", "driver_edge_5g_s",
            "code_10g", "code_5g", "skew_raw_s", "skew_per_code_s", "detector_offset_v", "detector_sign",
            "detector_tau1_s", "detector_tau2_s", "tail_settle_s", "bias_up_s", "serial_delay_s",
-           "channel_step_s", "noise_rms_v", "jitter_rms_s"]
+           "channel_step_s", "noise_rms_v", "jitter_rms_s", "driver_shape_step_s"]
+SHAPE_RATES = ("10g", "5g")
 
 
-def write_params(values, taps, path, command):
+def write_params(values, taps, shapes, path, command):
     """Writes the model's parameter file: the generating command on the first line, then one
-    'name value' a line. Every scalar name must be in VALUES, and nothing else."""
+    'name value' a line. Every scalar name must be in VALUES, and nothing else, and SHAPES holds
+    the launch step of each rate."""
     missing = [name for name in SCALARS if name not in values]
     unknown = [name for name in values if name not in SCALARS]
     if missing or unknown:
         raise FlowError(f"parameters missing {missing}, unknown {unknown}")
+    if sorted(shapes) != sorted(SHAPE_RATES):
+        raise FlowError(f"launch shapes are needed for {SHAPE_RATES}, not {sorted(shapes)}")
     lines = [f"# generated by: {command}"]
     for name in SCALARS:
         value = values[name]
         lines.append(f"{name} {int(value)}" if name.startswith("code_") or name == "detector_sign"
                      else f"{name} {value:.6e}")
     lines += [f"channel_tap_{index} {tap:.6e}" for index, tap in enumerate(taps)]
+    for rate in SHAPE_RATES:
+        lines += [f"driver_shape_{rate}_{index} {value:.6e}" for index, value in enumerate(shapes[rate])]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -506,8 +592,8 @@ def header_value(header, name):
 def block_parameters(header, netlist, folder):
     """Every parameter of the model from short runs of the blocks at the header's corner.
 
-    Returns (values, taps, seconds): the scalars by name, the channel taps, and the CPU seconds of
-    each group of runs. The noise and jitter are assumptions, not results."""
+    Returns (values, taps, shapes, seconds): the scalars by name, the channel taps, the launch step
+    of each rate, and the CPU seconds of each group of runs. The noise and jitter are assumptions, not results."""
     folder = Path(folder)
     vdd = header_value(header, "vdd")
     stored = codes.stored_codes()
@@ -523,8 +609,9 @@ def block_parameters(header, netlist, folder):
         mark = now
 
     # driver
+    pads = {}
     for rate in ("10G", "5G"):
-        swing, edge = driver_figures(header, netlist, rate, stored[rate], folder / "driver")
+        swing, edge, pads[rate.lower()] = driver_figures(header, netlist, rate, stored[rate], folder / "driver")
         values[f"driver_swing_{rate.lower()}_vppd"] = swing
         values[f"driver_edge_{rate.lower()}_s"] = edge
     lap("driver")
@@ -544,17 +631,20 @@ def block_parameters(header, netlist, folder):
     lap("bias")
 
     # detector
-    pads = detector.pad_levels(header, netlist, folder / "detector", stored["10G"])
-    trip, sign = detector.trip_point(header, netlist, folder / "detector", pads["common_mode"])
+    levels = detector.pad_levels(header, netlist, folder / "detector", stored["10G"])
+    trip, sign = detector.trip_point(header, netlist, folder / "detector", levels["common_mode"])
     values["detector_offset_v"] = trip
     values["detector_sign"] = sign
     values["detector_tau1_s"], values["detector_tau2_s"] = filter_constants(
-        header, netlist, pads["common_mode"], folder / "filter")
+        header, netlist, levels["common_mode"], folder / "filter")
     lap("detector")
 
-    taps = channel_taps(folder / "channel")
+    # channel, and each rate's launch step with the pad's pole taken out
+    taps, pad_response = channel_taps(folder / "channel")
+    values["driver_shape_step_s"] = SHAPE_STEP
+    shapes = {rate: launch_shape(pad, pad_response) for rate, pad in pads.items()}
     lap("channel")
-    return values, taps, seconds
+    return values, taps, shapes, seconds
 
 
 # Model run
@@ -601,9 +691,9 @@ def flow(header, netlist, folder):
     model (model_cpu_seconds). The parameter file is FOLDER/model_params.txt."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    values, taps, seconds = block_parameters(header, netlist, folder)
+    values, taps, shapes, seconds = block_parameters(header, netlist, folder)
     params = folder / "model_params.txt"
-    write_params(values, taps, params, f"benches/modelflow.py flow at {Path(header).resolve()}")
+    write_params(values, taps, shapes, params, f"benches/modelflow.py flow at {Path(header).resolve()}")
     before = spice.cpu_seconds()
     figures = run_model(params, folder / "model")
     figures["model_cpu_seconds"] = spice.cpu_seconds() - before

@@ -201,6 +201,12 @@ Operating point of the whole lane
   mirror gate. It now runs 500 ns in 0.5 ns steps (about 90 CPU s), the time that the clock
   buffer's cascode gate needs.
 
+Lane operating point at ss, -20 C with the detector
+  Once the duty detector sat on the pads, the lane's pseudo-transient sent a driver leg's npn13G2
+  self-heating to NaN at ss, -20 C, while the same deck without the detector converged. The
+  detector's reference sits at 0.76 to 0.89 V over the corners, and a nodeset of 0.79 to 0.86 V on it
+  failed there. From 0.89 V the pseudo-transient converges at tt, ss at both temperatures and ff.
+
 Series m= in the level shifter
   The level shifter's tail and tail switch used ``m=3`` in series, which the CML blocks had already
   met as a source of NaN operating points. They are sized by width and fingers.
@@ -463,6 +469,15 @@ Model eye above the transistor lane's
   ss (105 C) and 328 mV, 0.85 UI at ff, against the transistor lane's 272, 223 and 301 mV. The
   model leaves out pattern-dependent timing in the serialiser, the CML muxes and the driver, and
   at ss that gap is 39%, beyond the 20% of the model agreement row.
+
+Model eye too high at the slow corner
+  The model first launched linear ramps of the driver's 20-80% edge over 0.6, which settle within
+  0.6 UI, while the driver's pad step has a slow tail because the legs along the pre-drivers' RC
+  line switch at different times (0.85 of the step 30 ps after the crossing at ss, 0.95 after 50).
+  Its far-end eye was 26% over the transistors' at ss, 105 C (309 against 245 mV). Each rate's edge
+  is now the driver's measured pad step from the block run, with the pad's own pole taken out
+  against the channel run's pad response so that only the channel taps hold it, and the model is
+  within 12% at ss and 5% at tt and ff.
 
 Duty and driver benches
 -----------------------

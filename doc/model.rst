@@ -45,9 +45,16 @@ bit and later before an odd one, so an even bit lasts :math:`T + s/2` and an odd
 
 **Driver.** The launch level is the driver's open-circuit voltage behind its 50 ohm a side, twice the
 pad level, so a bit carries :math:`\pm V_\mathrm{ppd} \, a(t)`, where :math:`V_\mathrm{ppd}` is the
-swing of the code on ``en`` and :math:`a` the tail factor below. Each change of level is a linear
-ramp centred on the boundary, :math:`t_r / 0.6` long from 0 to 100%, where :math:`t_r` is the
-code's 20-80% edge.
+swing of the code on ``en`` and :math:`a` the tail factor below. Each change of level follows the
+code's launch step :math:`e(t)`, a table that runs from 0 to 1 over a span :math:`w` and is centred
+on the boundary.
+
+The launch step is not a ramp. The legs' inputs sit along the RC line among the pre-drivers, so the
+legs switch at different times, and the step has a fast front and a slow tail that grows at ss. At
+ss, 105 C the pad gets to 85% of the swing 30 ps after its crossing and to 95% only after 50 ps,
+where a ramp of the same 20-80% time would be within 3% of its final level at 30 ps. This tail is
+what closes the far-end eye at the slow corner, so we take the step as the driver itself produces
+it (``driver_shape`` in the parameters below).
 
 **Tails and bias.** ``bias_ok`` rises at ``bias_up_s``. The tail factor moves toward 1 while
 ``tail_en`` and ``bias_ok`` are both high, and toward 0 otherwise, with the time constant
@@ -61,22 +68,27 @@ pulse's leading ramp. Since :math:`T` is a whole number :math:`k` of steps, the 
 
 .. math:: S_m = \sum_{j \ge 0} p_{m - jk}
 
-and the response to one launch ramp of width :math:`w` is the running mean of :math:`S` over
-:math:`w`, tabulated once for each width. The far end at time :math:`t` is the sum of every launch
-step :math:`\Delta_i` on that ramp response,
+and the response to one launch step is :math:`S_e = e' * S`, tabulated once for each rate. Since
+:math:`e` is piecewise linear on its own grid :math:`h_e`, each piece is a ramp on :math:`S`:
 
-.. math:: v_\mathrm{far}(t) = \sum_i \Delta_i \, S_w(t - t_i)
+.. math:: S_e(t) = \sum_k \frac{e_{k+1} - e_k}{h_e} \left( I(t - k h_e) - I(t - (k+1) h_e) \right),
+   \qquad I(t) = \int_0^t S
+
+The far end at time :math:`t` is the sum of every launch step :math:`\Delta_i` on that response,
+
+.. math:: v_\mathrm{far}(t) = \sum_i \Delta_i \, S_e(t - t_i)
 
 where each edge older than the channel's settling time (the step within 0.2% of its final value)
 counts at the final value. Before use the taps are checked: every tap finite, the largest positive
 and larger than any negative one, the last under 1% of the peak, and a dc gain
 :math:`h \sum p_m / T` between 0.3 and 0.51, which a passive channel between 100 ohm ends must have.
-Every launch level is checked to be finite, in time order and within 2 V.
+Every launch level is checked to be finite, in time order and within 2 V, and every launch step to
+start at exactly 0, end at exactly 1, stay within -0.5 to 1.5 and span less than 10 UI.
 
 **Slicer.** Each far-end bit is sampled :math:`t_\mathrm{pk}` after its nominal start, where
 :math:`t_\mathrm{pk}` is the middle of the span over which the pulse is within 10% of its peak. At
-the bit spacing the sum above is an FIR of about 50 taps, which is rebuilt whenever the edge width
-or the skew changes. A bit above 0 V is a one. Words whose whole reach repeats the word before
+the bit spacing the sum above is an FIR of about 50 taps, which is rebuilt whenever the rate or the
+skew changes. A bit above 0 V is a one. Words whose whole reach repeats the word before
 (the clock pattern, idle) reuse its result.
 
 **Detector.** Every word clock the filter is driven by the mean pad level of the word that spent
@@ -117,7 +129,12 @@ Name                                  Where it comes from (``benches/modelflow.p
 ===================================== ==================================================================
 driver_swing_10g_vppd, _5g_vppd       driver at each stored code into the channel, 0000 1111 runs at
                                       100 ps a bit, settled levels (the driver bench's measurement)
-driver_edge_10g_s, _5g_s              the same runs, mean of the 20-80% rise and fall
+driver_edge_10g_s, _5g_s              the same runs, mean of the 20-80% rise and fall (printed only,
+                                      the launch step below sets the edges)
+driver_shape_step_s,                  the same runs: the pad step of every edge after the first 8
+driver_shape_10g_N, driver_shape_5g_N bits, 160 ps either side of its crossing every 2 ps, scaled
+                                      0 to 1 and averaged, then turned into the launch step behind
+                                      50 ohm (below)
 code_10g, code_5g                     reset values of the stored codes in ``rtl/lane_ctrl.sv``
 skew_raw_s                            clock_buffer, cml_mux2 and driver fed by a 5 GHz clock high for
                                       45% of its period through 50 ohm, E held at 1 and O at 0: pad
@@ -139,9 +156,23 @@ channel_step_s, channel_tap_N         channel and receiver from one UI of 1 V be
 noise_rms_v, jitter_rms_s             assumed (1 mV and 1 ps rms at the far end), not simulated
 ===================================== ==================================================================
 
-The block runs take 79 to 100 CPU s a corner (at tt: driver 28 s, skew 32 s, detector 7 s, tail 7 s,
-bias and channel 2 s each), and the model run 10 to 14 s. ``python3 benches/model.py --write-params
+The block runs take 79 to 120 CPU s a corner (at tt: driver 28 to 33 s, skew 32 to 54 s, detector
+7 to 10 s, tail 7 s, bias 4 s and channel 2 s; the higher figures were taken with the machine fully
+loaded), and the model run 10 to 14 s. ``python3 benches/model.py --write-params
 tests/cases/model_params_tt.txt`` writes the tt file that the logic bench uses.
+
+The driver's pad step already holds the pad's own pole, and so do the channel taps, which are the
+far end's response to a source behind 50 ohm with the channel's 200 fF pads. To count that pole
+once, the channel run also records the pads, and its pad step response :math:`g` (scaled to 1 at
+320 ps) is taken out of the driver's pad step :math:`m` by least squares:
+
+.. math:: \min_e \; \lVert g * e' - m \rVert^2 + 10^{-3} \lVert \Delta^2 e \rVert^2,
+   \qquad e_0 = 0, \; e_\mathrm{last} = 1
+
+The small curvature penalty keeps the result smooth, since the pad's pole is only about 5 ps. A fit
+that misses the pad step by more than 2% stops the flow. At tt and at ss, 105 C the launch step crosses its
+middle about 5 ps ahead of the pad, its 20-80% time is 1 to 1.5 ps shorter, and it keeps the pad's
+tail.
 
 The skew run loads the pads with 200 fF and 50 ohm a side instead of the channel, which is all that
 the pads' crossings see, and starts from a 400 ns pseudo-transient because Newton fails on these
@@ -179,14 +210,15 @@ What it leaves out
 * Noise and random jitter. The slicer decides at 0 V with no noise, so the bit errors and the wake
   count are those of a perfect receiver. The error-rate estimate rests only on the two assumptions.
 * Pattern-dependent timing in the serialiser, the CML muxes and the driver. Only the even/odd skew
-  moves edges. The transistor lane's eye is therefore smaller than the model's (the agreement row
-  of the lane bench holds it within 20%).
-* The pad's own pole is counted twice, in the driver's edge at the pad and in the channel taps. That
-  lengthens the launch edge by about 1 ps at 10 Gb/s.
-* Rise and fall are taken as equal, and the swing as the same at both rates apart from the code.
+  moves edges, and the launch step comes from the driver fed by a bench source, so the pads carry
+  none of the front end's jitter (4.5 ps peak to peak at tt and 7.9 ps at ss, 105 C in the
+  transistor lane). The transistor lane's eye is therefore smaller than the model's. The agreement
+  row of the lane bench holds the two within 20%.
+* Rise and fall share one launch step, the mean of both, and the swing is the same at both rates
+  apart from the code.
 * The tails settle as a single pole. The driver's pads recover from idle over about 10 ns at tt,
   and the real recovery is faster at first and slower later.
-* The slicer uses the current skew and edge width for the whole channel memory, so the words
+* The slicer uses the current skew and launch step for the whole channel memory, so the words
   around a duty step or a rate change are sliced slightly wrongly. lane_ctrl checks none of them.
 * The detector sees only each word's mean, so the filter ripple at 5 GHz and the StrongARM's
   sampling phase are not modelled.

@@ -1,9 +1,9 @@
 `timescale 1ps / 1fs
 
 // Real-number model of the analog lane for Icarus, from the logic's outputs to the far-end slicer.
-// Each word becomes 64 launch levels at the pads, with the swing, edge and even/odd skew of the
-// parameters, and the far end is the sum of their steps on the channel's step response, which is
-// built from the pulse-response taps. The duty detector filters each word's mean pad level and
+// Each word becomes 64 launch levels at the pads, with the swing, launch step and even/odd skew of
+// the parameters, and the far end is the sum of their steps on the channel's step response, which
+// is built from the pulse-response taps. The duty detector filters each word's mean pad level and
 // decides on wclk. Parameters are read at time 0 from the file named by +params=PATH.
 module lane_model (
     input  logic        wclk,
@@ -20,8 +20,9 @@ module lane_model (
   localparam real UI = 100e-12;
   localparam int BITS = 64;
   localparam real WORD_PERIOD = BITS * UI;
-  localparam int NAMES = 18;
+  localparam int NAMES = 19;
   localparam int MAX_TAPS = 8192;
+  localparam int MAX_SHAPE = 1024;
   localparam int BIT_RING = 1024;
   localparam int WORD_RING = BIT_RING / BITS;
   localparam int RX_QUEUE = 8;
@@ -38,6 +39,12 @@ module lane_model (
   real taps[0:MAX_TAPS-1];
   int  tap_count;
 
+  // Launch step of each rate (0 for 10 Gb/s, 1 for 5 Gb/s), 0 to 1 every driver_shape_step_s,
+  // with the pad's middle crossing in the middle of the table
+  real driver_shape_step_s;
+  real shape[0:2*MAX_SHAPE-1];
+  int  shape_count[0:1];
+
   // Channel step response and its running integral, on channel_step_s
   real step_response[0:2*MAX_TAPS-1];
   real step_integral[0:2*MAX_TAPS];
@@ -48,7 +55,7 @@ module lane_model (
   real dc_gain;
 
   // Launched bits, oldest first. Bit k starts at its word's start plus (k mod 64) UI, moved by a
-  // quarter of its word's skew, and its launch ramp has its word's width.
+  // quarter of its word's skew, and its launch step spans its word's width.
   real bit_step[0:BIT_RING-1];
   real bit_level[0:BIT_RING-1];
   bit  bit_value[0:BIT_RING-1];
@@ -62,7 +69,7 @@ module lane_model (
   real last_boundary;
 
   // Slicer samples: far-end response at each bit's sample time to the edge that starts a bit j
-  // UIs earlier, for edges of even and of odd bits, at the current edge width and skew
+  // UIs earlier, for edges of even and of odd bits, at the current launch step and skew
   localparam int MAX_REACH = 256;
   real sample_even[0:MAX_REACH-1];
   real sample_odd[0:MAX_REACH-1];
@@ -128,7 +135,8 @@ module lane_model (
       14: return "serial_delay_s";
       15: return "channel_step_s";
       16: return "noise_rms_v";
-      default: return "jitter_rms_s";
+      17: return "jitter_rms_s";
+      default: return "driver_shape_step_s";
     endcase
   endfunction
 
@@ -158,7 +166,8 @@ module lane_model (
       14: serial_delay_s = value;
       15: channel_step_s = value;
       16: noise_rms_v = value;
-      default: jitter_rms_s = value;
+      17: jitter_rms_s = value;
+      default: driver_shape_step_s = value;
     endcase
   endtask
 
@@ -171,6 +180,9 @@ module lane_model (
     int file, number, index, fields, cut, i;
     bit seen[0:NAMES-1];
     bit tap_seen[0:MAX_TAPS-1];
+    bit shape_seen[0:2*MAX_SHAPE-1];
+    string prefix;
+    int rate;
     real value;
 
     if (!$value$plusargs("params=%s", path))
@@ -179,7 +191,10 @@ module lane_model (
     if (file == 0) $fatal(1, "model: cannot open the parameter file %s", path);
     for (i = 0; i < NAMES; i++) seen[i] = 0;
     for (i = 0; i < MAX_TAPS; i++) tap_seen[i] = 0;
+    for (i = 0; i < 2 * MAX_SHAPE; i++) shape_seen[i] = 0;
     tap_count = 0;
+    shape_count[0] = 0;
+    shape_count[1] = 0;
     number = 0;
 
     while (!$feof(file)) begin
@@ -212,6 +227,31 @@ module lane_model (
         tap_seen[index] = 1;
         taps[index] = value;
         if (index + 1 > tap_count) tap_count = index + 1;
+      end else if (name.len() > 13 && name.substr(0, 11) == "driver_shape") begin
+        rate = -1;
+        if (name.len() > 17 && name.substr(0, 16) == "driver_shape_10g_") begin
+          rate = 0;
+          text = name.substr(17, name.len() - 1);
+        end else if (name.len() > 16 && name.substr(0, 15) == "driver_shape_5g_") begin
+          rate = 1;
+          text = name.substr(16, name.len() - 1);
+        end else if (name == "driver_shape_step_s") begin
+          text = "";
+        end else $fatal(1, "model: %s:%0d: unknown name %s", path, number, name);
+        if (rate < 0) begin
+          index = name_index(name);
+          if (seen[index]) $fatal(1, "model: %s:%0d: %s given twice", path, number, name);
+          seen[index] = 1;
+          set_value(index, value);
+        end else begin
+          if (!is_number(text) || text.atoi() < 0 || text.atoi() >= MAX_SHAPE || $sformatf("%0d", text.atoi()) != text)
+            $fatal(1, "model: %s:%0d: bad shape point name %s", path, number, name);
+          index = text.atoi();
+          if (shape_seen[rate * MAX_SHAPE + index]) $fatal(1, "model: %s:%0d: %s given twice", path, number, name);
+          shape_seen[rate * MAX_SHAPE + index] = 1;
+          shape[rate * MAX_SHAPE + index] = value;
+          if (index + 1 > shape_count[rate]) shape_count[rate] = index + 1;
+        end
       end else begin
         index = name_index(name);
         if (index < 0) $fatal(1, "model: %s:%0d: unknown name %s", path, number, name);
@@ -227,6 +267,12 @@ module lane_model (
     if (tap_count == 0) $fatal(1, "model: %s has no channel taps", path);
     for (i = 0; i < tap_count; i++)
       if (!tap_seen[i]) $fatal(1, "model: %s has no channel_tap_%0d", path, i);
+    for (rate = 0; rate < 2; rate++) begin
+      prefix = rate ? "driver_shape_5g_" : "driver_shape_10g_";
+      if (shape_count[rate] == 0) $fatal(1, "model: %s has no %s points", path, prefix);
+      for (i = 0; i < shape_count[rate]; i++)
+        if (!shape_seen[rate * MAX_SHAPE + i]) $fatal(1, "model: %s has no %s%0d", path, prefix, i);
+    end
   endtask
 
   task automatic check_parameters();
@@ -244,6 +290,27 @@ module lane_model (
       $fatal(1, "model: the assumed noise and jitter must not be negative");
     if ($abs(skew_raw_s) + 64 * $abs(skew_per_code_s) > UI)
       $fatal(1, "model: an even/odd skew of a UI or more is outside the model");
+    check_shapes();
+  endtask
+
+  // A launch step runs from exactly 0 to exactly 1, stays near that range, and lasts under 10 UI
+  task automatic check_shapes();
+    int rate, i;
+    real value;
+    if (!(driver_shape_step_s > 0 && driver_shape_step_s <= UI / 4))
+      $fatal(1, "model: driver_shape_step_s must be positive and at most a quarter UI, not %g s", driver_shape_step_s);
+    for (rate = 0; rate < 2; rate++) begin
+      if (shape_count[rate] < 3 || (shape_count[rate] - 1) * driver_shape_step_s > 10 * UI)
+        $fatal(1, "model: the %s launch step has %0d points, which must be at least 3 and span under 10 UI",
+               rate ? "5g" : "10g", shape_count[rate]);
+      if (shape[rate * MAX_SHAPE] != 0 || shape[rate * MAX_SHAPE + shape_count[rate] - 1] != 1)
+        $fatal(1, "model: the %s launch step must start at 0 and end at 1", rate ? "5g" : "10g");
+      for (i = 0; i < shape_count[rate]; i++) begin
+        value = shape[rate * MAX_SHAPE + i];
+        if (!(value >= -0.5 && value <= 1.5))
+          $fatal(1, "model: point %0d of the %s launch step is %g, outside -0.5 to 1.5", i, rate ? "5g" : "10g", value);
+      end
+    end
   endtask
 
   // Channel
@@ -319,34 +386,37 @@ module lane_model (
     return step_integral[index] + fraction * (step_integral[index + 1] - step_integral[index]);
   endfunction
 
-  // The far-end response to one launch ramp is tabulated once for each ramp width, since every
-  // edge of a rate has the same width. Index m holds the response m steps after the ramp begins.
-  localparam int RAMP_TABLES = 4;
+  // The far-end response to one launch step is tabulated once for each rate. Index m holds the
+  // response m channel steps after the launch step begins.
+  localparam int RAMP_TABLES = 2;
   real ramp_table[0:RAMP_TABLES*2*MAX_TAPS-1];
   real ramp_table_width[0:RAMP_TABLES-1];
   int  ramp_table_length[0:RAMP_TABLES-1];
-  int  ramp_tables = 0;
 
-  function int ramp_index(input real width_s);
-    int k, m, length;
-    real age;
-    for (k = 0; k < ramp_tables; k++)
-      if (ramp_table_width[k] == width_s) return k;
-    if (ramp_tables == RAMP_TABLES) $fatal(1, "model: more than %0d launch edge widths", RAMP_TABLES);
-    k = ramp_tables;
-    length = $rtoi((settle_time + width_s) / channel_step_s) + 2;
+  // Each piece of the launch step between two points is a ramp on the channel's step response
+  task automatic prepare_shape(input int k);
+    int m, i, length, count;
+    real width, age, total, rise;
+    count = shape_count[k];
+    width = (count - 1) * driver_shape_step_s;
+    length = $rtoi((settle_time + width) / channel_step_s) + 2;
     if (length > 2 * MAX_TAPS) $fatal(1, "model: channel settles too slowly for the ramp table");
     for (m = 0; m < length; m++) begin
-      age = m * channel_step_s - width_s / 2;
-      ramp_table[k * 2 * MAX_TAPS + m] = (integral_at(age + width_s / 2) - integral_at(age - width_s / 2)) / width_s;
+      age = m * channel_step_s;
+      total = 0;
+      for (i = 0; i + 1 < count; i++) begin
+        rise = shape[k * MAX_SHAPE + i + 1] - shape[k * MAX_SHAPE + i];
+        if (rise != 0)
+          total += rise * (integral_at(age - i * driver_shape_step_s) - integral_at(age - (i + 1) * driver_shape_step_s))
+                   / driver_shape_step_s;
+      end
+      ramp_table[k * 2 * MAX_TAPS + m] = total;
     end
-    ramp_table_width[k] = width_s;
+    ramp_table_width[k] = width;
     ramp_table_length[k] = length;
-    ramp_tables++;
-    return k;
-  endfunction
+  endtask
 
-  // Far-end response at time_s after the middle of a launch ramp of table k
+  // Far-end response at time_s after the middle of a launch step of table k
   function real ramp_response(input real time_s, input int k);
     real position, fraction;
     int index;
@@ -416,18 +486,18 @@ module lane_model (
     return skew_raw_s + $signed(duty) * skew_per_code_s;
   endfunction
 
-  task driver_setting(output real swing, output real width);
+  task driver_setting(output real swing, output int slot);
     if (en == code_10g[4:0]) begin
       swing = driver_swing_10g_vppd;
-      width = driver_edge_10g_s / 0.6;
+      slot = 0;
     end else if (en == code_5g[4:0]) begin
       swing = driver_swing_5g_vppd;
-      width = driver_edge_5g_s / 0.6;
+      slot = 1;
     end else if (tail_en) begin
       $fatal(1, "model: en = %b with the tails on, and only codes %05b and %05b were measured", en, code_10g[4:0], code_5g[4:0]);
     end else begin
       swing = driver_swing_10g_vppd;
-      width = driver_edge_10g_s / 0.6;
+      slot = 0;
     end
   endtask
 
@@ -437,8 +507,9 @@ module lane_model (
   // the driver's range.
   task launch(input logic [63:0] bits, input real start_s, output real mean);
     real swing, width, skew, target, decay, level, sum;
-    int n, word;
-    driver_setting(swing, width);
+    int n, word, slot;
+    driver_setting(swing, slot);
+    width = ramp_table_width[slot];
     skew = skew_now();
     if (!finite(start_s) || !finite(swing * tail_level) || !finite(skew) || !finite(width) || width <= 0)
       $fatal(1, "model: channel input is not finite at %g s", start_s);
@@ -450,7 +521,7 @@ module lane_model (
     word_start[word] = start_s;
     word_skew[word] = skew;
     word_width[word] = width;
-    word_slot[word] = ramp_index(width);
+    word_slot[word] = slot;
     launch_slot = word_slot[word];
 
     target = (tail_en && bias_ok) ? 1.0 : 0.0;
@@ -505,7 +576,7 @@ module lane_model (
   endtask
 
   // Far-end bits of the word whose first bit is `first`, sampled at the pulse peak. This is a
-  // bit-spaced FIR with the current edge width and skew over the whole channel memory.
+  // bit-spaced FIR with the current launch step and skew over the whole channel memory.
   logic [63:0] slice_bits;
   int  slice_table;
   real slice_skew;
@@ -558,6 +629,8 @@ module lane_model (
     read_parameters();
     check_parameters();
     prepare_channel();
+    prepare_shape(0);
+    prepare_shape(1);
     $display("model_channel_gain = %.4f", dc_gain);
     $display("model_channel_settle_ns = %.3f", settle_time * 1e9);
     bit_total = 0;

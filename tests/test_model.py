@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import modelflow  # noqa: E402
+from benches import driver, modelflow  # noqa: E402
 
 MODEL = ROOT / "model/lane_model.sv"
 PROBE = ROOT / "tests/cases/model_probe_tb.sv"
@@ -29,9 +29,20 @@ def base_values(**changes):
                   driver_edge_5g_s=60e-12, code_10g=0b01011, code_5g=0b10001, skew_raw_s=0.0,
                   skew_per_code_s=-0.5e-12, detector_offset_v=0.0, detector_sign=1, detector_tau1_s=12e-9,
                   detector_tau2_s=1.5e-9, tail_settle_s=1e-12, bias_up_s=0.0, serial_delay_s=0.0,
-                  channel_step_s=STEP, noise_rms_v=1e-3, jitter_rms_s=1e-12)
+                  channel_step_s=STEP, noise_rms_v=1e-3, jitter_rms_s=1e-12, driver_shape_step_s=STEP)
     values.update(changes)
     return values
+
+
+def ramp_shape(width, span=200e-12):
+    """A linear launch ramp of WIDTH centred in a table of SPAN, every STEP."""
+    offsets = np.arange(int(round(span / STEP)) + 1) * STEP - span / 2
+    return np.clip(offsets / width + 0.5, 0.0, 1.0)
+
+
+def ramp_shapes():
+    """Ramps of the 20-80% edges in base_values."""
+    return {"10g": ramp_shape(30e-12 / 0.6), "5g": ramp_shape(60e-12 / 0.6)}
 
 
 def ideal_taps(gain=0.45):
@@ -44,9 +55,9 @@ def postcursor_taps(main=0.5, post=-0.1):
     return [main] * PER_UI + [post] * PER_UI + [0.0] * (2 * PER_UI)
 
 
-def write(folder, values, taps, name="params.txt"):
+def write(folder, values, taps, name="params.txt", shapes=None):
     path = folder / name
-    modelflow.write_params(values, taps, path, "tests/test_model.py")
+    modelflow.write_params(values, taps, shapes or ramp_shapes(), path, "tests/test_model.py")
     return path
 
 
@@ -90,6 +101,16 @@ def test_good_file_runs(tmp_path):
     (lambda lines: lines.append("jitter_rms_s 2e-12"), "given twice"),
     (lambda lines: lines.remove("channel_tap_7 4.500000e-01"), "has no channel_tap_7"),
     (lambda lines: lines.append("channel_tap_x 0.1"), "bad tap name"),
+    (lambda lines: lines.remove("driver_shape_step_s 5.000000e-12"), "has no driver_shape_step_s"),
+    (lambda lines: lines.remove("driver_shape_10g_20 5.000000e-01"), "has no driver_shape_10g_20"),
+    (lambda lines: lines.append("driver_shape_5g_x 0.5"), "bad shape point name"),
+    (lambda lines: lines.append("driver_shape_20g_3 0.5"), "unknown name driver_shape_20g_3"),
+    (lambda lines: lines.append("driver_shape_5g_3 0.5"), "given twice"),
+    (lambda lines: lines.append("driver_shape_10g_40 0.5 0.6"), "is not 'name value'"),
+    (lambda lines: lines.append("driver_shape_10g_41 0.5"), "must start at 0 and end at 1"),
+    (lambda lines: lines.remove("driver_shape_5g_0 0.000000e+00"), "has no driver_shape_5g_0"),
+    (lambda lines: lines.__setitem__(lines.index("driver_shape_10g_20 5.000000e-01"), "driver_shape_10g_20 3.0"),
+     "outside -0.5 to 1.5"),
 ])
 def test_bad_file_stops_the_run(tmp_path, change, message):
     done = probe(tmp_path, edited(tmp_path, change), "+probe=filter")
@@ -260,9 +281,92 @@ def test_write_params_needs_every_name(tmp_path):
     values = base_values()
     del values["bias_up_s"]
     with pytest.raises(modelflow.FlowError):
-        modelflow.write_params(values, ideal_taps(), tmp_path / "params.txt", "test")
+        modelflow.write_params(values, ideal_taps(), ramp_shapes(), tmp_path / "params.txt", "test")
     with pytest.raises(modelflow.FlowError):
-        modelflow.write_params(base_values(extra_s=1.0), ideal_taps(), tmp_path / "params.txt", "test")
+        modelflow.write_params(base_values(extra_s=1.0), ideal_taps(), ramp_shapes(), tmp_path / "params.txt", "test")
+    with pytest.raises(modelflow.FlowError):
+        modelflow.write_params(base_values(), ideal_taps(), {"10g": ramp_shape(50e-12)}, tmp_path / "params.txt", "test")
+
+
+# Launch step
+
+def tailed_shape():
+    """0 until 20 ps before the middle, 0.6 at 20 ps after it, then a slow tail: 0.85 at 70 ps,
+    0.95 at 120 ps and 1 at 150 ps, in a 300 ps table."""
+    offsets = np.arange(61) * STEP - 150e-12
+    return np.interp(offsets, [-150e-12, -20e-12, 20e-12, 70e-12, 120e-12, 150e-12], [0, 0, 0.6, 0.85, 0.95, 1])
+
+
+def test_launch_step_gives_known_far_end(tmp_path):
+    # on a channel that only scales, the far end in the middle of a bit (50 ps after its edge)
+    # is 0.75 of the bit's own step, and every older step has settled
+    gain, swing = 0.45, 0.8
+    shapes = {"10g": tailed_shape(), "5g": ramp_shape(100e-12)}
+    done = probe(tmp_path, write(tmp_path, base_values(), ideal_taps(gain), shapes=shapes), "+probe=far")
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("far ")]
+    bits = np.array([int(row[0]) for row in rows])
+    values = np.array([float(row[1]) for row in rows])
+    assert len(bits) == 64
+    levels = np.where(bits == 1, swing, -swing)
+    steps = levels - np.roll(levels, 1)
+    expected = gain * (levels - 0.25 * steps)
+    assert np.allclose(values, expected, atol=1e-6)
+
+
+def test_launch_shape_takes_out_the_pad_pole():
+    # the pad is the source through a 5 ps pole, worked out on a grid 20 times finer
+    step = modelflow.SHAPE_STEP
+    count = 161
+    times = np.arange(count) * step
+    corners = ([0, 120e-12, 160e-12, 230e-12, 320e-12], [0, 0, 0.7, 0.95, 1])
+    source = np.interp(times, *corners)
+    fine = np.arange(20 * count) * step / 20
+    decay = math.exp(-step / 20 / 5e-12)
+    filtered = np.zeros(len(fine))
+    for index, value in enumerate(np.interp(fine, *corners)[1:], start=1):
+        filtered[index] = value + (filtered[index - 1] - value) * decay
+    pad = filtered[::20]
+    response = 1 - np.exp(-np.arange(count + 1) * step / 5e-12)
+    found = modelflow.launch_shape(pad, response)
+    assert np.max(np.abs(found - source)) < 0.02
+    # the pad lags its source by about the pole, 5 ps
+    assert np.interp(0.5, pad, times) - np.interp(0.5, found, times) == pytest.approx(5e-12, abs=1e-12)
+
+
+def test_launch_shape_refuses_a_short_response():
+    with pytest.raises(modelflow.FlowError):
+        modelflow.launch_shape(np.linspace(0, 1, 20), np.ones(10))
+    with pytest.raises(modelflow.FlowError):
+        modelflow.launch_shape(np.array([0, np.nan, 1.0]), np.ones(4))
+
+
+def edges(step=0.5e-12, swing=0.8):
+    """The driver run's 0000 1111 pattern with pad edges of 1 - exp(-t/20 ps) from each bit edge,
+    delayed by 30 ps: rises reach half swing log(2) 20 ps after that."""
+    t = np.arange(0, driver.LEAD + len(modelflow.DRIVER_BITS) * UI, step)
+    pad = np.full(len(t), -swing / 2)
+    for n in range(1, len(modelflow.DRIVER_BITS)):
+        change = modelflow.DRIVER_BITS[n] - modelflow.DRIVER_BITS[n - 1]
+        start = driver.LEAD + n * UI + 30e-12
+        pad += change * swing * np.where(t > start, 1 - np.exp(-(t - start) / 20e-12), 0)
+    return t, pad
+
+
+def test_pad_steps_of_known_edges():
+    t, pad = edges()
+    found = modelflow.pad_steps(t, pad, UI, modelflow.DRIVER_BITS)
+    offsets = (np.arange(modelflow.SHAPE_POINTS) - (modelflow.SHAPE_POINTS - 1) / 2) * modelflow.SHAPE_STEP
+    expected = np.where(offsets > -20e-12 * math.log(2), 1 - 0.5 * np.exp(-offsets / 20e-12), 0)
+    expected = (expected - expected[0]) / (expected[-1] - expected[0])
+    assert np.max(np.abs(found - expected)) < 0.01
+    assert found[0] == 0 and found[-1] == pytest.approx(1)
+
+
+def test_pad_steps_refuse_a_flat_pad():
+    t, pad = edges(swing=0.01)
+    with pytest.raises(modelflow.FlowError):
+        modelflow.pad_steps(t, pad, UI, modelflow.DRIVER_BITS)
 
 
 def skew_run(first_even, second_even, delay=70e-12, swing=0.8, step=0.5e-12):
