@@ -11,28 +11,29 @@ CI may run on a machine with 2 cores and has 120 minutes, so ``.ci/run`` is held
 minutes in all and prints its total at the end. The table gives each bench of ``signoff run`` with
 the points that its rows name (a row with ``at = {temp = ...}`` runs at a point of its own) and the
 reruns of the planted faults, which repeat their row at every corner. The CPU minutes a point are
-from runs on this machine through ``signoff sim`` (schematic), and the last column is the budget
-that they give.
+from the clean-clone CI run of the commit that added the model's measured launch step, on a machine
+of 8 cores with four lane points at once, which printed 104.5 CPU minutes in all.
 
 =========== ============================================ ================== ===========
 Bench       Points                                       CPU min a point    CPU min
 =========== ============================================ ================== ===========
-lane        tt, ss, ss at -20 C, ff                      17 to 19           76
-driver      tt, ss, ss at -20 C, ff; three fault reruns  2.1 to 2.4         17
-model       tt, ss, ff; three fault reruns               1.5 to 2           12
-duty        ss at 105 and -20 C                          3                  6
+lane        tt, ss, ss at -20 C, ff                      15.9 to 19.2       70
+driver      tt, ss, ss at -20 C, ff; three fault reruns  1.9 to 2.0         14
+model       tt, ss, ff; three fault reruns               about 2            12
+duty        ss at 105 and -20 C                          2.7 to 3.4         6
 detector    20 mismatch samples at tt                    0.17               3.5
 logic       one, and one fault rerun                     0.7                1.5
 channel     one, no corners                              0.3                0.3
-unit tests  one                                          1.1                1.1
-total                                                                       117
+unit tests  one                                          1                  1
 =========== ============================================ ================== ===========
 
-A lane point is the model's block runs and training (80 to 100 CPU s), the pseudo-transient
-operating point (about 90 CPU s) and a transient of 33.75 ns at about 25 CPU s a ns. The first lane
-cost 40 to 49 CPU minutes a point (57 to 68 in a clean-clone run), with a 1 us pseudo-transient,
-breakpoints at every bench clock corner and a simulator tolerance cut by the logic's bridges; the
-notes under Lane cost below say how each went.
+A lane point is the model's block runs and training (126 to 135 CPU s), the pseudo-transient
+operating point (about 90 CPU s) and a transient of 33.75 ns (338 bits, 127 of them compared) at
+about 25 CPU s a ns. The model's block runs take 104 to 116 CPU s a corner against 2 minutes, most of
+it in the skew run (about 50 s) and the driver's two codes (about 30 s). The first lane cost 40 to
+49 CPU minutes a point (57 to 68 in a clean-clone run), with a 1 us pseudo-transient, breakpoints at
+every bench clock corner and a simulator tolerance cut by the logic's bridges. The notes under Lane
+cost below say how each went.
 
 Channel
 -------

@@ -33,8 +33,8 @@ module lane_ctrl (
   localparam logic [4:0] EDGE_10G_RESET = 5'b01011;
   localparam logic [4:0] EDGE_5G_RESET = 5'b10001;
 
-  // The duty loop needs a higher duty code to shorten the even UI at the pad. Should the built
-  // chain run the other way, the phase of this pattern is what changes.
+  // Even bits are 1, so a long even UI lifts the pad's average and the detector's up. A higher duty
+  // code shortens the even UI at the pad, which is why the loop steps up on up.
   localparam logic [63:0] CLOCK_PATTERN = 64'h5555_5555_5555_5555;
 
   // Step time-outs in word clocks of 6.4 ns (2, 1 and 14 us, rounded up)

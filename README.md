@@ -37,8 +37,9 @@ clock is the 45/55 clock of the duty bench, so the trained duty code is exercise
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) or from the model, and names the run
-that made it. Rows not met or not built are listed in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet) or from the model, and comes from
+the clean-clone CI run of `signoff run signoff/lane.toml` on the commit that added the model's
+measured launch step (named CI run below). Rows not met or not built are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -48,24 +49,25 @@ that made it. Rows not met or not built are listed in `signoff/pending`.
 | 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.292 (tt), 0.369 to 0.370 (ss, 105 C), 0.333 to 0.334 (ss, -20 C), 0.234 to 0.235 (ff) | driver bench, schematic |
 | 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.292 to 0.294 (tt), 0.361 to 0.362 (ss, 105 C), 0.338 to 0.341 (ss, -20 C), 0.239 to 0.241 (ff) | driver bench, schematic |
 | Least leg steering within a bit | at least 95% | 99.17% (ss, 105 C) | driver bench, schematic |
-| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt and ss, 105 C | lane bench, `benches/lane.py`, schematic, `signoff sim` (the compared window then started at bit 9) |
-| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 219 mV, 0.69 UI (ss, 105 C); 273 mV, 0.76 UI (tt) over bits 9 to 135; 245 mV, 0.74 UI (ss, 105 C) and 300 mV, 0.80 UI (tt) over the 95 bits from 4.1 ns later | lane bench, schematic, same runs |
+| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, schematic: 338 bits simulated a point, 16 to 19 CPU minutes a point with the model's block runs |
+| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 242 mV, 0.73 UI (ss, 105 C); 266 mV, 0.77 UI (ss, -20 C); 297 mV, 0.79 UI (tt); 324 mV, 0.81 UI (ff) | lane bench, schematic, trained duty code, 45/55 clock |
 | Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.9 pJ/bit (129 mW) | lane bench, tt, both rails of every block |
-| Model against transistors, far-end eye height | at most 20% | 17% (tt), 41% (ss, 105 C) | lane bench, model and schematic, same runs; not met, see `signoff/pending` |
-| Cold training | at most 20 us | 2.84 us (tt), 2.44 us (ss, 105 C), 2.59 us (ss, -20 C), 3.55 us (ff) | model bench, model with each corner's block parameters |
-| Idle release to first error-free word | at most 64 word clocks | 7 at every corner run | model bench, model |
-| Even/odd mismatch after correction | at most 3 ps at ss | 1.22 ps (ss, 105 C, code 36 from the model), 0.53 ps (ss, -20 C, code 39) | duty bench, schematic, short run (see `doc/duty.rst`) |
+| Model against transistors, far-end eye height | at most 20% | 0.2% (tt), 11.5% (ss, 105 C), 4.4% (ss, -20 C), 4.1% (ff) | lane bench: model 296, 270, 278 and 311 mV against the schematic's eyes above |
+| Cold training | at most 20 us | 2.89 us (tt), 2.44 us (ss, 105 C), 3.55 us (ff) | model bench, model with each corner's block parameters |
+| Idle release to first error-free word | at most 64 word clocks | 7 at tt, ss and ff | model bench, model |
+| Even/odd mismatch after correction | at most 3 ps at ss | 1.22 ps (ss, 105 C, code 36), 0.53 ps (ss, -20 C, code 39), codes from the model | duty bench, schematic, short run (see `doc/duty.rst`) |
 | Even/odd mismatch before correction | printed, at least 10 ps | 27.8 ps (ss, 105 C), 25.1 ps (ss, -20 C) | duty bench, schematic, 45/55 clock |
-| Detector offset, worst of 20 samples | at most 2 ps | 1.27 ps (2.59 mV at 819 mVppd) | detector bench, schematic, 20 fixed-seed mismatch samples at tt |
-| Logic self-check failures, time-out flag, unknowns after reset | 0, 1, 0 | 0, 1, 0 | logic bench and Icarus reset test |
+| Detector offset, worst of 20 samples | at most 2 ps | 1.27 ps (2.59 mV) | detector bench, schematic, 20 fixed-seed mismatch samples at tt |
+| Logic self-check failures, time-out flag, unknowns after reset | 0, 1, 0 | 0, 1, 0 | logic bench around the model with the tt parameters, and the Icarus reset test |
 
-In the lane runs above the duty codes came from the model at the same corner (44 at tt, 36 at ss,
-105 C). The lane now compares 127 bits from 4.9 ns after the first PRBS bit, because the first bits
-follow a run of about 160 zeros that fills the pipeline, which a running lane never sends, and the
-channel and the npn13G2 self-heating remember it for about 4 ns. Over the earlier window the eye is
-about 10% lower, as the table shows.
+The duty codes that the logic found on the model are 45 (tt), 36 (ss, 105 C), 39 (ss, -20 C) and 58
+(ff), and the lane runs with them behind its 45/55 clock. The lane compares 127 bits from 4.9 ns
+after the first PRBS bit, because the first bits follow a run of about 160 zeros that fills the
+pipeline, which a running lane never sends, and the channel and the npn13G2 self-heating remember it
+for about 4 ns. Over the bits from the ninth PRBS bit on, the eye was about 10% lower (273 mV at tt
+and 219 mV at ss, 105 C, in runs of this session through `signoff sim`).
 
-Supply current of each block in the tt lane run above, averaged from the first PRBS bit to the end:
+Supply current of each block in a tt lane run of this session through `signoff sim` (schematic), averaged from the first PRBS bit to the end:
 
 | Block | vcc (mA) | vdd (mA) |
 |---|---|---|
@@ -92,8 +94,7 @@ those assumptions, nothing more.
 Every block of the data path and the duty detector are first-cut transistors on the kit, the logic
 trains the lane on the model at every corner, and the transistor lane carries PRBS7 from the logic to
 the far end with the trained codes. Not built yet: the wake bench, the logic's OpenROAD flow, the
-stress bench and the driver's layout. The model's eye is too high at the slow corner. `signoff/pending`
-lists each open item with its reason. Two departures from the plan's block table: the level shifter
+stress bench and the driver's layout. `signoff/pending` lists each open item with its reason. Two departures from the plan's block table: the level shifter
 switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at CMOS level leaves the
 tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300 mV a side over the
 corners and their crossings rather than 300, which keeps every npn13G2 Vbc near 0.3 V with the rppd
@@ -107,7 +108,7 @@ Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (about 18 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end) |
+| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 19 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end) |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise:
