@@ -57,25 +57,28 @@ def ac_deck():
     ]) + "\n"
 
 
-def tran_deck():
-    times = [0, START, START + EDGE, START + UI, START + UI + EDGE]
+def pulse_deck(edge=EDGE, stop=RECORD, data_file="tran.txt", title="channel one-UI pulse"):
+    """One UI of 1 V differential behind 50 ohm a side, with linear edges of EDGE from 0 to 100%.
+    DATA_FILE gets the source, the far end and the pads, each differential."""
+    times = [0, START, START + edge, START + UI, START + UI + edge]
     levels = [0, 0, 1, 1, 0]
 
     def pwl(sign):
-        return " ".join(f"{t:.6g} {sign * 0.5 * v + 0.0:g}" for t, v in zip(times, levels))
+        return " ".join(f"{t * 1e12:.0f}p {sign * 0.5 * v + 0.0:g}" for t, v in zip(times, levels))
 
     return "\n".join([
-        "channel one-UI pulse",
+        title,
         f".include {ROOT}/channel/channel.sp",
         f"vp sp 0 pwl({pwl(1)})",
         f"vn sn 0 pwl({pwl(-1)})",
         *PORTS,
         ".control",
         "set num_threads=1",
-        f"tran {STEP:g} {RECORD:g} 0 {STEP:g}",
+        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
         "let source = v(sp) - v(sn)",
         "let far = v(fp) - v(fn)",
-        "wrdata tran.txt source far",
+        "let pad = v(np) - v(nn)",
+        f"wrdata {data_file} source far pad",
         ".endc",
         ".end",
     ]) + "\n"
@@ -95,7 +98,7 @@ def read_ac(path):
 def measure(rundir):
     rundir = Path(rundir)
     spice.run(ac_deck(), rundir, "ac")
-    spice.run(tran_deck(), rundir, "tran")
+    spice.run(pulse_deck(), rundir, "tran")
 
     # the sources are 1 V differential behind 100 ohm, so S21 is twice the far-end voltage
     freq, far = read_ac(rundir / "ac.txt")
@@ -107,7 +110,7 @@ def measure(rundir):
             raise spice.SimulationError(f"the AC sweep has no point at {point:g} Hz")
         loss[name] = -20 * np.log10(abs(sdd21[index]))
 
-    time, columns = waves.load(rundir / "tran.txt", ["source", "far"])
+    time, columns = waves.load(rundir / "tran.txt", ["source", "far", "pad"])
     comparison = pulse.compare(freq, far, time, columns["source"], columns["far"], STEP)
     peak = comparison.time[np.argmax(comparison.predicted)]
     return Result(freq, sdd21, loss, comparison, peak - (START + (EDGE + UI) / 2))

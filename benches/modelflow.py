@@ -215,31 +215,8 @@ def skew(header, netlist, vdd, code, folder, duty_codes=SKEW_CODES):
 
 CHANNEL_STEP = 5e-12
 CHANNEL_RECORD = 4e-9
-PULSE_START = 100e-12
+PULSE_START = channel.START
 PULSE_RAMP = 2e-12
-
-
-def channel_deck(data_file):
-    """One UI of 1 V differential behind the driver's 50 ohm a side, with 2 ps ramps, so that the
-    model can put the driver's own edge on it."""
-    times = [0, PULSE_START, PULSE_START + PULSE_RAMP, PULSE_START + UI, PULSE_START + UI + PULSE_RAMP]
-    levels = [0, 0, 1, 1, 0]
-
-    def pwl(sign):
-        return " ".join(f"{t * 1e12:.0f}p {sign * 0.5 * v:g}" for t, v in zip(times, levels))
-
-    return "\n".join([
-        "* channel pulse response for the model",
-        f'.include "{ROOT}/channel/channel.sp"',
-        f"vp sp 0 pwl({pwl(1)})",
-        f"vn sn 0 pwl({pwl(-1)})",
-        *channel.PORTS,
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {(PULSE_START + CHANNEL_RECORD) * 1e12:.0f}p 0 1p",
-        f"wrdata {data_file} v(fp)-v(fn) v(np)-v(nn)",
-        ".endc",
-        ".end"]) + "\n"
 
 
 def pulse_steps(pulse, per_ui):
@@ -252,8 +229,12 @@ def channel_taps(folder, step=CHANNEL_STEP):
     """(far-end pulse response every STEP, pad step response every SHAPE_STEP), both from the
     middle of the pulse's leading ramp. The pad step is scaled to 1 at 2 SHAPE_HALF, where the
     driver's pad steps are scaled too."""
-    spice.run(channel_deck("pulse.data"), folder, "pulse")
-    t, wave = waves.load(folder / "pulse.data", ["far", "pad"])
+    # one UI of 1 V behind the driver's 50 ohm a side, with 2 ps ramps, so that the model can put
+    # the driver's own edge on it
+    deck = channel.pulse_deck(edge=PULSE_RAMP, stop=PULSE_START + CHANNEL_RECORD, data_file="pulse.data",
+                              title="* channel pulse response for the model")
+    spice.run(deck, folder, "pulse")
+    t, wave = waves.load(folder / "pulse.data", ["source", "far", "pad"])
     origin = PULSE_START + PULSE_RAMP / 2
     count = int(CHANNEL_RECORD / step)
     grid = origin + step * np.arange(count)
