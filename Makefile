@@ -7,7 +7,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: lane driver codes duty detector detector-phase model model-params logic logic-image
-.PHONY: training-plot retime block check test signoff deps channel-plot clean
+.PHONY: training-plot retime block check test signoff deps channel-plot clean wake layout extraction
 
 deps: build/.deps
 build/.deps: requirements.txt
@@ -21,28 +21,31 @@ build/logic/logic_front.vvp: tools/build_logic.sh rtl/logic_front.sv rtl/lane_ct
 	bash tools/build_logic.sh
 
 # transistor benches, one corner at a time through signoff sim
-lane: deps logic-image
+lane: deps logic-image extraction
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-driver: deps
+driver: deps extraction
 	DRIVER_RATE=$(RATE) DRIVER_EN=$(EN) signoff sim signoff/lane.toml driver --corner $(CORNER)
 
-codes: deps
+codes: deps extraction
 	DRIVER_SWEEP=1 signoff sim signoff/lane.toml driver --corner tt
 
-duty: deps
+duty: deps extraction
 	signoff sim signoff/lane.toml duty --corner ss
 
-detector: deps
+detector: deps extraction
 	signoff sim signoff/lane.toml detector --corner tt
 
-detector-phase: deps
+detector-phase: deps extraction
 	DETECTOR_PHASE_SWEEP=1 signoff sim signoff/lane.toml detector --corner tt --samples 1
 
-model: deps
+wake: deps extraction
+	signoff sim signoff/lane.toml wake --corner $(CORNER)
+
+model: deps extraction
 	signoff sim signoff/lane.toml model --corner $(CORNER)
 
-model-params: deps
+model-params: deps extraction
 	MODEL_PARAMS_OUT=$(CURDIR)/tests/cases/model_params_tt.txt signoff sim signoff/lane.toml model --corner tt
 
 # The retiming sweep costs 16 to 22 CPU minutes a point and no row names it, so it runs from a
@@ -67,13 +70,26 @@ training-plot: deps
 	$(PYTHON) benches/logic.py --rundir build/logic_bench
 	$(PYTHON) tools/plot_training.py build/logic_bench/training_trace.txt doc/training_trace.png
 
+# drawn driver: the GDS under build/layout and a picture of it for the docs
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/driver.py
+	klayout -zz -rd gds=build/layout/driver.gds -rd png=doc/driver_layout.png -r layout/picture.py
+
+# Magic's extraction of the drawn driver, its MOS fingers joined into multi-finger devices, which
+# every bench of the driver simulates (tools/reduce_extraction.py says why). signoff extract runs on a
+# copy of the configuration without the extracted key, which names the file being made.
+extraction: layout
+	grep -v '^extracted' signoff/driver.toml > build/layout/magic.toml
+	signoff extract build/layout/magic.toml driver
+	$(PYTHON) tools/reduce_extraction.py build/extracted/driver.spice build/layout/driver_extracted.spice
+
 channel-plot: deps
 	$(PYTHON) channel/plot.py doc/channel.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps logic-image
+signoff: deps logic-image extraction
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -5,6 +5,8 @@ import os
 import re
 import resource
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -106,14 +108,205 @@ def load():
             "xreceiver farp farn receiver"]
 
 
-def probes():
+# Netlist forms
+
+SCHEMATIC = "schematic"
+EXTRACTED = "extracted"
+# each side of a leg: input net, output device and its collector
+SIDES = (("fp", "xqa", "padn"), ("fn", "xqb", "padp"))
+
+
+@dataclass
+class Probes:
+    """The names of the waves, the expression that wrdata writes for each, and the vectors that
+    those expressions read."""
+    form: str
+    names: list
+    written: list
+    saved: list
+
+
+def subcircuits(text):
+    """{name: (nets, instances)} of each subcircuit in a SPICE text, in lower case. nets holds the
+    ports and every node of an instance or a two-terminal element, and instances maps an X
+    instance to (nodes, model). The first definition of a name wins, as in ngspice."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, current = {}, None
+    for line in lines:
+        words = [word for word in re.sub(r"\s*=\s*", "=", line).split()
+                 if "=" not in word and word != "params:"]
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = None if words[1] in found else (set(words[2:]), {})
+            if current:
+                found[words[1]] = current
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current and words[0][0] == "x" and len(words) > 2:
+            current[0].update(words[1:-1])
+            current[1][words[0]] = (words[1:-1], words[-1])
+        elif current and words[0][0] in "rcl" and len(words) > 2:
+            current[0].update(words[1:3])
+    return found
+
+
+def piece(node):
+    """The net that a piece of an RC-extracted net belongs to (net__3 is a piece of net)."""
+    return node.split("__")[0]
+
+
+def schematic_probes(parts):
+    """The hierarchical names of the schematic, after checking that each one is there."""
+    _, top = parts["driver"]
+    written = []
+    for k in range(LEGS):
+        instance = f"xleg{k}"
+        _, model = top.get(instance, ([], ""))
+        if model not in parts:
+            raise BenchError(f"the schematic driver has no leg {instance}")
+        nets, inner = parts[model]
+        for net, device, _ in SIDES:
+            if net not in nets or not inner.get(device, ([], ""))[1].startswith("npn13g2"):
+                raise BenchError(f"the leg {model} has no net {net} or no npn13G2 {device}")
+        written += [f"v(xdut.{instance}.fp)", f"v(xdut.{instance}.fn)",
+                    f"@q.xdut.{instance}.xqa.qnpn13g2[ic]", f"@q.xdut.{instance}.xqb.qnpn13g2[ic]"]
+    return written, list(written)
+
+
+def flat_probes(parts):
+    """The names in a flat, extracted driver. A leg's input is the net xleg{k}_fp, and its output
+    device is every npn13G2 from that net to the pad. One drawn as a single device keeps its name
+    (xleg{k}_xqa); one drawn in parts gets numbers, and the currents of the parts are added up."""
+    nets, top = parts["driver"]
+    written, saved = [], []
+    for k in range(LEGS):
+        voltages, currents = [], []
+        for net, _, collector in SIDES:
+            flat_net = f"xleg{k}_{net}"
+            if flat_net not in nets:
+                raise BenchError(f"the extracted driver has no net {flat_net}")
+            chosen = [instance for instance, (nodes, model) in top.items() if model.startswith("npn13g2")
+                      and [piece(node) for node in nodes[:2]] == [collector, flat_net]]
+            if not chosen:
+                raise BenchError(f"the extracted driver has no npn13G2 from {flat_net} to {collector}")
+            vectors = [f"@q.xdut.{instance}.qnpn13g2[ic]" for instance in chosen]
+            voltages.append(f"v(xdut.{flat_net})")
+            currents.append("+".join(vectors))
+            saved += vectors
+        written += voltages + currents
+        saved += voltages
+    return written, saved
+
+
+def probes(netlist):
+    """Probes of the pads, the supplies and each leg's inputs and output pair, under the names of
+    the driver that NETLIST holds. The schematic is hierarchical (xleg0.fp), an extracted driver
+    flat (xleg0_fp)."""
+    parts = subcircuits(Path(netlist).read_text())
+    if "driver" not in parts:
+        raise BenchError(f"{netlist} defines no driver")
+    _, top = parts["driver"]
+    if top.get("xleg0", ([], ""))[1] in parts:
+        form, (written, saved) = SCHEMATIC, schematic_probes(parts)
+    elif any(net.startswith("xleg0_") for net in parts["driver"][0]):
+        form, (written, saved) = EXTRACTED, flat_probes(parts)
+    else:
+        raise BenchError(f"the driver in {netlist} is neither the schematic (a leg xleg0) "
+                         "nor an extracted driver (nets xleg0_*)")
     names = ["padp", "padn", "ivcc", "ivdd"]
-    vectors = ["v(padp)", "v(padn)", "i(vvcc)", "i(vvdd)"]
     for k in range(LEGS):
         names += [f"fp{k}", f"fn{k}", f"ia{k}", f"ib{k}"]
-        vectors += [f"v(xdut.xleg{k}.fp)", f"v(xdut.xleg{k}.fn)",
-                    f"@q.xdut.xleg{k}.xqa.qnpn13g2[ic]", f"@q.xdut.xleg{k}.xqb.qnpn13g2[ic]"]
-    return names, vectors
+    pads = ["v(padp)", "v(padn)", "i(vvcc)", "i(vvdd)"]
+    return Probes(form, names, pads + written, pads + saved)
+
+
+# Configurations
+
+LANE_CONFIGURATION = ROOT / "signoff/lane.toml"
+
+
+def configuration_in(words):
+    """The configuration that a signoff command line names, or None."""
+    for index, word in enumerate(words[:-1]):
+        if Path(word).name == "signoff" and words[index + 1] in ("sim", "run"):
+            return next((word for word in words[index + 2:] if word.endswith(".toml")), None)
+    return None
+
+
+def running_configuration():
+    """The configuration of the signoff process that started this bench, or None outside signoff.
+
+    signoff tells a command neither its configuration nor whether it chose the schematic, so we
+    read the command line of the signoff process among our parents."""
+    pid = os.getppid()
+    while pid > 1:
+        process = Path("/proc", str(pid))
+        try:
+            words = [word.decode() for word in (process / "cmdline").read_bytes().split(b"\0") if word]
+            found = configuration_in(words)
+            if found:
+                return Path(os.readlink(process / "cwd")) / found
+            pid = int(re.search(r"(?m)^PPid:\s*(\d+)", (process / "status").read_text())[1])
+        except (OSError, UnicodeDecodeError, TypeError):
+            return None
+    return None
+
+
+def configured_layout(path, cell="driver"):
+    """Whether the configuration at PATH, with what it includes, simulates CELL from a layout.
+    This follows signoff, where kind models needs one of four keys on the cell and any other
+    kind takes the layout from [library] too."""
+    kind, library, entries, todo, seen = None, {}, [], [Path(path)], set()
+    while todo:
+        current = todo.pop()
+        if current.resolve() in seen:
+            continue
+        seen.add(current.resolve())
+        try:
+            settings = tomllib.loads(current.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise BenchError(f"cannot read the configuration {current}: {error}") from None
+        included = settings.get("include", [])
+        todo += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
+        kind = settings.get("kind", kind)
+        library |= settings.get("library", {})
+        entries += [entry for entry in settings.get("cell", []) if entry.get("name") == cell]
+    if cell not in library.get("cells", []) and not entries:
+        return False
+    chosen = {key: value for key, value in library.items() if key != "cells"}
+    for entry in entries:
+        chosen |= entry
+    keys = ("layout", "extracted", "parasitics", "netlist") if kind == "models" else ("layout",)
+    return any(chosen.get(key) not in (None, "", [], [""]) for key in keys)
+
+
+def layout_source():
+    """The configuration that gives the driver a layout, the running one first, or None."""
+    for path in (running_configuration(), LANE_CONFIGURATION):
+        if path and configured_layout(path):
+            return path
+    return None
+
+
+def checked_form(found, source, allow_schematic):
+    """Refuses the schematic where a configuration gives the driver a layout, unless the run
+    asked for it."""
+    if found.form == SCHEMATIC and source:
+        if not allow_schematic:
+            raise BenchError(f"{source} gives the driver a layout, but the netlist holds its schematic; "
+                             "leave out signoff's --schematic, or give the bench --allow-schematic")
+        print(f"driver bench: SCHEMATIC figures, although {source} gives the driver a layout")
+    return found
 
 
 def detector_lines(netlist):
@@ -138,19 +331,22 @@ def carries_detector(netlist):
     return carries(netlist, "duty_detector")
 
 
-def with_detector(netlist):
-    """True when the netlist carries the duty detector, which the bench must have on the pads."""
+def with_detector(netlist, alone=False):
+    """Whether the duty detector goes on the pads. The lane's bench must have it, and the driver's
+    own bench (alone) runs without it."""
+    if alone:
+        return False
     if not carries_detector(netlist):
-        raise BenchError(f"{netlist} has no duty_detector, so add it to the bench's cells")
+        raise BenchError(f"{netlist} has no duty_detector, so add it to the bench's cells or run --alone")
     return True
 
 
-def deck(header, netlist, code, ui, bits, data_file, detector, front=False):
+def deck(header, netlist, code, ui, bits, data_file, detector, front=False, found=None):
+    found = found or probes(netlist)
     if front:
         source, stop = front_end(ui, bits)
     else:
         source, stop = stimulus(ui, bits), LEAD + len(bits) * ui
-    names, vectors = probes()
     enables = [f"ven{k} en{k} 0 {{{'vdd' if code[LEGS - 1 - k] == '1' else 0}}}" for k in range(LEGS)]
     lines = [f"* driver bench, code {code}, UI {ui * 1e12:.0f} ps",
              f'.include "{header}"',
@@ -171,12 +367,12 @@ def deck(header, netlist, code, ui, bits, data_file, detector, front=False):
              # nodesets at the solution, so the operating point comes from a pseudo-transient alone,
              # started from the nodesets.
              "optran 0 0 0 0.5n 100n 0",
-             "save " + " ".join(vectors),
+             "save " + " ".join(found.saved),
              f"tran 1p {stop * 1e12:.0f}p 0 1p",
-             f"wrdata {data_file} " + " ".join(vectors),
+             f"wrdata {data_file} " + " ".join(found.written),
              ".endc",
              ".end"]
-    return "\n".join(lines) + "\n", names
+    return "\n".join(lines) + "\n", found.names
 
 
 def crossing(t, v, start, stop):
@@ -243,10 +439,10 @@ def measure(t, wave, ui, bits, uis, front=False):
                 ivcc=-float(np.mean(wave["ivcc"][settled])), ivdd=-float(np.mean(wave["ivdd"][settled])))
 
 
-def simulate(header, netlist, code, ui, bits, folder, name, uis, detector=None, front=False):
+def simulate(header, netlist, code, ui, bits, folder, name, uis, detector=None, front=False, found=None):
     if detector is None:
         detector = carries_detector(netlist)
-    text, names = deck(header, netlist, code, ui, bits, f"{name}.data", detector, front)
+    text, names = deck(header, netlist, code, ui, bits, f"{name}.data", detector, front, found)
     log = spice.run(text, folder, name)
     if NAN_LINE.lower() in log.lower():
         raise BenchError(f"{folder}/{name}.log: the operating point passed through '{NAN_LINE}'")
@@ -275,7 +471,7 @@ def report(rate, result):
     print(f"ivdd_{tag}_ma = {result['ivdd'] * 1e3:.3f}")
 
 
-def sweep(header, netlist, folder, detector):
+def sweep(header, netlist, folder, detector, found):
     """Every code at the 5 Gb/s pattern. Edges in ps hold for both rates, and the steering is read
     one 10 Gb/s UI and one 5 Gb/s UI after the first leg has crossed."""
     ui = RATES["5G"]
@@ -284,7 +480,7 @@ def sweep(header, netlist, folder, detector):
         code = format(value, f"0{LEGS}b")
         try:
             result = simulate(header, netlist, code, ui, PATTERN, folder, f"sweep_{code}",
-                              list(RATES.values()), detector)
+                              list(RATES.values()), detector, found=found)
         except (spice.SimulationError, waves.WaveError, BenchError) as error:
             print(f"sweep: code {code}: {error}", file=sys.stderr)
             rows.append(f"{code}  no result, {type(error).__name__}")
@@ -308,6 +504,11 @@ def main():
                         help="feed the driver through cml_mux2 and clock_buffer (also DRIVER_FRONT=1)")
     parser.add_argument("--sweep", action="store_true", default=bool(os.environ.get("DRIVER_SWEEP")),
                         help="all 32 codes, table in the run folder's sweep.txt (also DRIVER_SWEEP=1)")
+    parser.add_argument("--alone", action="store_true",
+                        help="the driver without the duty detector, stored 10 Gb/s code only")
+    parser.add_argument("--allow-schematic", action="store_true",
+                        help="accept the schematic driver where a configuration gives it a layout; "
+                             "the run says that its figures are schematic")
     args = parser.parse_args()
 
     try:
@@ -319,26 +520,30 @@ def main():
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        detector = with_detector(netlist)
+        found = checked_form(probes(netlist), layout_source(), args.allow_schematic)
+        detector = with_detector(netlist, args.alone)
         if args.sweep:
-            sweep(header, netlist, folder, detector)
+            sweep(header, netlist, folder, detector, found)
             return 0
+        if args.alone and (args.en or args.front or args.rate not in (None, "10G")):
+            raise BenchError("--alone runs the stored 10 Gb/s code from the bench source only")
         if args.en and not args.rate:
             raise BenchError("--en needs --rate")
         if args.front and not (carries(netlist, "clock_buffer") and carries(netlist, "cml_mux2")):
             raise BenchError(f"{netlist} lacks clock_buffer or cml_mux2, which the front end needs")
-        rates = [args.rate] if args.rate else list(RATES)
+        rates = ["10G"] if args.alone else [args.rate] if args.rate else list(RATES)
         chosen = {rate: args.en for rate in rates} if args.en else codes.stored_codes()
         least = 1.0
         for rate in rates:
             code = checked(chosen[rate])
             ui = RATES[rate]
             result = simulate(header, netlist, code, ui, PATTERN, folder, f"driver_{rate.lower()}", [ui],
-                              detector, args.front)
+                              detector, args.front, found)
             report(rate, result)
             least = min(least, *result["share"][ui])
         print(f"leg_switch_pct = {least * 100:.2f}")
         print(f"detector_on_pads = {int(detector)}")
+        print(f"driver_extracted = {int(found.form == EXTRACTED)}")
     except (spice.SimulationError, waves.WaveError, codes.CodeError, BenchError) as error:
         print(f"driver bench: {error}", file=sys.stderr)
         return 1

@@ -161,7 +161,7 @@ def mismatches(header, netlist, folder, duty_codes, edge_code, detector, vdd):
 
 def found_code(header, netlist, folder, args):
     if args.code is not None:
-        return args.code, "option"
+        return args.code, "option", True
     try:
         from benches import modelflow
     except ImportError:
@@ -171,9 +171,12 @@ def found_code(header, netlist, folder, args):
         figures = modelflow.flow(header, netlist, folder / "model")
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"model flow: {error}") from error
-    if "duty_code" not in figures:
-        raise BenchError("the model flow gave no duty_code")
-    return int(figures["duty_code"]), "model"
+    if "duty_code" not in figures or "trained" not in figures:
+        raise BenchError("the model flow gave no duty_code or no trained flag")
+    if not figures["trained"]:
+        print("duty bench: the duty loop timed out on the model, so the held code is measured",
+              file=sys.stderr)
+    return int(figures["duty_code"]), "model", bool(figures["trained"])
 
 
 def main():
@@ -206,13 +209,14 @@ def main():
                 name = f"m{-code}" if code < 0 else f"{code}"
                 print(f"skew_code_{name}_ps = {skew * 1e12:.3f}", flush=True)
         else:
-            code, source = found_code(header, netlist, folder, args)
+            code, source, trained = found_code(header, netlist, folder, args)
             raw, corrected = mismatches(header, netlist, folder, [0, code], edge_code, detector, vdd)
             print(f"duty bench: duty code {code} from the {source}", file=sys.stderr)
             print(f"raw_skew_ps = {raw * 1e12:.3f}")
             print(f"raw_mismatch_ps = {abs(raw) * 1e12:.3f}")
             print(f"duty_code = {code}")
             print(f"duty_code_from_model = {int(source == 'model')}")
+            print(f"duty_loop_trained = {int(trained)}")
             print(f"skew_ps = {corrected * 1e12:.3f}")
             print(f"mismatch_ps = {abs(corrected) * 1e12:.3f}")
         print(f"detector_on_pads = {int(detector)}")

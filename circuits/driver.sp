@@ -33,8 +33,8 @@ xqb outp inn e gnd npn13G2 Nx=1
 xswp tp pg vcc vcc sg13_hv_pmos w=60u l=0.4u ng=12
 xswn tn pg vcc vcc sg13_hv_pmos w=60u l=0.4u ng=12
 * 85 ohm, 185 ohm with the switch for 300 mV
-xrp tp outp gnd rppd w=2u l=0.4u
-xrn tn outn gnd rppd w=2u l=0.4u
+xrp tp outp gnd rppd w=2.3u l=0.5u
+xrn tn outn gnd rppd w=2.3u l=0.5u
 * 50 kohm holds an open node near vcc while vdd is down and the level shifter is undefined. It costs
 * the far off node of a code about 3% of its swing.
 xbleedp vcc outp gnd rppd w=0.5u l=96u
@@ -53,9 +53,6 @@ xtrickle e gnd gnd rppd w=0.5u l=192u
 .subckt driver_leg inp inn padp padn bias cascode tail_en vcc gnd
 xfp inp fp bias cascode tail_en vcc gnd driver_follower
 xfn inn fn bias cascode tail_en vcc gnd driver_follower
-* wire load estimate
-cw_fp fp gnd 3f
-cw_fn fn gnd 3f
 
 * 3.2 mA, one emitter per 1.6 mA near peak fT
 xqa padn fp e gnd npn13G2 Nx=2
@@ -84,11 +81,6 @@ xccas cascode gnd cap_cmim w=10u l=10u
 * input followers
 xfinp dp ip ib cascode tail_en vcc gnd driver_follower
 xfinn dn in ib cascode tail_en vcc gnd driver_follower
-* wire load estimate
-cw_dp dp gnd 10f
-cw_dn dn gnd 10f
-cw_ip ip gnd 25f
-cw_in in gnd 25f
 
 * pre-drivers
 xsh0 en0 pg0 vcc vdd gnd driver_shift
@@ -112,29 +104,18 @@ xrn12 ln1 ln2 gnd rppd w=2u l=4.0u
 xrn23 ln2 ln3 gnd rppd w=2u l=4.0u
 xrn34 ln3 ln4 gnd rppd w=2u l=4.0u
 
-* 18 fF a node. With the segments it sets about 0.3 UI at both rates at tt and keeps 0.2 to 0.4 UI
-* at ss and ff.
-xcp0 lp0 vcc cap_cmim w=3.5u l=3.5u
-xcp1 lp1 vcc cap_cmim w=3.5u l=3.5u
-xcp2 lp2 vcc cap_cmim w=3.5u l=3.5u
-xcp3 lp3 vcc cap_cmim w=3.5u l=3.5u
-xcp4 lp4 vcc cap_cmim w=3.5u l=3.5u
-xcn0 ln0 vcc cap_cmim w=3.5u l=3.5u
-xcn1 ln1 vcc cap_cmim w=3.5u l=3.5u
-xcn2 ln2 vcc cap_cmim w=3.5u l=3.5u
-xcn3 ln3 vcc cap_cmim w=3.5u l=3.5u
-xcn4 ln4 vcc cap_cmim w=3.5u l=3.5u
-* wire load estimate
-cw_lp0 lp0 gnd 5f
-cw_lp1 lp1 gnd 5f
-cw_lp2 lp2 gnd 5f
-cw_lp3 lp3 gnd 5f
-cw_lp4 lp4 gnd 5f
-cw_ln0 ln0 gnd 5f
-cw_ln1 ln1 gnd 5f
-cw_ln2 ln2 gnd 5f
-cw_ln3 ln3 gnd 5f
-cw_ln4 ln4 gnd 5f
+* 10.5 fF a node, to which the drawn line adds 11 to 13 fF of wiring. Extracted, the driver alone
+* gives 0.29 UI at 10 Gb/s at tt, 0.37 UI at ss and 0.24 UI at ff.
+xcp0 lp0 vcc cap_cmim w=2.65u l=2.65u
+xcp1 lp1 vcc cap_cmim w=2.65u l=2.65u
+xcp2 lp2 vcc cap_cmim w=2.65u l=2.65u
+xcp3 lp3 vcc cap_cmim w=2.65u l=2.65u
+xcp4 lp4 vcc cap_cmim w=2.65u l=2.65u
+xcn0 ln0 vcc cap_cmim w=2.65u l=2.65u
+xcn1 ln1 vcc cap_cmim w=2.65u l=2.65u
+xcn2 ln2 vcc cap_cmim w=2.65u l=2.65u
+xcn3 ln3 vcc cap_cmim w=2.65u l=2.65u
+xcn4 ln4 vcc cap_cmim w=2.65u l=2.65u
 
 * legs
 xleg0 lp0 ln0 padp padn ib cascode tail_en vcc gnd driver_leg
@@ -146,7 +127,4 @@ xleg4 lp4 ln4 padp padn ib cascode tail_en vcc gnd driver_leg
 * back-termination, 50 ohm. It carries up to 12 mA, which needs 10 um of rppd at 105 C.
 xtermp vcc padp gnd rppd w=12u l=2.04u
 xtermn vcc padn gnd rppd w=12u l=2.04u
-* wire load estimate
-cw_padp padp gnd 20f
-cw_padn padn gnd 20f
 .ends driver

@@ -128,7 +128,8 @@ Tails 9% high
 
 First RC line too slow
   300 ohm segments with 100 fF gave a 132 ps edge for 00100, because the whole line charged through
-  the loads of the one pre-driver that was on. The line is 550 ohm and 18 fF a segment.
+  the loads of the one pre-driver that was on. The line is 550 ohm and 18 fF a segment (10.5 fF of
+  cap_cmim once drawn, see Driver layout).
 
 Rise and fall 10% apart
   An operating point with the data high left one side of every pair hot, and the HBTs' thermal time
@@ -138,6 +139,92 @@ Open line nodes floated with vdd down
   With vdd down the load switches' level shifters are undefined, and pre-driver Vbc reached 0.95 V.
   A 50 kohm bleeder from each line node to vcc keeps the nodes defined. It costs the farthest off
   node of a code about 3% of its swing.
+
+Driver layout
+-------------
+
+Line nodes three times the wiring estimate
+  The first drawing put 14 to 16 fF of wiring on each RC line node against the 5 fF estimate, 12 fF
+  on each follower output against 3 fF and 56 to 59 fF on each pad against 20 fF. The 10 Gb/s rise
+  of the driver alone went from 0.3365 UI on the schematic to 0.4288 UI extracted at ss. Runs with
+  the line's wiring taken out (0.2761 UI at tt) and the pads' taken out (0.3331 UI against 0.3449)
+  showed that the line carried most of it. The legs' followers were turned over so that the line
+  lands beside their bases (11 to 13 fF a node), and each node's cap_cmim went from 18 fF
+  (3.5 um square) to 10.5 fF (2.65 um square), so a node holds about the 23 fF that was simulated.
+  2.62 um is the smallest square whose top plate meets TopMetal1's least width (TM1.a).
+
+Wire loads modelled as capacitors to gnd overstated the edge
+  Emulating the extracted wiring as extra capacitors to gnd in the schematic gave 0.386 UI at tt
+  against 0.345 UI from the extraction itself, since much of the drawn capacitance couples the two
+  sides or reaches vcc. The caps were sized on redrawn, extracted copies instead.
+
+Pre-driver load resistor under the least length
+  rppd is at least 0.5 um long (Rppd.e), and the PCell quietly draws 0.5 um when asked for 0.4 um.
+  The loads are 2.3 um by 0.5 um, which gives the same 87 ohm as 2 um by 0.4 um by the PCell's sheet
+  and head resistance.
+
+Long resistors as series segments
+  The bleeders, trickles and the cascode divider are drawn as segments of 6 to 16 um, which LVS
+  merges into the schematic's single device. The extra heads add 1.4 to 3.8% of resistance to the
+  extracted netlist.
+
+Rule and wiring slips found by DRC and LVS
+  A tap 0.08 um too close to an sg13_hv gate oxide (TGO.b), taps within 0.31 um of an HBT ring's
+  or a resistor's pSD (pSD.b, EXTB.c), a gate via over a diffusion stripe (M1.b), two thick-oxide
+  regions of the level shifter 0.73 um apart (TGO.e, 0.86 um), single-finger gate contacts wider
+  than a 0.13 um poly bar (Cnt.g), ntap wells short of the PMOS wells (NW.b1, NBL.d), a notch in the
+  generated buried layer (NBL.b) and small Metal2 areas on resistor heads (M2.d). LVS found mirrored
+  coordinates with a sign slip (inp to inn and fp to fn shorted), a gnd strap over the last segment
+  of a trickle, a via off its tap's metal, follower tracks short of their array and a riser across
+  another net. Each was mended in layout/driver.py.
+
+Extracted fingers cost five times the schematic
+  Magic writes each MOS finger as a device of its own, 836 transistors where the schematic has 103,
+  and the driver bench cost 433 to 466 CPU s a point against 80 to 93 on the schematic.
+  tools/reduce_extraction.py joins fingers with the same nets, model and sizes into one device with
+  ng and the summed diffusion areas, which is how the schematic states the same device. On the same
+  drawing at tt the driver alone gave 0.3097 UI and 856.8 mVppd joined against 0.3083 UI and
+  864.0 mVppd finger by finger, in 32.8 against 146.7 CPU s. signoff takes the reduced netlist
+  through the extracted key, and its LVS and capacitance checks run on it.
+
+Extracted driver slowed the lane by 1.8 times
+  With the joined fingers the lane still cost 1648 CPU s for its transient at ss, 105 C against about
+  850 on the schematic, at the same number of time points, so each point cost more: 150 extra rppd
+  (the r3_cmc model) from the segments of the long resistors and 2,900 capacitors, 1,847 of them
+  couplings under 0.1 fF. The reduction now also joins the segments (197 rppd to 42) and grounds the
+  small couplings at both ends, which took the driver alone from 47.8 to 34.5 CPU s with the rise
+  moved by 0.0002 UI. The lane has not been run on the reduced netlist yet.
+
+Lane operating point failed with the extracted driver
+  At ss, -20 C the lane's pseudo-transient failed at 0.5, 0.25 and 0.1 ns steps. At 0.1 ns the first
+  transient operating point converges, and the second, which the mixed-mode solver runs once the
+  logic's outputs settle, goes to NaN in the npn13G2 self-heating. Nodesets on the driver's line,
+  follower and emitter nodes, a supply ramp of 20 ns and a shunt of 10 Gohm on every node did not
+  help. The lane configuration keeps the driver's schematic until this is solved.
+
+Duty loop parked at ff with the extracted driver
+  The extracted driver's slower edges raise the raw even/odd skew at ff to 21.9 ps, at 0.318 ps a
+  code, which needs 69 codes where the DAC has 63. The model's duty loop ran out of codes and parked,
+  so training and wake_words failed at ff. This is the duty_dac_range item of the pending list
+  come true.
+
+Pseudo-transient stopped at 0.5 ns steps
+  With the extracted driver the pseudo-transient operating point stopped on "timestep too small",
+  or went to NaN in the npn13G2 self-heating, at its 0.5 ns steps: the driver alone at ss, the
+  driver behind the front end at ss and ff, the model's driver runs at ss and the lane at tt and at
+  ss, -20 C. The lane converged at 0.25 ns at tt and only at 0.1 ns at ss, -20 C. tools/spice.py
+  now runs a deck whose pseudo-transient fails again at 0.25 ns and then 0.1 ns, and keeps the
+  failed attempt's log beside the run, so only the points that need it pay for the finer steps.
+
+Wake
+----
+
+Wake operating point at 0.5 ns steps
+  Once the driver's wire loads had left the schematic, the wake bench's idle operating point went to
+  NaN in the legs' self-heating at the lane's 0.5 ns pseudo-transient steps. It runs at 0.25 ns
+  with Newton tried first, and at 0.1 ns if that fails or logs the NaN line. A supply ramp or a
+  start without Newton gave a wrong bias state (1.15 mA in place of 2.29 mA) and is not used, and a
+  pseudo-transient under 400 ns leaves the clock buffer's cascode gate still charging.
 
 Leg emitter near the sg13_lv limit in idle
   At ss, 105 C, the idle leg emitter sat at 1.29 V. A 25 kohm trickle brings it to 1.25 V.
@@ -604,3 +691,20 @@ Level shifter overshoot at vdd 1.26 V
   dn reached 1.343 V for about 20 ps at ss_hot_high, where the tail switch opens on a data edge, on top
   of the 55 mV switching overshoot of every gate-drive inverter. 40 fF of cap_cmim on dp and dn holds it
   at 1.320 V but adds up to 35 ps of delay and 21 ps of spread, so it waits for the stress bench's rule.
+
+Planted faults
+--------------
+
+Sign bit fault crashed the model
+  The first circuit fault for the duty bench swapped the steering of the duty DAC's sign bit, which
+  puts code 0 at the bottom of the DAC's range. The model's parameter check then refused the skew
+  run (the raw skew and 64 codes of step added up to more than a UI) and the duty bench exited with
+  an error at both ss points, which is no catch. The fault now crosses bits 4 and 5 at the steering
+  switches. The model sees half the DAC's gain in its run at codes 0 and 32, its duty loop runs out
+  of codes and parks, and the duty bench measures the code that the parked lane holds: 26.5 ps at
+  ss, 105 C and 18.6 ps at ss, -20 C against 3 ps (``signoff sim`` on a patched copy).
+
+Parked duty loop gave no code
+  A model run whose duty loop timed out printed no ``duty_code``, so the duty bench could only fail
+  with an error. A parked lane keeps its codes, so the model bench prints the held code in that case
+  too and the duty bench measures it, printing ``duty_loop_trained = 0``.

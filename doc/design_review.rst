@@ -53,7 +53,8 @@ failures that each block's bench met once at the crossings of the specification'
      - breaks a row (wake_settle)
      - References stay charged in idle, tail_en switches each tail in its emitter or source leg, and
        tails, clocks and data return in one word clock.
-     - every gated block has its tail_en switch; the wake bench is not built yet
+     - every gated block has its tail_en switch; wake bench at ss, 105 and -20 C, printing settle_ns
+       with each block's supply current and each reference settling
    * - R6
      - An edge aimed at 0.28 UI falls under 0.2 UI at ff once the kit's RC and transit time move by 20%.
      - breaks rows (rise and fall at ff)
@@ -142,14 +143,16 @@ failures that each block's bench met once at the crossings of the specification'
      - breaks CI
      - The load-switch slip moves into the layout script as the layout fault, and a new circuit fault
        goes into a block that stays schematic.
-     - not built yet (the driver is not drawn yet)
+     - faults check: the load-switch gates drawn to gnd (LVS of the driver) and the duty DAC's bits
+       4 and 5 crossed in the clock buffer (duty bench)
    * - T3
      - The extracted driver is flat (xleg0/fp becomes xleg0_fp), and probes in a command's own deck
        are not renamed, so every driver row would fail with no such vector.
      - blocks the driver rows
      - The driver bench finds its probes under the flat names, with a test on a small flat netlist.
        Each side of a leg pair is drawn as one device.
-     - not built yet (the driver is not drawn yet)
+     - driver bench on the extracted driver at every corner; tests of the probe names on a small
+       flat netlist
    * - T4
      - A crossed preamp output inverts every decision but leaves the trip point, so no row sees it,
        and a training time read at the end of a run that timed out passes at 17 us.
@@ -166,7 +169,7 @@ failures that each block's bench met once at the crossings of the specification'
      - a row passes falsely (wake_settle)
      - The wake bench drives tail_en and clk_en low at its operating point and fails if any gated
        block draws more than 1% of its running current at time 0.
-     - not built yet (wake bench)
+     - wake bench at every corner, which prints each gated block's idle and running current
    * - C1
      - In idle with vcc at 2.625 V and 105 C the driver's sg13_lv tail drains sit two Vbe under vcc,
        1.51 V from drain to bulk.

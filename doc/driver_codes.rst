@@ -7,7 +7,8 @@ How the edge is set
 The driver's main stage is five legs of 3.2 mA whose collectors share the pads, with 50 ohm of rppd
 back-termination from each pad to vcc. Each leg has its own pair of emitter followers and its own CML
 pre-driver (1.6 mA into about 185 ohm). The five pre-driver outputs are joined in a chain by 550 ohm
-rppd segments, one chain for each side, with an 18 fF cap_cmim from every node to vcc. Node, leg and
+rppd segments, one chain for each side, with a 10.5 fF cap_cmim from every node to vcc, to which the
+drawn line adds 11 to 13 fF of wiring (``doc/driver_layout.rst``). Node, leg and
 enable share one index, so ``en[k]`` biases pre-driver k, which drives node k, which drives leg k.
 
 A pre-driver that is biased on drives its node directly. One that is biased off has its tail switch
@@ -30,10 +31,10 @@ Stored codes
 ------------
 
 ======== ======= ========= ================================
-Rate     Code    Off legs  20-80% edge at tt (schematic)
+Rate     Code    Off legs  20-80% rise at tt (extracted)
 ======== ======= ========= ================================
-10 Gb/s  01011   2, 4      29 ps, 0.29 UI
-5 Gb/s   10001   1, 2, 3   59 ps, 0.29 UI
+10 Gb/s  01011   2, 4      30 ps, 0.30 UI
+5 Gb/s   10001   1, 2, 3   58 ps, 0.29 UI
 ======== ======= ========= ================================
 
 We aimed both codes at 0.30 UI at tt. The slow corner at 105 C moves the edge up by about 25% and the
@@ -44,59 +45,55 @@ fast corner down by about 20%, so a tt edge a little under 0.30 UI keeps both en
 Results at the corners
 ----------------------
 
-The figures below come from the driver bench (``benches/driver.py``) on the schematic, run through
-``signoff sim`` at the four points of the lane configuration with the stored codes. The load is the
-channel model of ``channel/channel.sp`` with its receiver, and the duty detector sits on the pads as
-in the lane. A 50 ohm bench source takes the place of ``cml_mux2``. Edges are in UI of each code's
-own rate.
+The figures below are from the extracted driver (``make extraction``), fed as in the lane by
+``cml_mux2`` and ``clock_buffer`` with a 50/50 c5g and the even and odd bits from CML bench sources
+through 50 ohm (duty code 0), with the channel model and its receiver as the load and the duty
+detector on the pads. They come from the driver bench (``benches/driver.py --front``) in a run of
+``signoff run`` on the lane configuration with the driver's layout key, and a ``signoff sim`` run at
+ss, 105 C, in the session that drew the driver. The lane configuration itself does not give the
+driver its layout key yet, so CI judges its driver rows on the schematic behind a 50 ohm bench
+source, where the ff edges fall under 0.2 UI (``signoff/pending``). The drawn driver's own row is
+judged on the extraction in ``signoff/driver.toml``. Edges are in UI of each code's own rate.
 
 ============ ======== ======== ======== ======== ======== ======== ========== ==========
-Corner       Rise 10G Fall 10G Swing    Rise 5G  Fall 5G  Swing    leg_switch Least leg
+Point        Rise 10G Fall 10G Swing    Rise 5G  Fall 5G  Swing    leg_switch Least leg
              (UI)     (UI)     10G      (UI)     (UI)     5G       (%)        input (mV)
                                (mVppd)                    (mVppd)
 ============ ======== ======== ======== ======== ======== ======== ========== ==========
-tt, 27 C     0.292    0.292    855      0.294    0.292    840      99.80      239
-ss, 105 C    0.369    0.370    873      0.362    0.361    859      99.17      242
-ss, -20 C    0.333    0.334    848      0.341    0.338    833      99.83      228
-ff, -20 C    0.234    0.235    841      0.241    0.239    826      99.94      229
+tt, 27 C     0.298    0.301    854      0.292    0.294    838      99.81      239
+ss, 105 C    0.367    0.369    874      0.350    0.352    856      99.35      250
+ss, -20 C    0.330    0.332    849      0.329    0.331    830      99.86      232
+ff, -20 C    0.245    0.248    837      0.246    0.246    821      99.93      225
 ============ ======== ======== ======== ======== ======== ======== ========== ==========
 
-The detector costs 3 to 5 mVppd of swing and leaves the edges where they were without it (0.369
-and 0.371 UI at ss, 105 C). The swing rises at ss because the back-termination rppd is about
-10% higher there. The driver itself draws 27 to 30 mA of vcc depending on the code and corner, and
-nothing of vdd but the 100 uA reference. The bench's rails now carry the detector as well.
+Every row holds at every point. The 10 Gb/s fall at ss, 105 C keeps 0.031 UI to the limit and the
+ff rise 0.045 UI. The driver alone, without the detector and behind a 50 ohm bench source (the
+drawn driver's own row, ``signoff/driver.toml``), gives a 10 Gb/s rise of 0.2945 UI at tt, 0.3670
+at ss and 0.2423 at ff.
 
-The 10 Gb/s fall at ss, 105 C is 0.370 UI, so the code keeps 0.030 UI to the limit there and
-0.034 UI at ff. No code lies between ``01101`` (25.7 ps at tt) and ``01011`` (29.0 ps), and
-``01101`` would scale to about 0.21 UI at ff, so ``01011`` stays the better balance of the two ends.
+Schematic against extraction
+----------------------------
 
-Through cml_mux2 and clock_buffer
----------------------------------
+The same bench on the schematic, which since the drawing has no wire loads and 10.5 fF line caps,
+shows what the drawn wiring costs. The schematic runs are ``signoff sim`` runs with
+``--allow-schematic`` in the same session.
 
-With ``DRIVER_FRONT=1`` the bench feeds the driver from ``cml_mux2`` and ``clock_buffer`` instead, as
-in the lane, with a 50/50 c5g and the even and odd bits from CML bench sources through 50 ohm (duty
-code 0). The bench's cells must then include both blocks. The run starts with four periods of
-``1010`` so that the operating point has the pad at its crossing, and the transitions are located
-from the pad's own crossings. It costs 196 to 274 CPU s a point against 127 to 145 behind the bench
-source, and gives the figures below.
+============ ================ ================ ================ ================
+Point        Rise/fall 10G    Rise/fall 10G    Rise/fall 5G     Rise/fall 5G
+             schematic (UI)   extracted (UI)   schematic (UI)   extracted (UI)
+============ ================ ================ ================ ================
+tt, 27 C     0.227 / 0.226    0.298 / 0.301    0.224 / 0.225    0.292 / 0.294
+ss, 105 C    0.294 / 0.294    0.367 / 0.369    0.270 / 0.271    0.350 / 0.352
+ss, -20 C    0.261 / 0.260    0.330 / 0.332    0.251 / 0.252    0.329 / 0.331
+ff, -20 C    0.182 / 0.182    0.245 / 0.248    0.189 / 0.187    0.246 / 0.246
+============ ================ ================ ================ ================
 
-================ ======== ======== ======== ======== ======== ======== ========== ==========
-Point, feed      Rise 10G Fall 10G Swing    Rise 5G  Fall 5G  Swing    leg_switch Least leg
-                 (UI)     (UI)     10G      (UI)     (UI)     5G       (%)        input (mV)
-                                   (mVppd)                    (mVppd)
-================ ======== ======== ======== ======== ======== ======== ========== ==========
-tt, 27 C, bench  0.292    0.292    855      0.294    0.292    840      99.80      239
-tt, 27 C, front  0.296    0.296    857      0.291    0.292    840      99.80      238
-ss, 105 C, bench 0.369    0.370    873      0.362    0.361    859      99.17      242
-ss, 105 C, front 0.368    0.369    876      0.352    0.353    859      99.22      244
-ss, -20 C, bench 0.333    0.334    848      0.341    0.338    833      99.83      228
-ss, -20 C, front 0.331    0.333    851      0.331    0.332    833      99.84      229
-ff, -20 C, bench 0.234    0.235    841      0.241    0.239    826      99.94      229
-ff, -20 C, front 0.238    0.239    840      0.242    0.240    823      99.94      228
-================ ======== ======== ======== ======== ======== ======== ========== ==========
-
-The 10 Gb/s edge moves by at most 0.004 UI, and the 5 Gb/s edge comes out up to 2 ps faster at ss
-behind the mux.
+The drawing adds about 0.07 UI at every point, most of it from the line's wiring, and the swing
+moves by less than 4 mVppd. Before the drawing the schematic carried estimated wire loads (5 fF a
+line node, 20 fF a pad) and 18 fF line caps, and gave 0.292 UI at tt and 0.369 UI at ss at
+10 Gb/s. The first drawing with 18 fF caps gave the driver alone 0.4288 UI at ss, so the caps were
+cut to 10.5 fF and the legs' followers turned to shorten the line (``doc/design_notes.rst``,
+Driver layout). The stored codes did not change.
 
 Measurement
 -----------
@@ -107,17 +104,22 @@ At each data transition the first leg whose collector currents cross marks the s
 pad. One UI later the bench reads each leg's share of its tail on the new side and the differential at
 its pair's bases. ``leg_switch_pct`` is the least share over legs, transitions and both codes, and each
 leg's least share and input are printed as well. Note that the leg currents are read by device name
-(``xqa`` and ``xqb`` of each ``driver_leg``), so an extracted netlist must keep those names.
+(``xqa`` and ``xqb`` of each ``driver_leg``). The bench reads the netlist that it is given: a
+schematic driver has its legs as subcircuits (``xdut.xleg0.fp``), an extracted one is flat
+(``xdut.xleg0_fp``, ``@q.xdut.xleg0_xqa.qnpn13g2[ic]``), and a name found in neither form stops the
+bench. Where the configuration gives the driver a layout, a schematic driver stops it too, unless
+``--allow-schematic`` is given, and then every run says that its figures are schematic.
 
 Newton's first step sends the npn13G2 self-heating to NaN on this deck ("temperature limiting function
 received NaN"), even from nodesets at the solution, so the operating point comes from a 100 ns
-pseudo-transient that starts from nodesets on the references and inputs. A log that carries the NaN
-line fails the bench.
+pseudo-transient that starts from nodesets on the references and inputs, run again at finer steps
+when it fails. A log that carries the NaN line fails the bench.
 
 The bench runs only through ``signoff sim``, which supplies the corner. ``make driver RATE=5G
 EN=10101 CORNER=ss`` runs one rate with another code, and without ``EN`` the bench reads the stored
 codes through ``tools/codes.py``. The make target passes its settings as ``DRIVER_RATE`` and
-``DRIVER_EN``, and ``DRIVER_FRONT=1`` selects the front end.
+``DRIVER_EN``. The lane configuration runs the bench with ``--front``, and ``--alone`` (the drawn
+driver's configuration) runs the driver without the detector behind the bench source.
 
 Sweep of every code
 -------------------

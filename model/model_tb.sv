@@ -132,13 +132,15 @@ module model_tb;
     training_us = ($realtime - started) * 1e-6;
     $display("training_us = %.4f", training_us);
     $display("trained = %0d", came);
+
+    // A lane that timed out parks with its codes held, so the held duty code is printed too.
+    signed_duty = signed_code(duty);
+    $display("duty_code = %0d", signed_duty);
     if (!came) begin
       $display("wake_word_clocks = %0d", WAKE_LIMIT);
       finish_run();
     end
 
-    signed_duty = signed_code(duty);
-    $display("duty_code = %0d", signed_duty);
     $display("code_10g = %0d", en);
     $display("model_skew_ps = %.4f", lane.skew_now() * 1e12);
 

@@ -39,3 +39,39 @@ def test_run_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.run("* t\n.end\n", tmp_path)
+
+
+def test_optran_step_is_read_in_seconds():
+    assert spice.optran_step("* a\noptran 0 0 0 0.5n 500n 0\ntran 1p 2n\n") == pytest.approx(0.5e-9)
+    assert spice.optran_step("* a\noptran 0 0 0 250p 500n 0\n") == pytest.approx(0.25e-9)
+    assert spice.optran_step("* a\ntran 1p 2n\n") is None
+
+
+def test_failed_optran_is_run_again_at_finer_steps(tmp_path, monkeypatch):
+    decks = []
+
+    def once(deck, rundir, name="run"):
+        decks.append(deck)
+        (tmp_path / f"{name}.log").write_text("Transient solution failed -\n")
+        if "0.1n" not in deck:
+            raise spice.SimulationError("failed")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run_once", once)
+    assert spice.run("* a\noptran 0 0 0 0.5n 500n 0\n", tmp_path) == "ok"
+    assert [spice.optran_step(deck) for deck in decks] == pytest.approx([0.5e-9, 0.25e-9, 0.1e-9])
+    assert (tmp_path / "run.optran_1.log").is_file() and (tmp_path / "run.optran_2.log").is_file()
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    decks = []
+
+    def once(deck, rundir, name="run"):
+        decks.append(deck)
+        (tmp_path / f"{name}.log").write_text("Error: no such vector\n")
+        raise spice.SimulationError("failed")
+
+    monkeypatch.setattr(spice, "run_once", once)
+    with pytest.raises(spice.SimulationError):
+        spice.run("* a\noptran 0 0 0 0.5n 500n 0\n", tmp_path)
+    assert len(decks) == 1

@@ -24,11 +24,47 @@ def spiceinit_path():
     return path
 
 
+# The pseudo-transient operating point of a deck with the npn13G2 self-heating can stop on "timestep
+# too small" or run into NaN at one step size and converge at a finer one (the extracted driver did
+# at ss and -20 C). A deck whose optran fails is run again at each finer step of this list.
+OPTRAN = re.compile(r"^(optran 0 0 0 )(\S+)( .*)$", re.MULTILINE)
+OPTRAN_FINER = (0.25e-9, 0.1e-9)
+OPTRAN_FAILED = ("Transient op failed", "Transient solution failed")
+
+
+def optran_step(deck):
+    """The pseudo-transient step of DECK in s, or None when it has no optran line."""
+    found = OPTRAN.search(deck)
+    if not found:
+        return None
+    text = found.group(2).lower()
+    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}.get(text[-1:], 1.0)
+    return float(text.rstrip("npu")) * scale
+
+
 def run(deck, rundir, name="run"):
     """Writes DECK to RUNDIR/NAME.sp, runs ngspice in batch and returns the log text.
 
     A non-zero exit, an error line or a measure that failed raises SimulationError, since a
-    failed .meas keeps an old value and ngspice can exit 0 after a bad netlist line."""
+    failed .meas keeps an old value and ngspice can exit 0 after a bad netlist line. A deck whose
+    pseudo-transient operating point fails is run again at finer optran steps, and the failed
+    attempt's log is kept as NAME.optran_N.log."""
+    step = optran_step(deck)
+    finer = [value for value in OPTRAN_FINER if step is not None and value < step * 0.99]
+    for attempt in range(len(finer) + 1):
+        try:
+            return run_once(deck, rundir, name)
+        except SimulationError as error:
+            log = Path(rundir) / f"{name}.log"
+            failed = log.is_file() and any(text in log.read_text() for text in OPTRAN_FAILED)
+            if not failed or attempt == len(finer):
+                raise
+            shutil.copy(log, Path(rundir) / f"{name}.optran_{attempt + 1}.log")
+            deck = OPTRAN.sub(lambda found: f"{found.group(1)}{finer[attempt] * 1e9:g}n{found.group(3)}",
+                              deck, count=1)
+
+
+def run_once(deck, rundir, name="run"):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit_path(), rundir / ".spiceinit")

@@ -37,9 +37,13 @@ clock is the 45/55 clock of the duty bench, so the trained duty code is exercise
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) or from the model, and comes from
-the clean-clone CI run of `signoff run signoff/lane.toml` on the commit that added the model's
-measured launch step (named CI run below). Rows not met or not built are listed in `signoff/pending`.
+Every figure below is from the schematic or from the model, and comes from the clean-clone CI run
+of `signoff run signoff/lane.toml` on the commit that added the model's measured launch step (named
+CI run below), unless its row says otherwise. The driver is now drawn and signed off as a block
+(`signoff/driver.toml`, `doc/driver_layout.rst`), but the lane configuration still simulates its
+schematic, so the driver rows below are schematic figures from before the drawing, and the
+extracted driver's figures are in `doc/driver_codes.rst`. Rows not met or not built are listed in
+`signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -104,11 +108,11 @@ spread. One `cmos_clock_gate` serves the eight CMOS serialisers, which saves 40%
 ## Commands
 
 Two commands do all the set-up on a fresh machine with the tools of this machine's image (ngspice,
-Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`):
+Icarus Verilog, KLayout, Magic, netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 19 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end) |
+| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 19 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end) |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise:
@@ -118,7 +122,10 @@ Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it 
 | `make logic` | the logic's self-checking bench around the model, and the Icarus reset test |
 | `make model` | the model's block runs at the corner, then the logic on the model from reset |
 | `make driver RATE=10G\|5G [EN=xxxxx]` | the driver's edge, swing and leg steering bench |
-| `make codes` | all 32 en codes on the driver at tt |
+| `make codes` | all 32 en codes on the extracted driver at tt |
+| `make wake [CORNER=ss]` | idle currents and idle power of the lane's gated part, and at ss the swing settling after idle release (`doc/wake.rst`) |
+| `make layout` | draws the driver (`build/layout/driver.gds`, not committed) and `doc/driver_layout.png` (`doc/driver_layout.rst`) |
+| `make extraction` | Magic's extraction of the drawn driver through `signoff extract`, with its MOS fingers joined, which every bench that holds the driver simulates |
 | `make duty` | even/odd mismatch at the pad before and after correction, at ss (both temperatures) |
 | `make detector` | the detector's trip point over its 20 mismatch samples at tt |
 | `make detector-phase` | one sample of the detector with its clock swept across the clock pattern |
@@ -130,21 +137,24 @@ Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine. `make check` runs
-`signoff run signoff/lane.toml` whole. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints
-with the reason for each row. The rows and corners are in `signoff/lane.limits.toml`, an unchanged
-copy of the locked limits.
+`signoff run` whole on each configuration: `signoff/lane.toml` for the lane's rows and
+`signoff/driver.toml` for the drawn driver (DRC, LVS, extraction and its row on the driver alone).
+Each run's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, which CI prints with the reason for each row.
+The rows and corners are in `signoff/lane.limits.toml` and `signoff/driver.limits.toml`, unchanged
+copies of the locked limits.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block |
-| `benches/` | the lane, model, driver, duty, detector, logic and channel benches, and block testbench decks |
+| `benches/` | the lane, model, driver, duty, detector, wake, logic and channel benches, and block testbench decks |
 | `channel/` | the channel model, its fit and its plot |
 | `rtl/` | SystemVerilog of the logic |
 | `model/` | the real-number SystemVerilog model of the lane |
 | `tools/` | measurements (edge, eye, PRBS, even/odd UI, waveform files), the ngspice runner and small scripts |
 | `tests/` | unit tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
-| `signoff/` | the sign-off configuration and the pending list |
+| `layout/` | the driver's layout script and the script of its picture |
+| `signoff/` | the sign-off configurations and the pending list |
 | `doc/` | block interfaces, logic, review table, design notes, plots |
