@@ -191,9 +191,13 @@ Extracted driver slowed the lane by 1.8 times
   With the joined fingers the lane still cost 1648 CPU s for its transient at ss, 105 C against about
   850 on the schematic, at the same number of time points, so each point cost more: 150 extra rppd
   (the r3_cmc model) from the segments of the long resistors and 2,900 capacitors, 1,847 of them
-  couplings under 0.1 fF. The reduction now also joins the segments (197 rppd to 42) and grounds the
-  small couplings at both ends, which took the driver alone from 47.8 to 34.5 CPU s with the rise
-  moved by 0.0002 UI. The lane has not been run on the reduced netlist yet.
+  couplings under 0.1 fF. The reduction now also grounds the small couplings at both ends, which
+  took the driver alone from 47.8 to 34.5 CPU s with the rise moved by 0.0002 UI. Joining the
+  resistor segments as well (197 rppd to 42) slowed the rise at tt from 0.2947 to 0.3024 UI with
+  each inner net's capacitance moved to the supply end, and to 0.3055 UI with it split between the
+  ends by position, because a coupling that reaches the line node through tens of kohm at 10 GHz
+  became a direct one. The segments therefore stay as drawn. The lane has not been run on the
+  reduced netlist yet.
 
 Lane operating point failed with the extracted driver
   At ss, -20 C the lane's pseudo-transient failed at 0.5, 0.25 and 0.1 ns steps. At 0.1 ns the first

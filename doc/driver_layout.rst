@@ -58,10 +58,8 @@ Extraction
 
 Magic extracts capacitance only, and writes each MOS finger as a device of its own (836
 transistors for the schematic's 103). ``tools/reduce_extraction.py`` joins fingers that share nets,
-model and sizes into one device with ``ng`` and the summed diffusion areas, joins the series rppd
-segments of the long resistors back into one resistor each (their inner nets' capacitance moves to
-the supply end), and grounds every coupling under 0.1 fF at both ends, so each net keeps its whole
-capacitance. The result, ``build/layout/driver_extracted.spice``, is what signoff checks against the
+model and sizes into one device with ``ng`` and the summed diffusion areas, and grounds every
+coupling under 0.1 fF at both ends, so each net keeps its whole capacitance. The result, ``build/layout/driver_extracted.spice``, is what signoff checks against the
 schematic and what the benches simulate. On the same drawing at tt the joined fingers gave the
 driver alone 0.3097 UI and 856.8 mVppd against 0.3083 UI and 864.0 mVppd finger by finger, at a
 fifth of the CPU time, and grounding the small couplings moved the rise by 0.0002 UI and took

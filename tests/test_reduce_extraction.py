@@ -73,31 +73,3 @@ def test_capacitor_without_value_fails():
     from tools.reduce_extraction import lump_couplings
     with pytest.raises(NetlistError):
         lump_couplings([".subckt x a gnd", "C0 a gnd", ".ends x"])
-
-
-def test_resistor_chains_join_and_their_capacitance_moves_to_the_supply_end():
-    from tools.reduce_extraction import join_segments
-    lines = [".subckt x top e gnd vcc",
-             "X1 vcc m1 gnd rppd l=16u w=0.5u b=0",
-             "X2 m1 m2 gnd rppd l=16u w=0.5u b=0",
-             "X3 top m2 gnd rppd l=6u w=0.5u b=0",
-             "C1 m1 e 2f",
-             "C2 m2 gnd 1f",
-             "X4 top e gnd rppd l=4u w=2u b=0",
-             ".ends x"]
-    out, joined = join_segments(lines)
-    assert joined == 2
-    chains = [line for line in out if " rppd " in line and "w=0.5u" in line]
-    assert len(chains) == 1
-    fields = chains[0].split()
-    assert sorted(fields[1:3]) == ["top", "vcc"] and value(fields[5].split("=")[1]) == pytest.approx(38e-6)
-    moved = [line for line in out if line.startswith("C")]
-    assert sorted(line.split()[1] for line in moved) == ["vcc", "vcc"]
-    assert "X4 top e gnd rppd l=4u w=2u b=0" in out
-
-
-def test_segments_of_other_widths_stay_apart():
-    from tools.reduce_extraction import join_segments
-    lines = [".subckt x a b gnd", "X1 a m gnd rppd l=2u w=0.5u b=0", "X2 m b gnd rppd l=2u w=2u b=0", ".ends x"]
-    out, joined = join_segments(lines)
-    assert joined == 0 and out == lines

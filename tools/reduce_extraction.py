@@ -22,7 +22,6 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
 SMALL_COUPLING = 0.1e-15
 GROUND = "gnd"
-SUPPLIES = ("gnd", "vcc", "vdd")
 
 
 class NetlistError(ValueError):
@@ -135,97 +134,12 @@ def lump_couplings(lines, small=SMALL_COUPLING, ground=GROUND):
     return kept[:ends[-1]] + added + kept[ends[-1]:], grounded
 
 
-def resistor(line):
-    """(name, first, second, bulk, parameters) of an rppd line, or None."""
-    fields = line.split()
-    if len(fields) < 5 or not fields[0].upper().startswith("X") or fields[4].lower() != "rppd":
-        return None
-    parameters = dict(field.split("=", 1) for field in fields[5:] if "=" in field)
-    if "w" not in parameters or "l" not in parameters:
-        raise NetlistError(f"rppd line without w or l: {line}")
-    return fields[0], fields[1], fields[2], fields[3], parameters
-
-
-def join_segments(lines, supplies=SUPPLIES):
-    """LINES with each chain of equal-width rppd segments written as one resistor of their summed
-    length. A chain's inner net must reach nothing but its two segments and capacitors; those
-    capacitors move to the chain's supply end, or half to each end where neither is a supply.
-    Returns (lines, segments joined)."""
-    devices = [resistor(line) for line in lines]
-    touches = {}
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not fields or fields[0].startswith((".", "*")):
-            continue
-        nets = fields[1:3] if fields[0].upper().startswith("C") else fields[1:]
-        for net in nets:
-            touches.setdefault(net, set()).add(index)
-    segments = {index: device for index, device in enumerate(devices) if device}
-    inner = {}
-    for net, users in touches.items():
-        ends = [index for index in users if index in segments]
-        others = [index for index in users if index not in segments]
-        if (len(ends) == 2 and net not in supplies
-                and all(lines[index].split()[0].upper().startswith("C") for index in others)):
-            first, second = (segments[index] for index in ends)
-            if (first[4]["w"], first[4].get("b"), first[3]) == (second[4]["w"], second[4].get("b"), second[3]):
-                inner[net] = (ends, others)
-    if not inner:
-        return lines, 0
-    # walk each chain from an end segment
-    removed, added, joined = set(), [], 0
-    capacitors = {}
-    for net, (_, others) in inner.items():
-        for index in others:
-            capacitors.setdefault(index, []).append(net)
-    visited = set()
-    for start in segments:
-        if start in visited:
-            continue
-        name, a, b, bulk, parameters = segments[start]
-        if (a in inner) == (b in inner) and (a in inner or b in inner):
-            continue
-        if a not in inner and b not in inner:
-            continue
-        chain, far, nets = [start], (b if a in inner else a), []
-        here = a if a in inner else b
-        while here in inner:
-            nets.append(here)
-            following = [index for index in inner[here][0] if index not in chain][0]
-            chain.append(following)
-            _, x, y, _, _ = segments[following]
-            here = y if x == here else x
-        visited.update(chain)
-        length = sum(value(segments[index][4]["l"]) for index in chain)
-        words = [name, far, here, bulk, "rppd"] + [f"{key}={spice_number(length, 'u') if key == 'l' else text}"
-                                                  for key, text in parameters.items()]
-        added.append((start, " ".join(words)))
-        removed.update(chain)
-        joined += len(chain) - 1
-        for net in nets:
-            for index in inner[net][1]:
-                removed.add(index)
-                fields = lines[index].split()
-                other = fields[2] if fields[1] == net else fields[1]
-                farads = value(fields[3])
-                targets = ([end for end in (far, here) if end in supplies][:1]
-                           or [far, here])
-                for end in targets:
-                    if end != other:
-                        added.append((index, f"{fields[0]}_{end} {end} {other} {farads / len(targets):.6g}"))
-    kept = [(index, line) for index, line in enumerate(lines) if index not in removed]
-    result = sorted(kept + added, key=lambda item: item[0])
-    return [line for _, line in result], joined
-
-
 def reduce(text):
-    """The extraction TEXT with its fingers joined, its resistor segments joined and its small
-    couplings grounded; returns (text, fingers read, devices written, segments joined,
-    couplings grounded)."""
+    """The extraction TEXT with its fingers joined and its small couplings grounded; returns
+    (text, fingers read, devices written, couplings grounded)."""
     joined, fingers, devices = merge(text)
-    lines, segments = join_segments(joined.splitlines())
-    lines, grounded = lump_couplings(lines)
-    return "\n".join(lines) + "\n", fingers, devices, segments, grounded
+    lines, grounded = lump_couplings(joined.splitlines())
+    return "\n".join(lines) + "\n", fingers, devices, grounded
 
 
 def main():
@@ -235,11 +149,11 @@ def main():
     args = parser.parse_args()
     try:
         text = args.extracted.read_text()
-        result, fingers, devices, segments, grounded = reduce(text)
+        result, fingers, devices, grounded = reduce(text)
     except (OSError, NetlistError) as error:
         sys.exit(f"reduce_extraction: {error}")
-    summary = (f"{fingers} MOS fingers joined into {devices} devices, {segments} rppd segments "
-               f"joined, {grounded} couplings under {SMALL_COUPLING * 1e15:g} fF grounded")
+    summary = (f"{fingers} MOS fingers joined into {devices} devices, {grounded} couplings under "
+               f"{SMALL_COUPLING * 1e15:g} fF grounded")
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(f"* Generated by tools/reduce_extraction.py from {args.extracted}: {summary}\n" + result)
     print(f"reduce_extraction: {summary}, in {args.out}")
