@@ -27,8 +27,9 @@ lane: deps logic-image extraction
 driver: deps extraction
 	DRIVER_RATE=$(RATE) DRIVER_EN=$(EN) signoff sim signoff/lane.toml driver --corner $(CORNER)
 
+# on the drawn driver's configuration, so the sweep runs on the extraction
 codes: deps extraction
-	DRIVER_SWEEP=1 signoff sim signoff/lane.toml driver --corner tt
+	DRIVER_SWEEP=1 signoff sim signoff/driver.toml driver --corner tt --out build/codes
 
 duty: deps extraction
 	signoff sim signoff/lane.toml duty --corner ss
