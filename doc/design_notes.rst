@@ -10,24 +10,28 @@ Simulation budget
 CI may run on a machine with 2 cores and has 120 minutes, so ``.ci/run`` is held under 150 CPU
 minutes in all and prints its total at the end. The table gives each bench of ``signoff run`` with
 the points that its rows name (a row with ``at = {temp = ...}`` runs at a point of its own) and the
-reruns of the planted faults, which repeat their row at every corner. The CPU minutes a point are
-from the clean-clone CI run of the commit that added the model's measured launch step, on a machine
-of 8 cores with four lane points at once, which printed 104.5 CPU minutes in all.
+reruns of the planted faults, which repeat their row at every corner. The CPU minutes are from the
+clean-clone CI run of the commit that drew the driver, on a machine of 8 cores, which printed
+136.3 CPU minutes in all (27 minutes of wall time).
 
-=========== ============================================ ================== ===========
-Bench       Points                                       CPU min a point    CPU min
-=========== ============================================ ================== ===========
-lane        tt, ss, ss at -20 C, ff                      15.9 to 19.2       70
-driver      tt, ss, ss at -20 C, ff; three fault reruns  1.9 to 2.0         14
-model       tt, ss, ff; three fault reruns               about 2            12
-duty        ss at 105 and -20 C                          2.7 to 3.4         6
-detector    20 mismatch samples at tt                    0.17               3.5
-logic       one, and one fault rerun                     0.7                1.5
-channel     one, no corners                              0.3                0.3
-unit tests  one                                          1                  1
-=========== ============================================ ================== ===========
+=================== ============================================ ================== ===========
+Bench               Points                                       CPU min a point    CPU min
+=================== ============================================ ================== ===========
+lane                tt, ss, ss at -20 C, ff                      16.4 to 19.9       72
+wake                tt, ff (operating points); ss at 105, -20 C  2.9 to 10.6        26
+model               tt, ss, ff; three fault reruns               about 2            12
+duty                ss at 105 and -20 C; two fault reruns        3.0                12
+driver              tt, ss, ss at -20 C, ff                      1.5                6
+detector            20 mismatch samples at tt                    0.17               3.5
+driver (drawn)      layout, extraction, DRC, LVS; tt, ss, ff     0.5 a point        3
+logic               one, and one fault rerun                     0.7                1.5
+channel             one, no corners                              0.3                0.3
+unit tests          one                                          1                  1
+=================== ============================================ ================== ===========
 
-A lane point is the model's block runs and training (126 to 135 CPU s), the pseudo-transient
+A wake point at ss is two operating points and a release run of 70 ns at 10 ps steps (about 6 CPU s
+a ns), and at tt and ff it is the two operating points alone. In the CI run of the session before the
+driver was drawn, a lane point was the model's block runs and training (126 to 135 CPU s), the pseudo-transient
 operating point (about 90 CPU s) and a transient of 33.75 ns (338 bits, 127 of them compared) at
 about 25 CPU s a ns. The model's block runs take 104 to 116 CPU s a corner against 2 minutes, most of
 it in the skew run (about 50 s) and the driver's two codes (about 30 s). The first lane cost 40 to
@@ -229,6 +233,19 @@ Wake operating point at 0.5 ns steps
   with Newton tried first, and at 0.1 ns if that fails or logs the NaN line. A supply ramp or a
   start without Newton gave a wrong bias state (1.15 mA in place of 2.29 mA) and is not used, and a
   pseudo-transient under 400 ns leaves the clock buffer's cascode gate still charging.
+
+Driver idle current over 1% of its running current
+  The wake bench's idle check found the extracted driver drawing 320 uA of vcc in idle at tt, 1.11% of
+  its running 28.8 mA, and 1.12% at ss, 105 C (1.15% for both with the schematic in CI). The five leg trickles (25 kohm from each tail drain to
+  gnd, about 50 uA each), the pre-driver trickles and the cascode divider stay on in idle by design,
+  since the trickles hold the sg13_lv tail drains under 1.32 V. The check is kept at 1%, so the
+  bench fails at tt, ss at 105 C and ff. A guard that holds the drains without a standing current
+  is needed before the trickles can shrink.
+
+Wake settling at ss, 105 C
+  With the driver drawn, settle_ns came to 33.1 ns against 30. The pattern reaches the pads 21.5 ns
+  after the release, the driver's input is settled from its first bit, but the driver's reference
+  droops 279 mV when its tails switch on and its current is within 10% only at 33.3 ns.
 
 Leg emitter near the sg13_lv limit in idle
   At ss, 105 C, the idle leg emitter sat at 1.29 V. A 25 kohm trickle brings it to 1.25 V.

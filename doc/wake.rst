@@ -38,17 +38,21 @@ the operating points.
 Results
 -------
 
-From the run of ``signoff run signoff/lane.toml`` in the session that drew the driver (schematic
-blocks, extracted driver):
+From the clean-clone CI run of the commit that drew the driver, with every block from its schematic
+(the lane configuration does not simulate the drawn driver yet):
 
 =============== ============ ============= =================================================
 Point           settle_ns    idle power    idle check
 =============== ============ ============= =================================================
-tt, 27 C        not run      4.55 mW       driver vcc 320 uA, 1.11% of running: fails
-ss, 105 C       33.1         4.14 mW       driver vcc 300 uA, 1.12% of running: fails
-ss, -20 C       26.8         3.96 mW       every block within 1%
-ff, -20 C       not run      about 5.1 mW  driver vcc about 1.24% of running: fails
+tt, 27 C        not run      4.58 mW       driver vcc 330 uA, 1.15% of running: fails
+ss, 105 C       33.7         4.16 mW       driver vcc 308 uA, 1.15% of running: fails
+ss, -20 C       27.5         3.98 mW       every block within 1%
+ff, -20 C       not run      5.13 mW       driver vcc 378 uA, 1.24% of running: fails
 =============== ============ ============= =================================================
+
+A run with the extracted driver gave 33.1 and 26.8 ns at the two ss points, with the same idle
+currents within 10 uA. The bench cost 2.9 to 3.2 CPU minutes at tt and ff and 9.4 to 10.6 at ss,
+most of it in the 70 ns release run at 10 ps steps.
 
 Every other gated block draws at most 0.002% of its running current in idle. The bias block draws
 2.3 to 2.4 mA of vdd and the detector 0.32 to 0.40 mA of vcc, which with the driver's idle current
@@ -57,7 +61,7 @@ puts idle power over the 4 mW stretch at three of the four points.
 What sets the settling
 ----------------------
 
-At ss, 105 C the clock pattern reaches the pads 21.5 ns after the release (two word clocks of
+In the run with the extracted driver at ss, 105 C the clock pattern reaches the pads 21.5 ns after the release (two word clocks of
 logic and 8.6 ns of serialiser latency), which leaves 8.5 ns for the analog blocks. The driver's
 input dp - dn carries its final swing from its first bit, but the pads then swing 67% of their final
 value. The driver is the slow block: its reference ib_drv droops 279 mV when the tails switch on
