@@ -124,48 +124,52 @@ driver's configuration) runs the driver without the detector behind the bench so
 Sweep of every code
 -------------------
 
-``make codes`` runs all 32 codes at tt on the schematic, with the channel as the load, at the 5 Gb/s
-pattern. The table predates the detector on the pads. The edge in ps holds for either rate. The share
-and the input are read 100 ps (one 10 Gb/s UI) and 200 ps (one 5 Gb/s UI) after the first leg
-crosses, and each is the least over legs and transitions. A negative input means a leg had not yet
-crossed. The rule column tells whether every off leg lies within two segments of an on pre-driver.
-With ``00000`` every node floats on its bleeders, so that row shows only that the code is useless.
+``make codes`` runs all 32 codes at tt on the extracted driver alone, through the drawn driver's
+configuration (50 ohm bench source, no detector), with the channel as the load, at the 5 Gb/s
+pattern. The table below is from its run in the session that drew the driver. The sweep writes
+``sweep.txt`` in its run folder and prints no row figure, so ``signoff sim`` reports rise_10g as not
+measured and make exits with an error after a complete sweep. The edge in ps holds for either
+rate. The share and the input are read 100 ps (one 10 Gb/s UI) and 200 ps (one 5 Gb/s UI) after the
+first leg crosses, and each is the least over legs and transitions. A negative input means a leg
+had not yet crossed. The rule column tells whether every off leg lies within two segments of an on
+pre-driver. With ``00000`` every node floats on its bleeders, so that row shows only that the code
+is useless.
 
 ====== ===== ======= ======= ======= ======= ======= ======= =======
 Code   Rule  Rise    Fall    Swing   Share   Input   Share   Input
              (ps)    (ps)    (mVppd) 100 ps  100 ps  200 ps  200 ps
                                      (%)     (mV)    (%)     (mV)
 ====== ===== ======= ======= ======= ======= ======= ======= =======
-00000  no    275.8   321.2   276     5.1     -127    9.4     -104
-00001  no    218.5   216.4   831     0.9     -182    35.9    -29
-00010  no    139.9   138.9   844     8.1     -113    77.3    69
-00011  no    142.1   140.7   844     10.6    -101    82.8    86
-00100  yes   90.7    90.4    846     58.4    23      99.0    189
-00101  yes   73.0    72.4    843     67.8    46      99.6    218
-00110  yes   69.7    69.1    844     73.3    60      99.7    224
-00111  yes   70.8    70.2    842     73.9    61      99.7    226
-01000  no    139.9   138.9   844     8.1     -113    77.3    69
-01001  yes   41.9    41.6    844     99.6    218     100.0   296
-01010  yes   36.3    36.0    844     99.8    236     100.0   301
-01011  yes   29.0    28.8    843     99.8    237     100.0   303
-01100  yes   69.7    69.1    844     73.3    60      99.7    224
-01101  yes   25.7    25.6    843     99.9    253     100.0   305
-01110  yes   33.4    33.2    843     99.9    253     100.0   305
-01111  yes   18.7    18.5    842     99.9    255     100.0   305
-10000  no    218.5   216.4   831     0.9     -182    35.9    -29
-10001  yes   58.9    58.4    844     96.0    147     99.9    272
-10010  yes   41.9    41.6    844     99.6    218     100.0   296
-10011  yes   34.1    33.9    843     99.9    248     100.0   304
-10100  yes   73.0    72.4    843     67.8    46      99.6    218
-10101  yes   21.3    21.1    843     100.0   292     100.0   308
-10110  yes   25.7    25.6    843     99.9    253     100.0   305
-10111  yes   15.6    15.6    843     100.0   298     100.0   308
-11000  no    142.1   140.7   844     10.6    -101    82.8    86
-11001  yes   34.1    33.9    843     99.9    248     100.0   304
-11010  yes   29.0    28.8    843     99.8    237     100.0   303
-11011  yes   15.5    15.5    843     100.0   299     100.0   308
-11100  yes   70.8    70.2    842     73.9    61      99.7    226
-11101  yes   15.6    15.6    843     100.0   298     100.0   308
-11110  yes   18.7    18.5    842     99.9    255     100.0   305
-11111  yes   11.4    11.4    842     100.0   307     100.0   308
+00000  no    272.3   322.4   266     4.3     -133    8.1     -109
+00001  no    217.9   217.4   828     1.1     -179    36.3    -29
+00010  no    139.5   139.3   842     9.0     -109    77.3    68
+00011  no    142.0   141.3   842     11.6    -99     82.6    84
+00100  yes   89.6    90.1    844     60.2    26      99.0    187
+00101  yes   72.0    71.8    841     69.3    48      99.6    215
+00110  yes   68.4    68.3    842     74.9    62      99.7    222
+00111  yes   69.9    69.6    840     75.1    63      99.7    224
+01000  no    139.5   139.3   842     9.0     -109    77.3    68
+01001  yes   41.7    41.7    842     99.6    218     100.0   294
+01010  yes   35.6    35.7    842     99.8    237     100.0   299
+01011  yes   29.3    29.3    841     99.8    237     100.0   300
+01100  yes   68.5    68.3    842     74.9    62      99.7    222
+01101  yes   26.2    26.2    841     99.9    253     100.0   302
+01110  yes   32.7    32.7    841     99.9    253     100.0   302
+01111  yes   20.8    20.7    840     99.9    255     100.0   303
+10000  no    217.9   217.4   828     1.1     -179    36.2    -29
+10001  yes   59.2    59.1    842     95.6    143     99.9    267
+10010  yes   41.7    41.7    842     99.6    218     100.0   294
+10011  yes   34.4    34.4    841     99.8    244     100.0   301
+10100  yes   72.0    71.8    841     69.2    48      99.6    215
+10101  yes   22.2    22.2    841     100.0   289     100.0   307
+10110  yes   26.2    26.2    841     99.9    253     100.0   302
+10111  yes   17.1    17.1    840     100.0   295     100.0   307
+11000  no    142.0   141.3   842     11.5    -99     82.6    84
+11001  yes   34.4    34.4    841     99.8    244     100.0   301
+11010  yes   29.3    29.3    841     99.8    237     100.0   300
+11011  yes   17.0    17.0    840     100.0   296     100.0   307
+11100  yes   69.9    69.6    840     75.1    63      99.7    224
+11101  yes   17.1    17.1    840     100.0   295     100.0   307
+11110  yes   20.8    20.7    840     99.9    254     100.0   303
+11111  yes   12.6    12.6    840     100.0   305     100.0   307
 ====== ===== ======= ======= ======= ======= ======= ======= =======
