@@ -102,9 +102,15 @@ def main():
                "duty_code": duty}
     figures.update(measure(rundir, setup))
     figures.update(energy(rundir, setup))
-    figures["model_eye_height_mv"] = model["eye_height_mv"]
-    figures["model_eye_width_ui"] = model["eye_width_ui"]
-    figures["model_error_pct"] = model_error_pct(model["eye_height_mv"], figures["eye_height_mv"])
+    # A model whose duty loop never finished sends no PRBS and prints no eye. The transistor
+    # figures still stand, and the model agreement row then gets no value.
+    if "eye_height_mv" in model:
+        figures["model_eye_height_mv"] = model["eye_height_mv"]
+        figures["model_eye_width_ui"] = model["eye_width_ui"]
+        figures["model_error_pct"] = model_error_pct(model["eye_height_mv"], figures["eye_height_mv"])
+    else:
+        print(f"lane: the model printed no eye at duty code {duty} (its training did not finish), "
+              "so model_error_pct is not printed", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -212,8 +212,11 @@ class Lane:
             ".options method=gear reltol=1e-3",
             ".control",
             "set num_threads=1",
-            # ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device (the
-            # logic's bridges), which the analog blocks don't need.
+            # ngspice cuts trtol to 1 for the whole circuit once it holds an XSPICE device (the
+            # logic's bridges), and at 1 the first transient step failed at ss, 105 C. At 7 the
+            # pseudo-transient at ss, -20 C can take a step from which a Newton iterate reverses an
+            # npn13G2 base by volts and runs its thermal node out of range. tools/spice.py then
+            # runs the deck again at 3, which costs about 9% more transient.
             "set xtrtol=7",
             # Newton, gmin and source stepping all fail on the whole lane, so the operating point comes
             # from the pseudo-transient alone. It must outlast the clock buffer's cascode gate, whose

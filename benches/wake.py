@@ -52,15 +52,15 @@ MIN_SWING = 0.1
 # a reference counts as settled within this of its final level
 REFERENCE_BAND = 5e-3
 # release run at ss
-STOP = 70e-9
+STOP = 50e-9
 MAX_STEP = 10e-12
-# pseudo-transient steps, the second one tried when the first one fails
+# pseudo-transient steps, the second one taken when the first passes through the NaN
 OPTRAN_STEPS = (0.25e-9, 0.1e-9)
 
 # Duty codes that the logic found on the model at each point (README), so the clock buffer runs
 # with the code it holds in idle. The code moves the even/odd timing, not the swing, so another
 # temperature takes the nearest point's code. WAKE_DUTY overrides.
-TRAINED_DUTY = {("tt", 27): 45, ("ss", 105): 36, ("ss", -20): 39, ("ff", -20): 58}
+TRAINED_DUTY = {("tt", 27): 46, ("ss", 105): 42, ("ss", -20): 48, ("ff", -20): 50}
 
 # The detector's reference nodeset of the lane deck
 NODESETS = dict(lanedeck.NODESET, ib_det=0.89)
@@ -216,7 +216,10 @@ def deck(setup, header, netlist, stop=None, optran_step=OPTRAN_STEPS[0], max_ste
     lines += logic_sources(times, wake, setup.duty)
     lines += setup.blocks()
     lines.append(".nodeset " + " ".join(f"v({node})={volts}" for node, volts in NODESETS.items()))
-    lines += [".options method=gear reltol=1e-3",
+    # The operating points alone take trtol 3, because at ngspice's 7 the pseudo-transient with the
+    # tails on ran an npn13G2's thermal node out of range at tt and ff. The release run keeps 7, and
+    # tools/spice.py lowers it if its pseudo-transient fails.
+    lines += [".options method=gear reltol=1e-3" + ("" if wake else " trtol=3"),
               ".control",
               "set num_threads=1",
               # Newton fails here as on the lane, and the lane's 0.5 ns pseudo-transient steps send
@@ -233,10 +236,8 @@ def deck(setup, header, netlist, stop=None, optran_step=OPTRAN_STEPS[0], max_ste
         lines.append("op")
         lines += [f"let idle_{name} = {vector}" for name, vector in names]
         lines.append("print " + " ".join(f"idle_{name}" for name, _ in names))
-        # The point with the tails on failed at 0.25 ns steps at ff and at ss, -20 C, so it always
-        # takes the finer step.
         lines += ["alter vtail_en_drv dc=0", "alter vclk_en_drv dc=0",
-                  f"optran 0 0 0 {OPTRAN_STEPS[-1] * 1e9:g}n 400n 0", "op"]
+                  f"optran 0 0 0 {optran_step * 1e9:g}n 400n 0", "op"]
         lines += [f"let running_{name} = {vector}" for name, vector in names]
         lines.append("print " + " ".join(f"running_{name}" for name, _ in names))
     lines += [".endc", ".end"]
@@ -358,18 +359,12 @@ def idle_power(idle, setup):
 # Bench
 
 def run_deck(setup, header, netlist, rundir, stop, max_step=None):
-    """Runs the deck, again with finer pseudo-transient steps if the operating point fails or
-    passes through the self-heating NaN."""
+    """Runs the deck. tools/spice.run already retries a failed pseudo-transient at finer steps;
+    a run that passes through the self-heating NaN is run once more at the finest step."""
     for attempt, step in enumerate(OPTRAN_STEPS):
         last = attempt == len(OPTRAN_STEPS) - 1
         text = deck(setup, header, netlist, stop, optran_step=step, max_step=max_step or MAX_STEP)
-        try:
-            log = spice.run(text, rundir, "wake")
-        except spice.SimulationError as error:
-            if "Transient op failed" not in str(error) or last:
-                raise
-            print(f"wake: the operating point failed at {step * 1e9:g} ns steps", file=sys.stderr)
-            continue
+        log = spice.run(text, rundir, "wake")
         if NAN_LINE.lower() not in log.lower():
             return log
         if last:

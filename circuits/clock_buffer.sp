@@ -36,8 +36,8 @@ cw_fn fn gnd 3f
 * 1.25 mA, Nx=1 well inside its 3.5 mA limit
 xq1a mid_n fp e1 gnd npn13G2 Nx=1
 xq1b mid_p fn e1 gnd npn13G2 Nx=1
-* The cascode keeps this tail at the DAC sinks' drain voltage, so their current ratio, and with it
-* the DAC step, holds over corners. At ss -20 C it runs in triode with about 0.15 V across it.
+* The cascode holds this mirror at the drain voltage of the others. At ss -20 C it runs in triode
+* with about 0.15 V across it.
 xc1 e1 vcas t1 gnd sg13_hv_nmos w=100u l=0.45u
 xs1 t1 tail_en m1 gnd sg13_lv_nmos w=50u l=0.13u
 xt1 m1 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=400
@@ -80,17 +80,25 @@ xin5 dutyb5 duty5 gnd gnd sg13_lv_nmos w=1u l=0.13u
 xip6 dutyb6 duty6 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xin6 dutyb6 duty6 gnd gnd sg13_lv_nmos w=2u l=0.13u
 
-* DAC current sources, binary units of 3.125 uA
-xd0 bit0 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=1
-xd1 bit1 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=2
-xd2 bit2 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=4
-xd3 bit3 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=8
-xd4 bit4 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=16
-xd5 bit5 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=32
-xd6 bit6 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=64
+* DAC reference
+* The units follow vcc over an rppd instead of ib. The step at the pad scales with the ramp time,
+* which follows rppd and cap_cmim, so units that fall as rppd rises take most of the corner spread
+* out of the step. A unit is about 2.7 uA at ss, 3.3 uA at tt and 4.1 uA at ff and moves 0.5% for
+* 10 mV of vcc. The branch stays on in idle, like the cascode replica, with 6 to 9 uA.
+xrdac_ref vcc dac_ref gnd rppd w=0.5u l=530u
+xdac_ref dac_ref dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=2
+
+* DAC current sources, binary units
+xd0 bit0 dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=1
+xd1 bit1 dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=2
+xd2 bit2 dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=4
+xd3 bit3 dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=8
+xd4 bit4 dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=16
+xd5 bit5 dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=32
+xd6 bit6 dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=64
 * One unit always on the down side, so code 0 splits the DAC exactly in half
 * (64 units each way) and a code c gives 2c units of difference.
-xdfix xdn ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=1
+xdfix xdn dac_ref gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=1
 
 * steering
 * Widths scale with the bit weight, so every sink sees about the same 10 to 20 mV switch drop.

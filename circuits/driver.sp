@@ -6,10 +6,19 @@
 xq vcc b e gnd npn13G2 Nx=1
 * 40 um leaves the lv tail 0.36 V at ss
 xcas e cascode c gnd sg13_hv_nmos w=40u l=0.45u ng=8
+xsw c tail_en s gnd sg13_lv_nmos w=15u l=0.13u ng=3
 * 6 units of the reference, same finger width
-xtail c bias s gnd sg13_lv_nmos w=15u l=0.5u ng=6
-xsw s tail_en gnd gnd sg13_lv_nmos w=15u l=0.13u ng=3
+xtail s bias gnd gnd sg13_lv_nmos w=15u l=0.5u ng=6
 .ends driver_follower
+
+* tail_hv is tail_en at vcc, and tail_hvb its inverse. The weak pull-up carries current only while
+* the lane runs.
+.subckt driver_enable tail_en tail_hv tail_hvb vcc gnd
+xdown tail_hvb tail_en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
+xup tail_hvb gnd vcc vcc sg13_hv_pmos w=1u l=1u
+xbufp tail_hv tail_hvb vcc vcc sg13_hv_pmos w=40u l=0.4u ng=4
+xbufn tail_hv tail_hvb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
+.ends driver_enable
 
 * en = 1 pulls pg to gnd (loads on), en = 0 lifts it to vcc
 .subckt driver_shift en pg vcc vdd gnd
@@ -24,7 +33,7 @@ xlatchn pgb pg vcc vcc sg13_hv_pmos w=0.5u l=0.4u
 
 * A pre-driver with en = 0 has its tail off and both loads open. Its node then carries only the leg's
 * base current, and the line stays a plain RC ladder (an off load would divide the drive down).
-.subckt driver_pre inp inn outp outn pg bias tail_en en vcc gnd
+.subckt driver_pre inp inn outp outn pg bias tail_hv en vcc gnd
 * 1.6 mA, one emitter each
 xqa outn inp e gnd npn13G2 Nx=1
 xqb outp inn e gnd npn13G2 Nx=1
@@ -40,17 +49,22 @@ xrn tn outn gnd rppd w=2.3u l=0.5u
 xbleedp vcc outp gnd rppd w=0.5u l=96u
 xbleedn vcc outn gnd rppd w=0.5u l=96u
 
-* tail, 16 units of the reference
-xtail e bias s1 gnd sg13_lv_nmos w=40u l=0.5u ng=16
-* two switches in series, each twice the width, drop what the reference replica drops
-xswt s1 tail_en s2 gnd sg13_lv_nmos w=80u l=0.13u ng=16
-xswe s2 en gnd gnd sg13_lv_nmos w=80u l=0.13u ng=16
-* 100 kohm trickle holds e under 1.32 V while the tail is off. It is kept small because with the
-* loads open its current comes through the bleeders.
-xtrickle e gnd gnd rppd w=0.5u l=192u
+* The pre-driver and leg tails have an sg13_hv switch on top. It keeps the idle emitter node off
+* every sg13_lv drain, and the mirror under it holds its channel at Vds = 0 in idle, so release only
+* moves it into saturation.
+* hv switch, code switch and a mirror of 16 units of the reference
+xswt e tail_hv s1 gnd sg13_hv_nmos w=20u l=0.45u ng=4
+xswe s1 en s2 gnd sg13_lv_nmos w=80u l=0.13u ng=16
+xtail s2 bias gnd gnd sg13_lv_nmos w=40u l=0.5u ng=16
+* A running pre-driver with en = 0 passes its floating e to s1. 100 kohm holds s1 under 1.32 V
+* there. In idle the hv switch is open and the trickle carries at most the keeper's current.
+xtrickle s1 gnd gnd rppd w=0.5u l=192u
+* The keeper passes 1 to 5 uA in idle, which holds e at 1.0 to 1.7 V. Without it the idle emitters
+* float on leakage and the wake bench's pseudo-transient fails at tt and -20 C.
+xkeep e e s1 gnd sg13_hv_nmos w=0.5u l=4u
 .ends driver_pre
 
-.subckt driver_leg inp inn padp padn bias cascode tail_en vcc gnd
+.subckt driver_leg inp inn padp padn bias cascode tail_en tail_hv vcc gnd
 xfp inp fp bias cascode tail_en vcc gnd driver_follower
 xfn inn fn bias cascode tail_en vcc gnd driver_follower
 
@@ -58,20 +72,24 @@ xfn inn fn bias cascode tail_en vcc gnd driver_follower
 xqa padn fp e gnd npn13G2 Nx=2
 xqb padp fn e gnd npn13G2 Nx=2
 
-* tail, 32 units of the reference
-xtail e bias s gnd sg13_lv_nmos w=80u l=0.5u ng=32
-xsw s tail_en gnd gnd sg13_lv_nmos w=80u l=0.13u ng=16
-* 25 kohm trickle holds e under 1.32 V while the tail is off
-xtrickle e gnd gnd rppd w=0.5u l=48u
+* hv switch over a mirror of 32 units of the reference
+xsw e tail_hv s gnd sg13_hv_nmos w=120u l=0.45u ng=24
+xtail s bias gnd gnd sg13_lv_nmos w=80u l=0.5u ng=32
+* idle keeper, as in the pre-driver
+xkeep e e s gnd sg13_hv_nmos w=0.5u l=4u
 .ends driver_leg
 
 .subckt driver dp dn en0 en1 en2 en3 en4 ib tail_en padp padn vcc vdd gnd
 
 * bias reference, 100 uA a unit
-xref ib ib rs gnd sg13_lv_nmos w=2.5u l=0.5u
-* replica of the tail switches
-xrefsw rs vdd gnd gnd sg13_lv_nmos w=2.5u l=0.13u
+xref ib ib gnd gnd sg13_lv_nmos w=2.5u l=0.5u
 xcref ib gnd cap_cmim w=20u l=20u
+
+* tail enable at vcc for the hv switches
+xenable tail_en tail_hv tail_hvb vcc gnd driver_enable
+* The mirror channels give 0.3 to 0.5 pC back to ib when their drains rise at wake. tail_hvb falls
+* by vcc at the same moment and takes most of it away through this capacitor.
+xcancel ib tail_hvb cap_cmim w=10.5u l=10.5u
 
 * follower cascode bias, 0.6 vcc and 25 uA
 xcasu vcc cascode gnd rppd w=0.5u l=77u
@@ -88,11 +106,11 @@ xsh1 en1 pg1 vcc vdd gnd driver_shift
 xsh2 en2 pg2 vcc vdd gnd driver_shift
 xsh3 en3 pg3 vcc vdd gnd driver_shift
 xsh4 en4 pg4 vcc vdd gnd driver_shift
-xpre0 ip in lp0 ln0 pg0 ib tail_en en0 vcc gnd driver_pre
-xpre1 ip in lp1 ln1 pg1 ib tail_en en1 vcc gnd driver_pre
-xpre2 ip in lp2 ln2 pg2 ib tail_en en2 vcc gnd driver_pre
-xpre3 ip in lp3 ln3 pg3 ib tail_en en3 vcc gnd driver_pre
-xpre4 ip in lp4 ln4 pg4 ib tail_en en4 vcc gnd driver_pre
+xpre0 ip in lp0 ln0 pg0 ib tail_hv en0 vcc gnd driver_pre
+xpre1 ip in lp1 ln1 pg1 ib tail_hv en1 vcc gnd driver_pre
+xpre2 ip in lp2 ln2 pg2 ib tail_hv en2 vcc gnd driver_pre
+xpre3 ip in lp3 ln3 pg3 ib tail_hv en3 vcc gnd driver_pre
+xpre4 ip in lp4 ln4 pg4 ib tail_hv en4 vcc gnd driver_pre
 
 * RC line, 550 ohm a segment
 xrp01 lp0 lp1 gnd rppd w=2u l=4.0u
@@ -104,25 +122,25 @@ xrn12 ln1 ln2 gnd rppd w=2u l=4.0u
 xrn23 ln2 ln3 gnd rppd w=2u l=4.0u
 xrn34 ln3 ln4 gnd rppd w=2u l=4.0u
 
-* 10.5 fF a node, to which the drawn line adds 11 to 13 fF of wiring. Extracted, the driver alone
-* gives 0.29 UI at 10 Gb/s at tt, 0.37 UI at ss and 0.24 UI at ff.
-xcp0 lp0 vcc cap_cmim w=2.65u l=2.65u
-xcp1 lp1 vcc cap_cmim w=2.65u l=2.65u
-xcp2 lp2 vcc cap_cmim w=2.65u l=2.65u
-xcp3 lp3 vcc cap_cmim w=2.65u l=2.65u
-xcp4 lp4 vcc cap_cmim w=2.65u l=2.65u
-xcn0 ln0 vcc cap_cmim w=2.65u l=2.65u
-xcn1 ln1 vcc cap_cmim w=2.65u l=2.65u
-xcn2 ln2 vcc cap_cmim w=2.65u l=2.65u
-xcn3 ln3 vcc cap_cmim w=2.65u l=2.65u
-xcn4 ln4 vcc cap_cmim w=2.65u l=2.65u
+* 13.5 fF a node, to which the drawn line adds 11 to 13 fF of wiring. Extracted, the driver alone
+* gives 0.28 UI at 10 Gb/s at tt, 0.37 UI at ss and 0.23 UI at ff.
+xcp0 lp0 vcc cap_cmim w=3u l=3u
+xcp1 lp1 vcc cap_cmim w=3u l=3u
+xcp2 lp2 vcc cap_cmim w=3u l=3u
+xcp3 lp3 vcc cap_cmim w=3u l=3u
+xcp4 lp4 vcc cap_cmim w=3u l=3u
+xcn0 ln0 vcc cap_cmim w=3u l=3u
+xcn1 ln1 vcc cap_cmim w=3u l=3u
+xcn2 ln2 vcc cap_cmim w=3u l=3u
+xcn3 ln3 vcc cap_cmim w=3u l=3u
+xcn4 ln4 vcc cap_cmim w=3u l=3u
 
 * legs
-xleg0 lp0 ln0 padp padn ib cascode tail_en vcc gnd driver_leg
-xleg1 lp1 ln1 padp padn ib cascode tail_en vcc gnd driver_leg
-xleg2 lp2 ln2 padp padn ib cascode tail_en vcc gnd driver_leg
-xleg3 lp3 ln3 padp padn ib cascode tail_en vcc gnd driver_leg
-xleg4 lp4 ln4 padp padn ib cascode tail_en vcc gnd driver_leg
+xleg0 lp0 ln0 padp padn ib cascode tail_en tail_hv vcc gnd driver_leg
+xleg1 lp1 ln1 padp padn ib cascode tail_en tail_hv vcc gnd driver_leg
+xleg2 lp2 ln2 padp padn ib cascode tail_en tail_hv vcc gnd driver_leg
+xleg3 lp3 ln3 padp padn ib cascode tail_en tail_hv vcc gnd driver_leg
+xleg4 lp4 ln4 padp padn ib cascode tail_en tail_hv vcc gnd driver_leg
 
 * back-termination, 50 ohm. It carries up to 12 mA, which needs 10 um of rppd at 105 C.
 xtermp vcc padp gnd rppd w=12u l=2.04u

@@ -214,7 +214,8 @@ Duty loop parked at ff with the extracted driver
   The extracted driver's slower edges raise the raw even/odd skew at ff to 21.9 ps, at 0.318 ps a
   code, which needs 69 codes where the DAC has 63. The model's duty loop ran out of codes and parked,
   so training and wake_words failed at ff. This is the duty_dac_range item of the pending list
-  come true.
+  come true. The DAC units now take their current from vcc over an rppd (see "Duty DAC range short
+  at ff"), and the loop lands at code 50 of 63 at ff.
 
 Pseudo-transient stopped at 0.5 ns steps
   With the extracted driver the pseudo-transient operating point stopped on "timestep too small",
@@ -223,6 +224,23 @@ Pseudo-transient stopped at 0.5 ns steps
   ss, -20 C. The lane converged at 0.25 ns at tt and only at 0.1 ns at ss, -20 C. tools/spice.py
   now runs a deck whose pseudo-transient fails again at 0.25 ns and then 0.1 ns, and keeps the
   failed attempt's log beside the run, so only the points that need it pay for the finer steps.
+
+Lane operating point at ss, -20 C
+  With the extracted driver the lane's pseudo-transient failed at ss, -20 C at every optran step
+  (0.5, 0.25 and 0.1 ns), with supply ramps, without nodesets, with a larger gmin, KLU or
+  trapezoidal integration, and with the driver's parasitics or junction areas removed. The driver
+  is not the cause: the same deck with the logic's outputs tied off fails with the schematic driver
+  too, and the extracted netlist matches the schematic device for device. Under a debugger with
+  floating-point traps the first invalid operation is a square root of a negative base charge in
+  an npn13G2 (a different one from deck to deck). Within one Newton attempt its base goes from
+  -0.3 to -20 V while its thermal node climbs 100 K an iteration, and the NaN stays in the solution
+  for every retry. It happens in the first 10 ns of the pseudo-transient, where the truncation-error
+  control sets the step, so the optran step can't help. With xtrtol at 3 in place of 7 the
+  operating point converges at ss (105 and -20 C), tt and ff, for about 17 CPU s more (105 against
+  88 s), and the transient costs about 9% more. The lane deck keeps 7, and tools/spice.py runs a
+  deck whose pseudo-transient fails again at 3 before it tries finer optran steps, so only the
+  point that needs it pays. At ss, -20 C the lane then gave 0 errors in 127 bits and a 255 mV,
+  0.75 UI eye in 1262 CPU s.
 
 Wake
 ----
@@ -235,20 +253,42 @@ Wake operating point at 0.5 ns steps
   pseudo-transient under 400 ns leaves the clock buffer's cascode gate still charging.
 
 Driver idle current over 1% of its running current
-  The wake bench's idle check found the extracted driver drawing 320 uA of vcc in idle at tt, 1.11% of
-  its running 28.8 mA, and 1.12% at ss, 105 C (1.15% for both with the schematic in CI). The five leg trickles (25 kohm from each tail drain to
-  gnd, about 50 uA each), the pre-driver trickles and the cascode divider stay on in idle by design,
-  since the trickles hold the sg13_lv tail drains under 1.32 V. The check is kept at 1%, so the
-  bench fails at tt, ss at 105 C and ff. A guard that holds the drains without a standing current
-  is needed before the trickles can shrink.
+  The wake bench's idle check found the extracted driver drawing 320 uA of vcc in idle at tt, 1.11%
+  of its running 28.8 mA, and 1.12% at ss, 105 C. The five leg trickles (25 kohm from each tail
+  drain to gnd, about 50 uA each), the pre-driver trickles and the cascode divider stayed on in idle,
+  because the trickles held the sg13_lv tail drains under 1.32 V. Each leg and pre-driver tail now
+  has an sg13_hv switch on top, driven by tail_en raised to vcc (driver_enable), so the idle emitter
+  no longer reaches an sg13_lv drain and the leg trickles are gone. The driver then draws 48 to 67 uA
+  in idle (0.19% of running at ss, 105 C), and the highest sg13_lv drain in idle at vcc 2.625 V and
+  105 C is 1.10 V (1.51 V before), on the followers' switches under their hv cascodes.
 
 Wake settling at ss, 105 C
   With the driver drawn, settle_ns came to 33.1 ns against 30. The pattern reaches the pads 21.5 ns
   after the release, the driver's input is settled from its first bit, but the driver's reference
-  droops 279 mV when its tails switch on and its current is within 10% only at 33.3 ns.
+  droops 279 mV when its tails switch on and its current is within 10% only at 33.3 ns. In idle the
+  tail switches sat under their mirrors, so every mirror's source floated up, and at release the
+  channel charge of about 400 um2 of gate came out of the 100 uA reference line. Three attempts:
+
+  1. The lv switch moved above its mirror everywhere, the replica switch above the diode. The
+     reference kicked up instead of drooping but decayed slowly (ib_drv settled at 48 ns), and the
+     replica switch, nearly off at 0.41 V of Vgs, raised every tail by about 4%. settle_ns 24.5 ns
+     (schematic) with the idle current unchanged.
+  2. The hv switches above the leg and pre-driver mirrors (see the note above), the follower's lv
+     switch above its mirror under the hv cascode, and a 165 fF capacitor from ib to the inverted
+     enable, which takes back the charge that the mirror channels give the reference at release
+     (250 fF over-corrected once the replica was gone). settle_ns 21.5 ns at both ss points, but
+     the 60 um hv switch of a pre-driver adds about 150 fF to its emitter, the pre-driver pairs
+     pushed charge into the line at every data edge, and the ff edge fell to 0.212 UI at 10 Gb/s and
+     0.202 UI at 5 Gb/s (extracted).
+  3. Kept: the pre-driver hv switch cut to 20 um, the line caps raised to 3 um squares (13.5 fF),
+     and a 0.5/4 um hv keeper from each emitter to its tail (1 to 5 uA in idle) because floating
+     emitters broke the idle operating point at tt. settle_ns 21.5 ns at ss, 105 C and -20 C on the
+     extracted driver, which is when the pattern reaches the pads, so the driver is no longer the
+     slow block. The extracted driver's edges are 0.228 UI at ff and 0.371 UI at ss, 105 C.
 
 Leg emitter near the sg13_lv limit in idle
-  At ss, 105 C, the idle leg emitter sat at 1.29 V. A 25 kohm trickle brings it to 1.25 V.
+  At ss, 105 C, the idle leg emitter sat at 1.29 V. A 25 kohm trickle brought it to 1.25 V. With the
+  hv tail switches the emitter no longer reaches an sg13_lv device, and the trickle is gone.
 
 CML serialiser
 --------------
@@ -572,6 +612,10 @@ Duty DAC range short at ff
   At ff the duty DAC moves the pad's even/odd mismatch by 0.37 ps a step (0.52 at tt, 0.77 at ss),
   so the 64 steps each way cover about 24 ps against the 25 ps that the clock buffer's budget asks
   for. The model's loop still cancels the 45/55 bench clock's 21 ps there, at code 58 of 63.
+  The step follows the ramp stage's time, so rppd and cap_cmim set it. The DAC units now mirror a
+  diode fed from vcc through 530 um of rppd instead of ib, so a unit falls as rppd rises (2.7 uA at
+  ss, 3.3 at tt, 4.1 at ff). On the extracted driver the model's skew run then gives 0.44 ps a code
+  at ff, 0.53 at tt and 0.68 at ss, 105 C (codes 0 to 32), and the 63 codes cover 29.6 ps at ff.
 
 Model eye above the transistor lane's
   With the trained duty code the model's far-end eye is 321 mV, 0.84 UI at tt, 309 mV, 0.82 UI at
@@ -634,7 +678,17 @@ DAC step at the top of the range
   Stepped in while the clock runs, the duty code moves the even/odd mismatch at the pad by -0.76 ps a step
   between codes 0 and 16 at ss, 105 C, rising to -1.01 ps a step between 48 and 63. The clock
   buffer's budget is at most 1 ps a step at every corner, so the top of the range is at the limit.
-  The loop lands near code 35 there, where the step is about -0.9 ps.
+  The loop lands near code 35 there, where the step is about -0.9 ps. With the DAC units fed from
+  vcc over rppd the steps at ss, 105 C are 0.71, 0.76, 0.82 and 0.93 ps between codes 0, 16, 32, 48
+  and 63 (duty bench sweep on the extracted driver), all under 1 ps.
+
+Corrected mismatch within 0.6 ps of its limit
+  With the vcc-fed DAC units the duty bench gives -2.40 ps at ss, 105 C (code 42) and -1.59 ps at
+  ss, -20 C (code 48), both over-corrected. The model's skew run holds each code for 1.2 ns, and the
+  settled step near the landing code is 5 to 25% larger than the one it reads, so the model's code
+  comes out high. Taking the skew run's slope from code 0 to 48 instead of 0 to 32 was tried: it
+  read 0.677 ps a code against 0.682, and the code stayed at 42, so the span is not the cause. The
+  cure is a settled step (see duty_settled_mismatch in the pending list).
 
 Pseudo-transient from zero failed at 105 C once the detector changed
   With the detector's new StrongARM divider the duty bench's pseudo-transient failed at its first

@@ -13,17 +13,19 @@ Floorplan
 ---------
 
 Each subcircuit of ``circuits/driver.sp`` is one GDS cell: the emitter follower (used twelve times),
-the pre-driver's level shifter, the pre-driver and the leg, under the top cell ``driver``. The five
-legs stand side by side in columns 40 um apart, with their pre-drivers in a row below them. Each
-pre-driver output rises straight on Metal4 into its node of the RC line, and the line runs in a band
-between the pre-drivers and the legs, every segment drawn alike, so no leg has a longer route than its
-neighbour. The legs' followers are turned so that the line lands beside their bases. The input
-followers, the bias reference and the cascode divider sit at the left end.
+the pre-driver's level shifter, the pre-driver, the leg and the tail enable, under the top cell
+``driver``. The five legs stand side by side in columns 40 um apart, with their pre-drivers in a row
+below them. Each pre-driver output rises straight on Metal4 into its node of the RC line, and the
+line runs in a band between the pre-drivers and the legs, every segment drawn alike, so no leg has a
+longer route than its neighbour. The legs' followers are turned so that the line lands beside their
+bases. The input followers, the bias reference and the cascode divider sit at the left end. The tail
+enable and its cancelling capacitor sit above the input followers, and tail_hv has a spine of its
+own.
 
 The two sides of every pair are mirrored about the column's centre line, and each side of a leg
 pair (``xqa``, ``xqb``) is one npn13G2 with Nx=2, so it keeps its name in the extraction. Every HBT
-and every MOS switch has ptap1 strips beside it. The long resistors (bleeders, trickles and the
-cascode divider) are drawn as series segments of 6 to 16 um, which LVS merges.
+and every MOS switch has ptap1 strips beside it. The long resistors (bleeders, pre-driver trickles and
+the cascode divider) are drawn as series segments of 11 to 16 um, which LVS merges.
 
 Supplies run on Metal5 rails over each row, fed from TopMetal1 over the vcc and gnd spines. The pad
 trunks are 10 um wide over the three middle legs and 4 um beyond them, where each carries one leg.
@@ -46,18 +48,19 @@ rules are not run.
 ============================ ========================================
 Cell                         Size (um)
 ============================ ========================================
-driver (top)                 244 x 170.9, 41,700 um2, 189 devices
+driver (top)                 244 x 170.9, 41,700 um2, 198 devices
 leg                          40 x 54.0
 pre-driver                   40 x 43.6
 follower                     11.3 x 29.9
 pre-driver level shifter     18.5 x 10.4
+tail enable                  19.5 x 16.3
 ============================ ========================================
 
 Extraction
 ----------
 
-Magic extracts capacitance only, and writes each MOS finger as a device of its own (836
-transistors for the schematic's 103). ``tools/reduce_extraction.py`` joins fingers that share nets,
+Magic extracts capacitance only, and writes each MOS finger as a device of its own (834
+transistors for the schematic's 116). ``tools/reduce_extraction.py`` joins fingers that share nets,
 model and sizes into one device with ``ng`` and the summed diffusion areas, and grounds every
 coupling under 0.1 fF at both ends, so each net keeps its whole capacitance. The result, ``build/layout/driver_extracted.spice``, is what signoff checks against the
 schematic and what the benches simulate. On the same drawing at tt the joined fingers gave the
@@ -79,5 +82,5 @@ ln (fF)         10.82   12.75   12.75   12.75   10.72
 =============== ======= ======= ======= ======= =======
 
 padp carries 58.86 fF and padn 55.56 fF, of which 16.57 fF lies between the two pads. Each leg
-follower output carries 14.1 fF, and the input followers' outputs ip and in carry 56.1 and 47.7 fF.
-Each line node adds 10.5 fF of cap_cmim to its wiring.
+follower output carries 14.1 fF, and the input followers' outputs ip and in carry 50.1 and 49.2 fF.
+Each line node adds 13.5 fF of cap_cmim to its wiring.

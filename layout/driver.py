@@ -9,7 +9,7 @@ OUT = os.path.join(ROOT, "build", "layout", "driver.gds")
 
 # Layers
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -175,24 +175,24 @@ def follower():
     left, right = FOLLOWER["left"], FOLLOWER["exit"] + 0.6
     q = Npn(cell, 1, 0, 0)
     cascode = Mos(cell, "nmosHV", "40u", "0.45u", 8, -3.47, -11.5, source_bus=0.5)
-    tail = Mos(cell, "nmos", "15u", "0.5u", 6, -2.79, -16.5, source_bus=0.5)
-    switch = Mos(cell, "nmos", "15u", "0.13u", 3, -0.915, -24.0, source_bus=0.6)
+    switch = Mos(cell, "nmos", "15u", "0.13u", 3, -0.915, -19.0, source_bus=0.5)
+    tail = Mos(cell, "nmos", "15u", "0.5u", 6, -2.79, -24.1, source_bus=0.6)
 
     # e: emitter down to the cascode drain, and out to the right
     rect(cell, "Metal2", -0.5, cascode.drain.bottom, 0.5, q.emitter.bottom + 0.1)
     rect(cell, "Metal2", -0.5, FOLLOWER["exit_y"][0], FOLLOWER["exit"] + 0.6, FOLLOWER["exit_y"][1])
-    # c: cascode source to the tail drain
+    # c: cascode source to the switch drain
     via(cell, -0.5, cascode.source.bottom, 0.5, cascode.source.top, "Metal1", "Metal2")
-    rect(cell, "Metal2", -0.5, tail.drain.bottom, 0.5, cascode.source.top)
-    # s: tail source to the switch drain
-    via(cell, -0.5, tail.source.bottom, 0.5, tail.source.top, "Metal1", "Metal2")
-    rect(cell, "Metal2", -0.5, switch.drain.bottom, 0.5, tail.source.top)
+    rect(cell, "Metal2", -0.5, switch.drain.bottom, 0.5, cascode.source.top)
+    # s: switch source to the mirror drain
+    via(cell, -0.5, switch.source.bottom, 0.5, switch.source.top, "Metal1", "Metal2")
+    rect(cell, "Metal2", -0.5, tail.drain.bottom, 0.5, switch.source.top)
 
-    # substrate ties: a strip beside every device, and a row under the switch
+    # substrate ties: a strip beside every device, and a row under the mirror
     low, high = FOLLOWER["tap"]
     side = ptap(cell, low, FOLLOWER["bottom"], high, FOLLOWER["top"])
     tie = ptap(cell, -4.5, FOLLOWER["bottom"], low, FOLLOWER["bottom"] + 0.8)
-    rect(cell, "Metal1", switch.source.left, tie.top, switch.source.right, switch.source.bottom)
+    rect(cell, "Metal1", tail.source.left, tie.top, tail.source.right, tail.source.bottom)
     rect(cell, "Metal1", tie.right, tie.bottom, side.left, tie.top)
     gnd = track(cell, "gnd", pya.DBox(-4.3, tie.bottom, -3.7, tie.top), left, right, TRACKS)
 
@@ -237,6 +237,20 @@ def chain(cell, w, length, count, x, y, pitch=1.5, start=1):
         one, other = heads[n][end], heads[n + 1][end]
         rect(cell, "Metal1", min(one.left, other.left), one.bottom, max(one.right, other.right), one.top)
     return heads[0][start], heads[-1][(start + count) % 2]
+
+
+def keeper(cell, switch, x):
+    """The long hv nmos that holds an idle emitter node: beside the hv switch, its gate strap joined to
+    its drain, its drain to the switch's drain bar and its source to the switch's source bus."""
+    y = switch.source.top + 0.3
+    keep = Mos(cell, "nmosHV", "0.5u", "4u", 1, x, y, source_bus=0.6)
+    rect(cell, "Metal1", keep.gate.left, keep.gate.bottom, keep.drain.right, keep.gate.top)
+    rect(cell, "Metal1", keep.drain.left, keep.drain.bottom, keep.drain.right, keep.gate.top)
+    rect(cell, "Metal1", switch.source.right, keep.source.bottom, keep.source.left, keep.source.top)
+    rect(cell, "Metal2", switch.drain.right - 0.3, keep.drain.bottom, keep.drain.right, keep.drain.top)
+    # one thick-oxide region with the switch's (TGO.e)
+    rect(cell, "ThickGateOx", switch.right, y - 0.52, keep.left, y + 1.02)
+    return keep
 
 
 def placed(cell, child, x, y=0.0):
@@ -299,34 +313,29 @@ def leg(child):
         rect(cell, metal, c.left, c.bottom + 0.1, c.right, LEG["top"])
         label(cell, metal, net, c.center().x, LEG["top"] - 0.5)
 
-    # substrate row over the followers, then switch and tail
+    # substrate row over the followers, then mirror and hv switch
     floor = ptap(cell, -half + 0.5, -9.2, half - 0.5, -8.4)
-    switch = Mos(cell, "nmos", "80u", "0.13u", 16, -4.095, -6.1, source_bus=0.6)
-    tail = Mos(cell, "nmos", "80u", "0.5u", 32, -14.09, 1.6, source_bus=0.6)
+    tail = Mos(cell, "nmos", "80u", "0.5u", 32, -14.09, -6.1, source_bus=0.6)
+    switch = Mos(cell, "nmosHV", "120u", "0.45u", 24, -10.11, -1.5, source_bus=0.6)
+    keeper(cell, switch, 10.6)
     # e and s carry the leg's 3.2 mA, which takes 1.6 um of Metal2 at 2 mA/um
-    rect(cell, "Metal2", -0.85, tail.drain.bottom, 0.85, qa.emitter.top - 0.2)
-    via(cell, -1.0, tail.source.bottom, 1.0, tail.source.top, "Metal1", "Metal2")
-    rect(cell, "Metal2", -1.0, switch.drain.bottom, 1.0, tail.source.top)
+    rect(cell, "Metal2", -0.85, switch.drain.bottom, 0.85, qa.emitter.top - 0.2)
+    via(cell, -1.0, switch.source.bottom, 1.0, switch.source.top, "Metal1", "Metal2")
+    rect(cell, "Metal2", -1.0, tail.drain.bottom, 1.0, switch.source.top)
     own = {}
-    for net, mos in (("bias", tail), ("tail_en", switch)):
+    for net, mos in (("bias", tail), ("tail_hv", switch)):
         middle = mos.gate.center().y
         rect(cell, "Metal1", mos.left - 1.2, mos.gate.bottom, mos.gate.left, mos.gate.top)
         own[net] = track(cell, net, pya.DBox(mos.left - 1.2, middle - 0.3, mos.left - 0.6, middle + 0.3), -half, half)
 
-    # trickle, 25 kohm from e to gnd
-    first, last = chain(cell, 0.5, 6.0, 8, 5.5, -7.2, start=0)
-    rect(cell, "Metal2", first.left, first.bottom, first.left + 0.46, tail.drain.top)
-    via(cell, first.left, first.bottom - 0.15, first.right, first.top + 0.15, "Metal1", "Metal2")
-
-    # gnd: switch source down to the substrate row
-    rect(cell, "Metal1", switch.source.left, floor.top, switch.source.right, switch.source.bottom)
-    rect(cell, "Metal1", last.left, floor.top, last.right, last.top)
+    # gnd: mirror source down to the substrate row
+    rect(cell, "Metal1", tail.source.left, floor.top, tail.source.right, tail.source.bottom)
     own["gnd"] = track(cell, "gnd", pya.DBox(-half + 1.0, floor.bottom, -half + 1.6, floor.top), -half, half)
 
     # stacks up to the Metal5 supply rails that the top cell draws over the row, clear of fp and fn
     for sign in (-1, 1):
         x1, x2 = sorted((sign * 2.0, sign * 3.5))
-        via(cell, x1, floor.bottom, x2, switch.source.top, "Metal1", "Metal5")
+        via(cell, x1, floor.bottom, x2, tail.source.top, "Metal1", "Metal5")
         low, high = rows["vcc"][0]
         via(cell, sign * 8.5, low, sign * 10.5, high, "Metal3", "Metal5")
 
@@ -340,8 +349,7 @@ def leg(child):
         via(cell, sign * (half - 1.2), y, sign * (half - 0.4), y + 0.6, "Metal2", "Metal4")
 
     # Metal4 straps join each net's tracks
-    straps = {"gnd": [(-half + 0.4, -half + 1.2), (half - 1.2, half - 0.4)], "bias": [(half - 3.0, half - 2.4)],
-              "tail_en": [(half - 2.1, half - 1.5)]}
+    straps = {"gnd": [(-half + 0.4, -half + 1.2), (half - 1.2, half - 0.4)], "bias": [(half - 3.0, half - 2.4)]}
     for net, places in straps.items():
         heights = rows[net] + [(own[net].bottom, own[net].top)]
         low, high = min(h[0] for h in heights), max(h[1] for h in heights)
@@ -360,12 +368,13 @@ def leg(child):
         label(cell, "Metal4", net, (x1 + x2) / 2, LEG["bottom"] + 0.5)
 
     LEG_TRACKS.update({net: list(heights) for net, heights in rows.items()})
-    for net in ("bias", "tail_en", "gnd"):
+    for net in ("bias", "gnd"):
         LEG_TRACKS[net].append((own[net].bottom, own[net].top))
-    for net in ("vcc", "cascode"):
+    LEG_TRACKS["tail_hv"] = [(own["tail_hv"].bottom, own["tail_hv"].top)]
+    for net in ("vcc", "cascode", "tail_en"):
         low, high = rows[net][0]
         label(cell, "Metal3", net, -half + 0.5, (low + high) / 2)
-    for net in ("bias", "tail_en", "gnd"):
+    for net in ("bias", "tail_hv", "gnd"):
         label(cell, "Metal3", net, -half + 0.5, own[net].center().y)
     return cell
 
@@ -381,6 +390,24 @@ def gate_pad(cell, mos):
     x = mos.left - 0.75
     rect(cell, "Metal1", x, mos.gate.bottom, mos.gate.right, mos.gate.top)
     return via(cell, x, mos.gate.bottom, x + 0.6, mos.gate.bottom + 0.4, "Metal1", "Metal2")
+
+
+def up_to_line(cell, x1, x2, y, net, lines):
+    low, high = lines[net]
+    rect(cell, "Metal2", x1, y, x2, high)
+    via(cell, x1, low, x2, high, "Metal2", "Metal3")
+
+
+def source_down(cell, mos, source, floor, rails):
+    bus = mos.source
+    x1, x2 = bus.center().x - 0.15, bus.center().x + 0.15
+    if source == "gnd":
+        rect(cell, "Metal1", x1, floor.top, x2, bus.top)
+    else:
+        via(cell, x1, bus.bottom, x2, bus.top, "Metal1", "Metal2")
+        low, high = rails[source]
+        rect(cell, "Metal2", x1, low, x2, bus.top)
+        via(cell, x1, low, x2, high, "Metal2", "Metal3")
 
 
 def shift():
@@ -411,23 +438,12 @@ def shift():
     via(cell, floor.left, floor.bottom, floor.left + 0.6, floor.top, "Metal1", "Metal3")
 
     for name, (mos, gate, drain, source) in devices.items():
-        # gate and drain up into the channel
+        # gate and drain up into the channel, source down to its rail
         pad = gate_pad(cell, mos)
         stripe = mos.drain
-        for x1, x2, y, net in ((pad.left, pad.right, pad.bottom, gate), (stripe.left, stripe.right, stripe.bottom, drain)):
-            low, high = lines[net]
-            rect(cell, "Metal2", x1, y, x2, high)
-            via(cell, x1, low, x2, high, "Metal2", "Metal3")
-        # source down to its rail
-        bus = mos.source
-        x1, x2 = bus.center().x - 0.15, bus.center().x + 0.15
-        if source == "gnd":
-            rect(cell, "Metal1", x1, floor.top, x2, bus.top)
-        else:
-            via(cell, x1, bus.bottom, x2, bus.top, "Metal1", "Metal2")
-            low, high = rails[source]
-            rect(cell, "Metal2", x1, low, x2, bus.top)
-            via(cell, x1, low, x2, high, "Metal2", "Metal3")
+        up_to_line(cell, pad.left, pad.right, pad.bottom, gate, lines)
+        up_to_line(cell, stripe.left, stripe.right, stripe.bottom, drain, lines)
+        source_down(cell, mos, source, floor, rails)
 
     for net in ("en", "pg"):
         label(cell, "Metal3", net, left + 0.3, sum(lines[net]) / 2)
@@ -436,9 +452,59 @@ def shift():
     return cell
 
 
-# driver_pre: load switches on top, the pair, then tail and switches down the middle. Bleeders
-# and the trickle run as rppd chains down both sides; the Metal3 tracks of shared nets span the pitch.
-PRE = {"floor": -5.0, "tracks": {"en": (7.2, 7.8), "tail_en": (14.4, 15.0), "bias": (19.2, 19.8), "inp": (20.6, 21.2),
+# driver_enable: four hv devices in a row under one thick-oxide region, lines above and rails below
+ENABLE = {"rails": {"gnd": (-1.9, -1.1), "vcc": (-2.9, -2.3)},
+          "lines": {"tail_hvb": (11.2, 11.6), "tail_hv": (12.1, 12.5), "tail_en": (13.0, 13.4)},
+          "left": -2.0, "right": 17.5}
+
+
+def enable():
+    cell = layout.create_cell("driver_enable")
+    lines, rails = ENABLE["lines"], ENABLE["rails"]
+    left, right = ENABLE["left"], ENABLE["right"]
+    devices = {
+        "down": (Mos(cell, "nmosHV", "10u", "0.45u", 2, 0.0, 0.0), "tail_en", "tail_hvb", "gnd"),
+        "bufn": (Mos(cell, "nmosHV", "10u", "0.45u", 2, 3.0, 0.0), "tail_hvb", "tail_hv", "gnd"),
+        "up": (Mos(cell, "pmosHV", "1u", "1u", 1, 7.4, 0.0), "gnd", "tail_hvb", "vcc"),
+        "bufp": (Mos(cell, "pmosHV", "40u", "0.4u", 4, 10.4, 0.0), "tail_hvb", "tail_hv", "vcc"),
+    }
+    for net, (low, high) in {**lines, **rails}.items():
+        rect(cell, "Metal3", left, low, right, high)
+    rect(cell, "ThickGateOx", -0.27, -0.62, 14.44, 10.62)
+
+    # one well for both pmos, tied to vcc at the right
+    place(cell, "ntap1", {"w": "1u", "l": "5u"}, 15.2, 0.0)
+    rect(cell, "NWell", 6.78, -0.62, 16.44, 10.62)
+    via(cell, 15.4, 0.2, 16.0, 0.8, "Metal1", "Metal2")
+    rect(cell, "Metal2", 15.4, rails["vcc"][0], 16.0, 0.8)
+    via(cell, 15.4, rails["vcc"][0], 16.0, rails["vcc"][1], "Metal2", "Metal3")
+    floor = ptap(cell, -0.5, -1.9, 5.5, -1.1)
+    via(cell, floor.left, floor.bottom, floor.left + 0.6, floor.top, "Metal1", "Metal3")
+
+    for mos, gate, drain, source in devices.values():
+        pad = gate_pad(cell, mos)
+        stripe = mos.drain
+        if gate in rails:
+            # the pull-up's gate: a jog to the left, then down to its rail
+            low, high = rails[gate]
+            rect(cell, "Metal2", pad.left - 0.9, pad.bottom, pad.right, pad.top)
+            rect(cell, "Metal2", pad.left - 0.9, low, pad.left - 0.3, pad.top)
+            via(cell, pad.left - 0.9, low, pad.left - 0.3, high, "Metal2", "Metal3")
+        else:
+            up_to_line(cell, pad.left, pad.right, pad.bottom, gate, lines)
+        up_to_line(cell, stripe.left, stripe.right, stripe.bottom, drain, lines)
+        source_down(cell, mos, source, floor, rails)
+
+    for net in lines:
+        label(cell, "Metal3", net, right - 0.3, sum(lines[net]) / 2)
+    for net in rails:
+        label(cell, "Metal3", net, right - 0.3, sum(rails[net]) / 2)
+    return cell
+
+
+# driver_pre: load switches on top, the pair, then hv switch, code switch and mirror down the middle.
+# Bleeders and the trickle run as rppd chains down both sides; the Metal3 tracks of shared nets span the pitch.
+PRE = {"floor": -5.0, "tracks": {"bias": (3.2, 3.8), "tail_hv": (17.1, 17.7), "inp": (20.6, 21.2),
        "inn": (22.4, 23.0), "gnd": (26.4, 27.0), "vcc": (31.5, 32.1)}, "out": (29.0, 29.6), "riser": 11.8, "top": 38.6}
 
 
@@ -449,23 +515,23 @@ def pre():
     cell = layout.create_cell("driver_pre")
     half, tracks = PITCH / 2, PRE["tracks"]
     for net, (low, high) in tracks.items():
-        if net != "en":
-            rect(cell, "Metal3", -half, low, half, high)
+        rect(cell, "Metal3", -half, low, half, high)
 
-    # switches, tail and pair down the middle
-    enable = Mos(cell, "nmos", "80u", "0.13u", 16, -4.095, 2.0, source_bus=0.6)
-    gated = Mos(cell, "nmos", "80u", "0.13u", 16, -4.095, 9.3, source_bus=0.6)
-    tail = Mos(cell, "nmos", "40u", "0.5u", 16, -7.045, 16.6, source_bus=0.6)
-    for upper, lower in ((gated, enable), (tail, gated)):
+    # mirror, code switch, hv switch and pair up the middle
+    tail = Mos(cell, "nmos", "40u", "0.5u", 16, -7.045, 0.6, source_bus=0.6)
+    enable = Mos(cell, "nmos", "80u", "0.13u", 16, -4.095, 5.0, source_bus=0.6)
+    gated = Mos(cell, "nmosHV", "20u", "0.45u", 4, -1.77, 12.0, source_bus=0.6)
+    keeper(cell, gated, 2.3)
+    for upper, lower in ((gated, enable), (enable, tail)):
         via(cell, -0.5, upper.source.bottom, 0.5, upper.source.top, "Metal1", "Metal2")
         rect(cell, "Metal2", -0.5, lower.drain.bottom, 0.5, upper.source.top)
     qb = Npn(cell, 1, -3.8, 25.0)
     qa = Npn(cell, 1, 3.8, 25.0)
     rect(cell, "Metal2", qb.emitter.right, qb.emitter.bottom + 0.3, qa.emitter.left, qb.emitter.top - 0.3)
-    rect(cell, "Metal2", -0.5, tail.drain.bottom, 0.5, qb.emitter.top - 0.3)
+    rect(cell, "Metal2", -0.5, gated.drain.bottom, 0.5, qb.emitter.top - 0.3)
 
-    # gates: tail_en and bias on their tracks, en on Metal4 down to the cell's foot
-    for net, mos in (("tail_en", gated), ("bias", tail)):
+    # gates: tail_hv and bias on their tracks, en on Metal4 down to the cell's foot
+    for net, mos in (("tail_hv", gated), ("bias", tail)):
         low, high = tracks[net]
         rect(cell, "Metal1", mos.left - 1.7, mos.gate.bottom, mos.gate.left, mos.gate.top)
         via(cell, mos.left - 1.7, low, mos.left - 1.1, high, "Metal1", "Metal3")
@@ -503,10 +569,10 @@ def pre():
     pg_pad = via(cell, -0.3, gate[0] - 0.17, 0.3, gate[0] + 0.43, "Metal1", "Metal4")
     rect(cell, "Metal4", -0.3, PRE["floor"], 0.3, pg_pad.top)
 
-    # bleeders (vcc to the outputs) over the trickle halves (e to gnd), one of each a side
+    # bleeders (vcc to the outputs) over the trickle halves (s1 to gnd), one of each a side
     floor = ptap(cell, -18.0, PRE["floor"], 18.0, PRE["floor"] + 0.8)
     out_low, out_high = PRE["out"]
-    e_row = (tail.drain.center().y - 0.3, tail.drain.center().y + 0.3)
+    s1_row = (enable.drain.center().y - 0.3, enable.drain.center().y + 0.3)
     for sign, net in ((-1, "outp"), (1, "outn")):
         step = -1.4 * sign
         x = -16.5 if sign < 0 else 16.0
@@ -528,10 +594,10 @@ def pre():
 
         first, last = chain(cell, 0.5, 16.0, 6, -16.5 if sign < 0 else 9.0, -3.1)
         if sign < 0:
-            # e to the left chain's top head
+            # s1 to the left chain's top head
             head_via(cell, first, 1, "Metal2")
-            rect(cell, "Metal2", first.left, first.bottom, first.right, e_row[1])
-            rect(cell, "Metal2", first.left, e_row[0], tail.drain.left + 0.3, e_row[1])
+            rect(cell, "Metal2", first.left, first.bottom, first.right, s1_row[1])
+            rect(cell, "Metal2", first.left, s1_row[0], enable.drain.left + 0.3, s1_row[1])
             left_end = last
         else:
             # the halves joined on Metal3 below the gated switch's track
@@ -542,9 +608,9 @@ def pre():
             rect(cell, "Metal1", last.left, last.bottom, last.right + 0.62, last.top)
 
     # substrate: floor under the switches, strips beside the pair on the gnd track
-    rect(cell, "Metal1", enable.source.left, floor.top, enable.source.right, enable.source.bottom)
+    rect(cell, "Metal1", tail.source.left, floor.top, tail.source.right, tail.source.bottom)
     via(cell, floor.left, floor.bottom, floor.left + 0.6, floor.top, "Metal1", "Metal3")
-    via(cell, -3.6, floor.bottom, -0.8, enable.source.bottom - 0.6, "Metal1", "Metal5")
+    via(cell, -3.6, floor.bottom, -0.8, tail.source.bottom - 0.6, "Metal1", "Metal5")
     rect(cell, "Metal3", -half, floor.bottom, half, floor.top)
     low, high = tracks["gnd"]
     for sign in (-1, 1):
@@ -555,11 +621,11 @@ def pre():
         for y1, y2 in ((floor.bottom, floor.top), (low, high)):
             via(cell, x - 0.4, y1, x + 0.4, y2, "Metal3", "Metal4")
 
-    PRE_TRACKS.update({net: [heights] for net, heights in tracks.items() if net != "en"})
+    PRE_TRACKS.update({net: [heights] for net, heights in tracks.items()})
     PRE_TRACKS["gnd"] += [(floor.bottom, floor.top)]
     label(cell, "Metal4", "pg", 0.0, PRE["floor"] + 0.4)
     label(cell, "Metal4", "en", 1.3, PRE["floor"] + 0.4)
-    for net in ("bias", "tail_en", "inp", "inn", "vcc"):
+    for net in ("bias", "tail_hv", "inp", "inn", "vcc"):
         label(cell, "Metal3", net, -half + 0.4, sum(tracks[net]) / 2)
     label(cell, "Metal3", "gnd", -half + 0.4, floor.center().y)
     return cell
@@ -571,14 +637,16 @@ def pre():
 TOP = {"shift": (-8.0, 0.0), "pre": 13.0, "leg": 108.0, "band": (54.2, 54.8, 58.2, 58.8), "caps": 61.5,
        "padp": (123.0, 133.0), "padn": (136.0, 146.0), "terminations": 150.0, "vcc_rail": (155.0, 167.0)}
 # The gnd spine lies between ip and in, which would otherwise couple along their whole run.
-SPINES = {"vcc": (-25.0, -21.0), "tail_en": (-26.0, -25.4), "cascode": (-27.0, -26.4), "ib": (-28.0, -27.4),
+SPINES = {"tail_hv": (-37.0, -36.4), "vcc": (-25.0, -21.0), "tail_en": (-26.0, -25.4), "cascode": (-27.0, -26.4), "ib": (-28.0, -27.4),
           "vdd": (-29.0, -28.4), "ip": (-30.0, -29.4), "gnd": (-34.4, -30.4), "in": (-35.4, -34.8)}
 REACH = {}
 ROWS = []
 LEFT_EDGE = -64.0
 COLUMNS = 5
-# 2.65 um keeps TopMetal1 over the plate at its least width (TM1.a)
-LINE_CAP = 2.65
+# line caps of about 14 fF; TopMetal1 over the plate needs at least 2.62 um (TM1.a)
+LINE_CAP = 3.0
+CANCEL_CAP = 10.5
+ENABLE_AT = (-60.0, 130.0)
 RENAMED = {"bias": "ib", "inp": "ip", "inn": "in"}
 
 
@@ -653,7 +721,7 @@ def top(cells):
         for low, high in heights:
             # the followers' own tracks run on through the input followers beside the legs
             tie(cell, RENAMED.get(net, net), TOP["leg"] + low, TOP["leg"] + high, -half)
-            if (low, high) in followers[net]:
+            if (low, high) in followers.get(net, []):
                 rect(cell, "Metal3", LEFT_EDGE, TOP["leg"] + low, -half, TOP["leg"] + high)
 
     # RC line: one segment a column, each between the same two points of its columns
@@ -726,7 +794,7 @@ def top(cells):
             via(cell, SPINES[net][0], rail_bottom, SPINES[net][1], rail_top, "Metal4", "TopMetal1")
         rect(cell, "TopMetal1", SPINES[net][0], min(heights)[0], SPINES[net][1], max(h[1] for h in heights))
 
-    left_block(cell, cells["follower"])
+    left_block(cell, cells["follower"], cells["enable"])
     for net, (left, right) in SPINES.items():
         low, high = REACH[net]
         rect(cell, "Metal4", left, low, right, high)
@@ -752,7 +820,7 @@ def spine_row(cell, net, x, y, metal, downward=True, offset=0.0):
     return row
 
 
-def left_block(cell, child):
+def left_block(cell, child, enables):
     """Input followers beside the legs, the bias reference beside the level shifters, the two
     capacitors beside the pre-drivers and the cascode divider beside the RC line."""
     base_y = TOP["leg"] + LEG["follower_y"]
@@ -772,23 +840,30 @@ def left_block(cell, child):
         spine_via(cell, net, row, row + 0.6, "Metal2")
         ROWS.append((row, row + 0.6))
 
-    # reference and its replica of the tail switches, with a tie under them
+    # reference with a tie under it
     reference = Mos(cell, "nmos", "2.5u", "0.5u", 1, -52.0, -1.0)
-    replica = Mos(cell, "nmos", "2.5u", "0.13u", 1, -48.0, -1.0)
     gate = gate_pad(cell, reference)
     rect(cell, "Metal2", gate.left, gate.bottom, reference.drain.right, gate.top)
     rect(cell, "Metal2", reference.drain.left, reference.drain.bottom, reference.drain.right, gate.top)
     spine_row(cell, "ib", reference.drain.center().x, gate.top - 0.6, "Metal2", downward=False)
-    gate = gate_pad(cell, replica)
-    spine_row(cell, "vdd", gate.left + 0.3, gate.top - 0.6, "Metal2", downward=False)
-    source = reference.source
-    via(cell, source.left - 0.1, source.bottom - 0.1, source.right + 0.1, source.top + 0.1, "Metal1", "Metal2")
-    stripe = replica.drain
-    rect(cell, "Metal2", source.left - 0.1, source.bottom - 0.1, stripe.right, source.top + 0.1)
-    rect(cell, "Metal2", stripe.left, source.bottom - 0.1, stripe.right, stripe.top)
     floor = ptap(cell, -55.0, -3.6, -44.0, -2.8)
-    rect(cell, "Metal1", replica.source.left, floor.top, replica.source.right, replica.source.bottom)
+    rect(cell, "Metal1", reference.source.left, floor.top, reference.source.right, reference.source.bottom)
     spine_row(cell, "gnd", floor.right - 0.4, floor.bottom, "Metal1", downward=False)
+
+    # enable and its cancelling capacitor from ib to tail_hvb, over the input followers
+    x, y = ENABLE_AT
+    placed(cell, enables, x, y)
+    for net in ("tail_en", "tail_hv"):
+        low, high = ENABLE["lines"][net]
+        tie(cell, net, y + low, y + high, x + ENABLE["right"])
+    for net, (low, high) in ENABLE["rails"].items():
+        tie(cell, net, y + low, y + high, x + ENABLE["right"])
+    plate, pad = cap(cell, CANCEL_CAP, -63.5, 113.0)
+    spine_row(cell, "ib", pad.center().x, pad.center().y - 0.3, "Metal4")
+    low, high = ENABLE["lines"]["tail_hvb"]
+    rect(cell, "Metal3", plate.left, y + low, x + ENABLE["left"], y + high)
+    rect(cell, "Metal5", plate.left, plate.top, plate.left + 1.6, y + high + 0.2)
+    via(cell, plate.left, y + low - 0.2, plate.left + 1.6, y + high + 0.2, "Metal3", "Metal5")
 
     # capacitors: top plates on TopMetal1 to Metal4, bottom plates on Metal5, both out to the spines
     for size, y, net in ((20.0, 28.0, "ib"), (10.0, 10.6, "cascode")):
@@ -810,7 +885,7 @@ def left_block(cell, child):
 
 def main():
     unit = follower()
-    top({"leg": leg(unit), "shift": shift(), "pre": pre(), "follower": unit})
+    top({"leg": leg(unit), "shift": shift(), "pre": pre(), "enable": enable(), "follower": unit})
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)
 

@@ -193,9 +193,9 @@ def test_deck_stays_outside_the_driver(tmp_path):
 
 def test_duty_code(monkeypatch):
     monkeypatch.delenv("WAKE_DUTY", raising=False)
-    assert wake.duty_code("ss", -20.0) == 39
-    assert wake.duty_code("ss", 70.0) == 36
-    assert wake.duty_code("tt", -20.0) == 45
+    assert wake.duty_code("ss", -20.0) == 48
+    assert wake.duty_code("ss", 70.0) == 42
+    assert wake.duty_code("tt", -20.0) == 46
     with pytest.raises(wake.BenchError, match="WAKE_DUTY"):
         wake.duty_code("sf", 27.0)
     monkeypatch.setenv("WAKE_DUTY", "70")

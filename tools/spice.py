@@ -25,15 +25,20 @@ def spiceinit_path():
 
 
 # The pseudo-transient operating point of a deck with the npn13G2 self-heating can stop on "timestep
-# too small" or run into NaN at one step size and converge at a finer one (the extracted driver did
-# at ss and -20 C). A deck whose optran fails is run again at each finer step of this list.
+# too small" or run into NaN. Such a deck is run again at a trtol of 3 first (xtrtol in a deck with
+# XSPICE devices, the lane at ss, -20 C needed it; trtol in one without, where ngspice's default is
+# 7), then at each finer optran step of this list (the driver bench at ss needed 0.25 ns).
 OPTRAN = re.compile(r"^(optran 0 0 0 )(\S+)( .*)$", re.MULTILINE)
 OPTRAN_FINER = (0.25e-9, 0.1e-9)
 OPTRAN_FAILED = ("Transient op failed", "Transient solution failed")
+XTRTOL = re.compile(r"^set xtrtol=(\d+)$", re.MULTILINE)
+XTRTOL_RETRY = 3
+CONTROL = re.compile(r"^\.control$", re.MULTILINE)
 
 
 def optran_step(deck):
-    """The pseudo-transient step of DECK in s, or None when it has no optran line."""
+    """The pseudo-transient step of DECK's first optran line in s, or None when it has none. A
+    retry at a finer step changes every optran line."""
     found = OPTRAN.search(deck)
     if not found:
         return None
@@ -42,26 +47,40 @@ def optran_step(deck):
     return float(text.rstrip("npu")) * scale
 
 
+def retries(deck):
+    """The decks to run, in order, after DECK's pseudo-transient operating point fails."""
+    decks = []
+    found = XTRTOL.search(deck)
+    if found and int(found.group(1)) > XTRTOL_RETRY:
+        deck = XTRTOL.sub(f"set xtrtol={XTRTOL_RETRY}", deck, count=1)
+        decks.append(deck)
+    elif not found and "trtol" not in deck.lower() and CONTROL.search(deck):
+        deck = CONTROL.sub(f".options trtol={XTRTOL_RETRY}\n.control", deck, count=1)
+        decks.append(deck)
+    step = optran_step(deck)
+    for value in OPTRAN_FINER:
+        if step is not None and value < step * 0.99:
+            decks.append(OPTRAN.sub(lambda line: f"{line.group(1)}{value * 1e9:g}n{line.group(3)}", deck))
+    return decks
+
+
 def run(deck, rundir, name="run"):
     """Writes DECK to RUNDIR/NAME.sp, runs ngspice in batch and returns the log text.
 
     A non-zero exit, an error line or a measure that failed raises SimulationError, since a
     failed .meas keeps an old value and ngspice can exit 0 after a bad netlist line. A deck whose
-    pseudo-transient operating point fails is run again at finer optran steps, and the failed
+    pseudo-transient operating point fails is run again as retries() gives it, and each failed
     attempt's log is kept as NAME.optran_N.log."""
-    step = optran_step(deck)
-    finer = [value for value in OPTRAN_FINER if step is not None and value < step * 0.99]
-    for attempt in range(len(finer) + 1):
+    attempts = [deck] + retries(deck)
+    for attempt, text in enumerate(attempts):
         try:
-            return run_once(deck, rundir, name)
-        except SimulationError as error:
+            return run_once(text, rundir, name)
+        except SimulationError:
             log = Path(rundir) / f"{name}.log"
-            failed = log.is_file() and any(text in log.read_text() for text in OPTRAN_FAILED)
-            if not failed or attempt == len(finer):
+            failed = log.is_file() and any(line in log.read_text() for line in OPTRAN_FAILED)
+            if not failed or attempt == len(attempts) - 1:
                 raise
             shutil.copy(log, Path(rundir) / f"{name}.optran_{attempt + 1}.log")
-            deck = OPTRAN.sub(lambda found: f"{found.group(1)}{finer[attempt] * 1e9:g}n{found.group(3)}",
-                              deck, count=1)
 
 
 def run_once(deck, rundir, name="run"):
