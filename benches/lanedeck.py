@@ -214,14 +214,14 @@ class Lane:
             "set num_threads=1",
             # ngspice cuts trtol to 1 for the whole circuit once it holds an XSPICE device (the
             # logic's bridges), and at 1 the first transient step failed at ss, 105 C. At 7 the
-            # pseudo-transient at ss, -20 C can take a step from which a Newton iterate reverses an
-            # npn13G2 base by volts and runs its thermal node out of range. tools/spice.py then
-            # runs the deck again at 3, which costs about 9% more transient.
-            "set xtrtol=7",
+            # pseudo-transient failed at every corner: it takes a step from which a Newton iterate
+            # reverses an npn13G2 base by volts and runs its thermal node out of range. 3 costs
+            # about 9% more transient than 7.
+            "set xtrtol=3",
             # Newton, gmin and source stepping all fail on the whole lane, so the operating point comes
-            # from the pseudo-transient alone. It must outlast the clock buffer's cascode gate, whose
-            # 5.4 pF charges through 48 kohm in about 400 ns. The bias settles in 80 ns.
-            "optran 0 0 0 0.5n 500n 0",
+            # from the pseudo-transient alone. It must outlast the clock buffer's cascode gate, which
+            # reaches its clamp after about 300 ns (wake bench). The bias settles in 80 ns.
+            "optran 0 0 0 0.5n 400n 0",
             # Gear damps the channel's upper band at each step. A 10 ps limit took 22% off the far-end
             # eye height, and 5 ps keeps the loss under 2%.
             f"tran 1p {self.stop:.4e} 0 5p",

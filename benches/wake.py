@@ -52,7 +52,7 @@ MIN_SWING = 0.1
 # a reference counts as settled within this of its final level
 REFERENCE_BAND = 5e-3
 # release run at ss
-STOP = 50e-9
+STOP = 40e-9
 MAX_STEP = 10e-12
 # pseudo-transient steps, the second one taken when the first passes through the NaN
 OPTRAN_STEPS = (0.25e-9, 0.1e-9)

@@ -237,10 +237,12 @@ Lane operating point at ss, -20 C
   for every retry. It happens in the first 10 ns of the pseudo-transient, where the truncation-error
   control sets the step, so the optran step can't help. With xtrtol at 3 in place of 7 the
   operating point converges at ss (105 and -20 C), tt and ff, for about 17 CPU s more (105 against
-  88 s), and the transient costs about 9% more. The lane deck keeps 7, and tools/spice.py runs a
-  deck whose pseudo-transient fails again at 3 before it tries finer optran steps, so only the
-  point that needs it pays. At ss, -20 C the lane then gave 0 errors in 127 bits and a 255 mV,
-  0.75 UI eye in 1262 CPU s.
+  88 s), and the transient costs about 9% more. With the driver's hv tail switches trtol 7 failed
+  at all four points in CI, so the lane deck now sets 3. At ss, 105 C it still failed at 0.5 and
+  0.25 ns optran steps, and 2, 4 and 5, a 20 ns supply ramp, a 1 ns step and a reltol of 1e-4 each
+  failed there as well. It converges at 0.1 ns, which tools/spice.py tries after the coarser steps
+  fail (about 45 CPU s a failed attempt), and costs about 400 CPU s more than at 0.5 ns. tools/spice.py
+  also runs any deck whose pseudo-transient fails again at a trtol of 3 before the finer steps.
 
 Wake
 ----
@@ -347,8 +349,9 @@ Operating point of the whole lane
   Newton, gmin stepping and source stepping all fail on the whole lane, and ``.ic`` does not hold
   nodes that only OSDI devices load, so the lane takes its operating point from ngspice's
   pseudo-transient alone. It first ran 1 us in 0.2 ns steps (about 9 CPU minutes) for the bias
-  mirror gate. It now runs 500 ns in 0.5 ns steps (about 90 CPU s), the time that the clock
-  buffer's cascode gate needs.
+  mirror gate. It then ran 500 ns in 0.5 ns steps (about 90 CPU s), the time that the clock
+  buffer's cascode gate needs, and now runs 400 ns: at tt the operating point after 400 ns gave the
+  same supply currents and vcas (1.4851 V) as after 500 ns, to seven digits.
 
 Lane operating point at ss, -20 C with the detector
   Once the duty detector sat on the pads, the lane's pseudo-transient sent a driver leg's npn13G2
@@ -400,14 +403,14 @@ Clock buffer cascode gate unsettled after 150 ns
   With the bias settled, a 150 ns pseudo-transient still left the clock buffer's vcas at 1.06 V
   against 1.48 V, because its 5.4 pF charges through the 48 kohm replica resistor in about 400 ns.
   The clock buffer drew 4.07 mA instead of 4.68, and the far-end eye was 191 mV at tt. ``.ic`` on
-  vcas is not used by the pseudo-transient. The lane's pseudo-transient runs 500 ns, which matches a
-  1 us run within 0.02% of every supply current.
+  vcas is not used by the pseudo-transient. A 500 ns pseudo-transient matched a 1 us run within
+  0.02% of every supply current, and 400 ns matches 500 ns.
 
 Pseudo-transient steps of 1 ns at ss
   Steps of 1 ns settled the lane at tt but stopped at ss, 105 C, on "timestep too small" in the
   detector's reference npn13G2 at the first point, and 2 ns steps already failed at tt. The lane uses
-  0.5 ns steps (about 90 CPU s for 500 ns), which start cleanly at tt, at ss at both temperatures
-  and at ff.
+  0.5 ns steps (about 90 CPU s for 500 ns), which started cleanly at tt, at ss at both temperatures
+  and at ff until the driver was drawn (see "Lane operating point at ss, -20 C").
 
 Trtol cut to 1 by the logic's bridges
   ngspice reduces trtol to 1 for the whole circuit once it holds an XSPICE device, so the lane ran

@@ -7,7 +7,7 @@ How the edge is set
 The driver's main stage is five legs of 3.2 mA whose collectors share the pads, with 50 ohm of rppd
 back-termination from each pad to vcc. Each leg has its own pair of emitter followers and its own CML
 pre-driver (1.6 mA into about 185 ohm). The five pre-driver outputs are joined in a chain by 550 ohm
-rppd segments, one chain for each side, with a 10.5 fF cap_cmim from every node to vcc, to which the
+rppd segments, one chain for each side, with a 13.5 fF cap_cmim from every node to vcc, to which the
 drawn line adds 11 to 13 fF of wiring (``doc/driver_layout.rst``). Node, leg and
 enable share one index, so ``en[k]`` biases pre-driver k, which drives node k, which drives leg k.
 
@@ -33,7 +33,7 @@ Stored codes
 ======== ======= ========= ================================
 Rate     Code    Off legs  20-80% rise at tt (extracted)
 ======== ======= ========= ================================
-10 Gb/s  01011   2, 4      30 ps, 0.30 UI
+10 Gb/s  01011   2, 4      28 ps, 0.28 UI
 5 Gb/s   10001   1, 2, 3   58 ps, 0.29 UI
 ======== ======= ========= ================================
 
@@ -126,9 +126,10 @@ Sweep of every code
 
 ``make codes`` runs all 32 codes at tt on the extracted driver alone, through the drawn driver's
 configuration (50 ohm bench source, no detector), with the channel as the load, at the 5 Gb/s
-pattern. The table below is from its run in the session that drew the driver. The sweep writes
-``sweep.txt`` in its run folder and prints no row figure, so ``signoff sim`` reports rise_10g as not
-measured and make exits with an error after a complete sweep. The edge in ps holds for either
+pattern. The table below is from its run on the present drawing (hv tail switches, 13.5 fF line
+caps), written by ``python3 tools/codes_table.py build/codes/spec/driver/tt/sweep.txt``. The sweep
+writes ``sweep.txt`` in its run folder and prints no row figure, so ``signoff sim`` reports
+rise_10g as not measured and make exits with an error after a complete sweep. The edge in ps holds for either
 rate. The share and the input are read 100 ps (one 10 Gb/s UI) and 200 ps (one 5 Gb/s UI) after the
 first leg crosses, and each is the least over legs and transitions. A negative input means a leg
 had not yet crossed. The rule column tells whether every off leg lies within two segments of an on
@@ -140,36 +141,36 @@ Code   Rule  Rise    Fall    Swing   Share   Input   Share   Input
              (ps)    (ps)    (mVppd) 100 ps  100 ps  200 ps  200 ps
                                      (%)     (mV)    (%)     (mV)
 ====== ===== ======= ======= ======= ======= ======= ======= =======
-00000  no    272.3   322.4   266     4.3     -133    8.1     -109
-00001  no    217.9   217.4   828     1.1     -179    36.3    -29
-00010  no    139.5   139.3   842     9.0     -109    77.3    68
-00011  no    142.0   141.3   842     11.6    -99     82.6    84
-00100  yes   89.6    90.1    844     60.2    26      99.0    187
-00101  yes   72.0    71.8    841     69.3    48      99.6    215
-00110  yes   68.4    68.3    842     74.9    62      99.7    222
-00111  yes   69.9    69.6    840     75.1    63      99.7    224
-01000  no    139.5   139.3   842     9.0     -109    77.3    68
-01001  yes   41.7    41.7    842     99.6    218     100.0   294
-01010  yes   35.6    35.7    842     99.8    237     100.0   299
-01011  yes   29.3    29.3    841     99.8    237     100.0   300
-01100  yes   68.5    68.3    842     74.9    62      99.7    222
-01101  yes   26.2    26.2    841     99.9    253     100.0   302
-01110  yes   32.7    32.7    841     99.9    253     100.0   302
-01111  yes   20.8    20.7    840     99.9    255     100.0   303
-10000  no    217.9   217.4   828     1.1     -179    36.2    -29
-10001  yes   59.2    59.1    842     95.6    143     99.9    267
-10010  yes   41.7    41.7    842     99.6    218     100.0   294
-10011  yes   34.4    34.4    841     99.8    244     100.0   301
-10100  yes   72.0    71.8    841     69.2    48      99.6    215
-10101  yes   22.2    22.2    841     100.0   289     100.0   307
-10110  yes   26.2    26.2    841     99.9    253     100.0   302
-10111  yes   17.1    17.1    840     100.0   295     100.0   307
-11000  no    142.0   141.3   842     11.5    -99     82.6    84
-11001  yes   34.4    34.4    841     99.8    244     100.0   301
-11010  yes   29.3    29.3    841     99.8    237     100.0   300
-11011  yes   17.0    17.0    840     100.0   296     100.0   307
-11100  yes   69.9    69.6    840     75.1    63      99.7    224
-11101  yes   17.1    17.1    840     100.0   295     100.0   307
-11110  yes   20.8    20.7    840     99.9    254     100.0   303
-11111  yes   12.6    12.6    840     100.0   305     100.0   307
+00000  no    284.8   367.3   266     0.7     -182    1.7     -158
+00001  no    222.8   221.0   815     1.4     -166    36.8    -27
+00010  no    142.0   141.1   821     9.3     -102    75.1    62
+00011  no    143.9   142.7   821     11.1    -95     79.7    75
+00100  yes   94.6    94.2    822     60.4    26      98.3    173
+00101  yes   69.0    68.4    819     67.3    42      99.2    196
+00110  yes   65.7    65.2    820     73.1    57      99.4    202
+00111  yes   67.4    66.7    819     72.6    56      99.4    204
+01000  no    142.0   141.1   821     9.3     -102    75.1    62
+01001  yes   41.0    40.8    819     99.4    205     99.9    272
+01010  yes   35.2    35.0    819     99.7    222     100.0   277
+01011  yes   28.1    27.9    818     99.6    221     100.0   279
+01100  yes   65.7    65.2    820     73.1    57      99.4    202
+01101  yes   25.6    25.4    818     99.8    236     100.0   282
+01110  yes   31.2    31.0    818     99.8    237     100.0   282
+01111  yes   20.4    20.3    819     99.8    238     100.0   283
+10000  no    222.9   221.0   815     1.4     -166    36.8    -27
+10001  yes   58.1    57.7    819     94.4    134     99.9    246
+10010  yes   41.0    40.8    819     99.4    205     99.9    272
+10011  yes   32.7    32.5    818     99.7    229     100.0   280
+10100  yes   69.0    68.4    819     67.2    42      99.2    196
+10101  yes   22.4    22.3    819     99.9    272     100.0   287
+10110  yes   25.6    25.4    818     99.8    236     100.0   282
+10111  yes   17.7    17.7    819     100.0   278     100.0   287
+11000  no    143.9   142.8   821     11.1    -95     79.7    75
+11001  yes   32.7    32.5    818     99.7    229     100.0   280
+11010  yes   28.1    27.9    818     99.6    221     100.0   279
+11011  yes   17.7    17.7    819     100.0   279     100.0   287
+11100  yes   67.4    66.7    819     72.5    56      99.4    204
+11101  yes   17.7    17.7    819     100.0   278     100.0   287
+11110  yes   20.4    20.3    819     99.8    238     100.0   283
+11111  yes   13.7    13.7    820     100.0   288     100.0   288
 ====== ===== ======= ======= ======= ======= ======= ======= =======

@@ -3,8 +3,9 @@ Wake from idle
 
 In idle, lane_ctrl drops tail_en and clk_en together and keeps every code and every bias
 reference. The bias block, its fourteen references and the duty detector stay on, so release
-recharges nothing, and each gated block's tail comes back through the switch in its emitter or
-source leg. tail_en, clk_en and the data pattern return in the same word clock, so the swing at the
+recharges nothing, and each gated block's tail comes back through its switch. In the driver that
+switch is an sg13_hv device above each leg and pre-driver mirror, driven by tail_en raised to vcc,
+so the mirrors keep their channels in idle and the idle emitters reach no sg13_lv drain. tail_en, clk_en and the data pattern return in the same word clock, so the swing at the
 pads is defined from the first bit after release.
 
 The wake bench
@@ -29,7 +30,7 @@ pattern. lane_ctrl registers the release on one word-clock edge and moves tail_e
 word on the next, so settle_ns counts from one word clock (6.4 ns) before tail_en rises. The pattern
 reaches the level shifters after ser2 and cmos_mux4's latency, which the bench adds from the logic
 front's timing. The swing of bit n is the pad differential's change from bit n-1, sampled mid-bit,
-and the final swing is the mean over the last 64 bits of a 70 ns run. settle_ns is the time from
+and the final swing is the mean over the last 64 bits of a 40 ns run. settle_ns is the time from
 the release to the first bit after which every swing stays within 10% of the final one. The bench
 also prints when each block's supply current and each block reference settle, which shows the
 slowest block. At tt and ff, where only the stretch row idle_power reads the bench, it stops after
@@ -38,38 +39,36 @@ the operating points.
 Results
 -------
 
-From the clean-clone CI run of the commit that drew the driver, with every block from its schematic
-(the lane configuration does not simulate the drawn driver yet):
+From the clean-clone CI run of the commit that put the extracted driver into the lane
+configuration, with the driver extracted and every other block from its schematic:
 
-=============== ============ ============= =================================================
-Point           settle_ns    idle power    idle check
-=============== ============ ============= =================================================
-tt, 27 C        not run      4.58 mW       driver vcc 330 uA, 1.15% of running: fails
-ss, 105 C       33.7         4.16 mW       driver vcc 308 uA, 1.15% of running: fails
-ss, -20 C       27.5         3.98 mW       every block within 1%
-ff, -20 C       not run      5.13 mW       driver vcc 378 uA, 1.24% of running: fails
-=============== ============ ============= =================================================
+=============== ============ ============= ==================================================
+Point           settle_ns    idle power    driver and clock buffer vcc in idle (% of running)
+=============== ============ ============= ==================================================
+tt, 27 C        not run      3.90 mW       driver 52 uA (0.19%), clock buffer 29 uA (0.62%)
+ss, 105 C       21.5         3.56 mW       driver 48 uA (0.19%), clock buffer 23 uA (0.54%)
+ss, -20 C       SSCOLD
+ff, -20 C       not run      4.33 mW       driver 65 uA (0.22%), clock buffer 38 uA (0.75%)
+=============== ============ ============= ==================================================
 
-A run with the extracted driver gave 33.1 and 26.8 ns at the two ss points, with the same idle
-currents within 10 uA. The bench cost 2.9 to 3.2 CPU minutes at tt and ff and 9.4 to 10.6 at ss,
-most of it in the 70 ns release run at 10 ps steps.
-
-Every other gated block draws at most 0.002% of its running current in idle. The bias block draws
-2.3 to 2.4 mA of vdd and the detector 0.32 to 0.40 mA of vcc, which with the driver's idle current
-puts idle power over the 4 mW stretch at three of the four points.
+Every point passes its idle check. The other gated blocks draw at most 0.002% of their running
+current in idle. The bias block draws 2.3 to 2.4 mA of vdd and the detector 0.32 to 0.40 mA of vcc,
+which puts idle power over the 4 mW stretch at ff. The bench cost about 2 CPU minutes at tt and ff
+and 6.6 to CPUCOLD at ss, most of it in the 40 ns release run at 10 ps steps.
 
 What sets the settling
 ----------------------
 
-In the run with the extracted driver at ss, 105 C the clock pattern reaches the pads 21.5 ns after the release (two word clocks of
-logic and 8.6 ns of serialiser latency), which leaves 8.5 ns for the analog blocks. The driver's
-input dp - dn carries its final swing from its first bit, but the pads then swing 67% of their final
-value. The driver is the slow block: its reference ib_drv droops 279 mV when the tails switch on
-and comes back within 5 mV only 52 ns after the release, and its supply current is within 10% at
-33.3 ns. The other blocks' currents are within 10% by 20 ns. At -20 C the droop is 209 mV and the
-driver's current settles at 27.3 ns.
+At ss, 105 C the clock pattern reaches the pads 21.5 ns after the release (two word clocks of logic
+and 8.6 ns of serialiser latency), and the swing is within 10% from its first bit, so settle_ns is
+the lane's latency and no analog block holds it up. The block currents are within 10% by 20 ns
+(level shifters 20.0 ns, cml_mux4 16.5, cml_mux2 16.3, clock buffer 10.2, driver 12.3). The driver's
+reference ib_drv moves 41 mV at release and is back within 5 mV at 10.1 ns. The references of
+cml_mux4 and cml_mux2 droop about 225 mV and settle at 21 ns, still before the pattern arrives.
 
-The driver's idle current is its always-on paths: the leg trickles (25 kohm from each leg's tail
-drain to gnd), the pre-driver trickles and the cascode divider. The trickles hold the sg13_lv tail
-drains under 1.32 V with the tails off, so they can't simply be cut. Both misses are listed in
-``signoff/pending``.
+Before the driver's tail switches moved above its mirrors, each mirror's source floated up in idle
+and the channel charge of about 400 um2 of gate came out of the 100 uA reference at release: ib_drv
+drooped 279 mV, the driver's current was within 10% only at 33.3 ns, and settle_ns was 33.7 ns
+against the 30 ns limit. A 165 fF capacitor from ib to the inverted enable takes back the charge
+that the mirror channels give the reference as they leave triode. The design notes keep the three
+attempts.

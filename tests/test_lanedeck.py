@@ -90,4 +90,4 @@ def test_deck_has_one_clock_gate_for_eight_serialisers(tmp_path):
     assert len(serialisers) == 8
     assert all(" gh ghb gc gcb lane" in line for line in serialisers)
     assert not any(line.lower().startswith("v") and "pulse(" in line.lower() for line in lines)
-    assert "set xtrtol=7" in lines
+    assert "set xtrtol=3" in lines

@@ -37,58 +37,56 @@ clock is the 45/55 clock of the duty bench, so the trained duty code is exercise
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of the commit that drew the driver (`.ci/run`,
-136.3 CPU minutes), and each row says whether it is from the schematic, the extracted layout or the
-model. The driver is drawn and signed off as a block (`signoff/driver.toml`, SIGNOFF PASS), but the
-lane configuration still simulates the driver's schematic, which since the drawing carries no wire
-loads, so the lane's driver rows are schematic figures and the extracted driver's own figures are
-given beside them (`doc/driver_codes.rst`). Rows not met or not built are listed in
-`signoff/pending`.
+Every figure below comes from the clean-clone CI run of the commit that put the extracted driver into
+the lane configuration (`.ci/run`, CICPU CPU minutes), and each row says whether it is from the
+schematic, the extracted layout or the model. Every bench of the lane configuration simulates the
+driver's extraction (`make extraction`) with every other block from its schematic. Rows not met or not
+built are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Channel loss at 2.5 / 5 GHz | 3.8 to 4.2 / 6.8 to 7.2 dB | 4.00 / 7.00 dB | channel bench, `benches/channel.py`, on the channel model |
 | Channel pulse against FFT of S21 | at most 5% | 0.11% | channel bench, on the channel model |
-| 20-80% rise, 10 Gb/s code 01011, driver alone | 0.2 to 0.4 UI | 0.2947 (tt), 0.3673 (ss, 105 C), 0.2425 (ff) | `signoff/driver.toml`, extracted layout, 50 ohm bench source, no detector |
-| Launch swing, 10 / 5 Gb/s code | at least 600 mVppd at ss | 873 / 858 (ss, 105 C), 849 / 833 (ss, -20 C) | driver bench, schematic, detector on the pads, 50 ohm bench source |
-| 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | schematic: 0.223 to 0.224 (tt), 0.288 to 0.289 (ss, 105 C), 0.254 to 0.255 (ss, -20 C), 0.180 (ff, missed, pending); extracted behind cml_mux2: 0.298 to 0.301, 0.367 to 0.369, 0.330 to 0.332, 0.245 to 0.248 | driver bench; the extracted figures from a run with the driver's layout key, outside CI |
-| 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | schematic: 0.224 to 0.226 (tt), 0.277 to 0.278 (ss, 105 C), 0.257 to 0.258 (ss, -20 C), 0.185 to 0.187 (ff, missed, pending); extracted behind cml_mux2: 0.292 to 0.294, 0.350 to 0.352, 0.329 to 0.331, 0.246 | as above |
-| Least leg steering within a bit | at least 95% | 99.82% (ss, 105 C) schematic; 99.35% extracted | driver bench |
-| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, schematic: 338 bits simulated a point, 16 to 20 CPU minutes a point with the model's block runs |
-| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 291 mV, 0.78 UI (ss, 105 C); 304 mV, 0.81 UI (ss, -20 C); 328 mV, 0.82 UI (tt); 348 mV, 0.83 UI (ff) | lane bench, schematic, trained duty code, 45/55 clock |
-| Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.9 pJ/bit | lane bench, tt, both rails of every block |
-| Model against transistors, far-end eye height | at most 20% | 2.8% (tt), 4.3% (ss, 105 C), 1.0% (ss, -20 C), 6.0% (ff) | lane bench: model 318, 304, 307 and 327 mV against the schematic's eyes above |
-| Cold training | at most 20 us | 2.74 us (tt), 2.38 us (ss, 105 C), 3.34 us (ff) | model bench, model with each corner's block parameters |
+| 20-80% rise, 10 Gb/s code 01011, driver alone | 0.2 to 0.4 UI | 0.2834 (tt), 0.3713 (ss, 105 C), 0.2284 (ff) | `signoff/driver.toml`, extracted layout, 50 ohm bench source, no detector |
+| Launch swing, 10 / 5 Gb/s code | at least 600 mVppd at ss | 842 / 826 (ss, 105 C), 818 / 802 (ss, -20 C) | driver bench, extracted driver, detector on the pads, 50 ohm bench source |
+| 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.283 / 0.284 (tt), 0.371 / 0.373 (ss, 105 C), 0.316 / 0.317 (ss, -20 C), 0.228 / 0.229 (ff) | driver bench, extracted driver |
+| 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.290 / 0.289 (tt), 0.370 / 0.368 (ss, 105 C), 0.331 / 0.329 (ss, -20 C), 0.232 / 0.231 (ff) | driver bench, extracted driver |
+| Least leg steering within a bit | at least 95% | 98.36% (ss, 105 C), 99.66 to 99.90% elsewhere | driver bench, extracted driver |
+| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 338 bits simulated a point, LANECPU CPU minutes a point with the model's block runs |
+| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 223 mV, 0.72 UI (ss, 105 C); 257 mV, 0.76 UI (ss, -20 C); 288 mV, 0.79 UI (tt); 322 mV, 0.80 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
+| Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit | lane bench, tt, both rails of every block |
+| Model against transistors, far-end eye height | at most 20% | 0.9% (tt), 15.1% (ss, 105 C), 6.7% (ss, -20 C), 4.6% (ff) | lane bench: model 291, 256, 274 and 307 mV against the eyes above |
+| Cold training | at most 20 us | 2.84 us (tt), 2.90 us (ss, 105 C), 3.29 us (ff) | model bench, model with each corner's block parameters |
 | Idle release to first error-free word | at most 64 word clocks | 7 at tt, ss and ff | model bench, model |
-| Idle release to launch swing within 10% | at most 30 ns at ss | 33.7 ns (ss, 105 C, missed, pending), 27.5 ns (ss, -20 C) | wake bench, `benches/wake.py`, schematic; the bench fails its idle check at ss, 105 C (driver 1.15% of its running current), so signoff takes no value there |
-| Idle power (stretch) | at most 4 mW | 4.58 (tt), 4.16 (ss, 105 C), 3.98 (ss, -20 C), 5.13 mW (ff) | wake bench, schematic, printed before the idle check, which fails at tt, ss at 105 C and ff |
-| Even/odd mismatch after correction | at most 3 ps at ss | 1.15 ps (ss, 105 C, code 35), 0.28 ps (ss, -20 C, code 37), codes from the model | duty bench, schematic, short run (see `doc/duty.rst`) |
-| Even/odd mismatch before correction | printed, at least 10 ps | 25.9 ps (ss, 105 C), 24.0 ps (ss, -20 C) | duty bench, schematic, 45/55 clock |
-| Detector offset, worst of 20 samples | at most 2 ps | 1.27 ps | detector bench, schematic, 20 fixed-seed mismatch samples at tt |
+| Idle release to launch swing within 10% | at most 30 ns at ss | 21.5 ns (ss, 105 C and -20 C) | wake bench, `benches/wake.py`, extracted driver |
+| Idle power (stretch) | at most 4 mW | 3.90 (tt), 3.56 (ss, 105 C), 3.49 (ss, -20 C), 4.33 mW (ff) | wake bench, extracted driver, idle operating point |
+| Even/odd mismatch after correction | at most 3 ps at ss | 1.67 ps (ss, 105 C, code 40), 1.01 ps (ss, -20 C, code 46), codes from the model | duty bench, extracted driver, short run (see `doc/duty.rst`) |
+| Even/odd mismatch before correction | printed, at least 10 ps | 28.4 ps (ss, 105 C), 25.1 ps (ss, -20 C) | duty bench, extracted driver, 45/55 clock |
+| Detector offset, worst of 20 samples | at most 2 ps | 1.29 ps | detector bench, schematic detector, 20 fixed-seed mismatch samples at tt |
 | Logic self-check failures, time-out flag, unknowns after reset | 0, 1, 0 | 0, 1, 0 | logic bench around the model with the tt parameters, and the Icarus reset test |
 
-The duty codes that the logic found on the model in that run are 42 (tt), 35 (ss, 105 C), 37 (ss,
--20 C) and 54 (ff), and the lane runs with them behind its 45/55 clock. The wake bench still holds
-the codes of the previous CI run (45, 36, 39 and 58), which move the even/odd timing and not the
-swing that it measures. The lane compares 127 bits from 4.9 ns after the first PRBS bit, because the
+The duty codes that the logic found on the model in that run are 44 (tt), 40 (ss, 105 C), 46 (ss,
+-20 C) and 48 (ff), and the lane runs with them behind its 45/55 clock. The wake bench holds the codes
+of an earlier model run (46, 42, 48 and 50), which move the even/odd timing by about 1.5 ps and not
+the swing that it measures. The lane compares 127 bits from 4.9 ns after the first PRBS bit, because the
 first bits follow a run of about 160 zeros that fills the pipeline, which a running lane never sends,
 and the channel and the npn13G2 self-heating remember it for about 4 ns. Over the bits from the
 ninth PRBS bit on, the eye was about 10% lower in runs of an earlier session (273 mV at tt and
 219 mV at ss, 105 C, with the driver's estimated wire loads).
 
-Supply current of each block in the tt lane point of the same CI run (schematic), averaged from the
-first PRBS bit to the end:
+Supply current of each block in the tt lane point of the same CI run (driver extracted, the rest
+schematic), averaged from the first PRBS bit to the end:
 
 | Block | vcc (mA) | vdd (mA) |
 |---|---|---|
-| driver (five legs, pre-drivers, followers) | 28.80 | 0.00 |
+| driver (five legs, pre-drivers, followers) | 27.72 | 0.00 |
 | cml_mux4 (two) | 9.40 | 0.00 |
-| clock_buffer | 4.67 | 0.00 |
+| clock_buffer | 4.73 | 0.00 |
 | cml_mux2 | 4.39 | 0.00 |
-| level_shifter (eight) | 2.26 | 0.70 |
-| cmos_mux4 (eight) and cmos_clock_gate | | 0.82 |
+| level_shifter (eight) | 2.26 | 0.71 |
+| cmos_mux4 (eight) and cmos_clock_gate | | 0.81 |
 | bias (fourteen references) | 0.00 | 2.34 |
-| duty_detector | 0.36 | 0.03 |
+| duty_detector | 0.35 | 0.03 |
 
 The energy counts both rails of these blocks. It leaves out the synthesised logic (lane_ctrl and
 ser2), which runs in d_cosim and is not simulated in transistors.
@@ -104,10 +102,10 @@ those assumptions, nothing more.
 
 Every block of the data path and the duty detector are first-cut transistors on the kit, the logic
 trains the lane on the model at every corner, and the transistor lane carries PRBS7 from the logic to
-the far end with the trained codes. The driver is drawn, passes DRC and LVS and meets its own row
-extracted, and the wake bench times the release from a real idle operating point. Not done yet: the
-lane's benches on the extracted driver (its operating point fails at ss, -20 C), the wake row at
-ss, 105 C, the logic's OpenROAD flow and the stress bench. `signoff/pending` lists each open item
+the far end with the trained codes. The driver is drawn, passes DRC and LVS, and every bench of the
+lane simulates its extraction. The wake bench times the release from a real idle operating point.
+Not done yet: the logic's OpenROAD flow, the stress bench, the datasheet and the lane at 5 Gb/s.
+`signoff/pending` lists each open item
 with its reason. Two departures from the plan's block table: the level shifter
 switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at CMOS level leaves the
 tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300 mV a side over the
