@@ -11,17 +11,18 @@ CI may run on a machine with 2 cores and has 120 minutes, so ``.ci/run`` is held
 minutes in all and prints its total at the end. The table gives each bench of ``signoff run`` with
 the points that its rows name (a row with ``at = {temp = ...}`` runs at a point of its own) and the
 reruns of the planted faults, which repeat their row at every corner. The CPU minutes are from the
-clean-clone CI run of the commit that drew the driver, on a machine of 8 cores, which printed
-136.3 CPU minutes in all (27 minutes of wall time).
+clean-clone CI run of the commit that put the extracted driver into the lane configuration, on a
+machine of 8 cores, which printed 157.5 CPU minutes in all (34 minutes of wall time). That is over
+the budget, and ``signoff/pending`` lists it (ci_budget).
 
 =================== ============================================ ================== ===========
 Bench               Points                                       CPU min a point    CPU min
 =================== ============================================ ================== ===========
-lane                tt, ss, ss at -20 C, ff                      16.4 to 19.9       72
-wake                tt, ff (operating points); ss at 105, -20 C  2.9 to 10.6        26
-model               tt, ss, ff; three fault reruns               about 2            12
-duty                ss at 105 and -20 C; two fault reruns        3.0                12
-driver              tt, ss, ss at -20 C, ff                      1.5                6
+lane                tt, ss, ss at -20 C, ff                      18.7 to 25.3       87
+duty                ss at 105 and -20 C; two fault reruns        4.0 to 5.9         about 20
+model               tt, ss, ff; three fault reruns               2.4 to 4.1         about 18
+wake                tt, ff (operating points); ss at 105, -20 C  2.0 to 6.8         17
+driver              tt, ss, ss at -20 C, ff                      2.2 to 2.7         9.3
 detector            20 mismatch samples at tt                    0.17               3.5
 driver (drawn)      layout, extraction, DRC, LVS; tt, ss, ff     0.5 a point        3
 logic               one, and one fault rerun                     0.7                1.5
@@ -29,7 +30,15 @@ channel             one, no corners                              0.3            
 unit tests          one                                          1                  1
 =================== ============================================ ================== ===========
 
-A wake point at ss is two operating points and a release run of 70 ns at 10 ps steps (about 6 CPU s
+The fault reruns are estimated from their benches' own points. The same benches cost 10 to 25% more
+CPU in this run than in the run before it on the same machine (the driver bench 130 to 162 CPU s a
+point against 108 to 125), so the total moves by a few minutes from run to run. The lane point at
+ss, 105 C costs about 4 minutes more than the others, because its pseudo-transient fails at 0.5 and
+0.25 ns steps and converges at 0.1 ns (see "Lane operating point at ss, -20 C"). The model's block
+runs are repeated by the lane, duty and model benches at the same point, 14 times in a CI run at
+2 to 4 CPU minutes each, which is where the budget can be won back.
+
+A wake point at ss is two operating points and a release run of 40 ns at 10 ps steps (about 6 CPU s
 a ns), and at tt and ff it is the two operating points alone. In the CI run of the session before the
 driver was drawn, a lane point was the model's block runs and training (126 to 135 CPU s), the pseudo-transient
 operating point (about 90 CPU s) and a transient of 33.75 ns (338 bits, 127 of them compared) at
@@ -208,7 +217,8 @@ Lane operating point failed with the extracted driver
   transient operating point converges, and the second, which the mixed-mode solver runs once the
   logic's outputs settle, goes to NaN in the npn13G2 self-heating. Nodesets on the driver's line,
   follower and emitter nodes, a supply ramp of 20 ns and a shunt of 10 Gohm on every node did not
-  help. The lane configuration keeps the driver's schematic until this is solved.
+  help. The lane configuration kept the driver's schematic until the cause was found (see "Lane
+  operating point at ss, -20 C" below).
 
 Duty loop parked at ff with the extracted driver
   The extracted driver's slower edges raise the raw even/odd skew at ff to 21.9 ps, at 0.318 ps a

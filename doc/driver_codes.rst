@@ -45,38 +45,34 @@ fast corner down by about 20%, so a tt edge a little under 0.30 UI keeps both en
 Results at the corners
 ----------------------
 
-The figures below are from the extracted driver (``make extraction``), fed as in the lane by
-``cml_mux2`` and ``clock_buffer`` with a 50/50 c5g and the even and odd bits from CML bench sources
-through 50 ohm (duty code 0), with the channel model and its receiver as the load and the duty
-detector on the pads. They come from the driver bench (``benches/driver.py --front``) in a run of
-``signoff run`` on the lane configuration with the driver's layout key, and a ``signoff sim`` run at
-ss, 105 C, in the session that drew the driver. The lane configuration itself does not give the
-driver its layout key yet, so CI judges its driver rows on the schematic behind a 50 ohm bench
-source, where the ff edges fall under 0.2 UI (``signoff/pending``). The drawn driver's own row is
-judged on the extraction in ``signoff/driver.toml``. Edges are in UI of each code's own rate.
+The figures below are from the driver bench (``benches/driver.py``) in the clean-clone CI run of the
+lane configuration, on the extracted driver (``make extraction``), fed by CML bench sources through
+50 ohm, with the channel model and its receiver as the load and the duty detector on the pads.
+Edges are in UI of each code's own rate.
 
-============ ======== ======== ======== ======== ======== ======== ========== ==========
-Point        Rise 10G Fall 10G Swing    Rise 5G  Fall 5G  Swing    leg_switch Least leg
-             (UI)     (UI)     10G      (UI)     (UI)     5G       (%)        input (mV)
+============ ======== ======== ======== ======== ======== ======== ==========
+Point        Rise 10G Fall 10G Swing    Rise 5G  Fall 5G  Swing    leg_switch
+             (UI)     (UI)     10G      (UI)     (UI)     5G       (%)
                                (mVppd)                    (mVppd)
-============ ======== ======== ======== ======== ======== ======== ========== ==========
-tt, 27 C     0.298    0.301    854      0.292    0.294    838      99.81      239
-ss, 105 C    0.367    0.369    874      0.350    0.352    856      99.35      250
-ss, -20 C    0.330    0.332    849      0.329    0.331    830      99.86      232
-ff, -20 C    0.245    0.248    837      0.246    0.246    821      99.93      225
-============ ======== ======== ======== ======== ======== ======== ========== ==========
+============ ======== ======== ======== ======== ======== ======== ==========
+tt, 27 C     0.283    0.284    831      0.290    0.289    815      99.66
+ss, 105 C    0.371    0.373    842      0.370    0.368    826      98.36
+ss, -20 C    0.316    0.317    818      0.331    0.329    802      99.71
+ff, -20 C    0.228    0.229    821      0.232    0.231    806      99.90
+============ ======== ======== ======== ======== ======== ======== ==========
 
-Every row holds at every point. The 10 Gb/s fall at ss, 105 C keeps 0.031 UI to the limit and the
-ff rise 0.045 UI. The driver alone, without the detector and behind a 50 ohm bench source (the
-drawn driver's own row, ``signoff/driver.toml``), gives a 10 Gb/s rise of 0.2945 UI at tt, 0.3670
-at ss and 0.2423 at ff.
+Every row holds at every point. The 10 Gb/s fall at ss, 105 C keeps 0.027 UI to the limit and the
+ff rise 0.028 UI. The driver alone, without the detector (the drawn driver's own row,
+``signoff/driver.toml``), gives a 10 Gb/s rise of 0.2834 UI at tt, 0.3713 at ss and 0.2284 at ff.
+The bench with the driver fed through ``cml_mux2`` and ``clock_buffer`` (``--front``) has not been
+run on the present drawing.
 
-Schematic against extraction
-----------------------------
+Earlier drawing
+---------------
 
-The same bench on the schematic, which since the drawing has no wire loads and 10.5 fF line caps,
-shows what the drawn wiring costs. The schematic runs are ``signoff sim`` runs with
-``--allow-schematic`` in the same session.
+The first drawing had sg13_lv tail switches under the mirrors, leg trickles and 10.5 fF line caps.
+Behind ``cml_mux2`` and ``clock_buffer`` (``--front``, duty code 0) its extraction gave the figures
+below, against its schematic through the same bench, which shows what the drawn wiring costs.
 
 ============ ================ ================ ================ ================
 Point        Rise/fall 10G    Rise/fall 10G    Rise/fall 5G     Rise/fall 5G
@@ -88,12 +84,14 @@ ss, -20 C    0.261 / 0.260    0.330 / 0.332    0.251 / 0.252    0.329 / 0.331
 ff, -20 C    0.182 / 0.182    0.245 / 0.248    0.189 / 0.187    0.246 / 0.246
 ============ ================ ================ ================ ================
 
-The drawing adds about 0.07 UI at every point, most of it from the line's wiring, and the swing
-moves by less than 4 mVppd. Before the drawing the schematic carried estimated wire loads (5 fF a
+The drawing added about 0.07 UI at every point, most of it from the line's wiring, and moved the
+swing by less than 4 mVppd. Before that drawing the schematic carried estimated wire loads (5 fF a
 line node, 20 fF a pad) and 18 fF line caps, and gave 0.292 UI at tt and 0.369 UI at ss at
 10 Gb/s. The first drawing with 18 fF caps gave the driver alone 0.4288 UI at ss, so the caps were
 cut to 10.5 fF and the legs' followers turned to shorten the line (``doc/design_notes.rst``,
-Driver layout). The stored codes did not change.
+Driver layout). With the hv tail switches of the present drawing the ff edge fell to 0.212 UI, and
+the line caps went to 13.5 fF (``doc/design_notes.rst``, Wake settling at ss, 105 C). The stored
+codes did not change.
 
 Measurement
 -----------
@@ -118,8 +116,8 @@ when it fails. A log that carries the NaN line fails the bench.
 The bench runs only through ``signoff sim``, which supplies the corner. ``make driver RATE=5G
 EN=10101 CORNER=ss`` runs one rate with another code, and without ``EN`` the bench reads the stored
 codes through ``tools/codes.py``. The make target passes its settings as ``DRIVER_RATE`` and
-``DRIVER_EN``. The lane configuration runs the bench with ``--front``, and ``--alone`` (the drawn
-driver's configuration) runs the driver without the detector behind the bench source.
+``DRIVER_EN``. ``--front`` feeds the driver through ``cml_mux2`` and ``clock_buffer``, and ``--alone``
+(the drawn driver's configuration) runs the driver without the detector behind the bench source.
 
 Sweep of every code
 -------------------

@@ -47,14 +47,14 @@ Point           settle_ns    idle power    driver and clock buffer vcc in idle (
 =============== ============ ============= ==================================================
 tt, 27 C        not run      3.90 mW       driver 52 uA (0.19%), clock buffer 29 uA (0.62%)
 ss, 105 C       21.5         3.56 mW       driver 48 uA (0.19%), clock buffer 23 uA (0.54%)
-ss, -20 C       SSCOLD
+ss, -20 C       21.5         3.49 mW       driver 31 uA (0.12%), clock buffer 22 uA (0.53%)
 ff, -20 C       not run      4.33 mW       driver 65 uA (0.22%), clock buffer 38 uA (0.75%)
 =============== ============ ============= ==================================================
 
 Every point passes its idle check. The other gated blocks draw at most 0.002% of their running
 current in idle. The bias block draws 2.3 to 2.4 mA of vdd and the detector 0.32 to 0.40 mA of vcc,
 which puts idle power over the 4 mW stretch at ff. The bench cost about 2 CPU minutes at tt and ff
-and 6.6 to CPUCOLD at ss, most of it in the 40 ns release run at 10 ps steps.
+and 5.7 to 6.8 at ss, most of it in the 40 ns release run at 10 ps steps.
 
 What sets the settling
 ----------------------

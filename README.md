@@ -38,7 +38,7 @@ clock is the 45/55 clock of the duty bench, so the trained duty code is exercise
 ## Results
 
 Every figure below comes from the clean-clone CI run of the commit that put the extracted driver into
-the lane configuration (`.ci/run`, CICPU CPU minutes), and each row says whether it is from the
+the lane configuration (`.ci/run`, 157.5 CPU minutes, over the budget of 150: see `signoff/pending`), and each row says whether it is from the
 schematic, the extracted layout or the model. Every bench of the lane configuration simulates the
 driver's extraction (`make extraction`) with every other block from its schematic. Rows not met or not
 built are listed in `signoff/pending`.
@@ -52,7 +52,7 @@ built are listed in `signoff/pending`.
 | 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.283 / 0.284 (tt), 0.371 / 0.373 (ss, 105 C), 0.316 / 0.317 (ss, -20 C), 0.228 / 0.229 (ff) | driver bench, extracted driver |
 | 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.290 / 0.289 (tt), 0.370 / 0.368 (ss, 105 C), 0.331 / 0.329 (ss, -20 C), 0.232 / 0.231 (ff) | driver bench, extracted driver |
 | Least leg steering within a bit | at least 95% | 98.36% (ss, 105 C), 99.66 to 99.90% elsewhere | driver bench, extracted driver |
-| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 338 bits simulated a point, LANECPU CPU minutes a point with the model's block runs |
+| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 338 bits simulated a point, 18.7 to 25.3 CPU minutes a point with the model's block runs |
 | Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 223 mV, 0.72 UI (ss, 105 C); 257 mV, 0.76 UI (ss, -20 C); 288 mV, 0.79 UI (tt); 322 mV, 0.80 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
 | Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit | lane bench, tt, both rails of every block |
 | Model against transistors, far-end eye height | at most 20% | 0.9% (tt), 15.1% (ss, 105 C), 6.7% (ss, -20 C), 4.6% (ff) | lane bench: model 291, 256, 274 and 307 mV against the eyes above |
