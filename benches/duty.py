@@ -7,14 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.driver import NAN_LINE, carries_detector, detector_lines  # noqa: E402
+from benches.driverdeck import (DUTY_BITS, PERIOD, BenchError, carries_detector, check_nan,  # noqa: E402
+                                checked_code, clock_source, detector_lines, edge_pins, ps)
 from benches.lanedeck import NODESET  # noqa: E402
 from tools import codes, evenodd, spice, waves  # noqa: E402
 
-PERIOD = 200e-12
-HIGH_TIME = 90e-12
-RAMP = 42e-12
-DUTY_BITS = 7
 DUTY_EDGE = 50e-12
 
 # The pad sees the reflection of the first edges from the far end at about 1.4 ns, so the code 0
@@ -25,51 +22,12 @@ WINDOW = 2e-9
 STEP_SETTLE = 2e-9
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def ps(seconds):
-    return f"{round(seconds * 1e12):d}p"
-
-
-def clock_source(periods, high_time=HIGH_TIME):
-    """c5g through 50 ohm, 600 mVppd on vcc, both sides starting together at the crossing.
-
-    The first point is the middle of a rising edge, so the operating point shares every pair's
-    current evenly. A static start would leave one HBT of each pair hotter than its partner, and
-    the self-heating (about 5 ns) would carry that into the measured duty."""
-    half = RAMP / 2
-    points = [(0.0, 0.5)]
-    for k in range(periods):
-        rise, fall = k * PERIOD, k * PERIOD + high_time
-        points += [(rise + half, 1.0), (fall - half, 1.0), (fall + half, 0.0),
-                   (rise + PERIOD - half, 0.0)]
-    lines = []
-    for side, sign in (("p", 1), ("n", -1)):
-        pwl = " ".join(f"{ps(time)} {-0.15 + sign * 0.3 * (level - 0.5):.3f}" for time, level in points)
-        lines += [f"vc5g{side} c5g{side}_source vcc pwl({pwl})",
-                  f"rc5g{side} c5g{side}_source c5g{side} 50"]
-    return lines
-
-
 def static_data():
     """E held at 1 and O at 0 from CML bench sources, so cml_mux2 sends 1010."""
     lines = []
     for node, volts in (("ep", 0), ("en", -0.3), ("op", -0.3), ("on", 0)):
         lines += [f"v{node} {node}_source vcc {volts}", f"r{node} {node}_source data_{node} 50"]
     return lines
-
-
-def checked_code(code):
-    if not -64 <= code <= 63:
-        raise BenchError(f"duty code {code} is outside -64 to 63")
-    return code
-
-
-def duty_pins(code):
-    bits = checked_code(code) % 128
-    return [f"vduty{k} duty{k} 0 {{{'vdd' if bits >> k & 1 else 0}}}" for k in range(DUTY_BITS)]
 
 
 def schedule(duty_codes):
@@ -103,10 +61,6 @@ def duty_steps(duty_codes, vdd):
         pwl = " ".join(f"{ps(time)} {volts:g}" for time, volts in points)
         lines.append(f"vduty{k} duty{k} 0 pwl({pwl})")
     return lines
-
-
-def edge_pins(code):
-    return [f"ven{k} en{k} 0 {{{'vdd' if code[4 - k] == '1' else 0}}}" for k in range(5)]
 
 
 def deck(header, netlist, duty_codes, edge_code, detector, vdd):
@@ -152,8 +106,7 @@ def mismatches(header, netlist, folder, duty_codes, edge_code, detector, vdd):
     """Even UI minus odd UI at the pad, signed, in s, at each code of one run."""
     rundir = folder / ("codes_" + "_".join(str(code) for code in duty_codes))
     log = spice.run(deck(header, netlist, duty_codes, edge_code, detector, vdd), rundir, "duty")
-    if NAN_LINE.lower() in log.lower():
-        raise BenchError(f"{rundir}/duty.log: the operating point passed through '{NAN_LINE}'")
+    check_nan(log, rundir, "duty")
     t, values = waves.load(rundir / "pad.txt", "pad")
     return [evenodd.even_odd(t, values["pad"], start, stop).mismatch
             for _, start, stop in schedule(duty_codes)]

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import channel, detector, driver  # noqa: E402
+from benches import channel, detector, driverdeck  # noqa: E402
 from benches.lanedeck import NODESET  # noqa: E402
 from tools import codes, spice, waves  # noqa: E402
 
@@ -31,13 +31,7 @@ def clean(log, folder, name):
     """Refuses a run whose operating point passed through the npn13G2 self-heating NaN, as the
     driver and duty benches do. The tail and filter runs log it once in an operating point that
     a pseudo-transient does not reach correctly, so they are judged by their results instead."""
-    if driver.NAN_LINE.lower() in log.lower():
-        raise FlowError(f"{folder}/{name}.log: the operating point passed through '{driver.NAN_LINE}'")
-
-
-def enable_sources(code):
-    return [f"ven{k} en{k} 0 {{{'vdd' if code[driver.LEGS - 1 - k] == '1' else 0}}}"
-            for k in range(driver.LEGS)]
+    driverdeck.check_nan(log, folder, name, FlowError)
 
 
 def clock_source(high=CLOCK_HIGH):
@@ -109,7 +103,7 @@ def skew_deck(header, netlist, vdd, code, data_file, duty_codes=SKEW_CODES):
              "iib_driver vdd ib_driver 100u",
              *clock_source(),
              *level("ep", True), *level("en", False), *level("op", False), *level("on", True),
-             *duty_steps(vdd, duty_codes), *enable_sources(code),
+             *duty_steps(vdd, duty_codes), *driverdeck.edge_pins(code),
              "xclock cp cn duty0 duty1 duty2 duty3 duty4 duty5 duty6 ib_clock tail_en ckp ckn vcc vdd 0 clock_buffer",
              "xmux ep en op on ckp ckn ib_mux tail_en dp dn vcc vdd 0 cml_mux2",
              "xdut dp dn en0 en1 en2 en3 en4 ib_driver tail_en padp padn vcc vdd 0 driver",
@@ -254,7 +248,7 @@ def channel_taps(folder, step=CHANNEL_STEP):
 # Both codes run at the 10 Gb/s UI: the edge in ps does not depend on the rate, and four-bit runs
 # of 400 ps settle even the 5 Gb/s code's 60 ps edge. After the driver bench's first 8 bits this
 # leaves one full rise and one full fall.
-DRIVER_BITS = driver.PATTERN[:20]
+DRIVER_BITS = driverdeck.PATTERN[:20]
 
 
 # Driver launch shape
@@ -268,16 +262,16 @@ SHAPE_POINTS = int(round(2 * SHAPE_HALF / SHAPE_STEP)) + 1
 SHAPE_SMOOTHING = 1e-3
 
 
-def pad_steps(t, pad, ui, bits, lead=driver.LEAD):
+def pad_steps(t, pad, ui, bits, lead=driverdeck.LEAD):
     """Mean pad step, 0 to 1, of the edges after the driver bench's start-up bits, every SHAPE_STEP
     from SHAPE_HALF before each edge's middle crossing to SHAPE_HALF after. Each edge is scaled
     by its own two ends."""
     offsets = (np.arange(SHAPE_POINTS) - (SHAPE_POINTS - 1) / 2) * SHAPE_STEP
     steps = []
-    for n in range(driver.SKIP_BITS, len(bits)):
+    for n in range(driverdeck.SKIP_BITS, len(bits)):
         if bits[n] == bits[n - 1]:
             continue
-        middle = driver.crossing(t, pad, lead + n * ui, lead + (n + 2) * ui)
+        middle = driverdeck.crossing(t, pad, lead + n * ui, lead + (n + 2) * ui)
         if middle is None:
             raise FlowError(f"the pad does not cross within two UI of the edge at bit {n}")
         if middle - SHAPE_HALF < t[0] or middle + SHAPE_HALF > t[-1]:
@@ -324,16 +318,16 @@ def launch_shape(pad_shape, pad_response, smoothing=SHAPE_SMOOTHING):
 
 def driver_figures(header, netlist, rate, code, folder):
     """(swing in Vppd, mean 20-80% edge in s, pad step) of the driver at CODE, into the channel."""
-    ui = driver.RATES["10G"]
+    ui = driverdeck.RATES["10G"]
     name = f"driver_{rate.lower()}"
-    text, names = driver.deck(header, netlist, code, ui, DRIVER_BITS, f"{name}.data", False)
+    text, names = driverdeck.deck(header, netlist, code, ui, DRIVER_BITS, f"{name}.data", False)
     # 2 ps steps move the 20-80% times by under 0.1 ps and halve the run
     text, count = re.subn(r"^tran 1p (\S+) 0 1p$", r"tran 1p \1 0 2p", text, flags=re.M)
     if count != 1:
         raise FlowError("the driver bench's deck has no transient line of the expected form")
     clean(spice.run(text, folder, name), folder, name)
     t, wave = waves.load(Path(folder) / f"{name}.data", names)
-    result = driver.measure(t, wave, ui, DRIVER_BITS, [ui])
+    result = driverdeck.measure(t, wave, ui, DRIVER_BITS, [ui])
     if not all(math.isfinite(result[name]) for name in ("swing", "rise", "fall")):
         raise FlowError(f"the driver run at {rate} gave no swing or no edge")
     pad = pad_steps(t, wave["padp"] - wave["padn"], ui, DRIVER_BITS)
@@ -362,10 +356,10 @@ def tail_deck(header, netlist, code, data_file):
         "rtail tail_src tail_en 50",
         "iib vdd ib 100u",
         f".nodeset v(ib)={NODESET['ib_drv']}",
-        *enable_sources(code),
+        *driverdeck.edge_pins(code),
         *level("dp", True), *level("dn", False),
         "xdut dp dn en0 en1 en2 en3 en4 ib tail_en padp padn vcc vdd 0 driver",
-        *driver.load(),
+        *driverdeck.load(),
         ".control",
         "set num_threads=1",
         f"tran 20p {TAIL_STOP * 1e12:.0f}p 0 20p",

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import lanedeck  # noqa: E402
-from benches.driver import NAN_LINE  # noqa: E402
+from benches.driverdeck import NAN_LINE  # noqa: E402
 from tools import codes, spice, waves  # noqa: E402
 
 UI = lanedeck.UI

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import driver
+from benches import driver, driverdeck
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits/driver.sp"
@@ -22,17 +22,17 @@ def test_no_corner_table():
 def test_detector_in_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt driver dp dn\n.ends driver\n")
-    assert not driver.carries_detector(netlist)
+    assert not driverdeck.carries_detector(netlist)
     netlist.write_text(".SUBCKT driver dp dn\n.ends\n  .subckt duty_detector padp padn wclk\n.ends\n")
-    assert driver.carries_detector(netlist)
+    assert driverdeck.carries_detector(netlist)
     netlist.write_text("* .subckt duty_detector_unit a b\n.subckt duty_detector_unit a b\n.ends\n")
-    assert not driver.carries_detector(netlist)
+    assert not driverdeck.carries_detector(netlist)
 
 
 def test_detector_required(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt driver dp dn\n.ends driver\n")
-    with pytest.raises(driver.BenchError, match="duty_detector"):
+    with pytest.raises(driverdeck.BenchError, match="duty_detector"):
         driver.with_detector(netlist)
     netlist.write_text(".subckt driver dp dn\n.ends driver\n.subckt duty_detector padp padn\n.ends\n")
     assert driver.with_detector(netlist) is True
@@ -41,15 +41,15 @@ def test_detector_required(tmp_path):
 
 @pytest.mark.parametrize("code", ["0101", "010111", "01021", ""])
 def test_bad_codes(code):
-    with pytest.raises(driver.BenchError, match="5 bits"):
+    with pytest.raises(driverdeck.BenchError, match="5 bits"):
         driver.checked(code)
 
 
 def test_deck_carries_detector_and_pseudo_transient(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(FLAT.read_text() + DETECTOR)
-    text, names = driver.deck("header.spice", netlist, "01011", 100e-12, driver.PATTERN, "out.data",
-                              detector=True)
+    text, names = driverdeck.deck("header.spice", netlist, "01011", 100e-12, driverdeck.PATTERN, "out.data",
+                                  detector=True)
     assert "xdetector padp padn wclk ib_det up vcc vdd 0 duty_detector" in text
     assert "sg13g2_stdcell.spice" in text
     assert "optran 0 0 0" in text and ".nodeset v(ib)=" in text
@@ -57,10 +57,10 @@ def test_deck_carries_detector_and_pseudo_transient(tmp_path):
 
     # cells that signoff already wrote are not included twice
     netlist.write_text(FLAT.read_text() + DETECTOR + ".subckt sg13g2_buf_1 A X VDD VSS\n.ends\n")
-    text, _ = driver.deck("header.spice", netlist, "01011", 100e-12, driver.PATTERN, "out.data", detector=True)
+    text, _ = driverdeck.deck("header.spice", netlist, "01011", 100e-12, driverdeck.PATTERN, "out.data", detector=True)
     assert "sg13g2_stdcell.spice" not in text
-    text, _ = driver.deck("header.spice", netlist, "01011", 100e-12, driver.PATTERN, "out.data",
-                          detector=False)
+    text, _ = driverdeck.deck("header.spice", netlist, "01011", 100e-12, driverdeck.PATTERN, "out.data",
+                              detector=False)
     assert "duty_detector" not in text
     assert "wrdata out.data v(padp) v(padn) i(vvcc) i(vvdd) v(xdut.xleg0_fp)" in text
 
@@ -68,8 +68,8 @@ def test_deck_carries_detector_and_pseudo_transient(tmp_path):
 def test_front_end_streams():
     # at 10 Gb/s the even bits go to E and the odd bits to O, at 5 Gb/s every bit goes to both
     bits = [0, 1, 1, 0, 1, 0, 0, 1]
-    lines, stop = driver.front_end(100e-12, bits)
-    assert stop == pytest.approx((driver.FRONT_PREAMBLE + len(bits) // 2 + driver.FRONT_SPARE) * 200e-12)
+    lines, stop = driverdeck.front_end(100e-12, bits)
+    assert stop == pytest.approx((driverdeck.FRONT_PREAMBLE + len(bits) // 2 + driverdeck.FRONT_SPARE) * 200e-12)
     levels = {}
     for line in lines:
         if line.split()[0] in ("vep", "vop"):
@@ -78,38 +78,38 @@ def test_front_end_streams():
                                        if index == 0 or value != values[index - 1]]
     assert levels["vep"] == [0.0, -0.3, 0.0, -0.3]
     assert levels["vop"] == [-0.3, 0.0, -0.3, 0.0]
-    lines, stop = driver.front_end(200e-12, bits)
-    assert stop == pytest.approx((driver.FRONT_PREAMBLE + len(bits) + driver.FRONT_SPARE) * 200e-12)
+    lines, stop = driverdeck.front_end(200e-12, bits)
+    assert stop == pytest.approx((driverdeck.FRONT_PREAMBLE + len(bits) + driverdeck.FRONT_SPARE) * 200e-12)
 
 
 def test_nan_in_log_fails(tmp_path, monkeypatch):
     netlist = FLAT
     log = "Note: Transient op started\nThe temperature limiting function received NaN.\n"
     monkeypatch.setattr(driver.spice, "run", lambda text, folder, name: log)
-    with pytest.raises(driver.BenchError, match="received NaN"):
-        driver.simulate("header.spice", netlist, "01011", 100e-12, driver.PATTERN, tmp_path, "run",
+    with pytest.raises(driverdeck.BenchError, match="received NaN"):
+        driver.simulate("header.spice", netlist, "01011", 100e-12, driverdeck.PATTERN, tmp_path, "run",
                         [100e-12])
 
 
 @pytest.mark.parametrize("delay", [40e-12, 123e-12, 350e-12])
 def test_latency(delay):
     # the pad follows the pattern DELAY after each source transition, with 30 ps ramps
-    ui, lead = 100e-12, driver.FRONT_START
-    t = np.arange(0, lead + (len(driver.PATTERN) + 6) * ui, 1e-12)
-    level = np.array([2 * driver.PATTERN[min(max(int(np.floor((time - lead - delay) / ui)), 0),
-                                             len(driver.PATTERN) - 1)] - 1 for time in t], dtype=float)
+    ui, lead = 100e-12, driverdeck.FRONT_START
+    t = np.arange(0, lead + (len(driverdeck.PATTERN) + 6) * ui, 1e-12)
+    level = np.array([2 * driverdeck.PATTERN[min(max(int(np.floor((time - lead - delay) / ui)), 0),
+                                                 len(driverdeck.PATTERN) - 1)] - 1 for time in t], dtype=float)
     pad = np.convolve(level, np.ones(30) / 30, mode="same")
-    assert driver.latency(t, pad, ui, driver.PATTERN, lead) == pytest.approx(delay, abs=2e-12)
-    with pytest.raises(driver.BenchError, match="too few"):
-        driver.latency(t, np.full_like(t, 0.1), ui, driver.PATTERN, lead)
+    assert driverdeck.latency(t, pad, ui, driverdeck.PATTERN, lead) == pytest.approx(delay, abs=2e-12)
+    with pytest.raises(driverdeck.BenchError, match="too few"):
+        driverdeck.latency(t, np.full_like(t, 0.1), ui, driverdeck.PATTERN, lead)
 
 
 # Probe names
 
 def test_schematic_probe_names():
-    found = driver.probes(SCHEMATIC)
-    assert found.form == driver.SCHEMATIC
-    assert len(found.names) == len(found.written) == 4 + 4 * driver.LEGS
+    found = driverdeck.probes(SCHEMATIC)
+    assert found.form == driverdeck.SCHEMATIC
+    assert len(found.names) == len(found.written) == 4 + 4 * driverdeck.LEGS
     leg = found.names.index("fp4")
     assert found.written[leg:leg + 4] == ["v(xdut.xleg4.fp)", "v(xdut.xleg4.fn)",
                                           "@q.xdut.xleg4.xqa.qnpn13g2[ic]", "@q.xdut.xleg4.xqb.qnpn13g2[ic]"]
@@ -117,8 +117,8 @@ def test_schematic_probe_names():
 
 
 def test_flat_probe_names():
-    found = driver.probes(FLAT)
-    assert found.form == driver.EXTRACTED
+    found = driverdeck.probes(FLAT)
+    assert found.form == driverdeck.EXTRACTED
     leg = found.names.index("fp3")
     assert found.written[leg:leg + 4] == ["v(xdut.xleg3_fp)", "v(xdut.xleg3_fn)",
                                           "@q.xdut.xleg3_xqa.qnpn13g2[ic]", "@q.xdut.xleg3_xqb.qnpn13g2[ic]"]
@@ -131,7 +131,7 @@ def test_flat_device_drawn_in_parts(tmp_path):
     netlist.write_text(FLAT.read_text().replace(
         "Xleg2_xqb padp xleg2_fn xleg2_e gnd npn13g2 nx=2",
         "X7 padp xleg2_fn__1 xleg2_e gnd npn13g2 nx=1\nX8 padp xleg2_fn xleg2_e gnd npn13g2 nx=1"))
-    found = driver.probes(netlist)
+    found = driverdeck.probes(netlist)
     assert found.written[found.names.index("ib2")] == "@q.xdut.x7.qnpn13g2[ic]+@q.xdut.x8.qnpn13g2[ic]"
     assert {"@q.xdut.x7.qnpn13g2[ic]", "@q.xdut.x8.qnpn13g2[ic]"} <= set(found.saved)
 
@@ -139,7 +139,7 @@ def test_flat_device_drawn_in_parts(tmp_path):
 def test_deck_reads_the_schematic_names(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(SCHEMATIC.read_text() + DETECTOR)
-    text, _ = driver.deck("header.spice", netlist, "01011", 100e-12, driver.PATTERN, "out.data", detector=True)
+    text, _ = driverdeck.deck("header.spice", netlist, "01011", 100e-12, driverdeck.PATTERN, "out.data", detector=True)
     assert "@q.xdut.xleg2.xqb.qnpn13g2[ic]" in text and "xleg2_" not in text
 
 
@@ -154,8 +154,8 @@ def test_deck_reads_the_schematic_names(tmp_path):
 def test_unknown_form_fails(tmp_path, text, message):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
-    with pytest.raises(driver.BenchError, match=message):
-        driver.probes(netlist)
+    with pytest.raises(driverdeck.BenchError, match=message):
+        driverdeck.probes(netlist)
 
 
 # Configurations
@@ -191,7 +191,7 @@ def test_configured_layout_follows_includes(tmp_path):
     path.write_text(f'include = ["{included}"]\n[library]\ncells = ["driver"]\n')
     assert driver.configured_layout(path)
     path.write_text('include = "missing.toml"\n')
-    with pytest.raises(driver.BenchError, match="missing.toml"):
+    with pytest.raises(driverdeck.BenchError, match="missing.toml"):
         driver.configured_layout(path)
 
 
@@ -236,8 +236,8 @@ def bench(tmp_path, monkeypatch):
 
     def simulate(header, netlist, code, ui, bits, folder, name, uis, detector=None, front=False, found=None):
         runs.append((code, ui, detector, found.form))
-        return dict(swing=0.85, rise=0.3 * ui, fall=0.3 * ui, share={u: [0.999] * driver.LEGS for u in uis},
-                    inputs={u: [0.3] * driver.LEGS for u in uis}, ivcc=0.029, ivdd=2.4e-4)
+        return dict(swing=0.85, rise=0.3 * ui, fall=0.3 * ui, share={u: [0.999] * driverdeck.LEGS for u in uis},
+                    inputs={u: [0.3] * driverdeck.LEGS for u in uis}, ivcc=0.029, ivdd=2.4e-4)
 
     monkeypatch.setattr(driver, "simulate", simulate)
 
@@ -266,7 +266,7 @@ def test_schematic_fails_where_a_layout_is_configured(bench, capsys):
 def test_schematic_where_no_layout_is_configured(bench, capsys):
     run, drawn, plain = bench
     status, runs = run(SCHEMATIC.read_text() + DETECTOR, plain)
-    assert status == 0 and [form for *_, form in runs] == [driver.SCHEMATIC] * 2
+    assert status == 0 and [form for *_, form in runs] == [driverdeck.SCHEMATIC] * 2
     assert "driver_extracted = 0" in capsys.readouterr().out
 
 
@@ -281,7 +281,7 @@ def test_extracted_where_a_layout_is_configured(bench, capsys):
     run, drawn, plain = bench
     status, runs = run(FLAT.read_text() + DETECTOR, drawn)
     out = capsys.readouterr().out
-    assert status == 0 and {form for *_, form in runs} == {driver.EXTRACTED}
+    assert status == 0 and {form for *_, form in runs} == {driverdeck.EXTRACTED}
     assert "driver_extracted = 1" in out and "detector_on_pads = 1" in out
 
 
@@ -292,7 +292,7 @@ def test_alone(bench, capsys):
 
     status, runs = run(FLAT.read_text(), drawn, "--alone")
     out = capsys.readouterr().out
-    assert status == 0 and runs == [(driver.codes.stored_codes()["10G"], 100e-12, False, driver.EXTRACTED)]
+    assert status == 0 and runs == [(driver.codes.stored_codes()["10G"], 100e-12, False, driverdeck.EXTRACTED)]
     for name in ("swing_10g_mvppd", "rise_10g_ui", "fall_10g_ui", "leg_switch_pct"):
         assert f"\n{name} = " in "\n" + out
     assert "_5g_" not in out and "detector_on_pads = 0" in out
@@ -304,9 +304,9 @@ def test_alone(bench, capsys):
 def test_sweep_reads_the_same_names(bench, tmp_path):
     run, drawn, plain = bench
     status, runs = run(FLAT.read_text() + DETECTOR, drawn, "--sweep")
-    assert status == 0 and len(runs) == 2 ** driver.LEGS
-    assert {form for *_, form in runs} == {driver.EXTRACTED}
-    assert len((tmp_path / "sweep.txt").read_text().splitlines()) == 1 + 2 ** driver.LEGS
+    assert status == 0 and len(runs) == 2 ** driverdeck.LEGS
+    assert {form for *_, form in runs} == {driverdeck.EXTRACTED}
+    assert len((tmp_path / "sweep.txt").read_text().splitlines()) == 1 + 2 ** driverdeck.LEGS
 
     status, runs = run(SCHEMATIC.read_text() + DETECTOR, drawn, "--sweep")
     assert status == 1 and not runs

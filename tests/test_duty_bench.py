@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import duty
+from benches import driverdeck, duty
 
 
 def pwl_points(line):
@@ -13,7 +13,7 @@ def pwl_points(line):
 
 
 def test_clock_source():
-    lines = duty.clock_source(periods=4)
+    lines = driverdeck.clock_source(periods=4)
     times, positive = pwl_points(lines[0])
     _, negative = pwl_points(lines[2])
 
@@ -28,14 +28,14 @@ def test_clock_source():
     sign = difference > 1e-9
     edges = t[1:][sign[1:] != sign[:-1]]
     highs = edges[1::2] - edges[0::2][:len(edges[1::2])]
-    assert highs == pytest.approx(duty.HIGH_TIME, abs=0.5e-12)
-    assert np.diff(edges[0::2]) == pytest.approx(duty.PERIOD, abs=0.5e-12)
+    assert highs == pytest.approx(driverdeck.HIGH_TIME, abs=0.5e-12)
+    assert np.diff(edges[0::2]) == pytest.approx(driverdeck.PERIOD, abs=0.5e-12)
 
 
 @pytest.mark.parametrize("code, bits", [(0, "0000000"), (1, "1000000"), (-1, "1111111"),
                                         (21, "1010100"), (-64, "0000001"), (63, "1111110")])
 def test_duty_pins(code, bits):
-    lines = duty.duty_pins(code)
+    lines = driverdeck.duty_pins(code)
     assert len(lines) == 7
     for bit, line in enumerate(lines):
         assert line.startswith(f"vduty{bit} duty{bit} 0 ")
@@ -44,12 +44,12 @@ def test_duty_pins(code, bits):
 
 @pytest.mark.parametrize("code", [64, -65])
 def test_duty_pins_range(code):
-    with pytest.raises(duty.BenchError, match="outside"):
-        duty.duty_pins(code)
+    with pytest.raises(driverdeck.BenchError, match="outside"):
+        driverdeck.duty_pins(code)
 
 
 def test_edge_pins():
-    lines = duty.edge_pins("01011")
+    lines = driverdeck.edge_pins("01011")
     assert lines[0].endswith("{vdd}") and lines[2].endswith("{0}") and lines[4].endswith("{0}")
 
 
@@ -62,7 +62,7 @@ def test_static_pattern():
 def test_nan_in_log_fails(tmp_path, monkeypatch):
     log = "The temperature limiting function received NaN.\n"
     monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: log)
-    with pytest.raises(duty.BenchError, match="received NaN"):
+    with pytest.raises(driverdeck.BenchError, match="received NaN"):
         duty.mismatches("header.spice", tmp_path / "cells.spice", tmp_path, [0, 21], "01011", False, 1.14)
 
 
@@ -74,7 +74,7 @@ def test_schedule():
         assert stop - start == pytest.approx(duty.WINDOW)
     for before, after in zip(windows, windows[1:]):
         assert after[1] - before[2] == pytest.approx(duty.STEP_SETTLE)
-    with pytest.raises(duty.BenchError, match="outside"):
+    with pytest.raises(driverdeck.BenchError, match="outside"):
         duty.schedule([0, 70])
 
 

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import driver, modelflow  # noqa: E402
+from benches import driverdeck, modelflow  # noqa: E402
 
 MODEL = ROOT / "model/lane_model.sv"
 PROBE = ROOT / "tests/cases/model_probe_tb.sv"
@@ -344,11 +344,11 @@ def test_launch_shape_refuses_a_short_response():
 def edges(step=0.5e-12, swing=0.8):
     """The driver run's 0000 1111 pattern with pad edges of 1 - exp(-t/20 ps) from each bit edge,
     delayed by 30 ps: rises reach half swing log(2) 20 ps after that."""
-    t = np.arange(0, driver.LEAD + len(modelflow.DRIVER_BITS) * UI, step)
+    t = np.arange(0, driverdeck.LEAD + len(modelflow.DRIVER_BITS) * UI, step)
     pad = np.full(len(t), -swing / 2)
     for n in range(1, len(modelflow.DRIVER_BITS)):
         change = modelflow.DRIVER_BITS[n] - modelflow.DRIVER_BITS[n - 1]
-        start = driver.LEAD + n * UI + 30e-12
+        start = driverdeck.LEAD + n * UI + 30e-12
         pad += change * swing * np.where(t > start, 1 - np.exp(-(t - start) / 20e-12), 0)
     return t, pad
 
