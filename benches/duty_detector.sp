@@ -13,8 +13,11 @@ vvdd vdd 0 {vdd}
 vvddb vddb 0 {vdd}
 iib vddb ib 100u
 .nodeset v(ib)=0.85
-* latch cleared at the operating point, so a decision of 1 shows its delay
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
+* latch cleared before each transient, so a decision of 1 shows its delay
+* A nodeset is dropped once the operating point falls back to gmin stepping, as it does at ss and
+* at the hot crossings, and the latch then settles either way. .ic holds the latch through each
+* transient's operating point and lets go at t=0, 300 ps ahead of the first wclk edge.
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
 * pads through the 25 ohm of the driver's back-termination and line
 vcm cmn 0 {cm}
@@ -28,7 +31,6 @@ vclk clks 0 pulse(0 {vdd} 300p 100p 100p 3100p 6400p)
 rclk clks wclk 50
 
 xdut padp padn wclk ib up vcc vdd 0 duty_detector
-.option noinit
 
 .control
 set num_threads=1
@@ -166,6 +168,7 @@ echo "ripple_uv = $&ripple"
 alter vdp dc = 1m
 alter vdn dc = 1m
 tran 5p 1.4n
+meas tran up_start find v(up) at=0.3n
 meas tran up_above find v(up) at=1.35n
 let half = $vdd/2
 meas tran t_clk when v(wclk)=$&half rise=1
@@ -178,11 +181,13 @@ tran 5p 1.4n
 meas tran up_below find v(up) at=1.35n
 
 * StrongARM gates over a whole wclk period with the data held, kicks included
+* The cleared latch sets on the first edge, so the supply current is averaged over the second
+* period, where only the clocked parts switch.
 alter vdp dc = 0.2075
 alter vdn dc = 0.2075
-tran 5p 7n
-meas tran gate_peak_held_v max v(xdut.sap)
-meas tran idd avg i(vvdd) from=0.3n to=6.7n
+tran 5p 13.4n
+meas tran gate_peak_held_v max v(xdut.sap) from=0 to=7n
+meas tran idd avg i(vvdd) from=6.7n to=13.1n
 let ivdd_clocked = -1e6*idd
 echo "ivdd_clocked_ua = $&ivdd_clocked"
 .endc

@@ -191,6 +191,9 @@ passives_fast_devices_slow   33.0   0.234         1.01 V           not measured
 ss_hot_high                  61.6   **0.313**     1.16 V           not measured
 ============================ ====== ============= ================ ===============
 
+The three missing delays were measured later, on the present circuit with a bench that clears its latch
+(Detector latch not cleared, below).
+
 Retiming
 --------
 
@@ -222,9 +225,9 @@ What failed
 -----------
 
 Each mend below was tried on a private copy of the circuit with the same benches. The detector's load
-mend is now in circuits/duty_detector.sp. The others are listed in signoff/pending with their cases,
-because each moves a row's margin (the driver's swing and ff edge, the serialiser's swing) and waits
-for the stress bench, which judges every device over its limit in one place.
+mend is now in circuits/duty_detector.sp, and its testbench clears the latch. The others are listed in
+signoff/pending with their cases, because each moves a row's margin (the driver's swing and ff edge, the
+serialiser's swing) and waits for the stress bench, which judges every device over its limit in one place.
 
 Driver tails in idle at high vcc
   In idle each leg's and pre-driver's tail drain sits two Vbe at microamps below vcc, about 1.5 V at 2.625
@@ -247,11 +250,37 @@ Detector first stage Vbc
   (xrl2p, xrl2n, from 14.9u) bring the worst Vbc to 0.289 V (passives_slow_devices_fast) and 0.282 V
   (ss_hot_high), with the gain at least 28.5. This mend is taken.
 
-Detector decision delay not measured
-  At ff_hot_low, passives_fast_devices_slow and ss_hot_high up already stands high after the operating
-  point, although the bench sets nodesets for a cleared latch, so the rising edge that the delay measure
-  looks for never comes and signoff voids the run. The decisions themselves are right. The bench needs an
-  explicit clear of the latch before the first wclk edge.
+Detector latch not cleared
+  At ff_hot_low, passives_fast_devices_slow and ss_hot_high up already stood high after the operating
+  point, although the bench set nodesets for a cleared latch, so the rising edge that the delay measure
+  looks for never came and signoff voided the run. The decisions themselves were right. At these points,
+  and at the locked ss as well, the operating point falls back to gmin stepping, which drops nodesets,
+  and the latch settles either way. The bench now holds the latch cleared with .ic (q at 0, qb at vdd)
+  through each transient's operating point, and lets go at t=0, 300 ps before the first wclk edge. It
+  prints up at that edge as up_start, which is under 10 uV at every point below. The delay is still taken
+  from the wclk edge of a decision of 1 to up rising, and the held-data supply current is now averaged
+  over the second wclk period, after the latch has set. Every decision is unchanged, and so is every
+  delay that the old bench did measure.
+
+  The figures are from the circuit of commit 7eb4834 and the mended bench. The crossings were run from a
+  private copy of the lane configuration with the crossings added, as above.
+
+  ============================ =============== ====================================================
+  Point                        wclk to up, ps  Run
+  ============================ =============== ====================================================
+  tt                           514.1           block testbench, schematic, signoff sim at tt
+  ss                           749.5           block testbench, schematic, signoff sim at ss
+  ff                           371.1           block testbench, schematic, signoff sim at ff
+  ss_cold                      674.4           block testbench, schematic, signoff sim at ss_cold
+  ff_hot_low                   502.7           block testbench, schematic, signoff sim at ff_hot_low
+  passives_slow_devices_fast   366.3           block testbench, schematic, signoff sim at
+                                               passives_slow_devices_fast
+  passives_fast_devices_slow   777.5           block testbench, schematic, signoff sim at
+                                               passives_fast_devices_slow
+  ss_hot_high                  611.4           block testbench, schematic, signoff sim at ss_hot_high
+  ============================ =============== ====================================================
+
+  The slowest point is passives_fast_devices_slow, 28 ps beyond the locked ss.
 
 CML Vbc above 0.3 V
   Our own probe of the cml_mux4 and cml_mux2 runs finds the second-stage selector of cml_mux4 at 0.312 V

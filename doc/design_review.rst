@@ -7,7 +7,8 @@ and each fault below was shown with its failing case. The plan was fixed before 
 designed. A second reading of the plan later gave cases S1 to S4, and a reading of the steps that
 follow the first lane, with the built project in hand, gave cases T1 to T5. Cases C1 to C5 are the
 failures that each block's bench met once at the crossings of the specification's ranges
-(doc/crossed_corners.rst).
+(doc/crossed_corners.rst). Cases D1 to D5 and N1 to N5 come from a reading of the landed lane and of
+its remaining steps.
 
 .. list-table::
    :header-rows: 1
@@ -201,4 +202,114 @@ failures that each block's bench met once at the crossings of the specification'
        figure is void there.
      - testbench only
      - Clear the latch before the first wclk edge.
-     - listed in signoff/pending
+     - duty_detector block testbench (D5)
+
+Review of the drawn driver and the lane at its corners
+------------------------------------------------------
+
+Once the driver was drawn and the lane trained on the model, the landed lane was read as at a design
+review: its circuits, the driver's layout, and the benches with their pad and far-end waveforms from a
+clean-clone CI run of commit 7eb4834, read again by scripts outside the project. The lane and duty
+figures below come from that run, or from a longer lane run of the same commit where a case says so,
+with the extracted driver and every other block as a schematic. Cases D1 to D5 come from that reading.
+A reviewer who had no part in the plan then read the two remaining steps (the logic's flow with its CI
+budget, and the stress bench, 5 Gb/s lane, datasheet and release) against the built project and found
+N1 to N5. Each fix belongs to the step that it concerns, and no limit moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The lane sends about 160 static zeros before PRBS7, so each driver pair starts thermally
+       unbalanced. Read from the pad's crossings with the trained code and the 45/55 clock, the
+       even/odd mismatch falls across the compared bits from 12.8 to 0.1 ps at ss, 105 C and from 9.5
+       to 2.8 ps at ss, -20 C. A longer lane run reads +4.0 and +4.3 ps at the two ss points over two
+       whole PRBS7 periods, where the duty bench, which steps its code in 2 ns before reading, prints
+       -1.65 and -0.98 ps for the same codes.
+     - a row passes falsely (duty_corrected)
+     - A fill that keeps the driver and the final mux toggling from the operating point (the clock
+       pattern). The cause of the 5.6 ps gap is found and mended, in the circuit or in the model's
+       skew parameters, and the duty bench reads from runs that start at their code.
+     - lane bench evenodd_mismatch_ps and evenodd_prbs_ps at every point; a recorded two-period lane
+       run at both ss points; duty bench at both ss points
+   * - D2
+     - The model's far-end eye height differs from the transistors' by 0.9% at tt, 4.6% at ff, 6.7% at
+       ss, -20 C and 15.1% at ss, 105 C (256 against 223 mV) over the CI window. Over 300 bits of a
+       longer lane run it is 21.9% at ss, 105 C, and 16.6 to 19.1% over the settled bits alone, so the
+       start-up transient is not the whole cause.
+     - a row passes only on its window (model_agreement)
+     - Compare the model's and the transistors' far-end waveforms bit by bit, and put what the model
+       lacks at the slow corner into it from a block run.
+     - lane bench model_error_pct at every point
+   * - D3
+     - The driver rows come from a 50 ohm bench source at CML levels. Through the real front, the
+       lane's pad shows 20-80% edges of 0.284/0.292 UI at tt and 0.366/0.369 UI at ss, 105 C, within
+       0.012 UI of the driver bench at every point, but on only two transitions each.
+     - degrades confidence in the edge rows
+     - The lane prints the pad's edges and swing over the transitions between runs of at least two
+       equal bits (16 a PRBS7 period).
+     - lane bench pad_rise_ui, pad_fall_ui and pad_swing_mvppd at every point, beside the driver bench
+   * - D4
+     - driver.py takes the clock source and DAC pins from duty.py, duty.py takes the detector lines
+       from driver.py, and modelflow.py takes ten names from driver.py. A change to one bench's deck
+       reaches the others unseen.
+     - maintainability
+     - One module beneath the three holds the driver's deck pieces, as lanedeck.py does for the lane.
+     - tests/test_bench_imports.py; driver bench figures unchanged
+   * - D5
+     - At three hot crossings the detector's block testbench leaves its latch set after the operating
+       point, so up never rises and the delay figure is void. The decisions are right.
+     - a block figure is lost
+     - The bench holds the latch cleared with .ic through each transient's operating point and
+       releases it at t=0, 300 ps before the first wclk edge.
+     - duty_detector block testbench at tt, ss, ff and the three hot crossings: every decision right,
+       wclk to up 371 to 778 ps
+   * - N1
+     - reg_rdata is a read multiplexer of reg_addr with no flop, so half a word clock of input and of
+       output delay leaves it no time. rx_word passes a 64-bit population count, the lock compare and a
+       16-bit saturating add, about 5.5 ns at the slow Liberty against 3.2 ns.
+     - breaks rows (setup_slow, setup_fast)
+     - Register reg_rdata and the checker's input at the block's edge, and state each port's budget as
+       a share of the period. The logic bench and the model take the added latency.
+     - not built yet
+   * - N2
+     - The planned stress states sit at ss, -20 C in operation and at ff in idle, where the crossings
+       stayed within ratings. The overstress showed with ss or ff devices at 105 C and high rails, and
+       with fast devices and slow passives: 1.343 V in level_shifter, 0.323 V of Vbc in cml_mux4 and
+       1.506 to 1.543 V on the driver's idle drains.
+     - passes falsely on device ratings
+     - Run the stress states at those crossings too, from a private configuration, as make stress,
+       and record the results.
+     - not built yet
+   * - N3
+     - Holding each code of the model's skew run for the 12 ns that self-heating needs, instead of
+       1.2 ns, makes it about ten times longer in 14 block-run sets a CI run. The lane's compared window
+       starts on an odd bit of an odd-length period, so a parity count can flip the sign.
+     - breaks CI; a row passes falsely
+     - Each code of the skew run and of the duty bench starts from its own operating point with the
+       pattern at its crossing. Parity is counted from bit 0 of the first word, with a test at code 0
+       where the sign is known.
+     - duty bench and the model's skew run from runs that start at their code; the lane's evenodd test
+       at code 0
+   * - N4
+     - An unmet row stands at a release only through out_of_reach on its own locked row, naming three
+       attempt records, so attempts kept in the design notes alone can't serve.
+     - blocks the release
+     - Each attempt of a row still pending is kept as a record of its own, and out_of_reach is added
+       to the locked row before the release run.
+     - not built yet
+   * - N5
+     - cmos_mux4 samples ser2's d on hclk after its clock gate (about 145 ps at tt), and its bench
+       prints margins at a fixed launch rather than setup and hold. The detector's up arrives 0.37 to
+       0.75 ns after wclk at the locked corners, not 1 ns, so a 1 ns minimum input delay hides a hold
+       race at ff.
+     - breaks rows or passes falsely (setup, hold)
+     - A setup and hold search on cmos_mux4's first stage at ss and ff gives the output delays, and up
+       takes 0.37 ns minimum and 0.75 ns maximum.
+     - not built yet
