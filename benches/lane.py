@@ -11,22 +11,95 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import lanedeck, modelflow  # noqa: E402
-from tools import eye, prbs, spice, waves  # noqa: E402
+from tools import evenodd, eye, padedge, prbs, spice, waves  # noqa: E402
 
 UI = lanedeck.UI
 BITS = 127
+# The pads see the far end's reflection of the fill's first edges about 1.4 ns after they begin.
+FILL_SETTLE = 2e-9
+# clock pattern needed at the pads for the even/odd reading of the fill, and the shortest
+# alternation taken for the fill (PRBS7 alternates for 7 UI at most)
+MIN_FILL = 3e-9
+FILL_RUNS = 20
+# longest delay through the channel that the pad and far-end waveforms are searched for
+CHANNEL_DELAY_MAX = 2e-9
 
 
-def measure(rundir, setup):
+class LaneError(RuntimeError):
+    pass
+
+
+def channel_delay(t, pad, far, start, stop, step=1e-12):
+    """Delay of FAR behind PAD over START to STOP, from the peak of their cross-correlation."""
+    grid = np.arange(start, stop, step)
+    if len(grid) < 100:
+        raise LaneError("too short a window to time the channel")
+    near = np.interp(grid, t, pad)
+    near = near - near.mean()
+    lags = np.arange(0, int(CHANNEL_DELAY_MAX / step))
+    later = np.arange(start, stop + CHANNEL_DELAY_MAX, step)
+    away = np.interp(later, t, far)
+    scores = [np.dot(near, away[lag:lag + len(grid)] - away[lag:lag + len(grid)].mean()) for lag in lags]
+    best = int(np.argmax(scores))
+    if best == 0 or best == len(lags) - 1:
+        raise LaneError("the far end does not follow the pad within the channel's delay range")
+    return float(best * step)
+
+
+def fill_span(t, v, start, expected):
+    """(begin, end) of the clock pattern that fills the lane, from the crossings after START. The
+    pattern is the first unbroken alternation of FILL_RUNS UI or more: BEGIN is its first crossing
+    and END the crossing after it, which starts the first word's bits and is checked against
+    EXPECTED. Before the pattern arrives, the pipeline flushes the states that its latches took at
+    the operating point."""
+    times, _ = evenodd.crossings(t[t >= start], v[t >= start])
+    runs = np.diff(times)
+    alternating = runs < 1.5 * UI
+    begin_index = end_index = None
+    count = 0
+    for index, short in enumerate(alternating):
+        if short:
+            count += 1
+            continue
+        if count >= FILL_RUNS:
+            begin_index, end_index = index - count, index
+            break
+        count = 0
+    if end_index is None:
+        raise LaneError(f"the pads never carry {FILL_RUNS} UI of clock pattern followed by data")
+    if abs(times[end_index] - expected) > 3 * UI:
+        raise LaneError(f"the clock pattern ends at {times[end_index] * 1e9:.3f} ns, not within 3 UI of "
+                        f"{expected * 1e9:.3f} ns where the first word was due, so the clock phases or "
+                        "the logic's start are off")
+    glitch = begin_index + np.flatnonzero(runs[begin_index:end_index] < 0.5 * UI)
+    if len(glitch):
+        raise LaneError(f"the clock pattern has a glitch of {runs[glitch[0]] * 1e12:.1f} ps at "
+                        f"{times[glitch[0]] * 1e9:.3f} ns")
+    return float(times[begin_index]), float(times[end_index])
+
+
+def last_rise(t, v, start, stop):
+    """The last rising crossing between START and STOP, which starts an even bit of the fill."""
+    inside = (t >= start) & (t <= stop)
+    times, rising = evenodd.crossings(t[inside], v[inside])
+    if not rising.any():
+        raise LaneError(f"no rising crossing from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float(times[rising][-1])
+
+
+def measure(rundir, setup, compared=BITS):
+    """The far end's bit errors and eye over the compared bits, and the pad's even/odd UI, edges
+    and swing over the same bits. With more than COMPARED bits run, the eye and the even/odd UI of
+    the two PRBS7 periods after the first COMPARED bits are given as well (later_...)."""
     t, columns = waves.load(rundir / "far.txt", ["far", "pad"])
-    far = columns["far"]
+    far, pad = columns["far"], columns["pad"]
 
     # bit phase and alignment
     start = setup.first_compared
     stop = t[-1] - 2 * UI
     count = int((stop - start) / UI)
-    if count < 16:
-        raise RuntimeError(f"lane run too short: {count} bits after the pipeline filled")
+    if count < compared:
+        raise LaneError(f"lane run too short: {count} bits after the pipeline filled, {compared} needed")
     sent = prbs.prbs7(127)
     best = None
     for phase in np.arange(0.0, 1.0, 0.02):
@@ -35,11 +108,11 @@ def measure(rundir, setup):
         if best is None or errors < best[0]:
             best = (errors, offset, phase, bits)
     errors, offset, phase, bits = best
+    expected = np.array([sent[(offset + n) % 127] for n in range(count)])
 
     # eye over the compared bits, with the bits that were sent
-    expected = np.array([sent[(offset + n) % 127] for n in range(count)])
-    opening = eye.eye(t, far, UI, start, expected)
-    return {
+    opening = eye.eye(t, far, UI, start, expected[:compared])
+    figures = {
         "bit_errors": errors,
         "bits_checked": count,
         "eye_height_mv": opening.height * 1e3,
@@ -48,6 +121,53 @@ def measure(rundir, setup):
         "first_compared_bit_ns": start * 1e9,
         "first_compared_bit_index": offset,
     }
+
+    # the pad, over the same bits
+    delay = channel_delay(t, pad, far, start - CHANNEL_DELAY_MAX, start + compared * UI - CHANNEL_DELAY_MAX)
+    begin, end = fill_span(t, pad, 0.0, setup.first_bit_estimate - delay - UI)
+    begin += FILL_SETTLE
+    if end - begin < MIN_FILL:
+        raise LaneError(f"the clock pattern holds the pads for {(end - begin) * 1e9:.2f} ns after the pipeline "
+                        f"flushed, under the {MIN_FILL * 1e9:.1f} ns needed to read it")
+    even_start = last_rise(t, pad, begin, end)
+    fill = evenodd.even_odd(t, pad, begin, end - UI / 2)
+    middle = (begin + end) / 2
+    halves = [evenodd.even_odd(t, pad, begin, middle), evenodd.even_odd(t, pad, middle, end - UI / 2)]
+    pad_start = start - delay
+    data = evenodd.boundaries(t, pad, UI, even_start, pad_start, pad_start + compared * UI)
+    edges = padedge.pad_edges(t, pad, UI, pad_start, pad_start + compared * UI)
+    figures.update({
+        "channel_delay_ns": delay * 1e9,
+        "fill_begin_ns": begin * 1e9,
+        "fill_end_ns": end * 1e9,
+        "evenodd_mismatch_ps": fill.mismatch * 1e12,
+        "evenodd_fill_first_half_ps": halves[0].mismatch * 1e12,
+        "evenodd_fill_second_half_ps": halves[1].mismatch * 1e12,
+        "evenodd_prbs_ps": data.mismatch * 1e12,
+        "pad_rise_late_ps": data.rise_late * 1e12,
+        "pad_rise_ui": float(np.mean(edges.rises)) / UI,
+        "pad_fall_ui": float(np.mean(edges.falls)) / UI,
+        "pad_edges_measured": len(edges.rises) + len(edges.falls),
+        "pad_swing_mvppd": edges.swing * 1e3,
+    })
+
+    # bit 0 of the first word must start an even UI of the fill, or the parity is not counted from it
+    bit_zero = start - offset * UI
+    bit_zero -= round((bit_zero - setup.first_bit_estimate) / (127 * UI)) * 127 * UI
+    far_even = last_rise(t, far, begin + delay, end + delay)
+    slot = round((bit_zero + (phase - 0.5) * UI - far_even) / UI)
+    if slot % 2:
+        raise LaneError(f"bit 0 of the first word, at {bit_zero * 1e9:.3f} ns, starts an odd UI of the "
+                        "clock pattern's grid, so even and odd can't be counted from it")
+
+    # two PRBS7 periods after the compared bits, where the run holds them
+    if count >= compared + 254:
+        later = start + compared * UI
+        opening = eye.eye(t, far, UI, later, expected[compared:compared + 254])
+        data = evenodd.boundaries(t, pad, UI, even_start, later - delay, later - delay + 254 * UI)
+        figures.update({"later_eye_height_mv": opening.height * 1e3, "later_eye_width_ui": opening.width_ui,
+                        "later_evenodd_prbs_ps": data.mismatch * 1e12})
+    return figures
 
 
 def energy(rundir, setup):
@@ -58,7 +178,7 @@ def energy(rundir, setup):
     for block, rail, volts in setup.supplies:
         key = f"i_{block}_{rail}"
         if key not in found:
-            raise RuntimeError(f"supply measure {key} missing from the lane log")
+            raise LaneError(f"supply measure {key} missing from the lane log")
         amps = found[key]
         figures[f"{key}_ma"] = amps * 1e3
         total += amps * volts
@@ -69,7 +189,12 @@ def energy(rundir, setup):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bits", type=int, default=BITS, help="bits to compare")
+    bits, duty = os.environ.get("LANE_BITS"), os.environ.get("LANE_DUTY")
+    parser.add_argument("--bits", type=int, default=int(bits) if bits else BITS,
+                        help="bits to compare (also LANE_BITS)")
+    parser.add_argument("--duty", type=int, default=int(duty) if duty else None,
+                        help="duty code in place of the one that the logic finds on the model; the model "
+                             "is not run and no agreement is given (also LANE_DUTY)")
     args = parser.parse_args()
 
     try:
@@ -80,15 +205,21 @@ def main():
         vcc = float(os.environ["SIGNOFF_VCC"])
     except KeyError as missing:
         sys.exit(f"lane: {missing} is not set; run it through signoff sim or signoff run")
+    if args.bits < BITS:
+        sys.exit(f"lane: --bits {args.bits} is under a PRBS7 period ({BITS})")
 
     # codes that the logic finds on the model at this corner, and the model's eye
     before = spice.cpu_seconds()
-    try:
-        model = modelflow.flow(header, netlist, rundir / "model")
-    except Exception as error:
-        sys.exit(f"lane: the model flow failed: {error}")
+    if args.duty is None:
+        try:
+            model = modelflow.flow(header, netlist, rundir / "model")
+        except Exception as error:
+            sys.exit(f"lane: the model flow failed: {error}")
+        duty = int(model["duty_code"])
+    else:
+        model = {}
+        duty = args.duty
     model_seconds = spice.cpu_seconds() - before
-    duty = int(model["duty_code"])
 
     setup = lanedeck.Lane(bits=args.bits, vdd=vdd, vcc=vcc, duty=duty)
     deck = setup.deck(header, netlist)
@@ -100,15 +231,18 @@ def main():
                "cpu_seconds_per_bit": seconds / setup.bits_simulated,
                "model_cpu_seconds": model_seconds, "point_cpu_seconds": model_seconds + seconds,
                "duty_code": duty}
-    figures.update(measure(rundir, setup))
-    figures.update(energy(rundir, setup))
+    try:
+        figures.update(measure(rundir, setup))
+        figures.update(energy(rundir, setup))
+    except (LaneError, waves.WaveError, prbs.PrbsError) as error:
+        sys.exit(f"lane: {error}")
     # A model whose duty loop never finished sends no PRBS and prints no eye. The transistor
     # figures still stand, and the model agreement row then gets no value.
     if "eye_height_mv" in model:
         figures["model_eye_height_mv"] = model["eye_height_mv"]
         figures["model_eye_width_ui"] = model["eye_width_ui"]
         figures["model_error_pct"] = model_error_pct(model["eye_height_mv"], figures["eye_height_mv"])
-    else:
+    elif args.duty is None:
         print(f"lane: the model printed no eye at duty code {duty} (its training did not finish), "
               "so model_error_pct is not printed", file=sys.stderr)
     for name, value in figures.items():

@@ -90,6 +90,59 @@ def clock_shape(clock):
             f"/{half:.8f}")
 
 
+def rising_crossing(clock):
+    """The first rising zero crossing of CLOCK's shape after time zero."""
+    return clock.delay + clock.edge_2080 / 0.6 / 2
+
+
+# From the wclk edge on which ser2 sends bit 0 of a half word to the start of that bit at the far
+# end, from a lane run at tt: the pipeline of 42 c5g periods, the d_cosim delay, the driver and the
+# channel
+FAR_LATENCY = 9.45e-9
+
+
+# time over which the clock's offset at the operating point fades
+RELEASE = 10e-12
+
+
+def centred(lines, clock, outp, outn, gain=100.0):
+    """LINES of the bench clock sources with CLOCK moved at the operating point, and there only, to
+    the level that puts the differential OUTP - OUTN of the block that it drives at its crossing.
+
+    Held at its own crossing, the clock would leave the clock buffer's ramp offset by the duty
+    DAC's current, and its output pair and those after it would start fully on one side. The
+    npn13G2 self-heating then holds that imbalance for tens of ns (20 ps of even/odd error at
+    code 40 at ss, 105 C, against a drift of 0.4 ps over 18 ns from a centred start). A
+    proportional loop of the given gain sets the offset through the operating point and lets go
+    at time zero, and the offset then fades in RELEASE, since a step there stopped the first
+    time point at ff. The clock's sources are the pair b{clock}p, b{clock}n (behavioural,
+    to which the offset is added) or v{clock}p, v{clock}n (to which a behavioural source is put
+    in series)."""
+    fade = f"exp(-time/{RELEASE * 1e12:g}p)"
+    offset = {"p": f"v({clock}_centre)/2*{fade}", "n": f"-v({clock}_centre)/2*{fade}"}
+    found = 0
+    moved = []
+    for line in lines:
+        words = line.split()
+        for side in ("p", "n"):
+            if words[:1] == [f"b{clock}{side}"] and " v=" in line:
+                line += offset[side] if offset[side].startswith("-") else f"+{offset[side]}"
+                found += 1
+            elif words[:1] == [f"v{clock}{side}"] and len(words) >= 4:
+                node = words[1]
+                moved.append(f"b{clock}{side}_centre {node} {node}_centre v={offset[side]}")
+                line = " ".join([words[0], f"{node}_centre", *words[2:]])
+                found += 1
+        moved.append(line)
+    if found != 2:
+        raise ValueError(f"no source pair for clock {clock} to centre")
+    resistance = 1e6
+    return moved + [f"* {clock} centred on {outp}, {outn} at the operating point",
+                    f"b{clock}_centre {clock}_centre 0 i=(time <= 0) ? {gain / resistance:g}*(v({outp})-v({outn})) : 0",
+                    f"r{clock}_centre {clock}_centre 0 {resistance:g}",
+                    f"c{clock}_centre {clock}_centre 0 1p"]
+
+
 @dataclass
 class Lane:
     bits: int
@@ -97,13 +150,20 @@ class Lane:
     vcc: float
     duty: int = 0
     clocks: list = field(default_factory=lambda: list(CLOCKS))
-    # bit 0 of the first word at the far end, and the bits left out after it. The first 1 of PRBS7
-    # (bit 6) ends a run of about 160 zeros that fills the pipeline, which a running lane never
-    # sends. The channel's pulse response lasts about 4 ns and the npn13G2 self-heating about 5, so
-    # comparing starts 4.9 ns after bit 0: from bit 9 the eye was 10% lower (273 against 300 mV at
-    # tt, 219 against 245 mV at ss).
-    first_bit_estimate: float = 15.9e-9
-    skip_bits: int = 49
+    # Bits left out after bit 0 of the first word reaches the far end. Before it the lane carries
+    # the clock pattern, whose memory in the channel fades within these bits.
+    skip_bits: int = 15
+
+    @property
+    def first_bit_estimate(self):
+        """Start of bit 0 of the first word at the far end. Reset ends a quarter of a word clock after
+        the first wclk edge, ser2 takes the first word half a word clock later and sends it from the
+        next wclk edge."""
+        named = {clock.name: clock for clock in self.clocks}
+        wclk = named["wclk"]
+        period = wclk.divide / F5G
+        first = rising_crossing(wclk) + math.ceil(-rising_crossing(wclk) / period) * period
+        return first + period + FAR_LATENCY
 
     @property
     def first_compared(self):
@@ -189,6 +249,9 @@ class Lane:
             raise ValueError(f"duty code {self.duty} is outside -64 to 63")
         front = (ROOT / "benches/logic_front.sp").read_text().replace("$ROOT", root)
         front = front.replace("$PLUSARGS", f'"+duty={self.duty}"')
+        for bit in range(7):
+            cell = "sg13g2_inv_1" if (self.duty % 128) >> bit & 1 else "sg13g2_buf_1"
+            front = front.replace(f"$DUTY_CELL{bit}", cell)
         lines = [
             "* lissom-slew transistor lane",
             f".include {header}",
@@ -198,7 +261,7 @@ class Lane:
             front,
         ]
         lines += self.supply_sources()
-        lines += self.clock_sources()
+        lines += centred(self.clock_sources(), "c5g", "ckp", "ckn")
         lines += self.blocks()
         # The detector's reference sits at 0.76 to 0.89 V over the corners. From 0.79 to 0.86 V the
         # lane's pseudo-transient sent an npn13G2 self-heating to NaN at ss, -20 C, and from 0.89 V

@@ -10,75 +10,78 @@
 aclocks [wclk hclk bias_ok up] [wclk_dig hclk_dig bias_ok_dig up_dig] logic_front_sense
 
 * lane_ctrl and ser2
-alogic [wclk_dig hclk_dig bias_ok_dig up_dig] [ d31_n_dig d30_n_dig d29_n_dig d28_n_dig d27_n_dig d26_n_dig d25_n_dig
-+ d24_n_dig d23_n_dig d22_n_dig d21_n_dig d20_n_dig d19_n_dig d18_n_dig d17_n_dig d16_n_dig
-+ d15_n_dig d14_n_dig d13_n_dig d12_n_dig d11_n_dig d10_n_dig d9_n_dig d8_n_dig d7_n_dig d6_n_dig
-+ d5_n_dig d4_n_dig d3_n_dig d2_n_dig d1_n_dig d0_n_dig en4_n_dig en3_n_dig en2_n_dig en1_n_dig
-+ en0_n_dig duty6_n_dig duty5_n_dig duty4_n_dig duty3_n_dig duty2_n_dig duty1_n_dig duty0_n_dig
+alogic [wclk_dig hclk_dig bias_ok_dig up_dig] [ d31_out_dig d30_out_dig d29_out_dig d28_out_dig d27_out_dig d26_out_dig d25_out_dig
++ d24_out_dig d23_out_dig d22_out_dig d21_out_dig d20_out_dig d19_out_dig d18_out_dig d17_out_dig d16_out_dig
++ d15_out_dig d14_out_dig d13_out_dig d12_out_dig d11_out_dig d10_out_dig d9_out_dig d8_out_dig d7_out_dig d6_out_dig
++ d5_out_dig d4_out_dig d3_out_dig d2_out_dig d1_out_dig d0_out_dig en4_n_dig en3_n_dig en2_n_dig en1_n_dig
++ en0_n_dig duty6_out_dig duty5_out_dig duty4_out_dig duty3_out_dig duty2_out_dig duty1_out_dig duty0_out_dig
 + tail_en_n_dig clk_en_n_dig ] logic_front_rtl
 
 * bridges out
-adrive [ d0_n_dig d1_n_dig d2_n_dig d3_n_dig d4_n_dig d5_n_dig d6_n_dig d7_n_dig d8_n_dig d9_n_dig
-+ d10_n_dig d11_n_dig d12_n_dig d13_n_dig d14_n_dig d15_n_dig d16_n_dig d17_n_dig d18_n_dig
-+ d19_n_dig d20_n_dig d21_n_dig d22_n_dig d23_n_dig d24_n_dig d25_n_dig d26_n_dig d27_n_dig
-+ d28_n_dig d29_n_dig d30_n_dig d31_n_dig en0_n_dig en1_n_dig en2_n_dig en3_n_dig en4_n_dig
-+ duty0_n_dig duty1_n_dig duty2_n_dig duty3_n_dig duty4_n_dig duty5_n_dig duty6_n_dig tail_en_n_dig
-+ clk_en_n_dig ] [ d0_n_drv d1_n_drv d2_n_drv d3_n_drv d4_n_drv d5_n_drv d6_n_drv d7_n_drv d8_n_drv
-+ d9_n_drv d10_n_drv d11_n_drv d12_n_drv d13_n_drv d14_n_drv d15_n_drv d16_n_drv d17_n_drv d18_n_drv
-+ d19_n_drv d20_n_drv d21_n_drv d22_n_drv d23_n_drv d24_n_drv d25_n_drv d26_n_drv d27_n_drv
-+ d28_n_drv d29_n_drv d30_n_drv d31_n_drv en0_n_drv en1_n_drv en2_n_drv en3_n_drv en4_n_drv
-+ duty0_n_drv duty1_n_drv duty2_n_drv duty3_n_drv duty4_n_drv duty5_n_drv duty6_n_drv tail_en_n_drv
+adrive [ d0_out_dig d1_out_dig d2_out_dig d3_out_dig d4_out_dig d5_out_dig d6_out_dig d7_out_dig d8_out_dig d9_out_dig
++ d10_out_dig d11_out_dig d12_out_dig d13_out_dig d14_out_dig d15_out_dig d16_out_dig d17_out_dig d18_out_dig
++ d19_out_dig d20_out_dig d21_out_dig d22_out_dig d23_out_dig d24_out_dig d25_out_dig d26_out_dig d27_out_dig
++ d28_out_dig d29_out_dig d30_out_dig d31_out_dig en0_n_dig en1_n_dig en2_n_dig en3_n_dig en4_n_dig
++ duty0_out_dig duty1_out_dig duty2_out_dig duty3_out_dig duty4_out_dig duty5_out_dig duty6_out_dig tail_en_n_dig
++ clk_en_n_dig ] [ d0_out_drv d1_out_drv d2_out_drv d3_out_drv d4_out_drv d5_out_drv d6_out_drv d7_out_drv d8_out_drv
++ d9_out_drv d10_out_drv d11_out_drv d12_out_drv d13_out_drv d14_out_drv d15_out_drv d16_out_drv d17_out_drv d18_out_drv
++ d19_out_drv d20_out_drv d21_out_drv d22_out_drv d23_out_drv d24_out_drv d25_out_drv d26_out_drv d27_out_drv
++ d28_out_drv d29_out_drv d30_out_drv d31_out_drv en0_n_drv en1_n_drv en2_n_drv en3_n_drv en4_n_drv
++ duty0_out_drv duty1_out_drv duty2_out_drv duty3_out_drv duty4_out_drv duty5_out_drv duty6_out_drv tail_en_n_drv
 + clk_en_n_drv ] logic_front_drive
 
 * output drivers
-* Every output leaves d_cosim active low, since d_cosim holds its outputs at zero through the
-* operating point. The inverters then give the lane tails, clocks and every leg on there. An
-* sg13g2_inv_1 has the output stage of sg13g2_buf_1 and half its devices. tail_en and clk_en fan out
-* to every gated block, so they get sg13g2_inv_16.
-xinv_d0 d0 d0_n_drv vdd gnd sg13g2_inv_1
-xinv_d1 d1 d1_n_drv vdd gnd sg13g2_inv_1
-xinv_d2 d2 d2_n_drv vdd gnd sg13g2_inv_1
-xinv_d3 d3 d3_n_drv vdd gnd sg13g2_inv_1
-xinv_d4 d4 d4_n_drv vdd gnd sg13g2_inv_1
-xinv_d5 d5 d5_n_drv vdd gnd sg13g2_inv_1
-xinv_d6 d6 d6_n_drv vdd gnd sg13g2_inv_1
-xinv_d7 d7 d7_n_drv vdd gnd sg13g2_inv_1
-xinv_d8 d8 d8_n_drv vdd gnd sg13g2_inv_1
-xinv_d9 d9 d9_n_drv vdd gnd sg13g2_inv_1
-xinv_d10 d10 d10_n_drv vdd gnd sg13g2_inv_1
-xinv_d11 d11 d11_n_drv vdd gnd sg13g2_inv_1
-xinv_d12 d12 d12_n_drv vdd gnd sg13g2_inv_1
-xinv_d13 d13 d13_n_drv vdd gnd sg13g2_inv_1
-xinv_d14 d14 d14_n_drv vdd gnd sg13g2_inv_1
-xinv_d15 d15 d15_n_drv vdd gnd sg13g2_inv_1
-xinv_d16 d16 d16_n_drv vdd gnd sg13g2_inv_1
-xinv_d17 d17 d17_n_drv vdd gnd sg13g2_inv_1
-xinv_d18 d18 d18_n_drv vdd gnd sg13g2_inv_1
-xinv_d19 d19 d19_n_drv vdd gnd sg13g2_inv_1
-xinv_d20 d20 d20_n_drv vdd gnd sg13g2_inv_1
-xinv_d21 d21 d21_n_drv vdd gnd sg13g2_inv_1
-xinv_d22 d22 d22_n_drv vdd gnd sg13g2_inv_1
-xinv_d23 d23 d23_n_drv vdd gnd sg13g2_inv_1
-xinv_d24 d24 d24_n_drv vdd gnd sg13g2_inv_1
-xinv_d25 d25 d25_n_drv vdd gnd sg13g2_inv_1
-xinv_d26 d26 d26_n_drv vdd gnd sg13g2_inv_1
-xinv_d27 d27 d27_n_drv vdd gnd sg13g2_inv_1
-xinv_d28 d28 d28_n_drv vdd gnd sg13g2_inv_1
-xinv_d29 d29 d29_n_drv vdd gnd sg13g2_inv_1
-xinv_d30 d30 d30_n_drv vdd gnd sg13g2_inv_1
-xinv_d31 d31 d31_n_drv vdd gnd sg13g2_inv_1
+* d_cosim holds every output at zero through the operating point. The control outputs leave it
+* active low, so the inverters give the lane tails, clocks and every leg on there. The even data
+* bits pass inverters and the odd ones buffers, so the lanes hold the clock pattern (even bits 1)
+* there. Each duty bit passes an inverter where the bench's duty code has a 1 and a buffer where it
+* has a 0, which the lane script fills in for $DUTY_CELLk, so the clock buffer holds that code from
+* its operating point. An sg13g2_inv_1 has the output stage of sg13g2_buf_1 and half its devices.
+* tail_en and clk_en fan out to every gated block, so they get sg13g2_inv_16.
+xinv_d0 d0 d0_out_drv vdd gnd sg13g2_inv_1
+xbuf_d1 d1 d1_out_drv vdd gnd sg13g2_buf_1
+xinv_d2 d2 d2_out_drv vdd gnd sg13g2_inv_1
+xbuf_d3 d3 d3_out_drv vdd gnd sg13g2_buf_1
+xinv_d4 d4 d4_out_drv vdd gnd sg13g2_inv_1
+xbuf_d5 d5 d5_out_drv vdd gnd sg13g2_buf_1
+xinv_d6 d6 d6_out_drv vdd gnd sg13g2_inv_1
+xbuf_d7 d7 d7_out_drv vdd gnd sg13g2_buf_1
+xinv_d8 d8 d8_out_drv vdd gnd sg13g2_inv_1
+xbuf_d9 d9 d9_out_drv vdd gnd sg13g2_buf_1
+xinv_d10 d10 d10_out_drv vdd gnd sg13g2_inv_1
+xbuf_d11 d11 d11_out_drv vdd gnd sg13g2_buf_1
+xinv_d12 d12 d12_out_drv vdd gnd sg13g2_inv_1
+xbuf_d13 d13 d13_out_drv vdd gnd sg13g2_buf_1
+xinv_d14 d14 d14_out_drv vdd gnd sg13g2_inv_1
+xbuf_d15 d15 d15_out_drv vdd gnd sg13g2_buf_1
+xinv_d16 d16 d16_out_drv vdd gnd sg13g2_inv_1
+xbuf_d17 d17 d17_out_drv vdd gnd sg13g2_buf_1
+xinv_d18 d18 d18_out_drv vdd gnd sg13g2_inv_1
+xbuf_d19 d19 d19_out_drv vdd gnd sg13g2_buf_1
+xinv_d20 d20 d20_out_drv vdd gnd sg13g2_inv_1
+xbuf_d21 d21 d21_out_drv vdd gnd sg13g2_buf_1
+xinv_d22 d22 d22_out_drv vdd gnd sg13g2_inv_1
+xbuf_d23 d23 d23_out_drv vdd gnd sg13g2_buf_1
+xinv_d24 d24 d24_out_drv vdd gnd sg13g2_inv_1
+xbuf_d25 d25 d25_out_drv vdd gnd sg13g2_buf_1
+xinv_d26 d26 d26_out_drv vdd gnd sg13g2_inv_1
+xbuf_d27 d27 d27_out_drv vdd gnd sg13g2_buf_1
+xinv_d28 d28 d28_out_drv vdd gnd sg13g2_inv_1
+xbuf_d29 d29 d29_out_drv vdd gnd sg13g2_buf_1
+xinv_d30 d30 d30_out_drv vdd gnd sg13g2_inv_1
+xbuf_d31 d31 d31_out_drv vdd gnd sg13g2_buf_1
 xinv_en0 en0 en0_n_drv vdd gnd sg13g2_inv_1
 xinv_en1 en1 en1_n_drv vdd gnd sg13g2_inv_1
 xinv_en2 en2 en2_n_drv vdd gnd sg13g2_inv_1
 xinv_en3 en3 en3_n_drv vdd gnd sg13g2_inv_1
 xinv_en4 en4 en4_n_drv vdd gnd sg13g2_inv_1
-xinv_duty0 duty0 duty0_n_drv vdd gnd sg13g2_inv_1
-xinv_duty1 duty1 duty1_n_drv vdd gnd sg13g2_inv_1
-xinv_duty2 duty2 duty2_n_drv vdd gnd sg13g2_inv_1
-xinv_duty3 duty3 duty3_n_drv vdd gnd sg13g2_inv_1
-xinv_duty4 duty4 duty4_n_drv vdd gnd sg13g2_inv_1
-xinv_duty5 duty5 duty5_n_drv vdd gnd sg13g2_inv_1
-xinv_duty6 duty6 duty6_n_drv vdd gnd sg13g2_inv_1
+xduty0 duty0 duty0_out_drv vdd gnd $DUTY_CELL0
+xduty1 duty1 duty1_out_drv vdd gnd $DUTY_CELL1
+xduty2 duty2 duty2_out_drv vdd gnd $DUTY_CELL2
+xduty3 duty3 duty3_out_drv vdd gnd $DUTY_CELL3
+xduty4 duty4 duty4_out_drv vdd gnd $DUTY_CELL4
+xduty5 duty5 duty5_out_drv vdd gnd $DUTY_CELL5
+xduty6 duty6 duty6_out_drv vdd gnd $DUTY_CELL6
 xinv_tail_en tail_en tail_en_n_drv vdd gnd sg13g2_inv_16
 xinv_clk_en clk_en clk_en_n_drv vdd gnd sg13g2_inv_16
 

@@ -7,12 +7,14 @@ module logic_front (
     input  logic        hclk,
     input  logic        bias_ok,
     input  logic        up,
-    output logic [31:0] d_n,
+    output logic [31:0] d_out,
     output logic [4:0]  en_n,
-    output logic [6:0]  duty_n,
+    output logic [6:0]  duty_out,
     output logic        tail_en_n,
     output logic        clk_en_n
 );
+
+  localparam logic [31:0] FILL = 32'h5555_5555;
 
   logic        rst_n;
   logic        serial_rst_n;
@@ -91,12 +93,31 @@ module logic_front (
       .d    (d)
   );
 
-  // Outputs, active low
-  // d_cosim holds every output at zero through the operating point. Sending them inverted, to the
-  // inverters of the SPICE fragment, gives the lane tails and clocks on from its operating point.
-  assign d_n       = ~d;
+  // Fill
+  // Until ser2 sends its first word, on the second hclk edge after its reset, the lanes carry the
+  // clock pattern that they held through the operating point, so the driver and cml_mux2 toggle
+  // from time zero.
+  logic [1:0]  hclk_edges;
+  logic [31:0] d_sent;
+
+  always_ff @(posedge hclk or negedge serial_rst_n) begin
+    if (!serial_rst_n) hclk_edges <= 2'd0;
+    else if (hclk_edges != 2'd2) hclk_edges <= hclk_edges + 2'd1;
+    else hclk_edges <= hclk_edges;
+  end
+
+  assign d_sent = hclk_edges == 2'd2 ? d : FILL;
+
+  // Outputs
+  // d_cosim holds every output at zero through the operating point. The control outputs leave
+  // active low for the inverters of the SPICE fragment, which gives the lane tails and clocks on
+  // from its operating point. The even data bits leave active low for inverters and the odd ones
+  // active high for buffers, so the lanes hold the clock pattern there. A duty bit leaves active
+  // low where the preset code has a 1, for an inverter, and active high where it has a 0, for a
+  // buffer, so the clock buffer holds the preset code through the operating point.
+  assign d_out     = d_sent ^ FILL;
   assign en_n      = ~en;
-  assign duty_n    = ~duty;
+  assign duty_out  = duty ^ preset_duty;
   assign tail_en_n = ~tail_en;
   assign clk_en_n  = ~clk_en;
 

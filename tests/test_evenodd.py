@@ -87,3 +87,63 @@ def test_file(tmp_path):
         from_file(path)
     with pytest.raises(WaveError, match="cannot read"):
         from_file(tmp_path / "missing.txt")
+
+
+# Even and odd UI of random data, from the bit grid
+
+from tests.bitwave import UI, bit_wave  # noqa: E402
+from tools.evenodd import boundaries  # noqa: E402
+from tools.prbs import prbs7  # noqa: E402
+
+FILL = [1, 0] * 10
+
+
+def data_wave(**errors):
+    bits = np.concatenate([FILL, prbs7(254)])
+    return bit_wave(bits, **errors)
+
+
+def grid_start():
+    # the fill's first rising crossing starts bit 0, an even bit
+    return 300e-12
+
+
+def test_data_mismatch_both_signs():
+    window = (300e-12 + 20 * UI, 300e-12 + 270 * UI)
+    for even_error, odd_error, mismatch in ((-2e-12, 3e-12, 10e-12), (3e-12, -2e-12, -10e-12)):
+        t, v = data_wave(even_error=even_error, odd_error=odd_error)
+        found = boundaries(t, v, UI, grid_start() + even_error, *window)
+        assert found.mismatch == pytest.approx(mismatch, abs=1e-14)
+        assert abs(found.rise_late) < 0.1e-12
+
+
+def test_data_rise_late_is_not_even_odd():
+    t, v = data_wave(rise_shift=4e-12)
+    found = boundaries(t, v, UI, grid_start() + 4e-12, 300e-12 + 20 * UI, 300e-12 + 274 * UI)
+    assert found.rise_late == pytest.approx(4e-12, abs=1e-14)
+    assert abs(found.mismatch) < 0.1e-12
+    flipped = boundaries(t, -v, UI, grid_start(), 300e-12 + 20 * UI, 300e-12 + 274 * UI)
+    assert flipped.rise_late == pytest.approx(-4e-12, abs=1e-14)
+
+
+def test_data_parity_from_the_grid():
+    # a grid started one UI late swaps even and odd
+    t, v = data_wave(even_error=-2e-12, odd_error=3e-12)
+    found = boundaries(t, v, UI, grid_start() + UI, 300e-12 + 20 * UI, 300e-12 + 270 * UI)
+    assert found.mismatch == pytest.approx(-10e-12, abs=1e-14)
+
+
+def test_data_bad_input():
+    t, v = data_wave()
+    with pytest.raises(EvenOddError, match="off the bit grid"):
+        boundaries(t, v, UI, grid_start() + UI / 2, 300e-12 + 20 * UI, 300e-12 + 270 * UI)
+    with pytest.raises(EvenOddError, match="need 8 crossings"):
+        boundaries(t, v, UI, grid_start(), 300e-12 + 20 * UI, 300e-12 + 30 * UI)
+    with pytest.raises(EvenOddError, match="no samples"):
+        boundaries(t, v, UI, grid_start(), 1e-6, 2e-6)
+    with pytest.raises(EvenOddError, match="UI"):
+        boundaries(t, v, -UI, grid_start(), 0, 1e-8)
+    broken = v.copy()
+    broken[100] = np.inf
+    with pytest.raises(EvenOddError, match="NaN"):
+        boundaries(t, broken, UI, grid_start(), 0, 1e-8)

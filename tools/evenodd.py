@@ -72,3 +72,50 @@ def from_file(path, start=None, stop=None):
     """even_odd of the one vector in a wrdata file."""
     t, values = load(path, "difference")
     return even_odd(t, values["difference"], start, stop)
+
+
+@dataclass
+class Boundaries:
+    even: np.ndarray     # s, timing error of each crossing that starts an even bit
+    odd: np.ndarray      # s, of each crossing that starts an odd bit
+    rising: np.ndarray   # s, of each rising crossing, whichever bit it starts
+    falling: np.ndarray  # s, of each falling crossing
+
+    @property
+    def mismatch(self):
+        """Mean even UI minus mean odd UI, signed. An even bit runs from an even boundary to the
+        next odd one, so it is one UI plus the odd boundaries' error less the even ones'."""
+        return float(2 * (np.mean(self.odd) - np.mean(self.even)))
+
+    @property
+    def rise_late(self):
+        """How much later rising crossings fall on the bit grid than falling ones."""
+        return float(np.mean(self.rising) - np.mean(self.falling))
+
+
+def boundaries(t, v, ui, even_start, start, stop, min_each=8):
+    """Timing errors of every zero crossing of v between START and STOP against the bit grid
+    EVEN_START + n UI, split by the parity of n.
+
+    EVEN_START is any crossing that starts an even bit, such as a rising crossing of a clock
+    pattern whose even bits are 1, so arbitrary data can be read for its even and odd UI. A
+    crossing more than a quarter UI off the grid means that EVEN_START or the UI is wrong."""
+    t, v = checked(t, v, EvenOddError)
+    if not (np.isfinite(ui) and ui > 0 and np.isfinite(even_start)):
+        raise EvenOddError(f"the UI ({ui}) and the even bit's start ({even_start}) must be finite, UI positive")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise EvenOddError(f"no samples between {start:.4g} and {stop:.4g} s")
+    times, rising = crossings(t[inside], v[inside])
+    slots = np.round((times - even_start) / ui).astype(np.int64)
+    errors = times - (even_start + slots * ui)
+    if len(errors) and np.max(np.abs(errors)) > ui / 4:
+        worst = int(np.argmax(np.abs(errors)))
+        raise EvenOddError(f"the crossing at {times[worst] * 1e9:.4f} ns is {errors[worst] * 1e12:.1f} ps off "
+                           "the bit grid, so the grid's start or its UI is wrong")
+    even = errors[slots % 2 == 0]
+    odd = errors[slots % 2 == 1]
+    if len(even) < min_each or len(odd) < min_each:
+        raise EvenOddError(f"need {min_each} crossings at even and at odd bit starts, found "
+                           f"{len(even)} and {len(odd)}")
+    return Boundaries(even=even, odd=odd, rising=errors[rising], falling=errors[~rising])
