@@ -3,23 +3,39 @@
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.driverdeck import (DUTY_BITS, PERIOD, BenchError, carries_detector, check_nan,  # noqa: E402
-                                checked_code, clock_source, detector_lines, edge_pins, ps)
-from benches.lanedeck import NODESET  # noqa: E402
+                                checked_code, clock_source, detector_lines, duty_pins, edge_pins, ps)
+from benches.lanedeck import NODESET, centred  # noqa: E402
 from tools import codes, evenodd, spice, waves  # noqa: E402
 
-DUTY_EDGE = 50e-12
-
-# The pad sees the reflection of the first edges from the far end at about 1.4 ns, so the code 0
-# window opens at 1.6 ns. A later code is stepped in while the clock runs, and its window opens
-# 2 ns after the step, by when the pad is within about 0.1 ps of where it settles.
+# Each code runs from an operating point of its own, held there with the clock centred on the
+# clock buffer's output. Held with the clock at its own crossing, the DAC's offset leaves one side
+# of the pairs hot, and a code stepped in while the clock runs starts the self-heating off balance
+# too. Either reads several ps off for tens of ns.
+#
+# The pad sees the far end's reflection at about 1.4 ns, so the read opens at 1.6 ns. It covers
+# two halves of HALF each, and halves that differ by more than SETTLED mean that the run was still
+# moving.
 SETTLE = 1.6e-9
-WINDOW = 2e-9
-STEP_SETTLE = 2e-9
+HALF = 2e-9
+SETTLED = 0.3e-12
+
+
+@dataclass
+class Read:
+    """Even UI minus odd UI at the pad, signed, in s, over the whole read and each half."""
+    whole: float
+    first: float
+    second: float
+
+    @property
+    def drift(self):
+        return self.second - self.first
 
 
 def static_data():
@@ -30,43 +46,10 @@ def static_data():
     return lines
 
 
-def schedule(duty_codes):
-    """(code, window start, window stop) for each code of a run. The first code holds from the
-    operating point and every later one is stepped in at the end of the window before it."""
-    windows = []
-    start, stop = SETTLE, SETTLE + WINDOW
-    for code in duty_codes:
-        windows.append((checked_code(code), start, stop))
-        start, stop = stop + STEP_SETTLE, stop + STEP_SETTLE + WINDOW
-    return windows
-
-
-def duty_steps(duty_codes, vdd):
-    """The duty bits through the codes of a run, each bit a PWL source with DUTY_EDGE edges.
-
-    Starting the run at a code other than 0 would put the DAC's offset on the clock buffer at the
-    operating point, where the clock sits at its crossing, and leave one side of its pairs hot. The
-    self-heating then moved the mismatch at code 32 by 14 ps for the length of a short run, so every
-    code but the first is stepped in while the clock runs."""
-    windows = schedule(duty_codes)
-    values = [code % 128 for code, _, _ in windows]
-    changes = [stop for _, _, stop in windows[:-1]]
-    lines = []
-    for k in range(DUTY_BITS):
-        levels = [vdd if value >> k & 1 else 0.0 for value in values]
-        points = [(0.0, levels[0])]
-        for change, before, after in zip(changes, levels, levels[1:]):
-            if after != before:
-                points += [(change, before), (change + DUTY_EDGE, after)]
-        pwl = " ".join(f"{ps(time)} {volts:g}" for time, volts in points)
-        lines.append(f"vduty{k} duty{k} 0 pwl({pwl})")
-    return lines
-
-
-def deck(header, netlist, duty_codes, edge_code, detector, vdd):
-    stop = schedule(duty_codes)[-1][2]
+def deck(header, netlist, duty_code, edge_code, detector):
+    stop = SETTLE + 2 * HALF
     references = ["ib_ckbuf", "ib_mux2", "ib_drv"]
-    lines = [f"* duty bench, duty codes {' '.join(map(str, duty_codes))}, edge code {edge_code}",
+    lines = [f"* duty bench, duty code {duty_code}, edge code {edge_code}",
              f'.include "{header}"',
              f'.include "{netlist}"',
              f'.include "{ROOT}/channel/channel.sp"',
@@ -74,9 +57,9 @@ def deck(header, netlist, duty_codes, edge_code, detector, vdd):
              "vvdd vdd 0 {vdd}",
              "vtail_en tail_en 0 {vdd}",
              *[f"i{name} vdd {name} 100u" for name in references],
-             *clock_source(periods=int(round(stop / PERIOD))),
+             *centred(clock_source(periods=int(round(stop / PERIOD))), "c5g", "ckp", "ckn"),
              *static_data(),
-             *duty_steps(duty_codes, vdd),
+             *duty_pins(duty_code),
              *edge_pins(edge_code),
              "xclockbuf c5gp c5gn " + " ".join(f"duty{k}" for k in range(DUTY_BITS))
              + " ib_ckbuf tail_en ckp ckn vcc vdd 0 clock_buffer",
@@ -102,14 +85,33 @@ def deck(header, netlist, duty_codes, edge_code, detector, vdd):
     return "\n".join(lines) + "\n"
 
 
-def mismatches(header, netlist, folder, duty_codes, edge_code, detector, vdd):
-    """Even UI minus odd UI at the pad, signed, in s, at each code of one run."""
-    rundir = folder / ("codes_" + "_".join(str(code) for code in duty_codes))
-    log = spice.run(deck(header, netlist, duty_codes, edge_code, detector, vdd), rundir, "duty")
+def halves(t, pad):
+    """The Read of a pad wave from SETTLE on."""
+    middle = SETTLE + HALF
+    return Read(whole=evenodd.even_odd(t, pad, SETTLE, middle + HALF).mismatch,
+                first=evenodd.even_odd(t, pad, SETTLE, middle).mismatch,
+                second=evenodd.even_odd(t, pad, middle, middle + HALF).mismatch)
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else f"{code}"
+
+
+def mismatch(header, netlist, folder, duty_code, edge_code, detector):
+    """The Read at DUTY_CODE from its own run."""
+    rundir = folder / f"code_{code_name(duty_code)}"
+    log = spice.run(deck(header, netlist, duty_code, edge_code, detector), rundir, "duty")
     check_nan(log, rundir, "duty")
     t, values = waves.load(rundir / "pad.txt", "pad")
-    return [evenodd.even_odd(t, values["pad"], start, stop).mismatch
-            for _, start, stop in schedule(duty_codes)]
+    if t[-1] < SETTLE + 2 * HALF - PERIOD:
+        raise BenchError(f"{rundir}/pad.txt stops at {t[-1] * 1e9:.3f} ns")
+    return halves(t, values["pad"])
+
+
+def report(prefix, read):
+    print(f"{prefix}first_half_ps = {read.first * 1e12:.3f}")
+    print(f"{prefix}second_half_ps = {read.second * 1e12:.3f}")
+    print(f"{prefix}halves_ps = {read.drift * 1e12:.3f}", flush=True)
 
 
 def found_code(header, netlist, folder, args):
@@ -138,15 +140,18 @@ def main():
     parser.add_argument("--code", type=int, default=int(given) if given else None,
                         help="corrected duty code in place of the model's (also DUTY_CODE)")
     parser.add_argument("--sweep", default=os.environ.get("DUTY_SWEEP"),
-                        help="comma-separated duty codes stepped in after code 0, mismatch at each "
+                        help="comma-separated duty codes, each read from its own run after code 0 "
                              "(also DUTY_SWEEP)")
     args = parser.parse_args()
+    try:
+        sweep = [0] + [checked_code(int(value)) for value in args.sweep.split(",")] if args.sweep else None
+    except (ValueError, BenchError) as error:
+        parser.error(f"--sweep {args.sweep}: {error}")
 
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"duty bench: {missing} is not set; run it through signoff sim or signoff run")
 
@@ -156,22 +161,29 @@ def main():
             raise BenchError(f"{netlist} has no duty_detector, so add it to the bench's cells")
         detector = True
         edge_code = codes.stored_codes()["10G"]
-        if args.sweep:
-            sweep = [0] + [int(value) for value in args.sweep.split(",")]
-            for code, skew in zip(sweep, mismatches(header, netlist, folder, sweep, edge_code, detector, vdd)):
-                name = f"m{-code}" if code < 0 else f"{code}"
-                print(f"skew_code_{name}_ps = {skew * 1e12:.3f}", flush=True)
+        if sweep:
+            for code in sweep:
+                read = mismatch(header, netlist, folder, code, edge_code, detector)
+                print(f"skew_code_{code_name(code)}_ps = {read.whole * 1e12:.3f}")
+                report(f"skew_code_{code_name(code)}_", read)
         else:
             code, source, trained = found_code(header, netlist, folder, args)
-            raw, corrected = mismatches(header, netlist, folder, [0, code], edge_code, detector, vdd)
             print(f"duty bench: duty code {code} from the {source}", file=sys.stderr)
-            print(f"raw_skew_ps = {raw * 1e12:.3f}")
-            print(f"raw_mismatch_ps = {abs(raw) * 1e12:.3f}")
+            raw = mismatch(header, netlist, folder, 0, edge_code, detector)
+            corrected = mismatch(header, netlist, folder, code, edge_code, detector)
+            if abs(corrected.drift) > SETTLED:
+                print(f"duty bench: the corrected read at code {code} moved by {corrected.drift * 1e12:.2f} ps "
+                      f"from its first half to its second, more than {SETTLED * 1e12:g} ps, so it has not "
+                      "settled", file=sys.stderr)
+            print(f"raw_skew_ps = {raw.whole * 1e12:.3f}")
+            print(f"raw_mismatch_ps = {abs(raw.whole) * 1e12:.3f}")
+            report("raw_", raw)
             print(f"duty_code = {code}")
             print(f"duty_code_from_model = {int(source == 'model')}")
             print(f"duty_loop_trained = {int(trained)}")
-            print(f"skew_ps = {corrected * 1e12:.3f}")
-            print(f"mismatch_ps = {abs(corrected) * 1e12:.3f}")
+            print(f"skew_ps = {corrected.whole * 1e12:.3f}")
+            print(f"mismatch_ps = {abs(corrected.whole) * 1e12:.3f}")
+            report("", corrected)
         print(f"detector_on_pads = {int(detector)}")
     except (spice.SimulationError, waves.WaveError, codes.CodeError, BenchError) as error:
         print(f"duty bench: {error}", file=sys.stderr)

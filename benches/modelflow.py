@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import channel, detector, driverdeck  # noqa: E402
-from benches.lanedeck import NODESET  # noqa: E402
+from benches.lanedeck import NODESET, centred  # noqa: E402
 from tools import codes, spice, waves  # noqa: E402
 
 UI = 100e-12
@@ -20,7 +20,6 @@ F5G = 5e9
 CLOCK_EDGE = 25e-12
 # the bench clock is high for 45% of its period, which makes the odd UI short
 CLOCK_HIGH = 0.45
-SKEW_CODES = (0, 32)
 
 
 class FlowError(RuntimeError):
@@ -64,34 +63,32 @@ def level(name, high):
 
 # Even/odd skew at the pad
 
-# Each code holds for SKEW_HOLD and is measured over its last SKEW_WINDOW, which holds two whole
-# periods of the pattern from any phase. The skew settles about 0.5 ns after a step of code.
-SKEW_HOLD = 1.2e-9
+# Each code is read from a run of its own, held from the operating point on, with the clock centred
+# on the clock buffer's output there. Stepped in during a run, or held with the clock at its own
+# crossing, a code reads several ps off for as long as the npn13G2 self-heating takes to settle.
+#
+# A run is read over its last SKEW_WINDOW, which holds two whole periods of the pattern from any
+# phase. The window must open after the start-up edges have passed (about 0.3 ns) and close before
+# their reflection from the far end is back at the pad (about 1.6 ns), which moves the read by up
+# to 0.6 ps until about 2.3 ns.
+SKEW_CODES = (0, 40)
+SKEW_STOP = 1.2e-9
 SKEW_WINDOW = 0.7e-9
-DUTY_EDGE = 50e-12
 # the clock pattern at the pads, 1010 at 10 Gb/s, swings well over this
 MIN_PATTERN_SWING = 0.2
 
 
-def duty_steps(vdd, duty_codes):
-    """Duty bits that step through the codes, one every SKEW_HOLD, with 50 ps edges."""
-    lines = []
-    for bit in range(7):
-        values = [vdd if (code % 128) >> bit & 1 else 0.0 for code in duty_codes]
-        points = [(0.0, values[0])]
-        for index in range(1, len(values)):
-            change = index * SKEW_HOLD
-            points += [(change, values[index - 1]), (change + DUTY_EDGE, values[index])]
-        pwl = " ".join(f"{t * 1e12:.0f}p {v:g}" for t, v in points)
-        lines.append(f"vduty{bit} duty{bit} 0 pwl({pwl})")
-    return lines
+def duty_levels(vdd, duty):
+    """The duty bits held at DUTY."""
+    if not -64 <= duty <= 63:
+        raise FlowError(f"duty code {duty} is outside -64 to 63")
+    return [f"vduty{bit} duty{bit} 0 {vdd if (duty % 128) >> bit & 1 else 0:g}" for bit in range(7)]
 
 
-def skew_deck(header, netlist, vdd, code, data_file, duty_codes=SKEW_CODES):
-    """clock_buffer, cml_mux2 and the driver, with E held at 1 and O at 0, so the pad carries the
-    clock pattern and its high time is the even UI."""
-    stop = len(duty_codes) * SKEW_HOLD
-    lines = [f"* even/odd skew at duty codes {' '.join(map(str, duty_codes))}",
+def skew_deck(header, netlist, vdd, code, data_file, duty):
+    """clock_buffer, cml_mux2 and the driver at duty code DUTY, with E held at 1 and O at 0, so the
+    pad carries the clock pattern and its high time is the even UI."""
+    lines = [f"* even/odd skew at duty code {duty}",
              f'.include "{header}"',
              f'.include "{netlist}"',
              "vref vref 0 {vcc}",
@@ -101,9 +98,9 @@ def skew_deck(header, netlist, vdd, code, data_file, duty_codes=SKEW_CODES):
              "iib_clock vdd ib_clock 100u",
              "iib_mux vdd ib_mux 100u",
              "iib_driver vdd ib_driver 100u",
-             *clock_source(),
+             *centred(clock_source(), "ck", "ckp", "ckn"),
              *level("ep", True), *level("en", False), *level("op", False), *level("on", True),
-             *duty_steps(vdd, duty_codes), *driverdeck.edge_pins(code),
+             *duty_levels(vdd, duty), *driverdeck.edge_pins(code),
              "xclock cp cn duty0 duty1 duty2 duty3 duty4 duty5 duty6 ib_clock tail_en ckp ckn vcc vdd 0 clock_buffer",
              "xmux ep en op on ckp ckn ib_mux tail_en dp dn vcc vdd 0 cml_mux2",
              "xdut dp dn en0 en1 en2 en3 en4 ib_driver tail_en padp padn vcc vdd 0 driver",
@@ -121,7 +118,7 @@ def skew_deck(header, netlist, vdd, code, data_file, duty_codes=SKEW_CODES):
              # nodesets. It must cover clock_buffer's cascode gate (5.4 pF from about 50 kohm):
              # 50 ns left that gate near 0 V and the clock dead.
              "optran 0 0 0 0.5n 400n 0",
-             f"tran 1p {stop * 1e12:.0f}p 0 1p",
+             f"tran 1p {SKEW_STOP * 1e12:.0f}p 0 1p",
              f"wrdata {data_file} v(padp)-v(padn) v(cp)-v(cn)",
              ".endc",
              ".end"]
@@ -175,34 +172,46 @@ def high_minus_low(t, v, start, stop):
     return float(np.mean(highs - lows)), float(np.mean(highs + lows))
 
 
-def skew_figures(t, pad, clock, duty_codes=SKEW_CODES):
-    """(skew_raw_s, skew_per_code_s, clock to pad delay) from the skew run's pad and clock input,
-    with each code held for SKEW_HOLD in turn."""
-    if duty_codes[0] != 0:
-        raise FlowError("the first skew code must be 0")
-    found = []
-    for index, duty in enumerate(duty_codes):
-        stop = (index + 1) * SKEW_HOLD
-        inside = (t >= stop - SKEW_WINDOW) & (t <= stop)
-        if np.ptp(pad[inside]) < MIN_PATTERN_SWING:
-            raise FlowError(f"the pads carry {np.ptp(pad[inside]) * 1e3:.1f} mVppd of clock pattern at "
-                            f"duty code {duty}, so the chain is not running")
-        difference, period = high_minus_low(t, pad, stop - SKEW_WINDOW, stop)
-        if abs(period - 2 * UI) > 2e-12:
-            raise FlowError(f"the clock pattern at duty code {duty} has a period of {period * 1e12:.2f} ps")
-        found.append(difference)
-    delay = clock_to_pad(t, clock, pad, SKEW_HOLD - SKEW_WINDOW, SKEW_HOLD - 1 / F5G)
-    return found[0], (found[1] - found[0]) / (duty_codes[1] - duty_codes[0]), delay
+def pattern_skew(t, pad, duty):
+    """Even UI minus odd UI at the pad over the last SKEW_WINDOW of one code's run."""
+    if len(t) < 2 or t[-1] < SKEW_STOP - 1e-12:
+        raise FlowError(f"the skew run at duty code {duty} stops before {SKEW_STOP * 1e9:g} ns")
+    start = SKEW_STOP - SKEW_WINDOW
+    inside = (t >= start) & (t <= SKEW_STOP)
+    if np.ptp(pad[inside]) < MIN_PATTERN_SWING:
+        raise FlowError(f"the pads carry {np.ptp(pad[inside]) * 1e3:.1f} mVppd of clock pattern at "
+                        f"duty code {duty}, so the chain is not running")
+    difference, period = high_minus_low(t, pad, start, SKEW_STOP)
+    if abs(period - 2 * UI) > 2e-12:
+        raise FlowError(f"the clock pattern at duty code {duty} has a period of {period * 1e12:.2f} ps")
+    return difference
+
+
+def skew_figures(runs, duty_codes=SKEW_CODES):
+    """(skew_raw_s, skew_per_code_s, clock to pad delay) from the skew runs, one (t, pad, clock
+    input) for each of the two codes, the first of them 0."""
+    if len(duty_codes) != 2 or duty_codes[0] != 0 or duty_codes[1] == 0:
+        raise FlowError(f"the skew codes must be 0 and one other, not {duty_codes}")
+    if len(runs) != len(duty_codes):
+        raise FlowError(f"{len(runs)} skew runs for the {len(duty_codes)} codes")
+    found = [pattern_skew(t, pad, duty) for (t, pad, _), duty in zip(runs, duty_codes)]
+    t, pad, clock = runs[0]
+    delay = clock_to_pad(t, clock, pad, SKEW_STOP - SKEW_WINDOW, SKEW_STOP - 1 / F5G)
+    return found[0], (found[1] - found[0]) / duty_codes[1], delay
 
 
 def skew(header, netlist, vdd, code, folder, duty_codes=SKEW_CODES):
     """(skew_raw_s, skew_per_code_s, clock to pad delay): even UI minus odd UI at duty code 0 with
     the 45/55 clock, its change for one step of code, and the delay from the clock's falling
-    crossing to the start of the even UI at the pad, from the pad's crossings at two codes."""
-    log = spice.run(skew_deck(header, netlist, vdd, code, "skew.data", duty_codes), folder, "skew")
-    clean(log, folder, "skew")
-    t, wave = waves.load(Path(folder) / "skew.data", ["pad", "clock"])
-    return skew_figures(t, wave["pad"], wave["clock"], duty_codes)
+    crossing to the start of the even UI at the pad, from one run at each code."""
+    runs = []
+    for duty in duty_codes:
+        name = f"skew_{duty}" if duty >= 0 else f"skew_m{-duty}"
+        log = spice.run(skew_deck(header, netlist, vdd, code, f"{name}.data", duty), folder, name)
+        clean(log, folder, name)
+        t, wave = waves.load(Path(folder) / f"{name}.data", ["pad", "clock"])
+        runs.append((t, wave["pad"], wave["clock"]))
+    return skew_figures(runs, duty_codes)
 
 
 # Channel pulse response

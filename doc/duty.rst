@@ -47,9 +47,9 @@ The same sweep shows the DAC monotonic at all four points. The largest step is a
 Steps over corners
 ------------------
 
-The model's skew run holds codes 0 and 32 for 1.2 ns each, and its step is the one that the model's
-loop uses. The step from 32 to 63 and the range are from the same deck with codes 0, 32 and 63 (and 48
-at ss). Every figure is on the extracted driver.
+The model's loop uses the step of the model's skew run. The table is from the earlier skew run, which
+held codes 0 and 32 for 1.2 ns each in one run. The step from 32 to 63 and the range are from the same
+deck with codes 0, 32 and 63 (and 48 at ss). Every figure is on the extracted driver.
 
 =============== ========= ============ ============ ========= ======= ==========
 Point           Raw skew  Step 0-32    Step 32-63   Range     Code    Training
@@ -65,60 +65,125 @@ The step at ss, 105 C is now 1.55 times the one at ff, against 2.24 with units c
 runs gave 0.318 ps a code, code 63 and no training within 40 us at ff, and 0.713 ps a code and code 40
 at ss, 105 C.
 
+Reading a code
+--------------
+
+The npn13G2 self-heating (about 11 K/mW, settling over several ns) remembers how each pair was biased
+at the operating point. If the clock is held at its own crossing there, the DAC's offset at a code far
+from 0 puts the clock buffer's output pair fully on one side, and the pairs take tens of ns to even
+out. A code stepped in while the clock runs starts off balance in the same way. So the duty bench and
+the model's skew run read every code from a run of its own, with the code held from the operating
+point on and the clock centred there. A proportional loop sets the clock's input offset through the
+operating point so that the clock buffer's output (ckp - ckn) sits at its crossing, and lets go at
+the first time step.
+
+Duty bench deck held at one code for 18 ns, schematic except the extracted driver, ``signoff sim`` at
+ss, 105 C. Even UI minus odd UI at the pad over 2 ns windows:
+
+=========== ===================== ================ ==========
+Window      Code 40, clock held   Code 40, clock   Code 0
+(ns)        at its crossing (ps)  centred (ps)     (ps)
+=========== ===================== ================ ==========
+1.6-3.6     -20.13                -2.41            +28.43
+3.6-5.6     -17.41                -2.48            +29.11
+5.6-7.6     -15.19                -2.58            +29.59
+7.6-9.6     -13.26                -2.65            +30.01
+9.6-11.6    -11.62                -2.70            +30.37
+11.6-13.6   -10.25                -2.75            +30.68
+13.6-15.6   -9.07                 -2.79            +30.93
+15.6-17.6   -8.09                 -2.82            +31.15
+17.6-19.6   -7.27                 -2.85            +31.33
+=========== ===================== ================ ==========
+
+Centred, code 40 settles within 0.1 ps over its first 4 ns. Code 0 reads the same either way (within
+0.03 ps) and keeps drifting by about 0.5 ps a window, because the 45/55 clock heats the two sides of
+each pair unequally once it runs. Only a long run settles it. The raw figure has only to show that the
+45/55 clock reaches the pad (at least 10 ps), so we read it in the short run as it is.
+
+The model's skew run reads codes 0 and 40, each from a run of 1.2 ns over its last 0.7 ns, which holds
+two whole periods of the pattern from any phase. The corrected codes land at 36 to 50 over the
+corners, and a code near the answer reads near-settled where code 0 does not. The clock-to-pad delay
+comes from the code 0 run. The window must lie after the start-up edges and before their reflection
+from the far end is back at the pad. In 4 ns runs of the skew deck at ss, 105 C (schematic except the
+extracted driver), 0.7 ns windows ending from 1.0 to 1.6 ns read code 0 at 26.8 to 27.4 ps and code 40
+at -2.59 to -2.52 ps. Windows ending from 1.7 to 2.3 ns are moved by up to 0.6 ps by the reflection,
+and later ones read code 40 within 0.17 ps of the early windows while code 0 creeps up to 28.9 ps at
+4 ns. The shortest sound run is about 1.1 ns. The step read at 1.2 ns (-0.740 ps a code) is within 4%
+of the one read at 2.4 ns (-0.765), and the ratio of raw skew to step, which sets the code, is 36.6
+from either window. At ss, -20 C the same runs show the same pattern, with ratios of 44.3 and 43.9.
+
+The model flow that the duty bench runs at each point (``signoff sim signoff/lane.toml duty --corner
+ss``, extracted driver) gave these raw skews, steps and codes with the earlier skew run and with the
+present one:
+
+=============== =================== =================== ============== ==============
+Point           Codes 0 and 32      Codes 0 and 40      Code found,    Code found,
+                stepped in one run  each on its own     earlier        present
+                (ps, ps a code)     (ps, ps a code)
+=============== =================== =================== ============== ==============
+ss, 105 C       27.05, -0.677       27.10, -0.740       40             37
+ss, -20 C       23.99, -0.520       24.12, -0.545       46             45
+=============== =================== =================== ============== ==============
+
 Duty bench
 ----------
 
 The duty bench (``benches/duty.py``) runs clock_buffer, cml_mux2 and the driver at the stored 10 Gb/s
 code, with the detector on the pads and the channel and receiver as the load. The 45/55 clock comes
 through 50 ohm with 25 ps edges, and cml_mux2's inputs are held from CML bench sources (E at 1, O at 0),
-so the pad carries 1010. Code 0 holds from the operating point and the code that the logic found on the
-model at that corner is stepped in while the clock runs. Each mismatch is the even UI minus the odd UI
-from the pad's crossings, averaged over 2 ns (from 1.6 ns for code 0, and from 2 ns after the step for
-the found code). It prints ``raw_mismatch_ps`` and ``mismatch_ps``.
+so the pad carries 1010. Code 0 gives the raw figure and the code that the logic found on the model at
+that corner gives the corrected one, each from its own centred run as above. The mismatch is the even
+UI minus the odd UI from the pad's crossings over 4 ns from 1.6 ns, since the far end's reflection
+reaches the pad at about 1.4 ns. The bench prints it signed (``raw_skew_ps``, ``skew_ps``) and as a
+magnitude (``raw_mismatch_ps``, ``mismatch_ps``), and prints each 2 ns half and their difference
+(``raw_halves_ps``, ``halves_ps``). A corrected read whose halves differ by more than 0.3 ps is
+reported on stderr as not settled, but the bench does not fail for it.
 
-With the extracted driver (``signoff sim`` of a private copy of the lane configuration with the
-driver's layout key):
+With the extracted driver and the other blocks from their schematics (``signoff sim
+signoff/lane.toml duty --corner ss``):
 
-=============== ======= =============== ================== ========
-Point           Code    Raw mismatch    Corrected, signed  CPU s
-                        (ps)            (ps)
-=============== ======= =============== ================== ========
-ss, 105 C       42      29.34           -2.40              257
-ss, -20 C       48      26.61           -1.59              220
-=============== ======= =============== ================== ========
+=============== ====== =============== ============== =============== ============== ======
+Point           Code   Raw, signed     Raw halves     Corrected,      Corrected      CPU s
+                       (ps)            (ps)           signed (ps)     halves (ps)
+=============== ====== =============== ============== =============== ============== ======
+ss, 105 C       37     +28.80          28.46, 29.14   +0.04           0.04, 0.03     514
+ss, -20 C       45     +25.52          25.22, 25.81   -0.70           -0.63, -0.76   315
+=============== ====== =============== ============== =============== ============== ======
 
-Both points over-correct. The duty bench reads each code 2 ns after its step, and there its step is 5 to
-25% larger than the one the model takes from its 1.2 ns holds, so the model's code is a little high.
-
-Note that the run is short. With the 45/55 clock the raw mismatch at ss, 105 C keeps growing from
-27.2 ps at 1.6 ns to 29.8 ps at 12 ns as the npn13G2 self-heating settles (schematic driver), so the
-short run reads 2 to 3 ps below what a loop sees after microseconds. The model's skew run is just as
-short, so the code that the model finds is consistent with this bench, but the corrected figure is not
-yet shown for a lane that has run for microseconds.
+The corrected reads move by 0.01 and 0.13 ps between their halves, and the raw reads by about 0.6 ps.
+The same command on the bench that stepped the found code in gave code 40 and -1.67 ps at ss, 105 C
+and code 46 and -1.01 ps at ss, -20 C, for 315 and 208 CPU s. Each code now costs an operating point
+of its own, and at ss, 105 C that operating point needs the finest pseudo-transient step.
 
 The planted fault ``tests/faults/duty_dac_bits_crossed.patch`` crosses bits 4 and 5 at the steering
-switches. The model then sees half the DAC's gain between codes 0 and 32, its loop parks at code 63,
-and the duty bench reads 19.6 ps at ss, 105 C.
+switches. At code 40 the model then sees 24 units of DAC current instead of 40, so its loop runs high.
+With the fault applied, the same command found code 62 at ss, 105 C and timed out at code 63 at ss,
+-20 C, and the duty bench read -22.19 and -12.53 ps there and reported both reads as not settled.
 
 Code sweeps
 -----------
 
-Duty bench on the extracted driver with ``DUTY_SWEEP=16,32,48,63``. Code 0 holds from the operating
-point and each later code is stepped in while the clock runs. Even UI minus odd UI at the pad, signed,
-each over 2 ns starting 2 ns after its step (code 0 over 1.6 to 3.6 ns).
+Duty bench on the extracted driver with ``DUTY_SWEEP=16,32,48,63``, through ``signoff sim
+signoff/lane.toml duty`` at ``--corner ss`` and ``--corner ff`` (each at -20 C and 105 C, because the
+duty rows carry both points). Each code is read from its own centred run over 1.6 to 5.6 ns. Even UI
+minus odd UI at the pad, signed:
 
-====== ================ ================
-Code   ss, 105 C (ps)   ff, -20 C (ps)
-====== ================ ================
-0      +29.34           +22.72
-16     +17.98           +15.79
-32     +5.79            +8.04
-48     -7.34            -1.04
-63     -21.24           -11.54
-====== ================ ================
+====== ============ ============ ============ ============
+Code   ss, 105 C    ss, -20 C    ff, -20 C    ff, 105 C
+       (ps)         (ps)         (ps)         (ps)
+====== ============ ============ ============ ============
+0      +28.80       +25.52       +21.64       +22.76
+16     +16.51       +16.35       +14.47       +13.50
+32     +4.05        +7.07        +6.90        +3.85
+48     -9.26        -2.62        -1.69        -7.01
+63     -23.17       -12.52       -11.57       -19.25
+====== ============ ============ ============ ============
 
-At ss, 105 C the steps are -0.71 ps (0 to 16), -0.76 (16 to 32), -0.82 (32 to 48) and -0.93 (48 to
-63) on average, so the step where the loop lands (code 42) is about -0.82 ps and the largest is under
-1 ps. At ff, -20 C the steps are -0.43, -0.48, -0.57 and -0.70 ps, and the 63 codes cover 34.3 ps.
-Because the duty rows carry their own 105 C point, the ff run also swept ff at 105 C, where the codes
-cover 42.3 ps and the largest step is -0.84 ps.
+At ss, 105 C the steps are -0.77 ps (0 to 16), -0.78 (16 to 32), -0.83 (32 to 48) and -0.93 (48 to 63)
+on average, so the step where the loop lands (code 37) is about -0.78 ps and the largest is under 1 ps.
+At ff, -20 C they are -0.45, -0.47, -0.54 and -0.66 ps, and the 63 codes cover 33.2 ps against a raw
+mismatch of 21.6 ps. At ff, 105 C the codes cover 42.0 ps and the largest step is -0.82 ps.
+
+Reads far from the balance point keep moving with the self-heating, and their halves differ by up to
+0.68 ps (code 0) and -0.59 ps (code 63) at ss, 105 C, against 0.09 ps or less at code 32 at every
+point.

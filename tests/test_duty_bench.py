@@ -63,29 +63,63 @@ def test_nan_in_log_fails(tmp_path, monkeypatch):
     log = "The temperature limiting function received NaN.\n"
     monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: log)
     with pytest.raises(driverdeck.BenchError, match="received NaN"):
-        duty.mismatches("header.spice", tmp_path / "cells.spice", tmp_path, [0, 21], "01011", False, 1.14)
+        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 21, "01011", False)
 
 
-def test_schedule():
-    windows = duty.schedule([0, 21, -5])
-    assert [code for code, _, _ in windows] == [0, 21, -5]
-    assert windows[0][1] == pytest.approx(duty.SETTLE)
-    for code, start, stop in windows:
-        assert stop - start == pytest.approx(duty.WINDOW)
-    for before, after in zip(windows, windows[1:]):
-        assert after[1] - before[2] == pytest.approx(duty.STEP_SETTLE)
-    with pytest.raises(driverdeck.BenchError, match="outside"):
-        duty.schedule([0, 70])
+def test_deck_holds_its_code_with_the_clock_centred():
+    text = duty.deck("header.spice", "cells.spice", 40, "01011", False)
+    lines = text.splitlines()
+    # 40 is 0101000, bit 0 first, held from the operating point on
+    for bit, level in enumerate("0001010"):
+        assert f"vduty{bit} duty{bit} 0 {{{'vdd' if level == '1' else 0}}}" in lines
+    assert not any(line.startswith("vduty") and "pwl" in line for line in lines)
+    assert any(line.startswith("bc5gp_centre c5gp_source ") for line in lines)
+    assert any(line.startswith("bc5gn_centre c5gn_source ") for line in lines)
+    assert any(line.startswith("bc5g_centre c5g_centre 0 i=") and "v(ckp)-v(ckn)" in line for line in lines)
+    assert f"tran 2p {round((duty.SETTLE + 2 * duty.HALF) * 1e12)}p 0 2p" in lines
 
 
-def test_duty_steps():
-    # code 0 from the operating point, then 21 (0010101) and -5 (1111011), bit 0 first
-    lines = duty.duty_steps([0, 21, -5], 1.2)
-    windows = duty.schedule([0, 21, -5])
-    expected = {0: [0, 1, 1], 1: [0, 0, 1], 2: [0, 1, 0], 3: [0, 0, 1], 4: [0, 1, 1], 5: [0, 0, 1], 6: [0, 0, 1]}
-    for bit, line in enumerate(lines):
-        times, levels = pwl_points(line)
-        assert line.startswith(f"vduty{bit} duty{bit} 0 pwl(")
-        for (code, start, stop), want in zip(windows, expected[bit]):
-            assert np.interp(start, times, levels) == pytest.approx(1.2 * want)
-            assert np.interp(stop - 1e-12, times, levels) == pytest.approx(1.2 * want)
+def pattern(first_even, second_even, step=0.5e-12, swing=0.8):
+    """1010 at the pad with even UIs of FIRST_EVEN in the first half of the read and SECOND_EVEN
+    in the second, over a 200 ps period, with 4.5 ps edges."""
+    t = np.arange(0, duty.SETTLE + 2 * duty.HALF + 50e-12, step)
+    even = np.where(t < duty.SETTLE + duty.HALF, first_even, second_even)
+    pad = np.where(np.mod(t - 30.125e-12, 200e-12) < even, swing / 2, -swing / 2)
+    return t, np.convolve(pad, np.ones(9) / 9, mode="same")
+
+
+@pytest.mark.parametrize("first, second", [(110e-12, 109e-12), (96e-12, 96.5e-12)])
+def test_halves_of_known_pattern(first, second):
+    read = duty.halves(*pattern(first, second))
+    assert read.first == pytest.approx(2 * first - 200e-12, abs=0.05e-12)
+    assert read.second == pytest.approx(2 * second - 200e-12, abs=0.05e-12)
+    assert read.drift == pytest.approx(2 * (second - first), abs=0.1e-12)
+    assert read.whole == pytest.approx(first + second - 200e-12, abs=0.2e-12)
+
+
+def test_halves_refuse_a_flat_pad():
+    t, _ = pattern(110e-12, 110e-12)
+    with pytest.raises(duty.waves.WaveError):
+        duty.halves(t, np.full(len(t), 0.4))
+
+
+def test_short_run_fails(tmp_path, monkeypatch):
+    t, pad = pattern(110e-12, 110e-12)
+    short = t < duty.SETTLE + duty.HALF
+
+    def run(text, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(folder / "pad.txt", np.column_stack([t[short], pad[short]]))
+        return ""
+
+    monkeypatch.setattr(duty.spice, "run", run)
+    with pytest.raises(driverdeck.BenchError, match="stops at"):
+        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 0, "01011", False)
+
+
+@pytest.mark.parametrize("sweep", ["16,x", "16,70"])
+def test_bad_sweep_fails(monkeypatch, sweep):
+    monkeypatch.setattr(duty.sys, "argv", ["duty.py", "--sweep", sweep])
+    with pytest.raises(SystemExit) as stopped:
+        duty.main()
+    assert stopped.value.code != 0

@@ -369,29 +369,49 @@ def test_pad_steps_refuse_a_flat_pad():
         modelflow.pad_steps(t, pad, UI, modelflow.DRIVER_BITS)
 
 
-def skew_run(first_even, second_even, delay=70e-12, swing=0.8, step=0.5e-12):
-    """Pads carrying 1010 with even UIs of FIRST_EVEN then SECOND_EVEN ps (one SKEW_HOLD each), and
-    the 45/55 clock input whose falling crossings lead each even UI by DELAY."""
-    t = np.arange(0, 2 * modelflow.SKEW_HOLD, step)
+def skew_run(even, delay=70e-12, swing=0.8, step=0.5e-12, stop=None):
+    """One code's skew run: pads carrying 1010 with even UIs of EVEN, and the 45/55 clock input
+    whose falling crossings lead each even UI by DELAY."""
+    t = np.arange(0, stop or modelflow.SKEW_STOP, step)
     period = 2 * UI
-    start = 50e-12
-    phase = np.mod(t - start, period)
-    even = np.where(t < modelflow.SKEW_HOLD, first_even, second_even)
-    pad = np.where(phase < even, swing / 2, -swing / 2)
+    start = 50.125e-12
+    pad = np.where(np.mod(t - start, period) < even, swing / 2, -swing / 2)
     clock = np.where(np.mod(t - start + delay + 0.45 * period, period) < 0.45 * period, 0.3, -0.3)
     return t, np.convolve(pad, np.ones(9) / 9, mode="same"), np.convolve(clock, np.ones(9) / 9, mode="same")
 
 
 @pytest.mark.parametrize("first, second", [(110e-12, 94e-12), (94e-12, 110e-12)])
 def test_skew_figures(first, second):
-    t, pad, clock = skew_run(first, second)
-    raw, per_code, delay = modelflow.skew_figures(t, pad, clock, (0, 32))
+    raw, per_code, delay = modelflow.skew_figures([skew_run(first), skew_run(second)], (0, 40))
     assert raw == pytest.approx(2 * first - 2 * UI, abs=0.2e-12)
-    assert per_code == pytest.approx((2 * second - 2 * first) / 32, abs=0.02e-12)
+    assert per_code == pytest.approx((2 * second - 2 * first) / 40, abs=0.01e-12)
     assert delay == pytest.approx(70e-12, abs=1e-12)
 
 
 def test_skew_figures_refuse_dead_pads():
-    t, pad, clock = skew_run(110e-12, 94e-12, swing=1e-4)
+    with pytest.raises(modelflow.FlowError, match="not running"):
+        modelflow.skew_figures([skew_run(110e-12), skew_run(94e-12, swing=1e-4)], (0, 40))
+
+
+def test_skew_figures_refuse_a_short_run():
+    short = skew_run(94e-12, stop=modelflow.SKEW_STOP - 0.3e-9)
+    with pytest.raises(modelflow.FlowError, match="stops before"):
+        modelflow.skew_figures([skew_run(110e-12), short], (0, 40))
+
+
+@pytest.mark.parametrize("duty_codes, count", [((40, 0), 2), ((0, 0), 2), ((0, 40), 1), ((0, 20, 40), 3)])
+def test_skew_figures_refuse_bad_codes(duty_codes, count):
     with pytest.raises(modelflow.FlowError):
-        modelflow.skew_figures(t, pad, clock, (0, 32))
+        modelflow.skew_figures([skew_run(110e-12)] * count, duty_codes)
+
+
+def test_skew_deck_holds_its_code_with_the_clock_centred():
+    lines = modelflow.skew_deck("header.spice", "cells.spice", 1.2, "01011", "skew.data", 40).splitlines()
+    # 40 is 0101000, bit 0 first
+    for bit, level in enumerate("0001010"):
+        assert f"vduty{bit} duty{bit} 0 {1.2 if level == '1' else 0:g}" in lines
+    assert any(line.startswith("bckp_centre ckp_src ") for line in lines)
+    assert any(line.startswith("bck_centre ck_centre 0 i=") and "v(ckp)-v(ckn)" in line for line in lines)
+    assert f"tran 1p {round(modelflow.SKEW_STOP * 1e12)}p 0 1p" in lines
+    with pytest.raises(modelflow.FlowError):
+        modelflow.skew_deck("header.spice", "cells.spice", 1.2, "01011", "skew.data", 64)
