@@ -115,8 +115,10 @@ def report(prefix, read):
 
 
 def found_code(header, netlist, folder, args):
+    """(code, source, trained, raw): the corrected code, and the mismatch at code 0 of the model
+    flow's own skew run, or None where no model ran."""
     if args.code is not None:
-        return args.code, "option", True
+        return args.code, "option", True, None
     try:
         from benches import modelflow
     except ImportError:
@@ -131,7 +133,9 @@ def found_code(header, netlist, folder, args):
     if not figures["trained"]:
         print("duty bench: the duty loop timed out on the model, so the held code is measured",
               file=sys.stderr)
-    return int(figures["duty_code"]), "model", bool(figures["trained"])
+    if "skew_raw_s" not in figures:
+        raise BenchError("the model flow gave no skew_raw_s")
+    return int(figures["duty_code"]), "model", bool(figures["trained"]), float(figures["skew_raw_s"])
 
 
 def main():
@@ -167,17 +171,26 @@ def main():
                 print(f"skew_code_{code_name(code)}_ps = {read.whole * 1e12:.3f}")
                 report(f"skew_code_{code_name(code)}_", read)
         else:
-            code, source, trained = found_code(header, netlist, folder, args)
+            code, source, trained, model_raw = found_code(header, netlist, folder, args)
             print(f"duty bench: duty code {code} from the {source}", file=sys.stderr)
-            raw = mismatch(header, netlist, folder, 0, edge_code, detector)
+            # The model flow's skew run already held code 0 from a centred operating point through
+            # the same clock buffer, final mux, driver and channel, so its read is the raw figure,
+            # and code 0 needs no run of its own here.
+            raw = mismatch(header, netlist, folder, 0, edge_code, detector) if model_raw is None else None
             corrected = mismatch(header, netlist, folder, code, edge_code, detector)
             if abs(corrected.drift) > SETTLED:
                 print(f"duty bench: the corrected read at code {code} moved by {corrected.drift * 1e12:.2f} ps "
                       f"from its first half to its second, more than {SETTLED * 1e12:g} ps, so it has not "
                       "settled", file=sys.stderr)
-            print(f"raw_skew_ps = {raw.whole * 1e12:.3f}")
-            print(f"raw_mismatch_ps = {abs(raw.whole) * 1e12:.3f}")
-            report("raw_", raw)
+            if raw is None:
+                print(f"raw_skew_ps = {model_raw * 1e12:.3f}")
+                print(f"raw_mismatch_ps = {abs(model_raw) * 1e12:.3f}")
+                print("raw_from_skew_run = 1")
+            else:
+                print(f"raw_skew_ps = {raw.whole * 1e12:.3f}")
+                print(f"raw_mismatch_ps = {abs(raw.whole) * 1e12:.3f}")
+                report("raw_", raw)
+                print("raw_from_skew_run = 0")
             print(f"duty_code = {code}")
             print(f"duty_code_from_model = {int(source == 'model')}")
             print(f"duty_loop_trained = {int(trained)}")

@@ -100,3 +100,24 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run("* a\noptran 0 0 0 0.5n 500n 0\n", tmp_path)
     assert len(decks) == 1
+
+
+def test_a_deck_starts_where_its_family_last_succeeded(tmp_path, monkeypatch):
+    decks = []
+
+    def once(deck, rundir, name="run"):
+        decks.append((name, spice.optran_step(deck)))
+        (tmp_path / f"{name}.log").write_text("Transient solution failed -\n")
+        if "0.1n" not in deck:
+            raise spice.SimulationError("failed")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run_once", once)
+    deck = "* a\noptran 0 0 0 0.5n 500n 0\n"
+    assert spice.run(deck, tmp_path, "skew_0") == "ok"
+    assert spice.run(deck, tmp_path, "skew_40") == "ok"
+    assert spice.run(deck, tmp_path, "tail") == "ok"
+    assert [step for name, step in decks if name == "skew_0"] == pytest.approx([0.5e-9, 0.25e-9, 0.1e-9])
+    assert [step for name, step in decks if name == "skew_40"] == pytest.approx([0.1e-9])
+    assert [step for name, step in decks if name == "tail"] == pytest.approx([0.5e-9, 0.25e-9, 0.1e-9])
+    assert spice.family("skew_40") == spice.family("skew_0") == "skew"

@@ -64,17 +64,31 @@ def retries(deck):
     return decks
 
 
+# The attempt that a deck's pseudo-transient last needed in this process, by the deck's name without
+# its trailing code or number. The second code of a skew run or of a duty bench then starts where
+# the first succeeded, since at ss, 105 C each coarser step fails again (about 45 CPU s each).
+NEEDED = {}
+
+
+def family(name):
+    return re.sub(r"[_\d]+$", "", name) or name
+
+
 def run(deck, rundir, name="run"):
     """Writes DECK to RUNDIR/NAME.sp, runs ngspice in batch and returns the log text.
 
     A non-zero exit, an error line or a measure that failed raises SimulationError, since a
     failed .meas keeps an old value and ngspice can exit 0 after a bad netlist line. A deck whose
-    pseudo-transient operating point fails is run again as retries() gives it, and each failed
-    attempt's log is kept as NAME.optran_N.log."""
+    pseudo-transient operating point fails is run again as retries() gives it, from the attempt
+    that the last deck of its family needed, and each failed attempt's log is kept as
+    NAME.optran_N.log."""
     attempts = [deck] + retries(deck)
-    for attempt, text in enumerate(attempts):
+    first = min(NEEDED.get(family(name), 0), len(attempts) - 1)
+    for attempt in range(first, len(attempts)):
         try:
-            return run_once(text, rundir, name)
+            log = run_once(attempts[attempt], rundir, name)
+            NEEDED[family(name)] = attempt
+            return log
         except SimulationError:
             log = Path(rundir) / f"{name}.log"
             failed = log.is_file() and any(line in log.read_text() for line in OPTRAN_FAILED)
