@@ -61,6 +61,18 @@ def level(name, high):
     return [f"v{name} {name}_src vref {0 if high else -0.3}", f"r{name} {name}_src {name} 50"]
 
 
+def stream(name, first, changes, ramp=42e-12):
+    """A CML input through 50 ohm that starts at FIRST (1 or 0) and takes each (time, bit) of
+    CHANGES with a linear ramp of RAMP centred on the time."""
+    points, value = [(0.0, first)], first
+    for time, bit in changes:
+        if bit != value:
+            points += [(time - ramp / 2, value), (time + ramp / 2, bit)]
+            value = bit
+    pwl = " ".join(f"{t * 1e12:.0f}p {-0.3 * (1 - v) + 0.0:.3f}" for t, v in points)
+    return [f"v{name} {name}_src vref pwl({pwl})", f"r{name} {name}_src {name} 50"]
+
+
 # Even/odd skew at the pad
 
 # Each code is read from a run of its own, held from the operating point on, with the clock centred
@@ -77,6 +89,17 @@ SKEW_WINDOW = 0.7e-9
 # the clock pattern at the pads, 1010 at 10 Gb/s, swings well over this
 MIN_PATTERN_SWING = 0.2
 
+# Lone bits. The pad's edges move with the bits around them once cml_mux2 drives the driver: in
+# the lane at ss, 105 C an edge into a lone bit came 2.1 ps later and one out of a lone bit 2.8 ps
+# earlier than an edge between longer runs, so a lone bit was 4.9 ps short. The clock pattern is all
+# lone bits and hides this. The run at the second code therefore goes on past SKEW_STOP with E and
+# O carrying data, which cml_mux2 retimes onto the pad two slots later: after the clock pattern's
+# last 1 the pad carries 0 0 1 0 0. Each data change comes 15 ps after the clock input's crossing
+# that starts the other input's half, well inside the latch's setup.
+LONE_STOP = SKEW_STOP + 0.5e-9
+LONE_CHANGES = {"e": [(0, 0), (2, 0)], "o": [(1, 1), (3, 0)]}
+LONE_LEAD = 15e-12
+
 
 def duty_levels(vdd, duty):
     """The duty bits held at DUTY."""
@@ -85,9 +108,29 @@ def duty_levels(vdd, duty):
     return [f"vduty{bit} duty{bit} 0 {vdd if (duty % 128) >> bit & 1 else 0:g}" for bit in range(7)]
 
 
-def skew_deck(header, netlist, vdd, code, data_file, duty):
+def lone_sources():
+    """E and O: the clock pattern (E at 1, O at 0) up to SKEW_STOP, then the data of LONE_CHANGES.
+    Slot k of the data changes E (k even) or O (k odd) LONE_LEAD after the clock input's falling
+    (E) or rising crossing, counted from the last falling crossing before SKEW_STOP."""
+    period = 1 / F5G
+    start = 50e-12
+    fall = start + CLOCK_HIGH * period
+    first = fall + math.floor((SKEW_STOP - fall) / period) * period
+    lines = []
+    for side, initial in (("e", 1), ("o", 0)):
+        changes = [(first + (slot // 2) * period + ((1 - CLOCK_HIGH) * period if slot % 2 else 0) + LONE_LEAD, bit)
+                   for slot, bit in LONE_CHANGES[side]]
+        inverse = [(time, 1 - bit) for time, bit in changes]
+        lines += stream(f"{side}p", initial, changes) + stream(f"{side}n", 1 - initial, inverse)
+    return lines
+
+
+def skew_deck(header, netlist, vdd, code, data_file, duty, lone=False):
     """clock_buffer, cml_mux2 and the driver at duty code DUTY, with E held at 1 and O at 0, so the
-    pad carries the clock pattern and its high time is the even UI."""
+    pad carries the clock pattern and its high time is the even UI. With LONE the run goes on to
+    LONE_STOP with the data of lone_sources()."""
+    inputs = lone_sources() if lone else [*level("ep", True), *level("en", False), *level("op", False),
+                                          *level("on", True)]
     lines = [f"* even/odd skew at duty code {duty}",
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -99,8 +142,7 @@ def skew_deck(header, netlist, vdd, code, data_file, duty):
              "iib_mux vdd ib_mux 100u",
              "iib_driver vdd ib_driver 100u",
              *centred(clock_source(), "ck", "ckp", "ckn"),
-             *level("ep", True), *level("en", False), *level("op", False), *level("on", True),
-             *duty_levels(vdd, duty), *driverdeck.edge_pins(code),
+             *inputs, *duty_levels(vdd, duty), *driverdeck.edge_pins(code),
              "xclock cp cn duty0 duty1 duty2 duty3 duty4 duty5 duty6 ib_clock tail_en ckp ckn vcc vdd 0 clock_buffer",
              "xmux ep en op on ckp ckn ib_mux tail_en dp dn vcc vdd 0 cml_mux2",
              "xdut dp dn en0 en1 en2 en3 en4 ib_driver tail_en padp padn vcc vdd 0 driver",
@@ -118,7 +160,7 @@ def skew_deck(header, netlist, vdd, code, data_file, duty):
              # nodesets. It must cover clock_buffer's cascode gate (5.4 pF from about 50 kohm):
              # 50 ns left that gate near 0 V and the clock dead.
              "optran 0 0 0 0.5n 400n 0",
-             f"tran 1p {SKEW_STOP * 1e12:.0f}p 0 1p",
+             f"tran 1p {(LONE_STOP if lone else SKEW_STOP) * 1e12:.0f}p 0 1p",
              f"wrdata {data_file} v(padp)-v(padn) v(cp)-v(cn)",
              ".endc",
              ".end"]
@@ -187,6 +229,40 @@ def pattern_skew(t, pad, duty):
     return difference
 
 
+def lone_shifts(t, pad):
+    """(edge_into_lone_s, edge_out_of_lone_s) from a run with the data of lone_sources() after the
+    clock pattern: how much later an edge into and out of a lone bit comes than one between longer
+    runs, each against the even or odd boundary of the clock pattern's last SKEW_WINDOW.
+
+    The clock pattern's edges go into and out of a lone bit at once. After it the pad must cross
+    exactly four times: the pattern's last rise, a fall out of that lone 1 (an odd boundary), a
+    rise into the lone 1 of the data (odd) and a fall out of it (even). Each of the falls is
+    shifted by -into and the rise by -out_of against the pattern."""
+    window = (t >= SKEW_STOP - SKEW_WINDOW) & (t <= SKEW_STOP)
+    times = crossings(t[window], pad[window], True), crossings(t[window], pad[window], False)
+    if min(len(times[0]), len(times[1])) < 2:
+        raise FlowError("too few crossings of the clock pattern to set the bit boundaries")
+    even = float(np.mean(times[0] - 2 * UI * np.round((times[0] - times[0][0]) / (2 * UI))))
+    odd = float(np.mean(times[1] - 2 * UI * np.round((times[1] - times[1][0]) / (2 * UI))))
+    after = t > SKEW_STOP
+    rises, falls = crossings(t[after], pad[after], True), crossings(t[after], pad[after], False)
+    found = sorted([(time, True) for time in rises] + [(time, False) for time in falls])
+    if [rising for _, rising in found] != [True, False, True, False]:
+        raise FlowError(f"the pad crosses {len(found)} times after the clock pattern, not rise, fall, rise, fall")
+    steps = np.diff([time for time, _ in found]) / UI
+    if np.any(np.abs(steps - [1, 2, 1]) > 0.25):
+        raise FlowError(f"the pad's data after the clock pattern is not 1 0 0 1 0 (edges {steps} UI apart)")
+
+    def shift(time, grid):
+        return time - grid - 2 * UI * round((time - grid) / (2 * UI))
+
+    falls = shift(found[1][0], odd), shift(found[3][0], even)
+    rise = shift(found[2][0], odd)
+    if max(abs(falls[0]), abs(falls[1]), abs(rise)) > UI / 8:
+        raise FlowError("an edge after the clock pattern is more than an eighth of a UI off its boundary")
+    return -(falls[0] + falls[1]) / 2, -rise
+
+
 def skew_figures(runs, duty_codes=SKEW_CODES):
     """(skew_raw_s, skew_per_code_s, clock to pad delay) from the skew runs, one (t, pad, clock
     input) for each of the two codes, the first of them 0."""
@@ -201,17 +277,20 @@ def skew_figures(runs, duty_codes=SKEW_CODES):
 
 
 def skew(header, netlist, vdd, code, folder, duty_codes=SKEW_CODES):
-    """(skew_raw_s, skew_per_code_s, clock to pad delay): even UI minus odd UI at duty code 0 with
-    the 45/55 clock, its change for one step of code, and the delay from the clock's falling
-    crossing to the start of the even UI at the pad, from one run at each code."""
+    """(skew_raw_s, skew_per_code_s, clock to pad delay, lone-bit shifts): even UI minus odd UI at
+    duty code 0 with the 45/55 clock, its change for one step of code, the delay from the clock's
+    falling crossing to the start of the even UI at the pad, from one run at each code, and
+    lone_shifts() of the last code's run."""
     runs = []
     for duty in duty_codes:
         name = f"skew_{duty}" if duty >= 0 else f"skew_m{-duty}"
-        log = spice.run(skew_deck(header, netlist, vdd, code, f"{name}.data", duty), folder, name)
+        lone = duty == duty_codes[-1]
+        log = spice.run(skew_deck(header, netlist, vdd, code, f"{name}.data", duty, lone), folder, name)
         clean(log, folder, name)
         t, wave = waves.load(Path(folder) / f"{name}.data", ["pad", "clock"])
         runs.append((t, wave["pad"], wave["clock"]))
-    return skew_figures(runs, duty_codes)
+    t, pad, _ = runs[-1]
+    return (*skew_figures(runs, duty_codes), lone_shifts(t, pad))
 
 
 # Channel pulse response
@@ -513,7 +592,8 @@ def filter_constants(header, netlist, common_mode, folder):
 SCALARS = ["driver_swing_10g_vppd", "driver_swing_5g_vppd", "driver_edge_10g_s", "driver_edge_5g_s",
            "code_10g", "code_5g", "skew_raw_s", "skew_per_code_s", "detector_offset_v", "detector_sign",
            "detector_tau1_s", "detector_tau2_s", "tail_settle_s", "bias_up_s", "serial_delay_s",
-           "channel_step_s", "noise_rms_v", "jitter_rms_s", "driver_shape_step_s"]
+           "channel_step_s", "noise_rms_v", "jitter_rms_s", "driver_shape_step_s", "edge_into_lone_s",
+           "edge_out_of_lone_s"]
 SHAPE_RATES = ("10g", "5g")
 
 
@@ -601,10 +681,11 @@ def block_parameters(header, netlist, folder):
     lap("driver")
 
     # clock buffer and final mux
-    raw, per_code, clock_delay = skew(header, netlist, vdd, stored["10G"], folder / "skew")
+    raw, per_code, clock_delay, lone = skew(header, netlist, vdd, stored["10G"], folder / "skew")
     values["skew_raw_s"] = raw
     values["skew_per_code_s"] = per_code
     values["serial_delay_s"] = pipeline_delay() + clock_delay
+    values["edge_into_lone_s"], values["edge_out_of_lone_s"] = lone
     lap("skew")
 
     # tails and bias

@@ -43,6 +43,20 @@ Equations
 for the duty code :math:`d`. Each bit boundary moves by a quarter of it, earlier before an even
 bit and later before an odd one, so an even bit lasts :math:`T + s/2` and an odd bit :math:`T - s/2`.
 
+**Lone bits.** A bit that differs from both of its neighbours comes out of cml_mux2 and the driver
+short. An edge into a lone bit moves by :math:`t_\mathrm{into}` (``edge_into_lone_s``) and an edge
+out of one by :math:`t_\mathrm{out}` (``edge_out_of_lone_s``), both against an edge between runs of
+two bits or more. The clock pattern, from which the skew and the serial delay are measured, is all
+lone bits, so we hold its edges where they are and move the others instead, by
+
+.. math:: \delta = -t_\mathrm{into} \, [r_\mathrm{after} > 1] - t_\mathrm{out} \, [r_\mathrm{before} > 1]
+
+for the runs :math:`r` after and before the edge, in bits.
+
+For 0 0 1 0 0 at ss, 105 C (2.6 and -2.2 ps) the rise into the 1 comes 2.2 ps late and the fall out
+of it 2.6 ps early, so the 1 lasts 95.2 ps. The last edge of a word learns the next word's first bit
+when that word is launched. At 5 Gb/s every bit is sent twice, so no bit is lone there.
+
 **Driver.** The launch level is the driver's open-circuit voltage behind its 50 ohm a side, twice the
 pad level, so a bit carries :math:`\pm V_\mathrm{ppd} \, a(t)`, where :math:`V_\mathrm{ppd}` is the
 swing of the code on ``en`` and :math:`a` the tail factor below. Each change of level follows the
@@ -79,17 +93,18 @@ The far end at time :math:`t` is the sum of every launch step :math:`\Delta_i` o
 .. math:: v_\mathrm{far}(t) = \sum_i \Delta_i \, S_e(t - t_i)
 
 where each edge older than the channel's settling time (the step within 0.2% of its final value)
-counts at the final value. Before use the taps are checked: every tap finite, the largest positive
-and larger than any negative one, the last under 1% of the peak, and a dc gain
-:math:`h \sum p_m / T` between 0.3 and 0.51, which a passive channel between 100 ohm ends must have.
+counts at the final value, and :math:`t_i` holds the edge's lone-bit shift. Before use the taps are
+checked: every tap finite, the largest positive and larger than any negative one, the last under 1%
+of the peak, and a dc gain :math:`h \sum p_m / T` between 0.3 and 0.51, which a passive channel
+between 100 ohm ends must have.
 Every launch level is checked to be finite, in time order and within 2 V, and every launch step to
 start at exactly 0, end at exactly 1, stay within -0.5 to 1.5 and span less than 10 UI.
 
 **Slicer.** Each far-end bit is sampled :math:`t_\mathrm{pk}` after its nominal start, where
 :math:`t_\mathrm{pk}` is the middle of the span over which the pulse is within 10% of its peak. At
 the bit spacing the sum above is an FIR of about 50 taps, which is rebuilt whenever the rate or the
-skew changes. A bit above 0 V is a one. Words whose whole reach repeats the word before
-(the clock pattern, idle) reuse its result.
+skew changes. A shifted edge is taken to first order, on the slope of its tap. A bit above 0 V is a
+one. Words whose whole reach repeats the word before (the clock pattern, idle) reuse its result.
 
 **Detector.** Every word clock the filter is driven by the mean pad level of the word that spent
 most of the last word clock at the pads,
@@ -97,7 +112,8 @@ most of the last word clock at the pads,
 .. math:: \bar v = \frac{1}{64T} \sum_n \frac{\pm V_\mathrm{ppd} \, a_n}{2} (T \pm s/2)
 
 which for the clock pattern is :math:`V_\mathrm{ppd} \, s / 4T`, or :math:`V_\mathrm{ppd}/400` a ps.
-The two sections are solved exactly for an input held over one word clock :math:`\Delta`:
+The lone-bit shifts are left out of it, since they do not move the clock pattern on which the loop
+trains. The two sections are solved exactly for an input held over one word clock :math:`\Delta`:
 
 .. math::
 
@@ -137,10 +153,15 @@ driver_shape_10g_N, driver_shape_5g_N bits, 160 ps either side of its crossing e
                                       50 ohm (below)
 code_10g, code_5g                     reset values of the stored codes in ``rtl/lane_ctrl.sv``
 skew_raw_s                            clock_buffer, cml_mux2 and driver fed by a 5 GHz clock high for
-                                      45% of its period through 50 ohm, E held at 1 and O at 0: pad
-                                      high time minus low time at duty code 0 (the odd UI follows the
-                                      clock's high half)
-skew_per_code_s                       the same run stepped to code 32 halfway: change per step
+                                      45% of its period through 50 ohm, E held at 1 and O at 0, code 0
+                                      held from an operating point with the clock centred: pad high
+                                      time minus low time over its last 0.7 ns of 1.2 ns (the odd UI
+                                      follows the clock's high half)
+skew_per_code_s                       the same run of its own at code 40: change per step
+edge_into_lone_s, edge_out_of_lone_s  the run at the second skew code, continued for 0.5 ns with the
+                                      pad carrying 0 0 1 0 0 after the clock pattern's last 1: minus
+                                      the shift of the two falls and of the rise against the clock
+                                      pattern's boundaries (may be left out, and then count as 0)
 serial_delay_s                        the retiming chain's delay from the wclk edge to the c5g edge that
                                       sends bit 0 (from the lane deck's clock phases), plus the
                                       clock-to-pad delay measured in the skew run
@@ -158,7 +179,8 @@ noise_rms_v, jitter_rms_s             assumed (1 mV and 1 ps rms at the far end)
 
 The block runs take 79 to 120 CPU s a corner (at tt: driver 28 to 33 s, skew 32 to 54 s, detector
 7 to 10 s, tail 7 s, bias 4 s and channel 2 s; the higher figures were taken with the machine fully
-loaded), and the model run 10 to 14 s. ``python3 benches/model.py --write-params
+loaded), and the model run 10 to 14 s. The data after the clock pattern in the second skew run adds
+5 s at ss, 105 C. ``python3 benches/model.py --write-params
 tests/cases/model_params_tt.txt`` writes the tt file that the logic bench uses.
 
 The driver's pad step already holds the pad's own pole, and so do the channel taps, which are the
@@ -200,20 +222,79 @@ ber_estimate_log10      log10 of the error-rate estimate, with assumed_noise_rms
 bit_errors_10g, _5g     lane_ctrl's checker over 16 words of PRBS7 at each rate
 ======================= =============================================================================
 
-Every parameter is printed under its own name as well, with ``block_cpu_seconds``. The lane bench
-and the duty bench call ``modelflow.flow(header, netlist, folder)``, which returns the same figures as
-a dict.
+Every parameter is printed under its own name as well, with ``block_cpu_seconds``. Two plusargs
+of ``model_tb`` serve comparisons with the lane and change no figure when left out:
+``+duty=CODE`` holds the duty code at CODE through the override register instead of training it,
+and ``+far_dump=FILE`` writes the eye's bits (far-end start, value, parity) and then time, far end
+and half the launch level every 1 ps over the eye window and the PRBS7 period before it. The
+launch level is the open-circuit source, so the pad's own pole is not in that column.
+
+The lane bench and the duty bench call ``modelflow.flow(header, netlist, folder)``, which returns the
+same figures as a dict.
+
+Agreement with the lane at ss, 105 C
+-------------------------------------
+
+We compared the model with a lane bench run at ss, 105 C held at duty code 40 (extracted driver,
+every other block from its schematic, 558 bits simulated and 381 PRBS7 bits compared). Its far-end
+eye was 217.8 mV over the first 127 compared bits and 217.3 mV over the two PRBS7 periods after
+them, so the eye no longer drifts during the run. The model at the same point and code
+(``+duty=40``, block runs of the extracted driver and schematic clock_buffer and cml_mux2 at ss,
+105 C) gave 254.7 mV, 16.9% high.
+
+Each far-end bit was aligned by its PRBS7 index and parity, and the pads were compared through the
+channel's response from pad to far end, swapping one property of the model's pad at a time for the
+lane's. Over the two later periods:
+
+======================================================== ===========
+Step                                                     Eye (mV)
+======================================================== ===========
+model's pad through the channel                          252.2
+lane's pad levels (2.7% lower)                           245.3
+lane's lone-bit edge shifts (+2.1 ps in, -2.8 ps out)    222.3
+the rest of the lane's edge timing (0.4 ps rms)          216.0
+lane's pad itself (edge shape, level drift)              218.6
+lane's far end (Gear at 5 ps in the lane deck)           217.3
+======================================================== ===========
+
+The lone bits are the cause, at 23 mV of the 35. The edge timing of the lane against the model
+was 1.4 - 2.8 [lone bit before] + 2.1 [lone bit after] ps with 0.4 ps rms left over, the same at
+even and odd boundaries and for rises and falls. The clock pattern moves every edge alike and
+cannot show it. The even/odd mismatch of the pads agreed within 0.3 ps, the rise and fall times
+within 0.5 ps, and the levels of long runs wandered with the data no more than in the model. A run
+of clock_buffer, cml_mux2 and the extracted driver at ss, 105 C with bench data on E and O gave
++2.6 and -2.8 ps over 63 edges, so the shifts come from these blocks and not from the rest of the
+lane.
+
+With the two shifts from the block runs (+2.6 and -2.2 ps) the model gives 228.0 mV at code 40,
+4.7% above the lane's first 127 compared bits. The shifts come out smaller at the other points,
+where the model was closer to the lane. The model bench (block runs of the extracted driver and
+schematic clock_buffer and cml_mux2) gives:
+
+=============== ================ ================== ==================== ===================
+Point           edge_into_lone_s edge_out_of_lone_s Eye without (mV)     Eye with (mV)
+=============== ================ ================== ==================== ===================
+tt              1.4 ps           -0.5 ps            290.9 (code 42)      286.4 (code 42)
+ss, 105 C       2.6 ps           -2.2 ps            257.0 (code 37)      234.1 (code 37)
+ss, -20 C       1.4 ps           -0.7 ps            274.7 (code 45)      267.8 (code 45)
+ff              1.0 ps           -0.1 ps            307.5 (code 47)      306.7 (code 47)
+=============== ================ ================== ==================== ===================
 
 What it leaves out
 ------------------
 
 * Noise and random jitter. The slicer decides at 0 V with no noise, so the bit errors and the wake
   count are those of a perfect receiver. The error-rate estimate rests only on the two assumptions.
-* Pattern-dependent timing in the serialiser, the CML muxes and the driver. Only the even/odd skew
-  moves edges, and the launch step comes from the driver fed by a bench source, so the pads carry
-  none of the front end's jitter (4.5 ps peak to peak at tt and 7.9 ps at ss, 105 C in the
-  transistor lane). The transistor lane's eye is therefore smaller than the model's. The agreement
-  row of the lane bench holds the two within 20%.
+* Pattern-dependent timing beyond the lone bits. The launch step comes from the driver fed by a
+  bench source, and only the even/odd skew and the lone-bit shifts move edges. At ss, 105 C the
+  pad's edges in the lane still spread by 0.4 ps rms about those two shifts, which takes about
+  6 mV off the far-end eye. The agreement row of the lane bench holds the two within 20%.
+* The bias block's current. The driver bench feeds the driver's reference an ideal 100 uA, where
+  the bias block gives it 101.5 uA at tt and 99.0 uA at ss, 105 C (bias block alone, with the lane
+  deck's iref). The lane's pad levels were within 0.5% of the model's at tt (lane bench at duty
+  code 0) and 1.7 to 3.0% under them at ss, 105 C. The current follows the change between the
+  corners but not the level, and scaling the swing by it would raise the model's eye by 1.5% at tt
+  and 4.3% at ff, so the swing stays the driver bench's.
 * Rise and fall share one launch step, the mean of both, and the swing is the same at both rates
   apart from the code.
 * The tails settle as a single pole. The driver's pads recover from idle over about 10 ns at tt,

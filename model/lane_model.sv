@@ -20,7 +20,9 @@ module lane_model (
   localparam real UI = 100e-12;
   localparam int BITS = 64;
   localparam real WORD_PERIOD = BITS * UI;
-  localparam int NAMES = 19;
+  localparam int NAMES = 21;
+  // names from here on may be left out, and then count as 0
+  localparam int OPTIONAL = 19;
   localparam int MAX_TAPS = 8192;
   localparam int MAX_SHAPE = 1024;
   localparam int BIT_RING = 1024;
@@ -36,6 +38,7 @@ module lane_model (
   real detector_offset_v, detector_sign, detector_tau1_s, detector_tau2_s;
   real tail_settle_s, bias_up_s, serial_delay_s, channel_step_s;
   real noise_rms_v, jitter_rms_s;
+  real edge_into_lone_s, edge_out_of_lone_s;
   real taps[0:MAX_TAPS-1];
   int  tap_count;
 
@@ -59,6 +62,7 @@ module lane_model (
   real bit_step[0:BIT_RING-1];
   real bit_level[0:BIT_RING-1];
   bit  bit_value[0:BIT_RING-1];
+  real bit_shift[0:BIT_RING-1];
   int  bit_total;
   real word_start[0:WORD_RING-1];
   real word_skew[0:WORD_RING-1];
@@ -73,6 +77,8 @@ module lane_model (
   localparam int MAX_REACH = 256;
   real sample_even[0:MAX_REACH-1];
   real sample_odd[0:MAX_REACH-1];
+  real slope_even[0:MAX_REACH-1];
+  real slope_odd[0:MAX_REACH-1];
   int  reach_before, reach_after;
   int  sample_slot;
   int  launch_slot;
@@ -136,7 +142,10 @@ module lane_model (
       15: return "channel_step_s";
       16: return "noise_rms_v";
       17: return "jitter_rms_s";
-      default: return "driver_shape_step_s";
+      18: return "driver_shape_step_s";
+      19: return "edge_into_lone_s";
+      20: return "edge_out_of_lone_s";
+      default: return "";
     endcase
   endfunction
 
@@ -167,7 +176,9 @@ module lane_model (
       15: channel_step_s = value;
       16: noise_rms_v = value;
       17: jitter_rms_s = value;
-      default: driver_shape_step_s = value;
+      18: driver_shape_step_s = value;
+      19: edge_into_lone_s = value;
+      default: edge_out_of_lone_s = value;
     endcase
   endtask
 
@@ -263,7 +274,8 @@ module lane_model (
     $fclose(file);
 
     for (i = 0; i < NAMES; i++)
-      if (!seen[i]) $fatal(1, "model: %s has no %s", path, index_name(i));
+      if (!seen[i] && i < OPTIONAL) $fatal(1, "model: %s has no %s", path, index_name(i));
+      else if (!seen[i]) set_value(i, 0);
     if (tap_count == 0) $fatal(1, "model: %s has no channel taps", path);
     for (i = 0; i < tap_count; i++)
       if (!tap_seen[i]) $fatal(1, "model: %s has no channel_tap_%0d", path, i);
@@ -290,6 +302,9 @@ module lane_model (
       $fatal(1, "model: the assumed noise and jitter must not be negative");
     if ($abs(skew_raw_s) + 64 * $abs(skew_per_code_s) > UI)
       $fatal(1, "model: an even/odd skew of a UI or more is outside the model");
+    if (!($abs(edge_into_lone_s) < UI / 8 && $abs(edge_out_of_lone_s) < UI / 8))
+      $fatal(1, "model: the lone-bit edge shifts must be under an eighth of a UI, not %g and %g s",
+             edge_into_lone_s, edge_out_of_lone_s);
     check_shapes();
   endtask
 
@@ -436,7 +451,7 @@ module lane_model (
   function real boundary(input int k);
     real skew;
     skew = word_skew[(k / BITS) % WORD_RING];
-    return bit_start(k) + (k[0] ? skew / 4 : -skew / 4);
+    return bit_start(k) + (k[0] ? skew / 4 : -skew / 4) + bit_shift[k % BIT_RING];
   endfunction
 
   function int oldest_bit();
@@ -472,7 +487,8 @@ module lane_model (
     while (k >= 0) begin
       if (k < oldest) $fatal(1, "model: the bit record is shorter than the channel's settling time");
       word = (k / BITS) % WORD_RING;
-      age = time_s - word_start[word] - (k % BITS) * UI + (k[0] ? -word_skew[word] / 4 : word_skew[word] / 4);
+      age = time_s - word_start[word] - (k % BITS) * UI + (k[0] ? -word_skew[word] / 4 : word_skew[word] / 4)
+            - bit_shift[k % BIT_RING];
       if (age >= settle_time + word_width[word]) return total + bit_level[k % BIT_RING] * step_final;
       total += bit_step[k % BIT_RING] * ramp_response(age, word_slot[word]);
       k--;
@@ -501,13 +517,24 @@ module lane_model (
     end
   endtask
 
+  // Shift of edge k. An edge into a lone bit comes edge_into_lone_s later than one between longer
+  // runs, and an edge out of one edge_out_of_lone_s later. The shift is taken against an edge of the
+  // clock pattern, which is both at once, because the skew and the serial delay come from that pattern.
+  function real edge_shift(input int k);
+    bit into, out_of;
+    if (k < 1 || bit_value[k % BIT_RING] == bit_value[(k - 1) % BIT_RING]) return 0;
+    into = k + 1 < bit_total && bit_value[(k + 1) % BIT_RING] != bit_value[k % BIT_RING];
+    out_of = k >= 2 && bit_value[(k - 2) % BIT_RING] != bit_value[(k - 1) % BIT_RING];
+    return (into ? 0 : -edge_into_lone_s) + (out_of ? 0 : -edge_out_of_lone_s);
+  endfunction
+
   // Sends one word from start_s, with its even bits UI + skew/2 long and its odd bits UI - skew/2,
   // and returns its mean pad level. The launch level is the driver's open-circuit voltage, which
   // is twice the pad level. The channel input is checked here: finite, in time order, and within
   // the driver's range.
   task launch(input logic [63:0] bits, input real start_s, output real mean);
     real swing, width, skew, target, decay, level, sum;
-    int n, word, slot;
+    int n, word, slot, k;
     driver_setting(swing, slot);
     width = ramp_table_width[slot];
     skew = skew_now();
@@ -538,6 +565,10 @@ module lane_model (
       tail_level = target + (tail_level - target) * decay;
     end
     mean = sum / 2 / WORD_PERIOD;
+
+    // the word before learns the bit after its last one only now
+    for (k = bit_total - BITS - 1; k < bit_total; k++)
+      if (k >= 0) bit_shift[k % BIT_RING] = edge_shift(k);
     last_boundary = start_s + (BITS - 1) * UI + skew / 4;
     launched_until = start_s + WORD_PERIOD - skew / 4;
   endtask
@@ -570,6 +601,10 @@ module lane_model (
     for (j = -reach_before; j <= reach_after; j++) begin
       sample_even[j + reach_before] = ramp_response(j * UI + peak_time + skew / 4, slot);
       sample_odd[j + reach_before] = ramp_response(j * UI + peak_time - skew / 4, slot);
+      slope_even[j + reach_before] = (ramp_response(j * UI + peak_time + skew / 4 + 1e-12, slot)
+                                      - ramp_response(j * UI + peak_time + skew / 4 - 1e-12, slot)) / 2e-12;
+      slope_odd[j + reach_before] = (ramp_response(j * UI + peak_time - skew / 4 + 1e-12, slot)
+                                     - ramp_response(j * UI + peak_time - skew / 4 - 1e-12, slot)) / 2e-12;
     end
     sample_slot = slot;
     sample_skew = skew;
@@ -585,7 +620,7 @@ module lane_model (
   task slice_word(input int first, input real start_s);
     logic [63:0] bits;
     int n, j, slot, m, k;
-    real total, change;
+    real total, change, shift;
     bit same;
     if (first + BITS - 1 + reach_before >= bit_total) $fatal(1, "model: slicer ahead of the launched bits");
 
@@ -594,7 +629,8 @@ module lane_model (
       same = 1;
       for (k = first - reach_after - 1; k < first + BITS + reach_before && same; k++)
         same = bit_step[k & (BIT_RING - 1)] == bit_step[(k - BITS) & (BIT_RING - 1)]
-               && bit_level[k & (BIT_RING - 1)] == bit_level[(k - BITS) & (BIT_RING - 1)];
+               && bit_level[k & (BIT_RING - 1)] == bit_level[(k - BITS) & (BIT_RING - 1)]
+               && bit_shift[k & (BIT_RING - 1)] == bit_shift[(k - BITS) & (BIT_RING - 1)];
     end else same = 0;
     if (same) bits = slice_bits;
     else for (n = 0; n < BITS; n++) begin
@@ -603,7 +639,13 @@ module lane_model (
       for (j = -reach_before; j <= reach_after && m - j >= 0; j++) begin
         k = m - j;
         change = bit_step[k & (BIT_RING - 1)];
-        if (change != 0) total += change * (k[0] ? sample_odd[j + reach_before] : sample_even[j + reach_before]);
+        shift = bit_shift[k & (BIT_RING - 1)];
+        // a shifted edge is taken to first order on the response's slope
+        if (change != 0 && shift == 0)
+          total += change * (k[0] ? sample_odd[j + reach_before] : sample_even[j + reach_before]);
+        else if (change != 0)
+          total += change * (k[0] ? sample_odd[j + reach_before] - shift * slope_odd[j + reach_before]
+                                  : sample_even[j + reach_before] - shift * slope_even[j + reach_before]);
       end
       k = m - reach_after - 1;
       if (k >= 0) total += bit_level[k & (BIT_RING - 1)] * step_final;
@@ -730,6 +772,8 @@ module lane_model (
   real eye_time[0:BIT_RING-1];
   bit  eye_bit[0:BIT_RING-1];
   int  eye_count;
+  real best_phase;
+  int  eye_first;
 
   // min(ones) - max(zeros) over the eye window, offset_s after each bit's far-end start
   function real opening_at(input real offset_s);
@@ -769,6 +813,7 @@ module lane_model (
       ones += eye_bit[n];
     end
     eye_count = count;
+    eye_first = first;
     if (ones == 0 || ones == count) $fatal(1, "model: the eye window holds only ones or only zeros");
 
     // coarse scan
@@ -789,6 +834,7 @@ module lane_model (
       end
     end
     height = best_value;
+    best_phase = best_offset;
 
     width_ui = 0;
     if (height > 0) begin
@@ -816,10 +862,58 @@ module lane_model (
     log10_rate = (largest + $ln(sum / count)) / $ln(10.0);
   endtask
 
+  // Pad level at time_s: half of every launch level reached through its launch step. The pad's own
+  // pole sits in the channel taps, so this is the launch step and not the pad's waveform.
+  function real launch_half(input real time_s);
+    int k, word, slot, index;
+    real total, age, position, fraction, step;
+    k = last_bit_before(time_s);
+    if (k < 0) return 0;
+    total = bit_level[k % BIT_RING];
+    while (k >= 0) begin
+      word = (k / BITS) % WORD_RING;
+      slot = word_slot[word];
+      age = time_s - boundary(k);
+      if (age >= word_width[word] / 2) break;
+      position = (age + word_width[word] / 2) / driver_shape_step_s;
+      index = $rtoi(position);
+      fraction = position - index;
+      step = (index + 1 < shape_count[slot])
+             ? shape[slot * MAX_SHAPE + index] * (1 - fraction) + shape[slot * MAX_SHAPE + index + 1] * fraction
+             : 1.0;
+      total += bit_step[k % BIT_RING] * (step - 1);
+      k--;
+    end
+    return total / 2;
+  endfunction
+
+  // Writes the far end and the launch level about the eye window for +far_dump=PATH: one comment
+  // line a bit (its far-end start, value and parity), then time, far end and launch/2 every step_s.
+  task automatic dump_far(input string path, input real step_s, input real offset_s);
+    int file, n;
+    real time_s, stop_s;
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "model: cannot write the far-end dump %s", path);
+    $fdisplay(file, "# far end and launch/2 (V differential), best phase %.4e s, pulse peak %.4e s", offset_s, peak_time);
+    for (n = 0; n < eye_count; n++)
+      $fdisplay(file, "# bit %0d %.6e %0d %0d", n, eye_time[n], eye_bit[n], (eye_first + n) % 2);
+    // a PRBS7 period before the window as well, so that every bit is seen at both parities
+    time_s = eye_time[0] - 127 * UI - peak_time - settle_time - 2 * UI;
+    if (time_s < boundary(oldest_bit()) + settle_time + 2 * UI) time_s = boundary(oldest_bit()) + settle_time + 2 * UI;
+    stop_s = eye_time[eye_count - 1] + 2 * UI;
+    while (time_s <= stop_s) begin
+      $fdisplay(file, "%.6e %.6e %.6e", time_s, far_end(time_s), launch_half(time_s));
+      time_s += step_s;
+    end
+    $fclose(file);
+  endtask
+
   // Prints the far-end eye over a PRBS7 window; the testbench calls it once data is running
   task automatic report_eye(input int count);
     real height, width_ui, log10_rate;
+    string path;
     measure_eye(count, height, width_ui, log10_rate);
+    if ($value$plusargs("far_dump=%s", path)) dump_far(path, 1e-12, best_phase);
     $display("eye_height_mv = %.3f", height * 1e3);
     $display("eye_width_ui = %.4f", width_ui);
     $display("eye_bits = %0d", count);

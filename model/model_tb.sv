@@ -8,6 +8,7 @@ module model_tb;
   localparam int WORD_PS = 6400;
 
   localparam logic [2:0] ADDR_CONTROL = 3'd0;
+  localparam logic [2:0] ADDR_DUTY = 3'd3;
   localparam logic [2:0] ADDR_ERRORS = 3'd5;
 
   // control: start, idle, rate, pattern = PRBS7
@@ -117,15 +118,19 @@ module model_tb;
     real training_us;
     bit came;
     logic [15:0] value;
-    int release_word, signed_duty;
+    int release_word, signed_duty, forced_duty;
 
     if (!$value$plusargs("run_us=%f", run_us)) run_us = 40.0;
     if (run_us < 40.0) $fatal(1, "model bench: a run is at least 40 us, not %g", run_us);
     words = 0;
 
-    // reset, then start at 10 Gb/s
+    // reset, then start at 10 Gb/s. +duty=CODE holds that duty code in place of the loop's.
     repeat (2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
+    if ($value$plusargs("duty=%d", forced_duty)) begin
+      if (forced_duty < -64 || forced_duty > 63) $fatal(1, "model bench: duty code %0d is outside -64 to 63", forced_duty);
+      write_register(ADDR_DUTY, 16'h0080 | 16'(forced_duty & 'h7f));
+    end
     write_register(ADDR_CONTROL, RUN_10G);
     started = $realtime - WORD_PS / 2;
     wait_ready(came);

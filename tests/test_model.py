@@ -29,7 +29,8 @@ def base_values(**changes):
                   driver_edge_5g_s=60e-12, code_10g=0b01011, code_5g=0b10001, skew_raw_s=0.0,
                   skew_per_code_s=-0.5e-12, detector_offset_v=0.0, detector_sign=1, detector_tau1_s=12e-9,
                   detector_tau2_s=1.5e-9, tail_settle_s=1e-12, bias_up_s=0.0, serial_delay_s=0.0,
-                  channel_step_s=STEP, noise_rms_v=1e-3, jitter_rms_s=1e-12, driver_shape_step_s=STEP)
+                  channel_step_s=STEP, noise_rms_v=1e-3, jitter_rms_s=1e-12, driver_shape_step_s=STEP,
+                  edge_into_lone_s=0.0, edge_out_of_lone_s=0.0)
     values.update(changes)
     return values
 
@@ -177,6 +178,46 @@ def test_eye_of_known_signal(tmp_path):
     assert found["eye_height_mv"] == pytest.approx(720, abs=0.5)
     assert found["eye_width_ui"] == pytest.approx(0.95, abs=0.005)
     assert found["eye_bits"] == 127
+
+
+def test_lone_bits_narrow_the_eye(tmp_path):
+    # Against the clock pattern's edges, an edge between longer runs moves by 1 ps, one only into a
+    # lone bit by 3 ps and one only out of a lone bit by -2 ps, so the edges spread over 5 ps. The
+    # flat top of the ideal channel keeps its height.
+    values = base_values(edge_into_lone_s=2e-12, edge_out_of_lone_s=-3e-12)
+    done = probe(tmp_path, write(tmp_path, values, ideal_taps(0.45)), "+probe=eye", "+words=12")
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = figures(done.stdout)
+    assert found["eye_height_mv"] == pytest.approx(720, abs=0.5)
+    assert found["eye_width_ui"] == pytest.approx(0.95, abs=0.005)
+
+
+def test_slicer_returns_the_word_with_lone_bit_shifts(tmp_path):
+    word = "0f0f335500ffa5c3"
+    values = base_values(edge_into_lone_s=3e-12, edge_out_of_lone_s=-3e-12)
+    done = probe(tmp_path, write(tmp_path, values, postcursor_taps()), "+probe=rx", f"+word={word}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    received = re.findall(r"^rx ([0-9a-f]+)$", done.stdout, re.M)
+    assert received and all(value == word for value in received)
+
+
+def test_file_without_lone_bit_shifts_runs_with_none(tmp_path):
+    plain = write(tmp_path, base_values(), ideal_taps(0.45), "plain.txt")
+    older = tmp_path / "older.txt"
+    older.write_text("\n".join(line for line in plain.read_text().splitlines() if "_lone_s" not in line) + "\n")
+    results = []
+    for path in (plain, older):
+        done = probe(tmp_path, path, "+probe=eye", "+words=12")
+        assert done.returncode == 0, done.stdout + done.stderr
+        results.append(figures(done.stdout))
+    assert results[0]["eye_height_mv"] == results[1]["eye_height_mv"]
+    assert results[0]["eye_width_ui"] == results[1]["eye_width_ui"]
+
+
+def test_large_lone_bit_shift_stops_the_run(tmp_path):
+    done = probe(tmp_path, write(tmp_path, base_values(edge_into_lone_s=20e-12), ideal_taps()), "+probe=filter")
+    assert done.returncode != 0
+    assert "lone-bit edge shifts" in done.stdout + done.stderr
 
 
 def test_eye_narrows_the_right_way_with_skew(tmp_path):
@@ -403,6 +444,47 @@ def test_skew_figures_refuse_a_short_run():
 def test_skew_figures_refuse_bad_codes(duty_codes, count):
     with pytest.raises(modelflow.FlowError):
         modelflow.skew_figures([skew_run(110e-12)] * count, duty_codes)
+
+
+def lone_run(shifts, step=0.25e-12):
+    """Pads carrying the clock pattern (even UI high) to SKEW_STOP, then the clock pattern's last 1
+    and 0 0 1 0 0, with the three data edges moved by SHIFTS."""
+    t = np.arange(0, modelflow.LONE_STOP, step)
+    start = 50.125e-12
+    last = start + 2 * UI * math.ceil((modelflow.SKEW_STOP - start) / (2 * UI))
+    pad = np.where(np.mod(t - start, 2 * UI) < UI, 0.4, -0.4)
+    edges = [last + UI + shifts[0], last + 3 * UI + shifts[1], last + 4 * UI + shifts[2]]
+    pad = np.where(t >= last + UI, -0.4, pad)
+    pad = np.where((t >= edges[0]) & (t < edges[1]), -0.4, pad)
+    pad = np.where((t >= edges[1]) & (t < edges[2]), 0.4, pad)
+    pad = np.where(t >= edges[2], -0.4, pad)
+    return t, np.convolve(pad, np.ones(9) / 9, mode="same")
+
+
+def test_lone_shifts_of_known_edges():
+    into, out_of = modelflow.lone_shifts(*lone_run((-2.5e-12, 3e-12, -2.0e-12)))
+    assert into == pytest.approx(2.25e-12, abs=0.05e-12)
+    assert out_of == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_lone_shifts_refuse_other_data():
+    t, pad = lone_run((0.0, 0.0, 0.0))
+    with pytest.raises(modelflow.FlowError, match="crosses"):
+        modelflow.lone_shifts(t, np.where(t > modelflow.SKEW_STOP + 0.45e-9, 0.4, pad))
+
+
+def test_lone_sources_follow_the_clock():
+    lines = modelflow.lone_sources()
+    # E falls 15 ps after the clock's falling crossing at 1140 ps, O rises 15 ps after its rising one
+    assert "vep ep_src vref pwl(0p 0.000 1134p 0.000 1176p -0.300)" in lines
+    assert "vop op_src vref pwl(0p -0.300 1244p -0.300 1286p 0.000 1444p 0.000 1486p -0.300)" in lines
+    assert sum(line.startswith(("ren ", "rep ", "ron ", "rop ")) for line in lines) == 4
+
+
+def test_skew_deck_with_lone_bits_runs_on():
+    lines = modelflow.skew_deck("header.spice", "cells.spice", 1.2, "01011", "skew.data", 40, True).splitlines()
+    assert f"tran 1p {round(modelflow.LONE_STOP * 1e12)}p 0 1p" in lines
+    assert any(line.startswith("vep ep_src vref pwl(") for line in lines)
 
 
 def test_skew_deck_holds_its_code_with_the_clock_centred():
