@@ -382,6 +382,37 @@ Lane simulation cost
   CMOS serialiser and the kit cells, or 40 to 68 CPU minutes a point. The entries under Lane cost
   below took it to 13 to 16 CPU minutes.
 
+Lane started from static zeros
+  The bench start state sent PRBS7 from the first word, and until that word arrived the lanes sent
+  about 160 zeros, because d_cosim holds every output at zero through the operating point and
+  ``ser2`` sends zeros from reset. Every pair of the driver and the final mux sat on one side for
+  16 ns, and the npn13G2 self-heating carried that into the compared bits: read from the pad's
+  crossings, the even/odd mismatch fell across them from 12.8 to 0.1 ps at ss, 105 C. The logic
+  front now sends the clock pattern (even bits 1) until ``ser2`` sends its first word. The even data
+  bits leave it through inverters and the odd ones through buffers, so the lanes hold that pattern
+  through the operating point, and each duty bit leaves through an inverter or a buffer as the
+  bench's code needs, so the clock buffer holds that code there too.
+
+Pipeline latches at the operating point
+  The latches of cmos_mux4 and of the CML serialiser that hold at the operating point settle either
+  way, so the lanes carry the clock pattern there but the pads do not. At ss, 105 C they carried runs
+  of 12, 16 and 24 UI until 5.6 ns, when the first clock edges had passed every stage, and then the
+  clock pattern until the first word reached them at 15.1 ns. The lane bench finds where the pattern
+  starts and reads its even/odd mismatch from 2 ns later, once the far end's reflection of its start
+  has passed.
+
+Time zero in the high half of a word clock
+  With time zero moved to a rising crossing of c5g 109 ps before the middle of the first word clock,
+  the first word would leave 3.1 ns earlier and the final mux's clock would sit at its crossing at
+  the operating point. The lane's pseudo-transient then failed at 0.5, 0.25 and 0.1 ns steps at ss,
+  105 C, also with time zero 15 or 20 ps either side, with the former data and duty cells, or without
+  the clock centring. With time zero on the rising crossing of c5g 59 ps before the first rising edge
+  of wclk it converged at ss, 105 C (0.25 ns), ss, -20 C and tt, but stopped at the first transient
+  point at ff ("timestep too small" in the detector's input npn13G2), with or without the centring.
+  With the clocks' own phases (the first rising wclk edge at 50 ps) it converges at all four points,
+  so they stay, and the first word leaves at 6.45 ns as before. Each case was an operating point of
+  the whole lane deck through ``signoff sim`` at that point.
+
 Lane cost
 ---------
 
@@ -408,6 +439,14 @@ Shared clock gate slow on the true phase
 Falling edges of the shared gate 16 ps apart
   With the split inverter sized as the pass gate, gckb rose 16 ps after gck fell. The split NMOS is
   5.5 um against the pass gate's 4 um, which leaves 3 ps at tt.
+
+Cascode gate started from its replica
+  To shorten the pseudo-transient, the clock buffer's vcas was taken from an operating point of its
+  replica branch alone (1.4851 V at tt, 1.5395 V at ss, 105 C) and given to the lane, duty and skew
+  decks as a nodeset, with 150 ns of pseudo-transient for the lane and 100 ns for the others. A
+  nodeset does start a pseudo-transient where it says on a node with built-in elements, but vcas is
+  loaded by kit devices alone: the skew run's clock was dead after 100 ns at ss, -20 C, and the lane's
+  pseudo-transient failed at every step at tt. The decks keep 400 ns.
 
 Clock buffer cascode gate unsettled after 150 ns
   With the bias settled, a 150 ns pseudo-transient still left the clock buffer's vcas at 1.06 V
@@ -687,6 +726,18 @@ Duty code at the operating point
   measured 2 ns after its step, the raw and corrected mismatch come from one run, and a point costs
   one operating point instead of two.
 
+Duty code stepped in read short of its settled value
+  A code stepped in while the clock runs reads a few ns after its step, before the npn13G2
+  self-heating settles, and the lane, which holds its code for microseconds, read 4 to 6 ps away
+  from the duty bench. Held for 18 ns from an operating point with the clock at its own crossing,
+  code 40 read -20.1 ps in its first 2 ns and -7.3 ps at its end (ss, 105 C), because the DAC's
+  offset holds the buffer's output pair on one side there. With the clock centred at the operating
+  point instead, its input offset set by a proportional loop so that the buffer's output sits at its
+  crossing, the same code read -2.41 ps at first and -2.85 ps at 18 ns. The duty bench, the model's
+  skew run and the lane now hold their code from a centred operating point (``lanedeck.centred``).
+  Code 0 still drifts, from 28.4 ps to 31.3 ps over 18 ns, because the 45/55 clock heats its pairs
+  unequally, which only a long run settles.
+
 DAC step at the top of the range
   Stepped in while the clock runs, the duty code moves the even/odd mismatch at the pad by -0.76 ps a step
   between codes 0 and 16 at ss, 105 C, rising to -1.01 ps a step between 48 and 63. The clock
@@ -700,8 +751,9 @@ Corrected mismatch within 0.6 ps of its limit
   ss, -20 C (code 48), both over-corrected. The model's skew run holds each code for 1.2 ns, and the
   settled step near the landing code is 5 to 25% larger than the one it reads, so the model's code
   comes out high. Taking the skew run's slope from code 0 to 48 instead of 0 to 32 was tried: it
-  read 0.677 ps a code against 0.682, and the code stayed at 42, so the span is not the cause. The
-  cure is a settled step (see duty_settled_mismatch in the pending list).
+  read 0.677 ps a code against 0.682, and the code stayed at 42, so the span is not the cause. With
+  each code read from its own centred run at codes 0 and 40 the model lands at code 37 at ss, 105 C
+  and 45 at ss, -20 C, and the duty bench reads +0.04 and -0.70 ps there.
 
 Pseudo-transient from zero failed at 105 C once the detector changed
   With the detector's new StrongARM divider the duty bench's pseudo-transient failed at its first

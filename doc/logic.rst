@@ -138,6 +138,15 @@ Reset is released on the first falling edge of hclk after the first rising edge 
 takes its first word on the next rising edge of hclk, so bits 31 to 0 of the first PRBS7 word leave
 on the second rising edge of wclk (6.4 ns). At 5 Gb/s the front writes the rate on that edge and holds
 ``ser2`` one word clock longer, so that the first word sent already has doubled bits.
+
+Until ``ser2`` sends its first word the front sends the clock pattern (even bits 1) in its place, so
+the lane is full of a balanced pattern rather than zeros when the first word arrives. d_cosim holds
+every output at zero through the operating point, so the front chooses each output's polarity for
+the kit cell that it drives in ``benches/logic_front.sp``. The even data bits leave active low for
+an inverter and the odd ones active high for a buffer, which puts the clock pattern on the lanes at
+the operating point. Each duty bit leaves active low for an inverter where ``+duty`` has a 1 and
+active high for a buffer where it has a 0 (the lane script picks the cell), so the clock buffer holds
+the bench's code from the operating point on.
 ``tools/build_logic.sh`` builds the image into ``build/logic/``, or into the folder given as its
 argument.
 
