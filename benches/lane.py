@@ -135,6 +135,7 @@ def measure(rundir, setup, compared=BITS):
     halves = [evenodd.even_odd(t, pad, begin, middle), evenodd.even_odd(t, pad, middle, end - UI / 2)]
     pad_start = start - delay
     data = evenodd.boundaries(t, pad, UI, even_start, pad_start, pad_start + compared * UI)
+    fit = evenodd.fitted(t, pad, UI, even_start, pad_start, pad_start + compared * UI)
     edges = padedge.pad_edges(t, pad, UI, pad_start, pad_start + compared * UI)
     figures.update({
         "channel_delay_ns": delay * 1e9,
@@ -144,7 +145,11 @@ def measure(rundir, setup, compared=BITS):
         "evenodd_fill_first_half_ps": halves[0].mismatch * 1e12,
         "evenodd_fill_second_half_ps": halves[1].mismatch * 1e12,
         "evenodd_prbs_ps": data.mismatch * 1e12,
-        "pad_rise_late_ps": data.rise_late * 1e12,
+        "evenodd_prbs_fit_ps": fit.mismatch * 1e12,
+        "pad_rise_late_ps": fit.rise_late * 1e12,
+        "pad_into_lone_ps": fit.into_lone * 1e12,
+        "pad_out_of_lone_ps": fit.out_of_lone * 1e12,
+        "pad_edge_residual_ps": fit.residual * 1e12,
         "pad_rise_ui": float(np.mean(edges.rises)) / UI,
         "pad_fall_ui": float(np.mean(edges.falls)) / UI,
         "pad_edges_measured": len(edges.rises) + len(edges.falls),
@@ -165,8 +170,10 @@ def measure(rundir, setup, compared=BITS):
         later = start + compared * UI
         opening = eye.eye(t, far, UI, later, expected[compared:compared + 254])
         data = evenodd.boundaries(t, pad, UI, even_start, later - delay, later - delay + 254 * UI)
+        fit = evenodd.fitted(t, pad, UI, even_start, later - delay, later - delay + 254 * UI)
         figures.update({"later_eye_height_mv": opening.height * 1e3, "later_eye_width_ui": opening.width_ui,
-                        "later_evenodd_prbs_ps": data.mismatch * 1e12})
+                        "later_evenodd_prbs_ps": data.mismatch * 1e12,
+                        "later_evenodd_prbs_fit_ps": fit.mismatch * 1e12})
     return figures
 
 

@@ -147,3 +147,35 @@ def test_data_bad_input():
     broken[100] = np.inf
     with pytest.raises(EvenOddError, match="NaN"):
         boundaries(t, broken, UI, grid_start(), 0, 1e-8)
+
+
+# Fitted even/odd mismatch
+
+from tools.evenodd import fitted  # noqa: E402
+
+
+@pytest.mark.parametrize("even_error, odd_error, mismatch", [(-1e-12, 1.5e-12, 5e-12), (1.5e-12, -1e-12, -5e-12)])
+def test_fit_takes_out_lone_bits(even_error, odd_error, mismatch):
+    t, v = data_wave(even_error=even_error, odd_error=odd_error, rise_shift=1e-12, into_lone=2e-12,
+                     out_of_lone=-3e-12)
+    window = (300e-12 + 20 * UI, 300e-12 + 147 * UI)
+    found = fitted(t, v, UI, grid_start() + even_error, *window)
+    assert found.mismatch == pytest.approx(mismatch, abs=0.02e-12)
+    assert found.rise_late == pytest.approx(1e-12, abs=0.02e-12)
+    assert found.into_lone == pytest.approx(2e-12, abs=0.02e-12)
+    assert found.out_of_lone == pytest.approx(-3e-12, abs=0.02e-12)
+    assert found.residual < 0.02e-12
+    # over one period the plain means take in the lone bits' edges
+    plain = boundaries(t, v, UI, grid_start() + even_error, *window)
+    assert abs(plain.mismatch - mismatch) > 0.2e-12
+
+
+def test_fit_needs_data():
+    t, v = bit_wave([1, 0] * 80)
+    with pytest.raises(EvenOddError, match="can't separate"):
+        fitted(t, v, UI, 300e-12, 300e-12 + 10 * UI, 300e-12 + 150 * UI)
+    t, v = data_wave()
+    with pytest.raises(EvenOddError, match="off the bit grid"):
+        fitted(t, v, UI, grid_start() + UI / 2, 300e-12 + 20 * UI, 300e-12 + 147 * UI)
+    with pytest.raises(EvenOddError, match="no samples"):
+        fitted(t, v, UI, grid_start(), 1e-6, 2e-6)

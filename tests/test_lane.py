@@ -39,6 +39,14 @@ def test_known_lane(tmp_path):
     assert found["eye_height_mv"] == pytest.approx(800, abs=1)
 
 
+def test_lone_bits_in_the_lane(tmp_path):
+    setup = write_run(tmp_path, even_error=-1e-12, odd_error=2e-12, into_lone=2e-12, out_of_lone=-3e-12)
+    found = lane.measure(tmp_path, setup)
+    assert found["evenodd_prbs_fit_ps"] == pytest.approx(6.0, abs=0.05)
+    assert found["pad_into_lone_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["pad_out_of_lone_ps"] == pytest.approx(-3.0, abs=0.05)
+
+
 def test_known_lane_other_sign(tmp_path):
     setup = write_run(tmp_path, even_error=2e-12, odd_error=-1e-12)
     found = lane.measure(tmp_path, setup)

@@ -119,3 +119,49 @@ def boundaries(t, v, ui, even_start, start, stop, min_each=8):
         raise EvenOddError(f"need {min_each} crossings at even and at odd bit starts, found "
                            f"{len(even)} and {len(odd)}")
     return Boundaries(even=even, odd=odd, rising=errors[rising], falling=errors[~rising])
+
+
+@dataclass
+class Fitted:
+    mismatch: float      # s, even UI minus odd UI
+    rise_late: float     # s, rising crossings against falling ones
+    into_lone: float     # s, an edge into a bit unlike both its neighbours
+    out_of_lone: float   # s, an edge out of such a bit
+    residual: float      # s rms
+
+
+def fitted(t, v, ui, even_start, start, stop):
+    """Even/odd mismatch of random data with the edges' dependence on the bits around them taken
+    out: every crossing's error against the bit grid is fitted by least squares on its boundary's
+    parity, its direction, and whether the bit after it and the bit before it are lone (one UI).
+
+    Over one PRBS7 period the lone bits' edges fall unevenly on even and odd boundaries, since the
+    period is odd, so the plain means of boundaries() move by a few ps from window to window while
+    the fit holds within about 1 ps. Over two whole periods the two agree."""
+    t, v = checked(t, v, EvenOddError)
+    if not (np.isfinite(ui) and ui > 0 and np.isfinite(even_start)):
+        raise EvenOddError(f"the UI ({ui}) and the even bit's start ({even_start}) must be finite, UI positive")
+    around = (t >= start - 4 * ui) & (t <= stop + 4 * ui)
+    if np.count_nonzero((t >= start) & (t <= stop)) < 2:
+        raise EvenOddError(f"no samples between {start:.4g} and {stop:.4g} s")
+    times, rising = crossings(t[around], v[around])
+    before = np.diff(times, prepend=np.nan)
+    after = np.diff(times, append=np.nan)
+    keep = (times >= start) & (times <= stop) & np.isfinite(before) & np.isfinite(after)
+    times, rising, before, after = times[keep], rising[keep], before[keep], after[keep]
+    slots = np.round((times - even_start) / ui).astype(np.int64)
+    errors = times - (even_start + slots * ui)
+    if len(errors) and np.max(np.abs(errors)) > ui / 4:
+        raise EvenOddError("a crossing is more than a quarter UI off the bit grid, so the grid's start or its "
+                           "UI is wrong")
+    columns = np.column_stack([np.ones(len(errors)), np.where(slots % 2 == 1, 0.5, -0.5),
+                               np.where(rising, 0.5, -0.5), (after < 1.5 * ui).astype(float),
+                               (before < 1.5 * ui).astype(float)])
+    if len(errors) < 4 * columns.shape[1] or np.linalg.matrix_rank(columns) < columns.shape[1]:
+        raise EvenOddError(f"{len(errors)} crossings can't separate parity, direction and lone bits "
+                           "(a clock pattern, or too short a window)")
+    solution = np.linalg.lstsq(columns, errors, rcond=None)[0]
+    residual = errors - columns @ solution
+    return Fitted(mismatch=float(2 * solution[1]), rise_late=float(solution[2]),
+                  into_lone=float(solution[3]), out_of_lone=float(solution[4]),
+                  residual=float(np.sqrt(np.mean(residual ** 2))))
