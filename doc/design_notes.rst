@@ -8,42 +8,46 @@ Simulation budget
 -----------------
 
 CI may run on a machine with 2 cores and has 120 minutes, so ``.ci/run`` is held under 150 CPU
-minutes in all and prints its total at the end. The table gives each bench of ``signoff run`` with
-the points that its rows name (a row with ``at = {temp = ...}`` runs at a point of its own) and the
-reruns of the planted faults, which repeat their row at every corner. The CPU minutes are from the
-clean-clone CI run of the commit that put the extracted driver into the lane configuration, on a
-machine of 8 cores, which printed 157.5 CPU minutes in all (34 minutes of wall time). That is over
-the budget, and ``signoff/pending`` lists it (ci_budget).
+minutes in all and prints its total at the end, and a landing aims under 130 on the developer's
+machine, since machines here differ by a quarter for the same commit. The table gives each bench of
+``signoff run`` with the points that its rows name (a row with ``at = {temp = ...}`` runs at a point
+of its own) and the reruns of the planted faults, which repeat their row at every corner. The CPU
+minutes are from the clean-clone CI run of the commit that put the lane into its running state, on a
+machine of 8 cores, which printed 120.2 CPU minutes in all (26 minutes of wall time), under the
+budget of 150 and the aim of 130. Runs of nearly the same commit on the same machine printed 125.4
+alone and 140.3 beside three other lane runs.
 
 =================== ============================================ ================== ===========
 Bench               Points                                       CPU min a point    CPU min
 =================== ============================================ ================== ===========
-lane                tt, ss, ss at -20 C, ff                      18.7 to 25.3       87
-duty                ss at 105 and -20 C; two fault reruns        4.0 to 5.9         about 20
-model               tt, ss, ff; three fault reruns               2.4 to 4.1         about 18
-wake                tt, ff (operating points); ss at 105, -20 C  2.0 to 6.8         17
-driver              tt, ss, ss at -20 C, ff                      2.2 to 2.7         9.3
-detector            20 mismatch samples at tt                    0.17               3.5
+lane                tt, ss, ss at -20 C, ff                      13.5 to 18.8       63.9
+wake                tt, ff (operating points); ss at 105, -20 C  1.5 to 5.2         12.6
+duty                ss at 105 and -20 C                          3.0 to 5.4         8.4
+model               tt, ss, ff                                   1.7 to 2.9         6.3
+driver              tt, ss, ss at -20 C, ff                      1.4 to 1.7         6.2
+faults              model at tt, ss, ff; duty at both ss points  1.5 to 4.6         about 14.3
+detector            20 mismatch samples at tt                    0.15               3
 driver (drawn)      layout, extraction, DRC, LVS; tt, ss, ff     0.5 a point        3
-logic               one, and one fault rerun                     0.7                1.5
+logic               one                                          0.7                0.7
 channel             one, no corners                              0.3                0.3
-unit tests          one                                          1                  1
+unit tests          one                                          1.5                1.5
 =================== ============================================ ================== ===========
 
-The fault reruns are estimated from their benches' own points. The same benches cost 10 to 25% more
-CPU in this run than in the run before it on the same machine (the driver bench 130 to 162 CPU s a
-point against 108 to 125), so the total moves by a few minutes from run to run. The lane point at
-ss, 105 C costs about 4 minutes more than the others, because its pseudo-transient fails at 0.5 and
-0.25 ns steps and converges at 0.1 ns (see "Lane operating point at ss, -20 C"). The model's block
-runs are repeated by the lane, duty and model benches at the same point, 14 times in a CI run at
-2 to 4 CPU minutes each, which is where the budget can be won back.
+A lane point is the model's block runs and training (93 to 192 CPU s), the pseudo-transient operating
+point and a transient of 29.85 ns (298 bits, 127 of them compared) at about 25 CPU s a ns. The point
+at ss, 105 C costs about 4 minutes more than the others, because its pseudo-transient fails at 0.5
+and 0.25 ns steps and converges at 0.1 ns (see "Lane operating point at ss, -20 C"), and so do the
+model's skew runs there. The model's block runs are repeated by the lane, duty and model benches at
+the same point, 14 times in a CI run at 2 to 4 CPU minutes each. Each skew code now runs from its
+own operating point, which costs about 30 CPU s a corner more than the single stepped run, and the
+duty bench takes its raw figure from the code-0 skew run in place of a run of its own. Against the
+run before, the lane's shorter start (298 bits in place of 338) and that saving took the total from
+157.5 to 120.2 CPU minutes.
 
 A wake point at ss is two operating points and a release run of 40 ns at 10 ps steps (about 6 CPU s
-a ns), and at tt and ff it is the two operating points alone. In the CI run of the session before the
-driver was drawn, a lane point was the model's block runs and training (126 to 135 CPU s), the pseudo-transient
-operating point (about 90 CPU s) and a transient of 33.75 ns (338 bits, 127 of them compared) at
-about 25 CPU s a ns. The model's block runs take 104 to 116 CPU s a corner against 2 minutes, most of
-it in the skew run (about 50 s) and the driver's two codes (about 30 s). The first lane cost 40 to
+a ns), and at tt and ff it is the two operating points alone. The model's block runs take 93 to
+192 CPU s a corner against 2 minutes, most of it in the two skew runs and the driver's two codes
+(about 30 s). The first lane cost 40 to
 49 CPU minutes a point (57 to 68 in a clean-clone run), with a 1 us pseudo-transient, breakpoints at
 every bench clock corner and a simulator tolerance cut by the logic's bridges. The notes under Lane
 cost below say how each went.
@@ -413,6 +417,13 @@ Time zero in the high half of a word clock
   so they stay, and the first word leaves at 6.45 ns as before. Each case was an operating point of
   the whole lane deck through ``signoff sim`` at that point.
 
+Serialiser clocks at their crossing at the operating point
+  The serialiser's latches that hold at the operating point came up alike in both halves of the
+  final mux (E and O both 0 at ss, 105 C, both 1 at ss, -20 C), so the driver sat on one side there
+  and the pads carried -0.935 V at ss, 105 C until the pipeline flushed at 5.6 ns. Starting hclk,
+  c625, c1g25 and c2g5 at their crossings, so that every latch would pass its input there, made the
+  lane's pseudo-transient fail at every step at tt, ss at both temperatures and ff.
+
 Lane cost
 ---------
 
@@ -683,6 +694,18 @@ Model eye too high at the slow corner
   is now the driver's measured pad step from the block run, with the pad's own pole taken out
   against the channel run's pad response so that only the channel taps hold it, and the model is
   within 12% at ss and 5% at tt and ff.
+
+Lone bits short in the lane
+  Once the lane started full, the model was still 18.0% over the transistors at ss, 105 C (257.0
+  against 217.8 mV in CI), and over the later bits of a longer run as well, so the start-up was not
+  the cause. Read bit by bit against the lane, the model's edges agreed except around lone bits: an
+  edge into a bit that differs from both its neighbours came 2.1 ps late and one out of it 2.8 ps
+  early, so a lone bit left cml_mux2 and the driver 4.9 ps short, at both parities and for rises and
+  falls alike. The clock pattern is all lone bits, so no skew run at a fixed pattern sees it. The
+  skew run at its second code now carries 0 0 1 0 0 after its clock pattern, and the model shifts
+  each edge by what that run measures (``doc/model.rst``, Lone bits). At ss, 105 C with code 40
+  this took the model from 254.7 to 228.0 mV against the lane's 217.8 mV. In the clean-clone CI run
+  the model is within 0.97% (tt), 7.50% (ss, 105 C), 6.42% (ss, -20 C) and 2.29% (ff) of the lane.
 
 Duty and driver benches
 -----------------------

@@ -155,6 +155,26 @@ The same command on the bench that stepped the found code in gave code 40 and -1
 and code 46 and -1.01 ps at ss, -20 C, for 315 and 208 CPU s. Each code now costs an operating point
 of its own, and at ss, 105 C that operating point needs the finest pseudo-transient step.
 
+The model flow that the bench runs for its code already holds code 0 in a run of its own through the
+same clock buffer, final mux, driver and channel (the skew run, without the detector, read over its
+last 0.7 ns of 1.2 ns). The bench now prints that read as its raw figure (``raw_from_skew_run = 1``)
+and runs only the corrected code, which saves an operating point a point. In the clean-clone CI run
+the raw figure is 27.10 ps at ss, 105 C and 24.12 ps at ss, -20 C, the corrected one +0.04 ps (code
+37, halves 0.04 and 0.03) and -0.69 ps (code 45, halves -0.63 and -0.76), for 322 and 180 CPU s.
+Given ``--code``, the bench runs code 0 itself as before.
+
+Against the lane
+----------------
+
+The lane holds the same codes behind the same 45/55 clock (``doc/lane.rst``). Over two settled PRBS7
+periods its pad reads -0.63 ps at ss, 105 C and -2.82 ps at ss, -20 C, 0.67 and 2.13 ps from the duty
+bench's clock pattern. The lane's own clock-pattern figure, read from the fill before its first word,
+is -5.91 and +1.94 ps, but that fill follows the pipeline's start-up and drifts by about 1.6 ps over
+its 7.5 ns, so it does not show the settled clock pattern. What remains between PRBS7 and the clock
+pattern depends on the data, which moves the edges around lone bits (they are 4.9 ps short at ss,
+105 C) and which a loop trained on the clock pattern can't see. Both differences are in the pending
+list (duty_pattern, lane_fill_duty).
+
 The planted fault ``tests/faults/duty_dac_bits_crossed.patch`` crosses bits 4 and 5 at the steering
 switches. At code 40 the model then sees 24 units of DAC current instead of 40, so its loop runs high.
 With the fault applied, the same command found code 62 at ss, 105 C and timed out at code 63 at ss,

@@ -24,9 +24,10 @@ pattern when its first word arrives:
   pattern from then until the first word.
 
 Bit 0 of the first word leaves ``ser2`` at 6.45 ns and reaches the far end at 15.9 ns. The bench
-compares 127 bits from bit 10 on. From bit 8 on, the eye over the compared bits matched that of the
-two PRBS7 periods after them at both ss points, while over bits 0 to 5 it was 2.3% lower at
-ss, 105 C, which is the channel's memory of the clock pattern. A point simulates 294 bits.
+compares 127 bits from bit 10 on, and a point simulates 298 bits. In the first runs of this start
+(attempt 1 below), the eye over 127 bits from bit 8 on matched that of the two PRBS7 periods after
+them at both ss points, while from bits 0 to 5 on it was 2.3% lower at ss, 105 C, which is the
+channel's memory of the clock pattern.
 
 Figures
 -------
@@ -43,7 +44,12 @@ evenodd_mismatch_ps        even UI minus odd UI at the pad over the clock patter
                            evenodd_fill_second_half_ps
 evenodd_prbs_ps            even UI minus odd UI at the pad over the compared bits, from the timing error of
                            every crossing against the bit grid of the clock pattern
-pad_rise_late_ps           how much later rising crossings fall on that grid than falling ones
+evenodd_prbs_fit_ps        the same with each crossing's error fitted by least squares on its boundary's
+                           parity, its direction and whether the bits after and before it are lone
+pad_rise_late_ps,          from that fit: how much later rising crossings fall on the grid than falling
+pad_into_lone_ps,          ones, and edges into and out of a lone bit (a bit unlike both its neighbours)
+pad_out_of_lone_ps         than edges between longer runs
+pad_edge_residual_ps       the fit's rms residual
 pad_rise_ui, pad_fall_ui   20-80% edges at the pad over the transitions between runs of two bits or more
                            (16 a PRBS7 period), against the levels of the runs of four bits or more
 pad_swing_mvppd            those levels' difference
@@ -57,9 +63,90 @@ rising crossings start even bits, and the bench fails if bit 0 of the first word
 PRBS7 alignment at the far end, would start an odd one. A window that started its count on the first
 compared bit would flip the sign, since PRBS7's period is odd. A clock pattern reads rise-versus-fall
 differences of the pad as even/odd mismatch, which PRBS7 does not, so the two figures can differ by
-twice pad_rise_late_ps. One PRBS7 period also carries its own data-dependent jitter, which only two
-consecutive periods cancel, and over 7 ns windows of a settled lane the reading moved by about 1.5 ps.
+twice pad_rise_late_ps. One PRBS7 period also carries its own data-dependent jitter: the lane's lone
+bits are short (at ss, 105 C their edges in come 2.2 ps late and out 3.0 ps early), and over one odd
+period their edges fall unevenly on even and odd boundaries. Only two consecutive periods cancel
+that, and the plain figure of 127-bit windows along a settled run moved between -2.4 and +1.0 ps at
+ss, 105 C, against -1.5 to -0.2 ps for the fitted one. Over two periods the two agree.
 
 The tests in ``tests/test_lane.py`` build lane waveforms with a known even/odd split in both signs,
 known edges and a fill that starts after a flush, and check a first word on an odd bit, a fill that
 ends where no word was due, a short run and a garbled file.
+
+Runs
+----
+
+Before and after, from the clean-clone CI runs of the last release (first bits after about 160 zeros)
+and of the commit that put the lane into its running state (the start state above). Every figure is
+from the lane bench with the extracted driver and every other block from its schematic, and the
+model's against it (tt, ss at 105 C, ss at -20 C, ff in that order), the model's eye with the
+lone-bit shifts of ``doc/model.rst`` after.
+
+=================== ========================== ==========================
+Figure              Before                     After
+=================== ========================== ==========================
+bits simulated      338                        298
+first compared bit  20.8 ns                    16.9 ns
+eye, tt             288 mV, 0.79 UI            284 mV, 0.79 UI
+eye, ss, 105 C      223 mV, 0.72 UI            218 mV, 0.72 UI
+eye, ss, -20 C      257 mV, 0.76 UI            252 mV, 0.77 UI
+eye, ff             322 mV, 0.80 UI            314 mV, 0.80 UI
+duty code           44, 40, 46, 48             42, 37, 45, 47
+model against lane  0.9, 15.1, 6.7, 4.6%       0.97, 7.50, 6.42, 2.29%
+CPU minutes a point 18.7 to 25.3               13.5 to 18.8
+=================== ========================== ==========================
+
+Before, read from the pad's crossings of the same runs, the even/odd mismatch fell across the compared
+bits from +12.8 to +0.1 ps at ss, 105 C and from +9.5 to +2.8 ps at ss, -20 C. After, the lane prints
+it at every point (README, Results).
+
+**Sign at code 0.** At tt with duty code 0 (``LANE_DUTY=0``, ``signoff sim`` of a private copy of the
+lane configuration) the fill reads +28.67 ps (halves +29.17 and +28.20) and PRBS7 +23.73 ps, both
+positive as the 45/55 clock must give, since its short high half is the odd UI.
+
+**Two PRBS7 periods after the compared bits.** ``LANE_BITS=381`` with the codes that the model found
+(37 at ss, 105 C and 45 at ss, -20 C), 558 bits simulated, about 27 CPU minutes each:
+
+=================== ============================== ==============================
+Figure              ss, 105 C                      ss, -20 C
+=================== ============================== ==============================
+bit errors          0 of 381                       0 of 381
+eye, compared bits  217.8 mV, 0.719 UI             251.6 mV, 0.765 UI
+eye, two later      225.5 mV, 0.724 UI             253.4 mV, 0.761 UI
+even/odd, fill      -5.91 ps (-6.73, -5.14)        +1.94 ps (+2.84, +1.04)
+even/odd, compared  -2.07 ps, fitted -0.66 ps      -2.59 ps, fitted -2.42 ps
+even/odd, two later -0.63 ps, fitted -0.63 ps      -2.82 ps, fitted -2.82 ps
+lone bit, in / out  +2.19 / -2.97 ps               +1.10 / -1.45 ps
+=================== ============================== ==============================
+
+The fitted figures were read from the same runs' waveforms by the present lane bench's measurement.
+
+At ss, -20 C the compared bits are free of the start-up: their eye is within 0.7% of the later one,
+and their fitted even/odd figure within 0.4 ps. At ss, 105 C the fitted figure is within 0.03 ps,
+but the eye is 3.4% lower. From the same run, 127 bits from bit 20 give 229.9 mV and from bit 127
+225.6 mV, so the eye of one period moves by a few % along a settled run too, but bits 10 to 20
+still carry the start-up. The fill's reading is set by that start-up more than by the duty code. The
+latches of the serialiser that hold at the operating point came up alike in E and O (both 0 at
+ss, 105 C), so the driver sat on one side there, with -0.935 V at the pads, until the pipeline
+flushed at 5.6 ns. The fill then has about 7.5 ns to read from, during which the reading drifts by
+about 1.6 ps. The PRBS7 figure over two settled periods differs from the duty bench's clock-pattern
+figure by 0.67 ps at ss, 105 C and 2.13 ps at ss, -20 C, and at tt with code 0 the fill and the
+fitted PRBS7 figure differ by 5.0 ps (+28.67 against +23.63 ps). The clock pattern is all lone bits and PRBS7
+is not, and the lane's lone bits are 4.9 ps short at ss, 105 C (``doc/model.rst``, Lone bits), so a
+loop trained on the clock pattern does not see every timing effect of data.
+
+Attempts at a fill that reads as the running lane does, each an operating point and a lane run at
+ss, 105 C through ``signoff sim``:
+
+1. Time zero on the rising crossing of c5g 59 ps before the first rising wclk edge, with the final
+   mux's clock at its crossing at the operating point. At code 40 the fill read +0.55 ps (halves
+   +1.40 and -0.24), PRBS7 -3.41 ps over the compared bits and -3.17 ps over the two later periods,
+   and the eye 217.9 against 217.3 mV, so the compared bits were free of the start-up. The first
+   transient point failed at ff, so this is not the lane's deck. With time zero on the crossing
+   259 ps before the first rising wclk edge the operating point converged at tt, ss, -20 C and ff
+   at the first step, but E and O still came up alike there (both 0), so the driver sat on one side
+   as before. Its ss, 105 C operating point was stopped before it finished.
+2. The clocks' own phases, the lane's deck: the figures above.
+3. hclk, c625, c1g25 and c2g5 at their crossings at the operating point, so that every latch would
+   pass its input there: the pseudo-transient failed at every step at all four points. With c1g25
+   and c2g5 alone at their crossings it converged at tt and failed at every step at ss, 105 C.

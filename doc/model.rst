@@ -236,9 +236,10 @@ Agreement with the lane at ss, 105 C
 -------------------------------------
 
 We compared the model with a lane bench run at ss, 105 C held at duty code 40 (extracted driver,
-every other block from its schematic, 558 bits simulated and 381 PRBS7 bits compared). Its far-end
-eye was 217.8 mV over the first 127 compared bits and 217.3 mV over the two PRBS7 periods after
-them, so the eye no longer drifts during the run. The model at the same point and code
+every other block from its schematic, 558 bits simulated and 381 PRBS7 bits compared, with time
+zero 59 ps earlier than the lane's deck now has, attempt 1 in ``doc/lane.rst``). Its far-end eye
+was 217.8 mV over the first 127 compared bits and 217.3 mV over the two PRBS7 periods after them,
+so the eye did not drift during that run. The model at the same point and code
 (``+duty=40``, block runs of the extracted driver and schematic clock_buffer and cml_mux2 at ss,
 105 C) gave 254.7 mV, 16.9% high.
 
@@ -279,6 +280,13 @@ ss, 105 C       2.6 ps           -2.2 ps            257.0 (code 37)      234.1 (
 ss, -20 C       1.4 ps           -0.7 ps            274.7 (code 45)      267.8 (code 45)
 ff              1.0 ps           -0.1 ps            307.5 (code 47)      306.7 (code 47)
 =============== ================ ================== ==================== ===================
+
+In the clean-clone CI run of the same commit the lane bench put the model's eye (with the shifts)
+against the transistors' at 0.97% (tt, 286.4 against 283.6 mV), 7.50% (ss, 105 C, 234.1 against
+217.8 mV), 6.42% (ss, -20 C, 267.8 against 251.6 mV) and 2.29% (ff, 306.7 against 313.9 mV). At ss,
+105 C the lane's compared bits still carry some of its start-up, and over the two PRBS7 periods
+after them (a recorded run of 381 bits at code 37) the lane's eye is 225.5 mV, 3.8% under the
+model (``doc/lane.rst``).
 
 What it leaves out
 ------------------

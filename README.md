@@ -37,8 +37,8 @@ clock is the 45/55 clock of the duty bench, so the trained duty code is exercise
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of the commit that put the extracted driver into
-the lane configuration (`.ci/run`, 157.5 CPU minutes, over the budget of 150: see `signoff/pending`), and each row says whether it is from the
+Every figure below comes from the clean-clone CI run of the commit that put the lane into its running
+state (`.ci/run`, 120.2 CPU minutes against the budget of 150), and each row says whether it is from the
 schematic, the extracted layout or the model. Every bench of the lane configuration simulates the
 driver's extraction (`make extraction`) with every other block from its schematic. Rows not met or not
 built are listed in `signoff/pending`.
@@ -52,38 +52,52 @@ built are listed in `signoff/pending`.
 | 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.283 / 0.284 (tt), 0.371 / 0.373 (ss, 105 C), 0.316 / 0.317 (ss, -20 C), 0.228 / 0.229 (ff) | driver bench, extracted driver |
 | 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.290 / 0.289 (tt), 0.370 / 0.368 (ss, 105 C), 0.331 / 0.329 (ss, -20 C), 0.232 / 0.231 (ff) | driver bench, extracted driver |
 | Least leg steering within a bit | at least 95% | 98.36% (ss, 105 C), 99.66 to 99.90% elsewhere | driver bench, extracted driver |
-| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 338 bits simulated a point, 18.7 to 25.3 CPU minutes a point with the model's block runs |
-| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 223 mV, 0.72 UI (ss, 105 C); 257 mV, 0.76 UI (ss, -20 C); 288 mV, 0.79 UI (tt); 322 mV, 0.80 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
+| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 298 bits simulated a point, 13.5 to 18.8 CPU minutes a point with the model's block runs |
+| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 218 mV, 0.72 UI (ss, 105 C); 252 mV, 0.77 UI (ss, -20 C); 284 mV, 0.79 UI (tt); 314 mV, 0.80 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
 | Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit | lane bench, tt, both rails of every block |
-| Model against transistors, far-end eye height | at most 20% | 0.9% (tt), 15.1% (ss, 105 C), 6.7% (ss, -20 C), 4.6% (ff) | lane bench: model 291, 256, 274 and 307 mV against the eyes above |
-| Cold training | at most 20 us | 2.84 us (tt), 2.90 us (ss, 105 C), 3.29 us (ff) | model bench, model with each corner's block parameters |
+| Model against transistors, far-end eye height | at most 20% | 0.97% (tt), 7.50% (ss, 105 C), 6.42% (ss, -20 C), 2.29% (ff) | lane bench: model 286, 234, 268 and 307 mV against the eyes above, with the lone-bit shifts of `doc/model.rst` |
+| Cold training | at most 20 us | 2.74 us (tt), 2.49 us (ss, 105 C), 2.99 us (ff) | model bench, model with each corner's block parameters |
 | Idle release to first error-free word | at most 64 word clocks | 7 at tt, ss and ff | model bench, model |
 | Idle release to launch swing within 10% | at most 30 ns at ss | 21.5 ns (ss, 105 C and -20 C) | wake bench, `benches/wake.py`, extracted driver |
 | Idle power (stretch) | at most 4 mW | 3.90 (tt), 3.56 (ss, 105 C), 3.49 (ss, -20 C), 4.33 mW (ff) | wake bench, extracted driver, idle operating point |
-| Even/odd mismatch after correction | at most 3 ps at ss | 1.67 ps (ss, 105 C, code 40), 1.01 ps (ss, -20 C, code 46), codes from the model | duty bench, extracted driver, short run (see `doc/duty.rst`) |
-| Even/odd mismatch before correction | printed, at least 10 ps | 28.4 ps (ss, 105 C), 25.1 ps (ss, -20 C) | duty bench, extracted driver, 45/55 clock |
+| Even/odd mismatch after correction | at most 3 ps at ss | +0.04 ps (ss, 105 C, code 37), -0.69 ps (ss, -20 C, code 45), codes from the model | duty bench, extracted driver, code held from a centred operating point (see `doc/duty.rst`) |
+| Even/odd mismatch before correction | printed, at least 10 ps | 27.1 ps (ss, 105 C), 24.1 ps (ss, -20 C) | the duty bench's model flow, code 0 held in a run of its own, extracted driver, 45/55 clock |
 | Detector offset, worst of 20 samples | at most 2 ps | 1.29 ps | detector bench, schematic detector, 20 fixed-seed mismatch samples at tt |
 | Logic self-check failures, time-out flag, unknowns after reset | 0, 1, 0 | 0, 1, 0 | logic bench around the model with the tt parameters, and the Icarus reset test |
 
-The duty codes that the logic found on the model in that run are 44 (tt), 40 (ss, 105 C), 46 (ss,
--20 C) and 48 (ff), and the lane runs with them behind its 45/55 clock. The wake bench holds the codes
-of an earlier model run (46, 42, 48 and 50), which move the even/odd timing by about 1.5 ps and not
-the swing that it measures. The lane compares 127 bits from 4.9 ns after the first PRBS bit, because the
-first bits follow a run of about 160 zeros that fills the pipeline, which a running lane never sends,
-and the channel and the npn13G2 self-heating remember it for about 4 ns. Over the bits from the
-ninth PRBS bit on, the eye was about 10% lower in runs of an earlier session (273 mV at tt and
-219 mV at ss, 105 C, with the driver's estimated wire loads).
+The duty codes that the logic found on the model in that run are 42 (tt), 37 (ss, 105 C), 45 (ss,
+-20 C) and 47 (ff), and the lane runs with them behind its 45/55 clock. The wake bench holds the codes
+of an earlier model run (46, 42, 48 and 50), which move the even/odd timing by a few ps and not the
+swing that it measures.
+
+The lane starts full (`doc/lane.rst`): through its operating point the lanes hold the clock pattern and
+the clock buffer its duty code, the logic sends the clock pattern until its first word, and the
+compared bits start 10 bits after that word reaches the far end, at 16.9 ns. The lane also prints the
+pad's edges through the real front and its even/odd mismatch, from the same CI run:
+
+| Point | Pad rise / fall, lane (UI) | Driver bench (UI) | Pad swing (mVppd) | Even/odd, fill / PRBS7 / PRBS7 fitted (ps) | Lone bit, in / out (ps) |
+|---|---|---|---|---|---|
+| tt | 0.279 / 0.281 | 0.283 / 0.284 | 813 | +2.97 / -1.06 / -1.06 | +1.14 / -0.99 |
+| ss, 105 C | 0.359 / 0.355 | 0.371 / 0.373 | 803 | -5.91 / -2.07 / -0.66 | +2.19 / -2.97 |
+| ss, -20 C | 0.309 / 0.310 | 0.316 / 0.317 | 781 | +1.94 / -2.59 / -2.42 | +1.10 / -1.45 |
+| ff | 0.230 / 0.231 | 0.228 / 0.229 | 825 | +1.47 / -2.14 / -2.28 | +0.79 / -0.43 |
+
+The fill's figure still carries the start-up of the driver. One PRBS7 period carries data-dependent
+jitter, chiefly lone bits that come out short, which the fitted figure takes out (`doc/lane.rst`).
+Over two settled PRBS7 periods of a recorded lane run of 381 bits the PRBS7 figure is -0.63 ps at ss,
+105 C and -2.82 ps at ss, -20 C, against +0.04 and -0.69 ps from the duty bench on the clock pattern.
+These differences and the start-up are open in `signoff/pending`.
 
 Supply current of each block in the tt lane point of the same CI run (driver extracted, the rest
-schematic), averaged from the first PRBS bit to the end:
+schematic), averaged from the first word to the end:
 
 | Block | vcc (mA) | vdd (mA) |
 |---|---|---|
-| driver (five legs, pre-drivers, followers) | 27.72 | 0.00 |
+| driver (five legs, pre-drivers, followers) | 27.74 | 0.00 |
 | cml_mux4 (two) | 9.40 | 0.00 |
 | clock_buffer | 4.73 | 0.00 |
 | cml_mux2 | 4.39 | 0.00 |
-| level_shifter (eight) | 2.26 | 0.71 |
+| level_shifter (eight) | 2.26 | 0.69 |
 | cmos_mux4 (eight) and cmos_clock_gate | | 0.81 |
 | bias (fourteen references) | 0.00 | 2.34 |
 | duty_detector | 0.35 | 0.03 |
@@ -102,11 +116,14 @@ those assumptions, nothing more.
 
 Every block of the data path and the duty detector are first-cut transistors on the kit, the logic
 trains the lane on the model at every corner, and the transistor lane carries PRBS7 from the logic to
-the far end with the trained codes. The driver is drawn, passes DRC and LVS, and every bench of the
-lane simulates its extraction. The wake bench times the release from a real idle operating point.
-Not done yet: the logic's OpenROAD flow, the stress bench, the datasheet and the lane at 5 Gb/s.
-`signoff/pending` lists each open item
-with its reason. Two departures from the plan's block table: the level shifter
+the far end with the trained codes, starting full of the clock pattern rather than zeros. The driver
+is drawn, passes DRC and LVS, and every bench of the lane simulates its extraction. The duty bench and
+the model read each duty code from a run of its own that holds it from the operating point, and the
+model is within 7.5% of the transistor lane's eye at every point. The wake bench times the release
+from a real idle operating point. Not done yet: the logic's OpenROAD flow, the stress bench, the
+datasheet and the lane at 5 Gb/s. Open too: the pattern dependence of the trained duty code on data
+and the start-up that still reaches the compared bits at ss, 105 C. `signoff/pending` lists each
+open item with its reason. Two departures from the plan's block table: the level shifter
 switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at CMOS level leaves the
 tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300 mV a side over the
 corners and their crossings rather than 300, which keeps every npn13G2 Vbc near 0.3 V with the rppd
@@ -120,7 +137,7 @@ Icarus Verilog, KLayout, Magic, netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 19 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end) |
+| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 22 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end). `LANE_BITS=381` compares three PRBS7 periods and prints the two after the first as `later_...`, and `LANE_DUTY=N` holds duty code N in place of the model's, without the model |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise:
