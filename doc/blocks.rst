@@ -70,8 +70,8 @@ or vdd is missing. 200 fF on each gate holds the StrongARM's precharge kick to 0
 device sees more than 1.26 V.
 
 The sg13_lv StrongARM decides on the rising edge of wclk. Each output drives one inverter, so both see the
-same load whatever the latch holds. The NOR latch leaves through sg13g2_buf_1 as ``up``, 0.37 to 0.74 ns
-after the clock, and holds until the next decision. The block takes about 350 uA of vcc and 30 uA of vdd,
+same load whatever the latch holds. The NOR latch leaves through sg13g2_buf_1 as ``up``, 0.37 to 0.75 ns
+after the clock (block testbench at tt, ss and ff, schematic), and holds until the next decision. The block takes about 350 uA of vcc and 30 uA of vdd,
 and stays biased in idle.
 
 The figures below are from the block testbench (benches/duty_detector.sp, schematic) before the first

@@ -842,7 +842,9 @@ Detector first stage Vbc at wcs rppd
 Detector delay measure found no edge
   At ff_hot_low, passives_fast_devices_slow and ss_hot_high up stood high after the operating point
   despite the latch nodesets, so the wclk-to-up measure found no rising edge and signoff voided the run.
-  The decisions were right. The bench needs an explicit clear of the latch before the first wclk edge.
+  The decisions were right. At these points the operating point falls back to gmin stepping, which
+  drops nodesets, so the latch came up set. The bench now holds the latch cleared with ``.ic``
+  through each operating point, and the delay reads 503, 777 and 611 ps there and 749.5 ps at ss.
 
 CML hold pairs and selector above 0.3 V of Vbc
   The second-stage selector of cml_mux4 reached 0.312 V at ss and 0.323 V at ss_hot_high, and the hold
