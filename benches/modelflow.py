@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import channel, detector, driverdeck  # noqa: E402
+from benches import channel, detector, driverdeck, lanedeck  # noqa: E402
 from benches.lanedeck import NODESET, centred  # noqa: E402
 from tools import codes, spice, waves  # noqa: E402
 
@@ -630,12 +630,8 @@ PIPELINE_C5G_PERIODS = 42
 
 def pipeline_delay():
     """From the wclk crossing that sends a half word to the c5g falling crossing that sends its bit 0."""
-    from benches import lanedeck
     clocks = {clock.name: clock for clock in lanedeck.CLOCKS}
-
-    def crossing(clock):
-        return clock.delay + clock.edge_2080 / 0.6 / 2
-
+    crossing = lanedeck.rising_crossing
     period = clocks["c5g"].divide / F5G
     return crossing(clocks["c5g"]) + period / 2 + PIPELINE_C5G_PERIODS * period - crossing(clocks["wclk"])
 

@@ -79,7 +79,7 @@ class BenchError(RuntimeError):
 def crossings(clock):
     """(first rising crossing, first falling crossing, period) of a lane-deck clock."""
     period = clock.divide / lanedeck.F5G
-    rising = clock.delay + clock.edge_2080 / 0.6 / 2
+    rising = lanedeck.rising_crossing(clock)
     return rising, rising + clock.high * period, period
 
 

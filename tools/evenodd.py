@@ -93,6 +93,25 @@ class Boundaries:
         return float(np.mean(self.rising) - np.mean(self.falling))
 
 
+def grid_errors(t, v, ui, even_start, start, stop, margin=0.0):
+    """(times, rising, slots, errors) of every zero crossing of v from START - MARGIN to STOP +
+    MARGIN: its slot n on the bit grid EVEN_START + n UI and its error against it."""
+    t, v = checked(t, v, EvenOddError)
+    if not (np.isfinite(ui) and ui > 0 and np.isfinite(even_start)):
+        raise EvenOddError(f"the UI ({ui}) and the even bit's start ({even_start}) must be finite, UI positive")
+    if np.count_nonzero((t >= start) & (t <= stop)) < 2:
+        raise EvenOddError(f"no samples between {start:.4g} and {stop:.4g} s")
+    around = (t >= start - margin) & (t <= stop + margin)
+    times, rising = crossings(t[around], v[around])
+    slots = np.round((times - even_start) / ui).astype(np.int64)
+    errors = times - (even_start + slots * ui)
+    if len(errors) and np.max(np.abs(errors)) > ui / 4:
+        worst = int(np.argmax(np.abs(errors)))
+        raise EvenOddError(f"the crossing at {times[worst] * 1e9:.4f} ns is {errors[worst] * 1e12:.1f} ps off "
+                           "the bit grid, so the grid's start or its UI is wrong")
+    return times, rising, slots, errors
+
+
 def boundaries(t, v, ui, even_start, start, stop, min_each=8):
     """Timing errors of every zero crossing of v between START and STOP against the bit grid
     EVEN_START + n UI, split by the parity of n.
@@ -100,19 +119,7 @@ def boundaries(t, v, ui, even_start, start, stop, min_each=8):
     EVEN_START is any crossing that starts an even bit, such as a rising crossing of a clock
     pattern whose even bits are 1, so arbitrary data can be read for its even and odd UI. A
     crossing more than a quarter UI off the grid means that EVEN_START or the UI is wrong."""
-    t, v = checked(t, v, EvenOddError)
-    if not (np.isfinite(ui) and ui > 0 and np.isfinite(even_start)):
-        raise EvenOddError(f"the UI ({ui}) and the even bit's start ({even_start}) must be finite, UI positive")
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise EvenOddError(f"no samples between {start:.4g} and {stop:.4g} s")
-    times, rising = crossings(t[inside], v[inside])
-    slots = np.round((times - even_start) / ui).astype(np.int64)
-    errors = times - (even_start + slots * ui)
-    if len(errors) and np.max(np.abs(errors)) > ui / 4:
-        worst = int(np.argmax(np.abs(errors)))
-        raise EvenOddError(f"the crossing at {times[worst] * 1e9:.4f} ns is {errors[worst] * 1e12:.1f} ps off "
-                           "the bit grid, so the grid's start or its UI is wrong")
+    _, rising, slots, errors = grid_errors(t, v, ui, even_start, start, stop)
     even = errors[slots % 2 == 0]
     odd = errors[slots % 2 == 1]
     if len(even) < min_each or len(odd) < min_each:
@@ -138,22 +145,11 @@ def fitted(t, v, ui, even_start, start, stop):
     Over one PRBS7 period the lone bits' edges fall unevenly on even and odd boundaries, since the
     period is odd, so the plain means of boundaries() move by a few ps from window to window while
     the fit holds within about 1 ps. Over two whole periods the two agree."""
-    t, v = checked(t, v, EvenOddError)
-    if not (np.isfinite(ui) and ui > 0 and np.isfinite(even_start)):
-        raise EvenOddError(f"the UI ({ui}) and the even bit's start ({even_start}) must be finite, UI positive")
-    around = (t >= start - 4 * ui) & (t <= stop + 4 * ui)
-    if np.count_nonzero((t >= start) & (t <= stop)) < 2:
-        raise EvenOddError(f"no samples between {start:.4g} and {stop:.4g} s")
-    times, rising = crossings(t[around], v[around])
+    times, rising, slots, errors = grid_errors(t, v, ui, even_start, start, stop, margin=4 * ui)
     before = np.diff(times, prepend=np.nan)
     after = np.diff(times, append=np.nan)
     keep = (times >= start) & (times <= stop) & np.isfinite(before) & np.isfinite(after)
-    times, rising, before, after = times[keep], rising[keep], before[keep], after[keep]
-    slots = np.round((times - even_start) / ui).astype(np.int64)
-    errors = times - (even_start + slots * ui)
-    if len(errors) and np.max(np.abs(errors)) > ui / 4:
-        raise EvenOddError("a crossing is more than a quarter UI off the bit grid, so the grid's start or its "
-                           "UI is wrong")
+    rising, slots, errors, before, after = rising[keep], slots[keep], errors[keep], before[keep], after[keep]
     columns = np.column_stack([np.ones(len(errors)), np.where(slots % 2 == 1, 0.5, -0.5),
                                np.where(rising, 0.5, -0.5), (after < 1.5 * ui).astype(float),
                                (before < 1.5 * ui).astype(float)])
