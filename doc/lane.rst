@@ -76,11 +76,11 @@ ends where no word was due, a short run and a garbled file.
 Runs
 ----
 
-Before and after, from the clean-clone CI runs of the last release (first bits after about 160 zeros)
-and of the commit that put the lane into its running state (the start state above). Every figure is
-from the lane bench with the extracted driver and every other block from its schematic, and the
-model's against it (tt, ss at 105 C, ss at -20 C, ff in that order), the model's eye with the
-lone-bit shifts of ``doc/model.rst`` after.
+The table compares the clean-clone CI runs of the last release, whose first bits followed about 160
+zeros, and of the commit that put the lane into its running state. Every figure is from the lane
+bench with the extracted driver and every other block from its schematic. Lists of four are tt, ss
+at 105 C, ss at -20 C and ff, and the model's eye after holds the lone-bit shifts of
+``doc/model.rst``.
 
 =================== ========================== ==========================
 Figure              Before                     After
@@ -101,8 +101,8 @@ bits from +12.8 to +0.1 ps at ss, 105 C and from +9.5 to +2.8 ps at ss, -20 C. A
 it at every point (README, Results).
 
 **Sign at code 0.** At tt with duty code 0 (``LANE_DUTY=0``, ``signoff sim`` of a private copy of the
-lane configuration) the fill reads +28.67 ps (halves +29.17 and +28.20) and PRBS7 +23.73 ps, both
-positive as the 45/55 clock must give, since its short high half is the odd UI.
+lane configuration) the fill reads +28.67 ps (halves +29.17 and +28.20) and PRBS7 +23.73 ps (fitted
++23.63 ps), all positive as the 45/55 clock must give, since its short high half is the odd UI.
 
 **Two PRBS7 periods after the compared bits.** ``LANE_BITS=381`` with the codes that the model found
 (37 at ss, 105 C and 45 at ss, -20 C), 558 bits simulated, about 27 CPU minutes each:
@@ -131,9 +131,9 @@ ss, 105 C), so the driver sat on one side there, with -0.935 V at the pads, unti
 flushed at 5.6 ns. The fill then has about 7.5 ns to read from, during which the reading drifts by
 about 1.6 ps. The PRBS7 figure over two settled periods differs from the duty bench's clock-pattern
 figure by 0.67 ps at ss, 105 C and 2.13 ps at ss, -20 C, and at tt with code 0 the fill and the
-fitted PRBS7 figure differ by 5.0 ps (+28.67 against +23.63 ps). The clock pattern is all lone bits and PRBS7
-is not, and the lane's lone bits are 4.9 ps short at ss, 105 C (``doc/model.rst``, Lone bits), so a
-loop trained on the clock pattern does not see every timing effect of data.
+fitted PRBS7 figure differ by 5.0 ps (+28.67 against +23.63 ps). The clock pattern is all lone bits
+and PRBS7 is not, and the lane's lone bits are 4.9 ps short at ss, 105 C (``doc/model.rst``, Lone
+bits), so a loop trained on the clock pattern does not see every timing effect of data.
 
 Attempts at a fill that reads as the running lane does, each an operating point and a lane run at
 ss, 105 C through ``signoff sim``:
