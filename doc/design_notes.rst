@@ -15,7 +15,9 @@ of its own) and the reruns of the planted faults, which repeat their row at ever
 minutes are from the clean-clone CI run of the commit that put the lane into its running state, on a
 machine of 8 cores, which printed 120.2 CPU minutes in all (26 minutes of wall time), under the
 budget of 150 and the aim of 130. Runs of nearly the same commit on the same machine printed 125.4
-alone and 140.3 beside three other lane runs.
+alone and 140.3 beside three other lane runs, and the clean-clone run of the last commit of the
+same work, with the same benches and the same figures, printed 131.5 (lane points 14.7 to 21.8 CPU
+minutes), so the same work moves by about 10% from run to run here.
 
 =================== ============================================ ================== ===========
 Bench               Points                                       CPU min a point    CPU min
