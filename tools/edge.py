@@ -114,7 +114,7 @@ def _analyse(t, v, min_swing):
     return t, v, low, high, runs
 
 
-def _crossing(t, v, level, first, last, rising, latest):
+def crossing(t, v, level, first, last, rising, latest):
     """Time of the first or latest crossing of LEVEL between samples FIRST and LAST."""
     index = np.arange(first, last)
     before, after = v[index], v[index + 1]
@@ -157,8 +157,8 @@ def edge_times(t, v, min_swing=MIN_SWING):
             continue
         rising = after.high
         start_level, end_level = (near, far) if rising else (far, near)
-        start = _crossing(t, v, start_level, before.first, before.last, rising, latest=True)
-        end = _crossing(t, v, end_level, after.first, after.last, rising, latest=False)
+        start = crossing(t, v, start_level, before.first, before.last, rising, latest=True)
+        end = crossing(t, v, end_level, after.first, after.last, rising, latest=False)
         if start is None or end is None:
             continue
         (rises if rising else falls).append(end - start)

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from tools import edge
 from tools.evenodd import crossings
 from tools.waves import WaveError, checked
 
@@ -40,13 +41,7 @@ def _crossing(t, v, level, begin, end, rising, latest):
     inside = np.flatnonzero((t >= begin) & (t <= end))
     if len(inside) < 2:
         return None
-    index = inside[:-1]
-    before, after = v[index], v[index + 1]
-    hits = index[(before < level) & (after >= level)] if rising else index[(before > level) & (after <= level)]
-    if len(hits) == 0:
-        return None
-    i = hits[-1] if latest else hits[0]
-    return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+    return edge.crossing(t, v, level, inside[0], inside[-1], rising, latest)
 
 
 def pad_edges(t, v, ui, start, stop, min_each=4):
