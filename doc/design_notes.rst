@@ -17,7 +17,8 @@ machine of 8 cores, which printed 120.2 CPU minutes in all (26 minutes of wall t
 budget of 150 and the aim of 130. Runs of nearly the same commit on the same machine printed 125.4
 alone and 140.3 beside three other lane runs, and the clean-clone run of the last commit of the
 same work, with the same benches and the same figures, printed 131.5 (lane points 14.7 to 21.8 CPU
-minutes), so the same work moves by about 10% from run to run here.
+minutes), and the final commit's printed 140.4, so the same work moves by 10 to 15% from run to run
+here. That is still under 150, but a slower machine could come near it.
 
 =================== ============================================ ================== ===========
 Bench               Points                                       CPU min a point    CPU min
