@@ -1,4 +1,4 @@
-# lissom-slew: make lane [CORNER=tt], make driver RATE=10G|5G EN=xxxxx, make logic, make check
+# lissom-slew: make lane [CORNER=tt] [RATE=5G], make driver RATE=10G|5G EN=xxxxx, make logic, make check
 CORNER ?= tt
 RATE ?= 10G
 EN ?=
@@ -21,8 +21,13 @@ build/logic/logic_front.vvp: tools/build_logic.sh rtl/logic_front.sv rtl/lane_lo
 	bash tools/build_logic.sh
 
 # transistor benches, one corner at a time through signoff sim
+# A 5 Gb/s point simulates about twice the time of a 10 Gb/s one, so the lane bench gets 120 minutes in a
+# copy of the configuration.
 lane: deps logic-image extraction
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	@mkdir -p build/lane
+	awk '/^name = "lane"$$/ { lane = 1 } lane && /^minutes = / { $$0 = "minutes = 120"; lane = 0 } { print }' \
+	  signoff/lane.toml > build/lane/lane.toml
+	LANE_RATE=$(RATE) signoff sim build/lane/lane.toml lane --corner $(CORNER) --out build/lane/$(RATE)-$(CORNER)
 
 driver: deps extraction
 	DRIVER_RATE=$(RATE) DRIVER_EN=$(EN) signoff sim signoff/lane.toml driver --corner $(CORNER)
@@ -98,6 +103,12 @@ extraction: layout
 
 channel-plot: deps
 	$(PYTHON) channel/plot.py doc/channel.png
+
+# doc/datasheet.rst and its eye and bathtub plots from a signoff run folder (SIGNOFF_BUILD, build/signoff by
+# default) that SIGNOFF_RUN names, doc/runs/stress.csv and any doc/runs/lane_5g_*.txt
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) tools/datasheet.py --build "$(or $(SIGNOFF_BUILD),build/signoff)" --run "$(SIGNOFF_RUN)"
 
 test: deps
 	$(PYTHON) -m pytest -q tests

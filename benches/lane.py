@@ -93,17 +93,18 @@ def measure(rundir, setup, compared=BITS):
     the two PRBS7 periods after the first COMPARED bits are given as well (later_...)."""
     t, columns = waves.load(rundir / "far.txt", ["far", "pad"])
     far, pad = columns["far"], columns["pad"]
+    bit = setup.ui
 
     # bit phase and alignment
     start = setup.first_compared
-    stop = t[-1] - 2 * UI
-    count = int((stop - start) / UI)
+    stop = t[-1] - 2 * bit
+    count = int((stop - start) / bit)
     if count < compared:
         raise LaneError(f"lane run too short: {count} bits after the pipeline filled, {compared} needed")
     sent = prbs.prbs7(127)
     best = None
     for phase in np.arange(0.0, 1.0, 0.02):
-        bits = prbs.sample(t, far, UI, start, phase, count)
+        bits = prbs.sample(t, far, bit, start, phase, count)
         errors, offset = prbs.compare(bits, sent)
         if best is None or errors < best[0]:
             best = (errors, offset, phase, bits)
@@ -111,7 +112,7 @@ def measure(rundir, setup, compared=BITS):
     expected = np.array([sent[(offset + n) % 127] for n in range(count)])
 
     # eye over the compared bits, with the bits that were sent
-    opening = eye.eye(t, far, UI, start, expected[:compared])
+    opening = eye.eye(t, far, bit, start, expected[:compared])
     figures = {
         "bit_errors": errors,
         "bits_checked": count,
@@ -123,7 +124,19 @@ def measure(rundir, setup, compared=BITS):
     }
 
     # the pad, over the same bits
-    delay = channel_delay(t, pad, far, start - CHANNEL_DELAY_MAX, start + compared * UI - CHANNEL_DELAY_MAX)
+    delay = channel_delay(t, pad, far, start - CHANNEL_DELAY_MAX, start + compared * bit - CHANNEL_DELAY_MAX)
+    pad_start = start - delay
+    edges = padedge.pad_edges(t, pad, bit, pad_start, pad_start + compared * bit)
+    figures.update({
+        "channel_delay_ns": delay * 1e9,
+        "pad_rise_ui": float(np.mean(edges.rises)) / bit,
+        "pad_fall_ui": float(np.mean(edges.falls)) / bit,
+        "pad_edges_measured": len(edges.rises) + len(edges.falls),
+        "pad_swing_mvppd": edges.swing * 1e3,
+    })
+
+    # The fill is the 10 Gb/s clock pattern at both rates. At 5 Gb/s each bit spans an even and an
+    # odd UI of the half-rate clock, so the data carries no even/odd figure.
     begin, end = fill_span(t, pad, 0.0, setup.first_bit_estimate - delay - UI)
     begin += FILL_SETTLE
     if end - begin < MIN_FILL:
@@ -133,27 +146,24 @@ def measure(rundir, setup, compared=BITS):
     fill = evenodd.even_odd(t, pad, begin, end - UI / 2)
     middle = (begin + end) / 2
     halves = [evenodd.even_odd(t, pad, begin, middle), evenodd.even_odd(t, pad, middle, end - UI / 2)]
-    pad_start = start - delay
-    data = evenodd.boundaries(t, pad, UI, even_start, pad_start, pad_start + compared * UI)
-    fit = evenodd.fitted(t, pad, UI, even_start, pad_start, pad_start + compared * UI)
-    edges = padedge.pad_edges(t, pad, UI, pad_start, pad_start + compared * UI)
     figures.update({
-        "channel_delay_ns": delay * 1e9,
         "fill_begin_ns": begin * 1e9,
         "fill_end_ns": end * 1e9,
         "evenodd_mismatch_ps": fill.mismatch * 1e12,
         "evenodd_fill_first_half_ps": halves[0].mismatch * 1e12,
         "evenodd_fill_second_half_ps": halves[1].mismatch * 1e12,
+    })
+    if setup.rate != "10G":
+        return figures
+    data = evenodd.boundaries(t, pad, UI, even_start, pad_start, pad_start + compared * UI)
+    fit = evenodd.fitted(t, pad, UI, even_start, pad_start, pad_start + compared * UI)
+    figures.update({
         "evenodd_prbs_ps": data.mismatch * 1e12,
         "evenodd_prbs_fit_ps": fit.mismatch * 1e12,
         "pad_rise_late_ps": fit.rise_late * 1e12,
         "pad_into_lone_ps": fit.into_lone * 1e12,
         "pad_out_of_lone_ps": fit.out_of_lone * 1e12,
         "pad_edge_residual_ps": fit.residual * 1e12,
-        "pad_rise_ui": float(np.mean(edges.rises)) / UI,
-        "pad_fall_ui": float(np.mean(edges.falls)) / UI,
-        "pad_edges_measured": len(edges.rises) + len(edges.falls),
-        "pad_swing_mvppd": edges.swing * 1e3,
     })
 
     # bit 0 of the first word must start an even UI of the fill, or the parity is not counted from it
@@ -190,18 +200,23 @@ def energy(rundir, setup):
         figures[f"{key}_ma"] = amps * 1e3
         total += amps * volts
     figures["power_mw"] = total * 1e3
-    figures["energy_pj_per_bit"] = total / 10e9 * 1e12
+    figures["energy_pj_per_bit"] = total / lanedeck.RATES[setup.rate] * 1e12
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser()
     bits, duty = os.environ.get("LANE_BITS"), os.environ.get("LANE_DUTY")
+    rate = os.environ.get("LANE_RATE") or "10G"
     parser.add_argument("--bits", type=int, default=int(bits) if bits else BITS,
                         help="bits to compare (also LANE_BITS)")
     parser.add_argument("--duty", type=int, default=int(duty) if duty else None,
                         help="duty code in place of the one that the logic finds on the model; the model "
                              "is not run and no agreement is given (also LANE_DUTY)")
+    parser.add_argument("--rate", choices=sorted(lanedeck.RATES), default=rate,
+                        help="10G, or 5G with each PRBS7 bit sent twice and bits compared at 5 Gb/s; the "
+                             "duty code is the one that the logic finds on the model at 10 Gb/s, which "
+                             "idle and a rate change keep (also LANE_RATE)")
     args = parser.parse_args()
 
     try:
@@ -228,14 +243,14 @@ def main():
         duty = args.duty
     model_seconds = spice.cpu_seconds() - before
 
-    setup = lanedeck.Lane(bits=args.bits, vdd=vdd, vcc=vcc, duty=duty)
+    setup = lanedeck.Lane(bits=args.bits, vdd=vdd, vcc=vcc, duty=duty, rate=args.rate)
     deck = setup.deck(header, netlist)
     before = spice.cpu_seconds()
     spice.run(deck, rundir, name="lane")
     seconds = spice.cpu_seconds() - before
 
-    figures = {"bits_simulated": setup.bits_simulated, "cpu_seconds": seconds,
-               "cpu_seconds_per_bit": seconds / setup.bits_simulated,
+    figures = {"bit_rate_gbps": lanedeck.RATES[setup.rate] / 1e9, "bits_simulated": setup.bits_simulated,
+               "cpu_seconds": seconds, "cpu_seconds_per_bit": seconds / setup.bits_simulated,
                "model_cpu_seconds": model_seconds, "point_cpu_seconds": model_seconds + seconds,
                "duty_code": duty}
     try:
@@ -245,11 +260,12 @@ def main():
         sys.exit(f"lane: {error}")
     # A model whose duty loop never finished sends no PRBS and prints no eye. The transistor
     # figures still stand, and the model agreement row then gets no value.
-    if "eye_height_mv" in model:
+    # The model's eye is at 10 Gb/s, so it is compared at that rate only.
+    if args.rate == "10G" and "eye_height_mv" in model:
         figures["model_eye_height_mv"] = model["eye_height_mv"]
         figures["model_eye_width_ui"] = model["eye_width_ui"]
         figures["model_error_pct"] = model_error_pct(model["eye_height_mv"], figures["eye_height_mv"])
-    elif args.duty is None:
+    elif args.rate == "10G" and args.duty is None:
         print(f"lane: the model printed no eye at duty code {duty} (its training did not finish), "
               "so model_error_pct is not printed", file=sys.stderr)
     for name, value in figures.items():

@@ -8,6 +8,8 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 F5G = 5e9
 UI = 100e-12
+# serial rate of each lane mode, b/s
+RATES = {"10G": 10e9, "5G": 5e9}
 
 # Starting guesses of the reference nodes for the operating point, from a tt run
 NODESET = {"iref": 0.69, "xbias.pgate": 0.745, **{f"ib_ls{k}": 0.57 for k in range(8)},
@@ -149,11 +151,25 @@ class Lane:
     vdd: float
     vcc: float
     duty: int = 0
+    rate: str = "10G"
     clocks: list = field(default_factory=lambda: list(CLOCKS))
-    # Bits left out after bit 0 of the first word reaches the far end. Before it the lane carries
-    # the clock pattern, whose memory in the channel lowered the eye by 2.3% over bits 0 to 5 at
-    # ss, 105 C, while from bit 8 on it matched the eye of the two later PRBS7 periods.
-    skip_bits: int = 10
+    # Time left out after bit 0 of the first word reaches the far end, 10 bits at 10 Gb/s. Before it
+    # the lane carries the clock pattern, whose memory in the channel lowered the eye by 2.3% over
+    # bits 0 to 5 at ss, 105 C, while from bit 8 on it matched the eye of the two later PRBS7 periods.
+    skip: float = 1e-9
+
+    def __post_init__(self):
+        if self.rate not in RATES:
+            raise ValueError(f"rate {self.rate!r} is not one of {', '.join(RATES)}")
+
+    @property
+    def ui(self):
+        """One bit of the lane's rate; at 5 Gb/s each bit is two UI of the 5 GHz half-rate clock."""
+        return 1 / RATES[self.rate]
+
+    @property
+    def skip_bits(self):
+        return int(round(self.skip / self.ui))
 
     @property
     def first_bit_estimate(self):
@@ -164,20 +180,23 @@ class Lane:
         wclk = named["wclk"]
         period = wclk.divide / F5G
         first = rising_crossing(wclk) + math.ceil(-rising_crossing(wclk) / period) * period
+        # at 5 Gb/s the front writes the rate in the first word clock and releases ser2 one later
+        if self.rate == "5G":
+            first += period
         return first + period + FAR_LATENCY
 
     @property
     def first_compared(self):
-        return self.first_bit_estimate + self.skip_bits * UI
+        return self.first_bit_estimate + self.skip_bits * self.ui
 
     @property
     def stop(self):
-        # two UI for the last sampling phase and half a UI against rounding
-        return self.first_compared + (self.bits + 2.5) * UI
+        # two bits for the last sampling phase and half a bit against rounding
+        return self.first_compared + (self.bits + 2.5) * self.ui
 
     @property
     def bits_simulated(self):
-        return int(round(self.stop / UI))
+        return int(round(self.stop / self.ui))
 
     @property
     def supplies(self):
@@ -249,7 +268,8 @@ class Lane:
         if not -64 <= self.duty <= 63:
             raise ValueError(f"duty code {self.duty} is outside -64 to 63")
         front = (ROOT / "benches/logic_front.sp").read_text().replace("$ROOT", root)
-        front = front.replace("$PLUSARGS", f'"+duty={self.duty}"')
+        plusargs = f'"+duty={self.duty}"' + (' "+rate=1"' if self.rate == "5G" else "")
+        front = front.replace("$PLUSARGS", plusargs)
         for bit in range(7):
             cell = "sg13g2_inv_1" if (self.duty % 128) >> bit & 1 else "sg13g2_buf_1"
             front = front.replace(f"$DUTY_CELL{bit}", cell)

@@ -150,3 +150,45 @@ ss, 105 C through ``signoff sim``:
 3. hclk, c625, c1g25 and c2g5 at their crossings at the operating point, so that every latch would
    pass its input there: the pseudo-transient failed at every step at all four points. With c1g25
    and c2g5 alone at their crossings it converged at tt and failed at every step at ss, 105 C.
+
+These attempts are kept as records of their own in ``doc/attempts/`` (``lane_startup_ss105-1`` to
+``-3`` and ``lane_fill_duty-1`` and ``-2``).
+
+5 Gb/s
+------
+
+``make lane RATE=5G`` runs the lane in its 5 Gb/s mode from the same start state. The logic front
+writes the rate in the first word clock under preset and releases ``ser2`` one word clock later, so
+the first word already carries doubled bits. ``lane_ctrl`` then gives the stored 5 Gb/s edge code
+(10001) and sends each PRBS7 bit twice, and every clock runs as at 10 Gb/s. The fill is the same
+10 Gb/s clock pattern, and the duty code is the one that the logic found on the model, which a rate
+change keeps. The bench compares 127 bits of 200 ps from 1 ns (five bits) after bit 0 of the first
+word reaches the far end, and prints the eye in 5 Gb/s UI, the energy over 5 Gb/s, and the pad's
+edges in 5 Gb/s UI over the transitions between runs of two bits or more. It prints the fill's
+even/odd figure, but no PRBS7 even/odd figure, because a 5 Gb/s bit spans both halves of the 5 GHz
+clock. The model's eye is at 10 Gb/s, so no agreement is printed.
+
+The runs below are recorded in ``doc/runs/lane_5g_*.txt`` (commit e22f561 with the lane bench of the
+commit that adds them). Each simulated 246 bits of 5 Gb/s with the extracted driver and every other
+block from its schematic. The two ss points ran side by side, as ``signoff sim --corner ss`` runs
+them, and the one at 105 C needed the two finer pseudo-transient steps that it needs in CI. A first
+ss run on a loaded machine hit the lane bench's 40 minute time-out, so ``make lane`` now runs a copy
+of the configuration whose lane bench has 120 minutes.
+
+====================== ================= ================= =================
+Figure                 tt                ss, 105 C         ss, -20 C
+====================== ================= ================= =================
+bit errors             0 of 127          0 of 127          0 of 127
+eye height             491.5 mV          453.8 mV          461.6 mV
+eye width              0.912 UI          0.881 UI          0.898 UI
+energy                 24.6 pJ/bit       21.9 pJ/bit       21.5 pJ/bit
+pad rise / fall        0.287 / 0.290 UI  0.360 / 0.359 UI  0.326 / 0.328 UI
+driver bench, 5G code  0.290 / 0.289 UI  0.370 / 0.368 UI  0.331 / 0.329 UI
+pad swing              820 mVppd         809 mVppd         787 mVppd
+even/odd, fill         +3.37 ps          -6.04 ps          +2.07 ps
+duty code              42                37                45
+CPU minutes            19.7              24.9              21.4
+====================== ================= ================= =================
+
+The lane draws the same power at both rates (123 mW at tt), since every tail and clock runs as at
+10 Gb/s, so its energy per bit doubles. No row of the specification limits energy at 5 Gb/s.

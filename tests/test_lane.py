@@ -21,7 +21,7 @@ def write_run(folder, fill_bits=100, **errors):
     columns = np.column_stack([t, far, t, pad])
     (folder / "far.txt").write_text("".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in columns))
     first = START + fill_bits * UI + DELAY
-    return SimpleNamespace(first_bit_estimate=first, first_compared=first + 15 * UI)
+    return SimpleNamespace(first_bit_estimate=first, first_compared=first + 15 * UI, ui=UI, rate="10G")
 
 
 def test_known_lane(tmp_path):
@@ -96,3 +96,23 @@ def test_fill_after_a_flush(tmp_path):
     found = lane.measure(tmp_path, setup)
     assert found["fill_begin_ns"] == pytest.approx((START + 31 * UI + lane.FILL_SETTLE) * 1e9, abs=0.01)
     assert found["bit_errors"] == 0
+
+
+def test_5g_lane_reads_doubled_bits_in_its_own_ui(tmp_path):
+    doubled = np.repeat(prbs7(152), 2)
+    bits = np.concatenate([[1 - n % 2 for n in range(100)], doubled])
+    t, pad = bit_wave(bits, start=START, step=2e-12, even_error=-1e-12, odd_error=2e-12, rise=40e-12, fall=50e-12)
+    far = np.interp(t - DELAY, t, pad)
+    columns = np.column_stack([t, far, t, pad])
+    (tmp_path / "far.txt").write_text("".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in columns))
+    first = START + 100 * UI + DELAY
+    setup = SimpleNamespace(first_bit_estimate=first, first_compared=first + 15 * 2 * UI, ui=2 * UI, rate="5G")
+    found = lane.measure(tmp_path, setup)
+    assert found["bit_errors"] == 0
+    assert found["first_compared_bit_index"] == 15
+    assert 127 <= found["bits_checked"] <= 135
+    assert found["pad_rise_ui"] == pytest.approx(0.12, abs=0.001)
+    assert found["pad_fall_ui"] == pytest.approx(0.15, abs=0.001)
+    assert found["eye_width_ui"] > 0.9
+    assert found["evenodd_mismatch_ps"] == pytest.approx(6.0, abs=0.01)
+    assert "evenodd_prbs_ps" not in found

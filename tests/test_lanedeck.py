@@ -91,3 +91,20 @@ def test_deck_has_one_clock_gate_for_eight_serialisers(tmp_path):
     assert all(" gh ghb gc gcb lane" in line for line in serialisers)
     assert not any(line.lower().startswith("v") and "pulse(" in line.lower() for line in lines)
     assert "set xtrtol=3" in lines
+
+
+def test_5g_lane_counts_its_own_bits_and_starts_a_word_later(tmp_path):
+    fast = lanedeck.Lane(bits=127, vdd=1.2, vcc=2.5)
+    slow = lanedeck.Lane(bits=127, vdd=1.2, vcc=2.5, rate="5G")
+    assert slow.ui == pytest.approx(2 * fast.ui)
+    assert slow.first_bit_estimate - fast.first_bit_estimate == pytest.approx(32 / lanedeck.F5G)
+    assert slow.skip_bits * slow.ui == pytest.approx(fast.skip_bits * fast.ui)
+    last_sample = slow.stop - 2 * slow.ui
+    assert int((last_sample - slow.first_compared) / slow.ui) == 127
+    assert '"+rate=1"' in slow.deck(tmp_path / "header.sp", tmp_path / "cells.sp")
+    assert "+rate" not in fast.deck(tmp_path / "header.sp", tmp_path / "cells.sp")
+
+
+def test_unknown_rate_is_refused():
+    with pytest.raises(ValueError, match="rate"):
+        lanedeck.Lane(bits=127, vdd=1.2, vcc=2.5, rate="8G")

@@ -143,7 +143,7 @@ Icarus Verilog, KLayout, Magic, netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 22 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end). `LANE_BITS=381` compares three PRBS7 periods and prints the two after the first as `later_...`, and `LANE_DUTY=N` holds duty code N in place of the model's, without the model |
+| `make lane [CORNER=tt] [RATE=5G]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 22 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end). `LANE_BITS=381` compares three PRBS7 periods and prints the two after the first as `later_...`, and `LANE_DUTY=N` holds duty code N in place of the model's, without the model. `RATE=5G` runs the 5 Gb/s mode: the 5 Gb/s edge code, each PRBS7 bit sent twice after the same clock-pattern fill, and 127 bits compared in 5 Gb/s UI. The run goes to `build/lane/RATE-CORNER` |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise:
@@ -165,6 +165,7 @@ Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it 
 | `make flow` | the logic through ORFS (`flow/run.sh`) with its slack at the slow and fast corners, and `doc/logic_layout.png` (`doc/logic.rst`) |
 | `make stress` | the stress bench at seven points from a configuration of its own, outside CI, 16 to 39 CPU minutes (`doc/stress.rst`) |
 | `make model-params` | regenerates `tests/cases/model_params_tt.txt`, the model's parameters at tt for the logic bench |
+| `make datasheet SIGNOFF_RUN="..." [SIGNOFF_BUILD=build/signoff]` | regenerates `doc/datasheet.rst` and its eye and bathtub plots (`tools/datasheet.py`) from the tables and logs that `signoff run` left in `SIGNOFF_BUILD` for both configurations, the run that `SIGNOFF_RUN` names, and the recorded runs in `doc/runs/`; CI runs it after `make check` |
 | `make training-plot`, `make channel-plot` | redraw `doc/training_trace.png` and `doc/channel.png` |
 
 ## Sign-off
