@@ -3,8 +3,12 @@
 .subckt clock_buffer cp cn duty0 duty1 duty2 duty3 duty4 duty5 duty6 ib tail_en ckp ckn vcc vdd gnd
 
 * reference, 32 units of 3.125 uA
-* Small units keep the gate load on ib near 1 pF, so ib recovers in about 1 ns after its kick at wake.
 xref ib ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=32
+* At release the mirror drains jump from 0 V and kick ib up through their gate capacitance. With
+* the 1 pF of gates alone the kick was 40 to 55 mV for about 3 ns, which ran every tail about 30%
+* high and pulled the ramp collectors under their bases. 5.4 pF holds it to about 15 mV, which
+* decays over about 10 ns.
+xcib ib gnd cap_cmim w=60u l=60u
 
 * cascode gate
 * A replica of one cascoded tail sets vcas, so every tail mirror drain sits near 0.43 V at each corner.
@@ -47,8 +51,10 @@ xt1 m1 ib gnd gnd sg13_lv_nmos w=0.25u l=0.25u m=400
 * 300 ohm, 0.36 V a side
 xr1p top mid_p gnd rppd w=2u l=2.05u
 xr1n top mid_n gnd rppd w=2u l=2.05u
-* 260 ohm, 0.4 V common drop, so the output pair's Vbc stays near 0 and the ramp pair's Vce below 1.6 V
-xrcm vcc top gnd rppd w=4u l=3.7u
+* 145 ohm, 0.25 V common drop. Each output-pair base then sees under 500 ohm to vcc (487 ohm at
+* wcs, 105 C), which lets that pair hold more than 1.4 V across it. Its Vbc sits near +0.15 V
+* while the clock runs and peaks at 0.26 V just after release.
+xrcm vcc top gnd rppd w=4u l=1.96u
 xcramp mid_p mid_n cap_cmim w=5u l=5u
 * wire load estimate
 cw_mid_p mid_p gnd 5f

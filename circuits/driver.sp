@@ -13,8 +13,19 @@ xtail s bias gnd gnd sg13_lv_nmos w=15u l=0.5u ng=6
 
 * tail_hv is tail_en at vcc, and tail_hvb its inverse. The weak pull-up carries current only while
 * the lane runs.
-.subckt driver_enable tail_en tail_hv tail_hvb vcc gnd
-xdown tail_hvb tail_en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
+.subckt driver_enable tail_en tail_hv tail_hvb ib vcc vdd gnd
+* ib_ok: a copy of ib against a 3 to 6 uA pull-up, high from 2 to 5 uA of reference. The copy
+* runs only with tail_en, so the detector draws nothing from vdd in idle.
+xcopy sense ib copied gnd sg13_lv_nmos w=2.5u l=0.5u
+xcopyen copied tail_en gnd gnd sg13_lv_nmos w=1u l=0.13u
+xpull sense gnd vdd vdd sg13_lv_pmos w=0.5u l=4u
+xokp ib_ok sense vdd vdd sg13_lv_pmos w=1u l=0.13u
+xokn ib_ok sense gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+
+* tail_hv waits for the reference. With iref missing the leg mirrors carry nothing, and a released
+* hv switch would pass the emitter, kicked up by tail_hv, to their sg13_lv drains (1.45 V at tt).
+xdown tail_hvb tail_en held gnd sg13_hv_nmos w=10u l=0.45u ng=2
+xheld held ib_ok gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4
 xup tail_hvb gnd vcc vcc sg13_hv_pmos w=1u l=1u
 xbufp tail_hv tail_hvb vcc vcc sg13_hv_pmos w=40u l=0.4u ng=4
 xbufn tail_hv tail_hvb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
@@ -86,7 +97,7 @@ xref ib ib gnd gnd sg13_lv_nmos w=2.5u l=0.5u
 xcref ib gnd cap_cmim w=20u l=20u
 
 * tail enable at vcc for the hv switches
-xenable tail_en tail_hv tail_hvb vcc gnd driver_enable
+xenable tail_en tail_hv tail_hvb ib vcc vdd gnd driver_enable
 * The mirror channels give 0.3 to 0.5 pC back to ib when their drains rise at wake. tail_hvb falls
 * by vcc at the same moment and takes most of it away through this capacitor.
 xcancel ib tail_hvb cap_cmim w=10.5u l=10.5u

@@ -43,6 +43,8 @@ duty_detector    padp padn wclk ib up vcc vdd gnd
 
 ``iref`` is 100 uA from the bench through a real source impedance. The plan put ``tail_en`` on the bias block.
 Because every reference stays on in idle, it goes instead to the tail switches of each gated block.
+The driver also holds its tails off while its own ib is under 2 to 5 uA, so with iref missing its hv
+tail switches stay open whatever ``tail_en`` does.
 
 One ``cmos_clock_gate`` serves all eight ``cmos_mux4``. It gates hclk and c625 with ``clk_en`` and sends each
 as a true and a complement phase (``gh`` and ``ghb``, ``gc`` and ``gcb``), which stop low while ``clk_en`` is low.

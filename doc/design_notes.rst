@@ -310,6 +310,19 @@ Leg emitter near the sg13_lv limit in idle
   At ss, 105 C, the idle leg emitter sat at 1.29 V. A 25 kohm trickle brought it to 1.25 V. With the
   hv tail switches the emitter no longer reaches an sg13_lv device, and the trickle is gone.
 
+Leg mirror drains with iref missing
+  The stress bench releases the lane once with no reference. The leg mirrors then carry nothing, and
+  tail_hv, rising by vcc, couples charge through each hv switch into the emitter node, which the pair
+  and its followers can only source. The drains reached 1.452 V (extracted, tt) and fell on leakage.
+  A guard gated from the cascode node kicked that node up through its own channel and put the
+  follower switches at 1.59 V, and a diode clamp on the drains met the rating by 3 mV on the
+  schematic (``doc/attempts/stress_driver_iref-1.rst`` to ``-3.rst``). The enable now holds tail_hv
+  low until its own copy of ib shows the reference, so the switches stay open and the drains stay
+  at 0. An always-on copy drew 2.8 to 3.7 uA from vdd in idle through the detector's pull-up, over
+  the wake bench's 1 uA for the driver, so the copy now runs only with tail_en. The legs then start
+  233 ps later after tail_en at ff (39 ps of it from the switch under xdown), and the wake bench
+  still settles at 21.5 ns at ss.
+
 CML serialiser
 --------------
 
@@ -506,6 +519,24 @@ Compared window started inside the pipeline's zeros
   window now starts at bit 9. Bit 0 is placed for the new logic front, whose first word reaches the
   far end one word clock earlier (15.9 ns instead of 22.3), so a lane point simulates 29.75 ns in
   place of 42.2.
+
+5 Gb/s point over the lane bench's time-out
+  The first 5 Gb/s run at ss stopped at the lane bench's 40 minute time-out while its pseudo-transient
+  retried at 0.1 ns on a loaded machine. A 5 Gb/s point simulates 49.2 ns against 29.85 ns, so
+  ``make lane`` now runs a copy of the configuration whose lane bench has 120 minutes. The point took
+  24.9 CPU minutes once the machine was quieter.
+
+Smaller bias reference without a lane operating point
+  Halving the bias block's reference branch (400 uA in place of 800 uA, same mirror ratio) brought
+  idle power to 3.81 mW at ff and kept the wake and duty figures, but the lane's pseudo-transient at
+  ss, 105 C then failed at 0.5, 0.25 and 0.1 ns ("trouble with xdetector.xin1.xa"), so it was not
+  taken (``doc/attempts/idle_power-1.rst``).
+
+Shorter CML loads without a duty operating point
+  Loads of about 220 mV a side in cml_mux4 and cml_mux2 brought every Vbc under 0.3 V at the stress
+  points, but the duty bench's corrected run at ss, 105 C then found no operating point down to
+  0.1 ns steps and converged only at 0.05 ns, which would cost every lane point that needs it. Not
+  taken (``doc/attempts/stress_cml_vbc-2.rst``).
 
 Lane controller
 ---------------

@@ -311,7 +311,9 @@ N1 to N5. Each fix belongs to the step that it concerns, and no limit moved.
      - blocks the release
      - Each attempt of a row still pending is kept as a record of its own, and out_of_reach is added
        to the locked row before the release run.
-     - not built yet
+     - ``doc/attempts/`` holds one record for each attempt at every open item. Every locked row is
+       met, so none waits for out_of_reach. ``signoff run --release`` on both configurations is
+       recorded in ``doc/release.rst``.
    * - N5
      - cmos_mux4 samples ser2's d on hclk after its clock gate (about 145 ps at tt), and its bench
        prints margins at a fixed launch rather than setup and hold. The detector's up arrives 0.37 to

@@ -20,7 +20,9 @@ line runs in a band between the pre-drivers and the legs, every segment drawn al
 longer route than its neighbour. The legs' followers are turned so that the line lands beside their
 bases. The input followers, the bias reference and the cascode divider sit at the left end. The tail
 enable and its cancelling capacitor sit above the input followers, and tail_hv has a spine of its
-own.
+own. The enable cell also holds the reference detector (``ib_ok``) in an sg13_lv row over its lines,
+with its own vdd and gnd rails and an ib line tied to the spines. held, the source of the enable's
+pull-down, comes back down to it on a Metal4 strap at the cell's left edge.
 
 The two sides of every pair are mirrored about the column's centre line, and each side of a leg
 pair (``xqa``, ``xqb``) is one npn13G2 with Nx=2, so it keeps its name in the extraction. Every HBT
@@ -48,19 +50,19 @@ rules are not run.
 ============================ ========================================
 Cell                         Size (um)
 ============================ ========================================
-driver (top)                 244 x 170.9, 41,700 um2, 198 devices
+driver (top)                 244 x 170.9, 41,700 um2, 204 devices
 leg                          40 x 54.0
 pre-driver                   40 x 43.6
 follower                     11.3 x 29.9
 pre-driver level shifter     18.5 x 10.4
-tail enable                  19.5 x 16.3
+tail enable                  24.0 x 31.0
 ============================ ========================================
 
 Extraction
 ----------
 
-Magic extracts capacitance only, and writes each MOS finger as a device of its own (834
-transistors for the schematic's 116). ``tools/reduce_extraction.py`` joins fingers that share nets,
+Magic extracts capacitance only, and writes each MOS finger as a device of its own (843
+transistors for the schematic's 122). ``tools/reduce_extraction.py`` joins fingers that share nets,
 model and sizes into one device with ``ng`` and the summed diffusion areas, and grounds every
 coupling under 0.1 fF at both ends, so each net keeps its whole capacitance. The result, ``build/layout/driver_extracted.spice``, is what signoff checks against the
 schematic and what the benches simulate. On the same drawing at tt the joined fingers gave the

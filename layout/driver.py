@@ -452,10 +452,15 @@ def shift():
     return cell
 
 
-# driver_enable: four hv devices in a row under one thick-oxide region, lines above and rails below
-ENABLE = {"rails": {"gnd": (-1.9, -1.1), "vcc": (-2.9, -2.3)},
+# driver_enable: four hv devices in a row under one thick-oxide region, lines above and rails below,
+# and the reference detector's sg13_lv row over those lines
+ENABLE = {"rails": {"gnd": (-1.9, -1.1), "vcc": (-2.9, -2.3)}, "held": (-3.9, -3.3),
           "lines": {"tail_hvb": (11.2, 11.6), "tail_hv": (12.1, 12.5), "tail_en": (13.0, 13.4)},
           "left": -2.0, "right": 17.5}
+# reference detector: a row of sg13_lv devices over the enable's lines, with its own rails and lines
+READY = {"row": 17.0, "rails": {"gnd": (15.1, 15.9), "vdd": (14.1, 14.7)},
+         "lines": {"ib": (24.0, 24.4), "sense": (24.9, 25.3), "ib_ok": (25.8, 26.2), "held": (26.7, 27.1)},
+         "strap": (-1.6, -1.0), "right": 22.0}
 
 
 def enable():
@@ -481,25 +486,93 @@ def enable():
     floor = ptap(cell, -0.5, -1.9, 5.5, -1.1)
     via(cell, floor.left, floor.bottom, floor.left + 0.6, floor.top, "Metal1", "Metal3")
 
+    # the pull-down's source goes to held, under the detector's switch
+    low, high = ENABLE["held"]
+    strap_left, strap_right = READY["strap"]
+    rect(cell, "Metal3", strap_left, low, devices["down"][0].source.right, high)
+    via(cell, strap_left, low, strap_right, high, "Metal3", "Metal4")
+    sources = {**rails, "held": ENABLE["held"]}
+    devices["down"] = devices["down"][:3] + ("held",)
     for mos, gate, drain, source in devices.values():
-        pad = gate_pad(cell, mos)
-        stripe = mos.drain
-        if gate in rails:
-            # the pull-up's gate: a jog to the left, then down to its rail
-            low, high = rails[gate]
-            rect(cell, "Metal2", pad.left - 0.9, pad.bottom, pad.right, pad.top)
-            rect(cell, "Metal2", pad.left - 0.9, low, pad.left - 0.3, pad.top)
-            via(cell, pad.left - 0.9, low, pad.left - 0.3, high, "Metal2", "Metal3")
-        else:
-            up_to_line(cell, pad.left, pad.right, pad.bottom, gate, lines)
-        up_to_line(cell, stripe.left, stripe.right, stripe.bottom, drain, lines)
-        source_down(cell, mos, source, floor, rails)
+        gate_drive(cell, mos, gate, drain, source, lines, rails, floor, sources)
 
+    ready(cell)
     for net in lines:
         label(cell, "Metal3", net, right - 0.3, sum(lines[net]) / 2)
     for net in rails:
         label(cell, "Metal3", net, right - 0.3, sum(rails[net]) / 2)
     return cell
+
+
+def gate_drive(cell, mos, gate, drain, source, lines, rails, floor, sources):
+    """Gate and drain up to their lines (a gate on a rail jogs left and down to it), source down."""
+    pad = gate_pad(cell, mos)
+    stripe = mos.drain
+    if gate in rails:
+        low, high = rails[gate]
+        rect(cell, "Metal2", pad.left - 0.9, pad.bottom, pad.right, pad.top)
+        rect(cell, "Metal2", pad.left - 0.9, low, pad.left - 0.3, pad.top)
+        via(cell, pad.left - 0.9, low, pad.left - 0.3, high, "Metal2", "Metal3")
+    else:
+        up_to_line(cell, pad.left, pad.right, pad.bottom, gate, lines)
+    up_to_line(cell, stripe.left, stripe.right, stripe.bottom, drain, lines)
+    source_down(cell, mos, source, floor, sources)
+
+
+def ready(cell):
+    """ib_ok: a copy of ib against a weak pull-up, then an inverter, which gates the enable's
+    pull-down through held."""
+    y = READY["row"]
+    lines, rails = READY["lines"], READY["rails"]
+    left, right = ENABLE["left"], READY["right"]
+    for net, (low, high) in {**lines, **rails}.items():
+        rect(cell, "Metal3", left, low, right, high)
+    devices = {
+        "pull": (Mos(cell, "pmos", "0.5u", "4u", 1, 0.9, y), "gnd", "sense", "vdd"),
+        "okp": (Mos(cell, "pmos", "1u", "0.13u", 1, 6.8, y), "sense", "ib_ok", "vdd"),
+        "okn": (Mos(cell, "nmos", "0.5u", "0.13u", 1, 15.8, y), "sense", "ib_ok", "gnd"),
+        "held": (Mos(cell, "nmos", "20u", "0.13u", 4, 18.2, y), "ib_ok", "held", "gnd"),
+    }
+    copy = Mos(cell, "nmos", "2.5u", "0.5u", 1, 11.0, y)
+    switch = Mos(cell, "nmos", "1u", "0.13u", 1, 13.4, y)
+
+    # one well for both pmos, tied to vdd at its right
+    place(cell, "ntap1", {"w": "1u", "l": "1u"}, 8.6, y)
+    rect(cell, "NWell", 0.0, y - 0.31, 9.84, y + 1.31)
+    via(cell, 8.8, y + 0.2, 9.4, y + 0.8, "Metal1", "Metal2")
+    low, high = rails["vdd"]
+    rect(cell, "Metal2", 8.8, low, 9.4, y + 0.8)
+    via(cell, 8.8, low, 9.4, high, "Metal2", "Metal3")
+    floor = ptap(cell, 10.6, y - 1.9, 21.6, y - 1.1)
+    via(cell, floor.right - 0.6, floor.bottom, floor.right, floor.top, "Metal1", "Metal3")
+
+    for mos, gate, drain, source in devices.values():
+        gate_drive(cell, mos, gate, drain, source, lines, rails, floor, rails)
+
+    # copy over its tail_en switch: the copy's source bus across on Metal3 to the switch's drain bar,
+    # and the switch's gate down to the enable's tail_en line
+    up_to_line(cell, copy.drain.left, copy.drain.right, copy.drain.bottom, "sense", lines)
+    pad = gate_pad(cell, copy)
+    up_to_line(cell, pad.left, pad.right, pad.bottom, "ib", lines)
+    bus = copy.source
+    via(cell, bus.right - 0.4, bus.bottom, bus.right, bus.top, "Metal1", "Metal3")
+    rect(cell, "Metal3", bus.right - 0.4, bus.bottom, switch.drain.right, bus.top)
+    via(cell, switch.drain.left, bus.bottom, switch.drain.right, bus.top, "Metal2", "Metal3")
+    rect(cell, "Metal2", switch.drain.left, bus.bottom, switch.drain.right, switch.drain.top)
+    pad = gate_pad(cell, switch)
+    low, high = ENABLE["lines"]["tail_en"]
+    rect(cell, "Metal2", pad.left, low, pad.right, pad.top)
+    via(cell, pad.left, low, pad.right, high, "Metal2", "Metal3")
+    source_down(cell, switch, "gnd", floor, rails)
+
+    # held down to the enable's pull-down
+    low, high = lines["held"]
+    strap_left, strap_right = READY["strap"]
+    rect(cell, "Metal4", strap_left, ENABLE["held"][0], strap_right, high)
+    via(cell, strap_left, low, strap_right, high, "Metal3", "Metal4")
+    label(cell, "Metal3", "ib", right - 0.3, sum(lines["ib"]) / 2)
+    for net in rails:
+        label(cell, "Metal3", net, right - 0.3, sum(rails[net]) / 2)
 
 
 # driver_pre: load switches on top, the pair, then hv switch, code switch and mirror down the middle.
@@ -858,6 +931,8 @@ def left_block(cell, child, enables):
         tie(cell, net, y + low, y + high, x + ENABLE["right"])
     for net, (low, high) in ENABLE["rails"].items():
         tie(cell, net, y + low, y + high, x + ENABLE["right"])
+    for net, (low, high) in (("ib", READY["lines"]["ib"]), *READY["rails"].items()):
+        tie(cell, net, y + low, y + high, x + READY["right"])
     plate, pad = cap(cell, CANCEL_CAP, -63.5, 113.0)
     spine_row(cell, "ib", pad.center().x, pad.center().y - 0.3, "Metal4")
     low, high = ENABLE["lines"]["tail_hvb"]

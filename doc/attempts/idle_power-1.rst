@@ -16,8 +16,8 @@ bias_ok comparator and the wire loads are as before.
 Run
 ---
 
-Commit e22f561 with ``circuits/bias.sp`` changed as above and nothing else (copy in
-``build/exp/bias_attempt1.sp`` of the clone). The driver is the extracted layout (``make extraction``),
+Commit e22f561 with ``circuits/bias.sp`` changed as above and nothing else (a private
+copy). The driver is the extracted layout (``make extraction``),
 every other block is its schematic. One comment line of the file was reworded after the runs.
 
 * ``signoff sim signoff/lane.toml wake --corner ff``: 3.26 CPU minutes. signoff runs the ff point
@@ -82,7 +82,7 @@ Meets the row in the wake bench: idle power is 3.81 mW at ff, the worst corner, 
 is not slower. The bias now takes about twice as long to settle from power-up.
 
 Not taken, because the transistor lane then has no operating point at ss, 105 C. With this
-``circuits/bias.sp`` on commit e22f561 (a clone of it, nothing else changed), ``signoff sim
+``circuits/bias.sp`` on commit e22f561 (nothing else changed), ``signoff sim
 signoff/lane.toml lane --corner ss`` failed its pseudo-transient at the 0.5, 0.25 and 0.1 ns steps
 alike ("Timestep too small; initial timepoint: trouble with xdetector.xin1.xa"), so the lane printed
 no figure there. At ss, -20 C the same run passed, with 0 errors and a 252.2 mV eye against 251.65 mV

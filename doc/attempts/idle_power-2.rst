@@ -13,8 +13,7 @@ were.
 Run
 ---
 
-Commit e22f561 with only ``circuits/bias.sp`` changed (copy in ``build/exp/bias_attempt2.sp`` of the
-clone), the driver extracted and every other block from its schematic:
+Commit e22f561 with only ``circuits/bias.sp`` changed (a private copy), the driver extracted and every other block from its schematic:
 
 * ``signoff sim signoff/lane.toml wake --corner ff``: 3.72 CPU minutes (the ff point and its
   identical -20 C twin).
@@ -53,7 +52,7 @@ Outcome
 -------
 
 Also meets the row, with 0.45 mW of margin at ff against 0.19 mW for attempt 1, and the same wake.
-Not left in the clone. The mirror gate now settles in up to 283 ns, most of the 400 ns
+Not taken. The mirror gate now settles in up to 283 ns, most of the 400 ns
 pseudo-transient that the lane, duty and wake decks allow, and the design notes record that a
 380 ns settling once cost the lane a 1 us pseudo-transient. The lane bench was not run to check it.
 At a quarter of the old reference, pgate is also four times as sensitive to any current pushed into

@@ -25,8 +25,7 @@ measured.
 Run
 ---
 
-Commit e22f561 with only ``circuits/bias.sp`` changed (copy in ``build/exp/bias_attempt3c.sp`` of the
-clone), the driver extracted and every other block from its schematic:
+Commit e22f561 with only ``circuits/bias.sp`` changed (a private copy), the driver extracted and every other block from its schematic:
 
 * ``signoff sim signoff/lane.toml wake --corner ff``: 3.71 CPU minutes (ff and its identical
   -20 C twin).

@@ -119,22 +119,29 @@ those assumptions, nothing more.
 
 Every block of the data path and the duty detector are first-cut transistors on the kit, the logic
 trains the lane on the model at every corner, and the transistor lane carries PRBS7 from the logic to
-the far end with the trained codes, starting full of the clock pattern rather than zeros. The driver
-is drawn, passes DRC and LVS, and every bench of the lane simulates its extraction. The duty bench and
-the model read each duty code from a run of its own that holds it from the operating point, and the
-model is within 7.5% of the transistor lane's eye at every point. The wake bench times the release
+the far end with the trained codes, starting full of the clock pattern rather than zeros, at 10 Gb/s
+in CI and at 5 Gb/s in recorded runs (`doc/lane.rst`, 5 Gb/s). The driver is drawn, passes DRC and
+LVS, and every bench of the lane simulates its extraction. The duty bench and the model read each duty
+code from a run of its own that holds it from the operating point. The wake bench times the release
 from a real idle operating point. The logic (`lane_ctrl` and `ser2`) is placed and routed by the
 kit's stock OpenROAD flow in CI, and `make stress` checks every device's rating in idle, wake and data
-at the locked corners and at three crossings (`doc/stress.rst`). The devices that it finds over their
-ratings, in the duty detector, the clock buffer, the CML serialiser and the driver with iref missing,
-are open in `signoff/pending`. Not done yet: the datasheet and the lane at 5 Gb/s. Open too: the
-pattern dependence of the trained duty code on data and the start-up that still reaches the compared bits at ss, 105 C. `signoff/pending` lists each
-open item with its reason. Two departures from the plan's block table: the level shifter
-switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at CMOS level leaves the
-tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300 mV a side over the
-corners and their crossings rather than 300, which keeps every npn13G2 Vbc near 0.3 V with the rppd
-spread. One `cmos_clock_gate` serves the eight CMOS serialisers, which saves 40% of their devices.
-`doc/crossed_corners.rst` records each block at the crossings of the specification's ranges.
+at the locked corners and at three crossings (`doc/stress.rst`). The clock buffer now holds its
+reference through release and the driver keeps its tails off without its reference, so both are
+within their ratings. `doc/datasheet.rst` is generated from the sign-off run by `make datasheet`.
+
+Every locked row is met. Open, each with its best figure and three attempt records in
+`doc/attempts/`, are the devices still over their ratings in the duty detector and the CML
+serialiser, the fill's even/odd reading and the start-up that reaches the compared bits at ss, 105 C,
+the difference between the duty bench's corrected figure and the running lane's, and the self-heating
+NaN line in some block runs' operating points. The stretch row idle_power is missed at ff (three
+attempts recorded). `signoff/pending` lists each open item with its reason, and `doc/release.rst`
+records what `signoff run --release` gives on each configuration. Two departures from the plan's block
+table: the level shifter switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at
+CMOS level leaves the tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300
+mV a side over the corners and their crossings rather than 300, which keeps every npn13G2 Vbc near
+0.3 V with the rppd spread. One `cmos_clock_gate` serves the eight CMOS serialisers, which saves 40% of
+their devices. `doc/crossed_corners.rst` records each block at the crossings of the specification's
+ranges.
 
 ## Commands
 
@@ -192,4 +199,6 @@ copies of the locked limits.
 | `tests/` | unit tests, `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `layout/` | the driver's layout script and the script of its picture |
 | `signoff/` | the sign-off configurations and the pending list |
-| `doc/` | block interfaces, logic, review table, design notes, plots |
+| `doc/` | block interfaces, logic, review table, design notes, the generated datasheet, plots |
+| `doc/attempts/` | one record for each attempt at an open item: what was tried, the run and its figures |
+| `doc/runs/` | figures of recorded runs outside CI (the 5 Gb/s lane, the stress bench), which the datasheet reads |
