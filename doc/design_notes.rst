@@ -12,36 +12,39 @@ minutes in all and prints its total at the end, and a landing aims under 130 on 
 machine, since machines here differ by a quarter for the same commit. The table gives each bench of
 ``signoff run`` with the points that its rows name (a row with ``at = {temp = ...}`` runs at a point
 of its own) and the reruns of the planted faults, which repeat their row at every corner. The CPU
-minutes are from the clean-clone CI run of the commit that added the logic's flow to CI (b4cf6e4), on
-a machine of 8 cores with nothing else running, which printed 143.9 CPU minutes in all (31 minutes
-of wall time). That is under the budget of 150 but over the aim of 130. The lane's stimulus and
-figures did not change in that commit, yet its four points took 73.9 CPU minutes against 63.9 in the
-run of the commit before it, so the same work still moves by 10 to 15% from run to run here, and the
-flow's 9.3 minutes leave a slower machine little room. The commit before printed 120.2 to 140.4 over
-five runs.
+minutes are from the clean-clone CI run of a0a8bd7 (the clock buffer's reference capacitor and the
+driver's reference detector), on a machine of 8 cores with nothing else running, which printed 118.6
+CPU minutes in all (22 minutes of wall time), under the budget of 150 and the aim of 130. Each
+bench's figure is the CPU time that its runs print (``point_cpu_seconds`` of the lane, the block
+runs and the model of the model bench, ``cpu_seconds`` of the others), so signoff's own time is in
+the total alone. The faults, detector, drawn driver, unit test, logic and channel rows print no CPU
+time of their own and keep the estimates of the run of b4cf6e4, and the datasheet's is its model rerun
+(20.4 CPU s) and its plots. The run of b4cf6e4 printed 143.9. The lane's pseudo-transient at ss, 105 C now
+converges at the 0.25 ns step, where it needed 0.1 ns before, and a lane point takes 13.1 to 15.8
+CPU minutes against 15.4 to 22.0, though the same work has moved by 10 to 15% from run to run here.
 
 =================== ============================================ ================== ===========
 Bench               Points                                       CPU min a point    CPU min
 =================== ============================================ ================== ===========
-lane                tt, ss, ss at -20 C, ff                      15.4 to 22.0       73.9
-wake                tt, ff (operating points); ss at 105, -20 C  1.7 to 5.7         14.1
-flow                one, no corners                              9.3                9.3
-duty                ss at 105 and -20 C                          3.1 to 6.0         9.0
-model               tt, ss, ff                                   2.2 to 3.9         8.4
-driver              tt, ss, ss at -20 C, ff                      1.6 to 2.0         6.9
+lane                tt, ss, ss at -20 C, ff                      13.1 to 15.8       58.1
+wake                tt, ff (operating points); ss at 105, -20 C  1.4 to 6.6         14.7
+flow                one, no corners                              8.7                8.7
+model               tt, ss, ff                                   1.7 to 2.6         6.0
+driver              tt, ss, ss at -20 C, ff                      1.5 to 1.7         6.5
+duty                ss at 105 and -20 C                          2.6 to 3.2         5.7
 faults              model at tt, ss, ff; duty at both ss points  1.5 to 4.6         about 14
 detector            20 mismatch samples at tt                    0.15               3
 driver (drawn)      layout, extraction, DRC, LVS; tt, ss, ff     0.5 a point        3
+unit tests          one                                          1.5                1.5
+datasheet           one (plots and the model's rerun at ss)      about 1            about 1
 logic               one                                          0.7                0.7
 channel             one, no corners                              0.3                0.3
-unit tests          one                                          1.5                1.5
 =================== ============================================ ================== ===========
 
 A lane point is the model's block runs and training (93 to 192 CPU s), the pseudo-transient operating
 point and a transient of 29.85 ns (298 bits, 127 of them compared) at about 25 CPU s a ns. The point
-at ss, 105 C costs about 4 minutes more than the others, because its pseudo-transient fails at 0.5
-and 0.25 ns steps and converges at 0.1 ns (see "Lane operating point at ss, -20 C"), and so do the
-model's skew runs there. The model's block runs are repeated by the lane, duty and model benches at
+at ss, 105 C retries its pseudo-transient at finer steps when the 0.5 ns step fails (see "Lane
+operating point at ss, -20 C"), and so do the model's skew runs there. The model's block runs are repeated by the lane, duty and model benches at
 the same point, 14 times in a CI run at 2 to 4 CPU minutes each. Each skew code now runs from its
 own operating point, which costs about 30 CPU s a corner more than the single stepped run, and the
 duty bench takes its raw figure from the code-0 skew run in place of a run of its own. Against the

@@ -159,21 +159,26 @@ The model flow that the bench runs for its code already holds code 0 in a run of
 same clock buffer, final mux, driver and channel (the skew run, without the detector, read over its
 last 0.7 ns of 1.2 ns). The bench now prints that read as its raw figure (``raw_from_skew_run = 1``)
 and runs only the corrected code, which saves an operating point a point. In the clean-clone CI run
-the raw figure is 27.10 ps at ss, 105 C and 24.12 ps at ss, -20 C, the corrected one +0.04 ps (code
-37, halves 0.04 and 0.03) and -0.69 ps (code 45, halves -0.63 and -0.76), for 322 and 180 CPU s.
+of b4cf6e4 the raw figure was 27.10 ps at ss, 105 C and 24.12 ps at ss, -20 C, the corrected one
++0.04 ps (code 37) and -0.69 ps (code 45). With the clock buffer's reference capacitor and smaller
+common-mode resistor and the driver's reference detector, the clean-clone CI run of a0a8bd7 gives
+28.14 and 25.07 ps raw and +0.30 ps (code 38) and -0.79 ps (code 47) corrected, for 190 and 154 CPU s.
 Given ``--code``, the bench runs code 0 itself as before.
 
 Against the lane
 ----------------
 
 The lane holds the same codes behind the same 45/55 clock (``doc/lane.rst``). Over two settled PRBS7
-periods its pad reads -0.63 ps at ss, 105 C and -2.82 ps at ss, -20 C, 0.67 and 2.13 ps from the duty
-bench's clock pattern. The lane's own clock-pattern figure, read from the fill before its first word,
-is -5.91 and +1.94 ps, but that fill follows the pipeline's start-up and drifts by about 1.6 ps over
-its 7.5 ns, so it does not show the settled clock pattern. What remains between PRBS7 and the clock
-pattern depends on the data, which moves the edges around lone bits (they are 4.9 ps short at ss,
-105 C) and which a loop trained on the clock pattern can't see. Both differences are in the pending
-list (duty_pattern, lane_fill_duty).
+periods of recorded runs of 381 bits (before the clock buffer and driver changes) its pad read -0.63
+ps at ss, 105 C and -2.82 ps at ss, -20 C, 0.67 and 2.13 ps from this bench's clock pattern. The
+lane's own clock-pattern figure, read from the fill before its first word, follows the pipeline's
+start-up and drifts, so it does not show the settled clock pattern either. With four more words of
+fill, the lane's clock pattern settles near -2.8 ps at ss, -20 C, the same as PRBS7, so the
+difference is not the pattern. It lies in this bench and in the model's skew runs that set the code:
+their reads are short and have not settled (held at code 45 for 25.6 ns, the bench's deck drifts
+from -0.63 to -1.20 ps), and their ideal references and finer time steps differ from the lane's.
+Fed ideal references, the lane moves by only +0.38 ps. Both items and their attempts are in the
+pending list (duty_pattern, lane_fill_duty) and in ``doc/attempts/``.
 
 The planted fault ``tests/faults/duty_dac_bits_crossed.patch`` crosses bits 4 and 5 at the steering
 switches. At code 40 the model then sees 24 units of DAC current instead of 40, so its loop runs high.

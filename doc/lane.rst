@@ -168,26 +168,26 @@ edges in 5 Gb/s UI over the transitions between runs of two bits or more. It pri
 even/odd figure, but no PRBS7 even/odd figure, because a 5 Gb/s bit spans both halves of the 5 GHz
 clock. The model's eye is at 10 Gb/s, so no agreement is printed.
 
-The runs below are recorded in ``doc/runs/lane_5g_*.txt`` (commit e22f561 with the lane bench of the
-commit that adds them). Each simulated 246 bits of 5 Gb/s with the extracted driver and every other
-block from its schematic. The two ss points ran side by side, as ``signoff sim --corner ss`` runs
-them, and the one at 105 C needed the two finer pseudo-transient steps that it needs in CI. A first
-ss run on a loaded machine hit the lane bench's 40 minute time-out, so ``make lane`` now runs a copy
-of the configuration whose lane bench has 120 minutes.
+The runs below are recorded in ``doc/runs/lane_5g_*.txt`` (commit a0a8bd7). Each simulated 246 bits
+of 5 Gb/s with the extracted driver and every other block from its schematic. The two ss points ran
+side by side, as ``signoff sim --corner ss`` runs them. A first ss run on a loaded machine hit the
+lane bench's 40 minute time-out, so ``make lane`` runs a copy of the configuration whose lane bench
+has 120 minutes. Runs of the same points on e22f561, before the clock buffer's reference capacitor and
+the driver's reference detector, gave 0 errors and eyes within 0.5 mV of these.
 
 ====================== ================= ================= =================
 Figure                 tt                ss, 105 C         ss, -20 C
 ====================== ================= ================= =================
 bit errors             0 of 127          0 of 127          0 of 127
-eye height             491.5 mV          453.8 mV          461.6 mV
+eye height             491.3 mV          453.4 mV          461.5 mV
 eye width              0.912 UI          0.881 UI          0.898 UI
 energy                 24.6 pJ/bit       21.9 pJ/bit       21.5 pJ/bit
-pad rise / fall        0.287 / 0.290 UI  0.360 / 0.359 UI  0.326 / 0.328 UI
-driver bench, 5G code  0.290 / 0.289 UI  0.370 / 0.368 UI  0.331 / 0.329 UI
+pad rise / fall        0.287 / 0.290 UI  0.360 / 0.360 UI  0.326 / 0.329 UI
+driver bench, 5G code  0.290 / 0.289 UI  0.370 / 0.369 UI  0.331 / 0.330 UI
 pad swing              820 mVppd         809 mVppd         787 mVppd
-even/odd, fill         +3.37 ps          -6.04 ps          +2.07 ps
-duty code              42                37                45
-CPU minutes            19.7              24.9              21.4
+even/odd, fill         +2.78 ps          -6.08 ps          +1.85 ps
+duty code              44                38                47
+CPU minutes            17.2              17.8              19.9
 ====================== ================= ================= =================
 
 The lane draws the same power at both rates (123 mW at tt), since every tail and clock runs as at

@@ -32,4 +32,19 @@ missing were brought within their ratings (``stress_clock_buffer-1`` and ``-2``,
 Release runs
 ------------
 
-RELEASE_RUNS
+Both configurations were run with ``--release`` in the clone of the clean-clone CI run of a0a8bd7,
+after that run, each as ``signoff run signoff/NAME.toml --release``:
+
+============= ======================================================== ==============================
+Configuration Verdict                                                  Refused
+============= ======================================================== ==============================
+driver.toml   SIGNOFF PASS (lock, pex, lvs, drc, spec 2 of 2, faults   nothing
+              1 of 1)
+lane.toml     SIGNOFF PASS (lock, spec 37 of 37, faults 3 of 3;        nothing
+              ``report.json`` gives ``release = true``)
+============= ======================================================== ==============================
+
+The release bars judge the locked rows, the lock and the faults, and the project's own items under
+keys with no colon are not theirs to judge, so signoff refused nothing. Those items stay open in
+``signoff/pending`` with the records above, and only the stretch row idle_power is missed among the
+locked rows (4.33 mW at ff, printed as a note).

@@ -37,39 +37,40 @@ clock is the 45/55 clock of the duty bench, so the trained duty code is exercise
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of the commit that put the lane into its running
-state (`.ci/run`, 120.2 CPU minutes against the budget of 150), unless its row names the run of
-b4cf6e4, which added the logic's flow (143.9 CPU minutes, with every figure of the transistor benches
-unchanged, and SIGNOFF PASS on both configurations). Each row says whether it is from the schematic,
-the extracted layout or the model. Every bench of the lane configuration simulates the
-driver's extraction (`make extraction`) with every other block from its schematic. Rows not met or not
-built are listed in `signoff/pending`.
+Every figure below comes from the clean-clone CI run of a0a8bd7 (`.ci/run`, 118.6 CPU minutes against
+the budget of 150, SIGNOFF PASS on both configurations), the commit that gave the clock buffer its
+reference capacitor and the driver its reference detector. Each row says whether it is from the
+schematic, the extracted layout or the model. Every bench of the lane configuration simulates the
+driver's extraction (`make extraction`) with every other block from its schematic. `doc/datasheet.rst`
+holds every row at every point, generated from the same run. Open items are listed in
+`signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Channel loss at 2.5 / 5 GHz | 3.8 to 4.2 / 6.8 to 7.2 dB | 4.00 / 7.00 dB | channel bench, `benches/channel.py`, on the channel model |
 | Channel pulse against FFT of S21 | at most 5% | 0.11% | channel bench, on the channel model |
-| 20-80% rise, 10 Gb/s code 01011, driver alone | 0.2 to 0.4 UI | 0.2834 (tt), 0.3713 (ss, 105 C), 0.2284 (ff) | `signoff/driver.toml`, extracted layout, 50 ohm bench source, no detector |
-| Launch swing, 10 / 5 Gb/s code | at least 600 mVppd at ss | 842 / 826 (ss, 105 C), 818 / 802 (ss, -20 C) | driver bench, extracted driver, detector on the pads, 50 ohm bench source |
-| 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.283 / 0.284 (tt), 0.371 / 0.373 (ss, 105 C), 0.316 / 0.317 (ss, -20 C), 0.228 / 0.229 (ff) | driver bench, extracted driver |
-| 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.290 / 0.289 (tt), 0.370 / 0.368 (ss, 105 C), 0.331 / 0.329 (ss, -20 C), 0.232 / 0.231 (ff) | driver bench, extracted driver |
-| Least leg steering within a bit | at least 95% | 98.36% (ss, 105 C), 99.66 to 99.90% elsewhere | driver bench, extracted driver |
-| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 298 bits simulated a point, 13.5 to 18.8 CPU minutes a point with the model's block runs |
-| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 218 mV, 0.72 UI (ss, 105 C); 252 mV, 0.77 UI (ss, -20 C); 284 mV, 0.79 UI (tt); 314 mV, 0.80 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
+| 20-80% rise, 10 Gb/s code 01011, driver alone | 0.2 to 0.4 UI | 0.2835 (tt), 0.3712 (ss, 105 C), 0.2285 (ff) | `signoff/driver.toml`, extracted layout, 50 ohm bench source, no detector |
+| Launch swing, 10 / 5 Gb/s code | at least 600 mVppd at ss | 842 / 825 (ss, 105 C), 818 / 801 (ss, -20 C) | driver bench, extracted driver, detector on the pads, 50 ohm bench source |
+| 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.283 / 0.285 (tt), 0.371 / 0.375 (ss, 105 C), 0.316 / 0.318 (ss, -20 C), 0.228 / 0.229 (ff) | driver bench, extracted driver |
+| 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.290 / 0.289 (tt), 0.370 / 0.369 (ss, 105 C), 0.331 / 0.330 (ss, -20 C), 0.232 / 0.231 (ff) | driver bench, extracted driver |
+| Least leg steering within a bit | at least 95% | 98.37% (ss, 105 C), 99.66 to 99.90% elsewhere | driver bench, extracted driver |
+| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 298 bits simulated a point, 13.1 to 15.8 CPU minutes a point with the model's block runs |
+| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 217 mV, 0.72 UI (ss, 105 C); 248 mV, 0.76 UI (ss, -20 C); 280 mV, 0.78 UI (tt); 312 mV, 0.80 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
 | Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit | lane bench, tt, both rails of every block |
-| Model against transistors, far-end eye height | at most 20% | 0.97% (tt), 7.50% (ss, 105 C), 6.42% (ss, -20 C), 2.29% (ff) | lane bench: model 286, 234, 268 and 307 mV against the eyes above, with the lone-bit shifts of `doc/model.rst` |
-| Cold training | at most 20 us | 2.74 us (tt), 2.49 us (ss, 105 C), 2.99 us (ff) | model bench, model with each corner's block parameters |
-| Idle release to first error-free word | at most 64 word clocks | 8 at tt, ss and ff (clean-clone CI run of b4cf6e4, with the registered far-end word) | model bench, model |
+| Model against transistors, far-end eye height | at most 20% | 2.96% (tt), 9.82% (ss, 105 C), 8.94% (ss, -20 C), 1.43% (ff) | lane bench: model 288, 238, 271 and 308 mV against the eyes above, with the lone-bit shifts of `doc/model.rst` |
+| Cold training | at most 20 us | 2.84 us (tt), 2.79 us (ss, 105 C), 3.04 us (ff) | model bench, model with each corner's block parameters |
+| Idle release to first error-free word | at most 64 word clocks | 8 at tt, ss and ff | model bench, model |
 | Idle release to launch swing within 10% | at most 30 ns at ss | 21.5 ns (ss, 105 C and -20 C) | wake bench, `benches/wake.py`, extracted driver |
 | Idle power (stretch) | at most 4 mW | 3.90 (tt), 3.56 (ss, 105 C), 3.49 (ss, -20 C), 4.33 mW (ff) | wake bench, extracted driver, idle operating point |
-| Even/odd mismatch after correction | at most 3 ps at ss | +0.04 ps (ss, 105 C, code 37), -0.69 ps (ss, -20 C, code 45), codes from the model | duty bench, extracted driver, code held from a centred operating point (see `doc/duty.rst`) |
-| Even/odd mismatch before correction | printed, at least 10 ps | 27.1 ps (ss, 105 C), 24.1 ps (ss, -20 C) | the duty bench's model flow, code 0 held in a run of its own, extracted driver, 45/55 clock |
-| Detector offset, worst of 20 samples | at most 2 ps | 1.29 ps | detector bench, schematic detector, 20 fixed-seed mismatch samples at tt |
+| Even/odd mismatch after correction | at most 3 ps at ss | +0.30 ps (ss, 105 C, code 38), -0.79 ps (ss, -20 C, code 47), codes from the model | duty bench, extracted driver, code held from a centred operating point (see `doc/duty.rst`) |
+| Even/odd mismatch before correction | printed, at least 10 ps | 28.1 ps (ss, 105 C), 25.1 ps (ss, -20 C) | the duty bench's model flow, code 0 held in a run of its own, extracted driver, 45/55 clock |
+| Detector offset, worst of 20 samples | at most 2 ps | 1.27 ps | detector bench, schematic detector, 20 fixed-seed mismatch samples at tt |
 | Logic self-check failures, time-out flag, unknowns after reset | 0, 1, 0 | 0, 1, 0 | logic bench around the model with the tt parameters, and the Icarus reset test of the placed block |
-| Logic routed: violations, setup / hold slack at slow and fast with 5% derate | 0, at least 0 ns, 5% | 0; +0.302 / +0.143 ns (slow), +1.196 / +0.075 ns (fast); 5.00% measured | flow bench, `benches/flow.py`, ORFS on ihp-sg13g2 in the clean-clone CI run of b4cf6e4: 4,871 cells, 80,104 um2 at 30% utilisation (`doc/logic.rst`) |
+| Logic routed: violations, setup / hold slack at slow and fast with 5% derate | 0, at least 0 ns, 5% | 0; +0.302 / +0.143 ns (slow), +1.196 / +0.075 ns (fast); 5.00% measured | flow bench, `benches/flow.py`, ORFS on ihp-sg13g2: 4,871 cells, 80,104 um2 at 30% utilisation (`doc/logic.rst`) |
+| 5 Gb/s lane, bit errors and eye | none (no row) | 0 of 127 at tt, ss (105 and -20 C); see `doc/lane.rst`, 5 Gb/s | lane bench with `RATE=5G`, extracted driver, recorded runs outside CI (`doc/runs/`) |
 
-The duty codes that the logic found on the model in that run are 42 (tt), 37 (ss, 105 C), 45 (ss,
--20 C) and 47 (ff), and the lane runs with them behind its 45/55 clock. The wake bench holds the codes
+The duty codes that the logic found on the model in that run are 44 (tt), 38 (ss, 105 C), 47 (ss,
+-20 C) and 48 (ff), and the lane runs with them behind its 45/55 clock. The wake bench holds the codes
 of an earlier model run (46, 42, 48 and 50), which move the even/odd timing by a few ps and not the
 swing that it measures.
 
@@ -80,16 +81,17 @@ pad's edges through the real front and its even/odd mismatch, from the same CI r
 
 | Point | Pad rise / fall, lane (UI) | Driver bench (UI) | Pad swing (mVppd) | Even/odd, fill / PRBS7 / PRBS7 fitted (ps) | Lone bit, in / out (ps) |
 |---|---|---|---|---|---|
-| tt | 0.279 / 0.281 | 0.283 / 0.284 | 813 | +2.97 / -1.06 / -1.06 | +1.14 / -0.99 |
-| ss, 105 C | 0.359 / 0.355 | 0.371 / 0.373 | 803 | -5.91 / -2.07 / -0.66 | +2.19 / -2.97 |
-| ss, -20 C | 0.309 / 0.310 | 0.316 / 0.317 | 781 | +1.94 / -2.59 / -2.42 | +1.10 / -1.45 |
-| ff | 0.230 / 0.231 | 0.228 / 0.229 | 825 | +1.47 / -2.14 / -2.28 | +0.79 / -0.43 |
+| tt | 0.279 / 0.282 | 0.283 / 0.285 | 813 | +2.65 / -2.21 / -2.38 | +1.17 / -1.00 |
+| ss, 105 C | 0.360 / 0.356 | 0.371 / 0.375 | 803 | -5.77 / -2.62 / -1.43 | +2.20 / -2.99 |
+| ss, -20 C | 0.309 / 0.311 | 0.316 / 0.318 | 781 | +1.84 / -3.52 / -3.56 | +1.10 / -1.45 |
+| ff | 0.230 / 0.232 | 0.228 / 0.229 | 825 | +1.70 / -2.48 / -2.78 | +0.83 / -0.43 |
 
 The fill's figure still carries the start-up of the driver. One PRBS7 period carries data-dependent
 jitter, chiefly lone bits that come out short, which the fitted figure takes out (`doc/lane.rst`).
-Over two settled PRBS7 periods of a recorded lane run of 381 bits the PRBS7 figure is -0.63 ps at ss,
-105 C and -2.82 ps at ss, -20 C, against +0.04 and -0.69 ps from the duty bench on the clock pattern.
-These differences and the start-up are open in `signoff/pending`.
+The settled PRBS7 figure and the duty bench's corrected figure differ by 2 to 3 ps at ss, -20 C;
+runs with a longer fill show that the lane's own clock pattern reads the same as PRBS7 there, so the
+difference lies in the duty bench's and the model's short reads. These and the start-up are open in
+`signoff/pending` with their attempt records.
 
 Supply current of each block in the tt lane point of the same CI run (driver extracted, the rest
 schematic), averaged from the first word to the end:
@@ -98,7 +100,7 @@ schematic), averaged from the first word to the end:
 |---|---|---|
 | driver (five legs, pre-drivers, followers) | 27.74 | 0.00 |
 | cml_mux4 (two) | 9.40 | 0.00 |
-| clock_buffer | 4.73 | 0.00 |
+| clock_buffer | 4.74 | 0.00 |
 | cml_mux2 | 4.39 | 0.00 |
 | level_shifter (eight) | 2.26 | 0.69 |
 | cmos_mux4 (eight) and cmos_clock_gate | | 0.81 |
@@ -112,8 +114,8 @@ The driver figures are in `doc/driver_codes.rst` with the sweep of all 32 codes,
 `doc/driver_layout.rst` and the wake bench in `doc/wake.rst`. Bit error rates are
 not claimed from transistors: a lane run compares 127 bits, which proves no low error rate, and
 ngspice's devices are silent in transient. The model prints an error-rate estimate that assumes
-1 mV rms of noise and 1 ps rms of jitter at the slicer; it is an estimate of the model's eye under
-those assumptions, nothing more.
+1 mV rms of noise and 1 ps rms of jitter at the slicer, and the datasheet's bathtub uses the same
+assumptions; both are estimates of the model's eye under those assumptions, nothing more.
 
 ## Status
 
@@ -150,7 +152,7 @@ Icarus Verilog, KLayout, Magic, netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt] [RATE=5G]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (16 to 22 CPU minutes a point; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end). `LANE_BITS=381` compares three PRBS7 periods and prints the two after the first as `later_...`, and `LANE_DUTY=N` holds duty code N in place of the model's, without the model. `RATE=5G` runs the 5 Gb/s mode: the 5 Gb/s edge code, each PRBS7 bit sent twice after the same clock-pattern fill, and 127 bits compared in 5 Gb/s UI. The run goes to `build/lane/RATE-CORNER` |
+| `make lane [CORNER=tt] [RATE=5G]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (13 to 16 CPU minutes a point at 10 Gb/s and 20 to 25 at 5 Gb/s; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end). `LANE_BITS=381` compares three PRBS7 periods and prints the two after the first as `later_...`, and `LANE_DUTY=N` holds duty code N in place of the model's, without the model. `RATE=5G` runs the 5 Gb/s mode: the 5 Gb/s edge code, each PRBS7 bit sent twice after the same clock-pattern fill, and 127 bits compared in 5 Gb/s UI. The run goes to `build/lane/RATE-CORNER` |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise:
