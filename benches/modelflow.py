@@ -714,8 +714,9 @@ MODEL_SOURCES = ["model/lane_model.sv", "model/model_tb.sv", "rtl/lane_ctrl.sv"]
 RUN_US = 40.0
 
 
-def run_model(params, folder, run_us=RUN_US):
-    """Runs lane_ctrl on the model with the parameter file PARAMS and returns its figures.
+def run_model(params, folder, run_us=RUN_US, plusargs=()):
+    """Runs lane_ctrl on the model with the parameter file PARAMS and returns its figures. PLUSARGS
+    go to vvp as well (for example +far_dump=PATH).
 
     A run that never reaches ready still returns figures (training_us is then the run length), but
     a model that stops on an error raises FlowError."""
@@ -727,8 +728,8 @@ def run_model(params, folder, run_us=RUN_US):
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise FlowError(f"iverilog failed:\n{built.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(image), f"+params={Path(params).resolve()}", f"+run_us={run_us:g}"],
-                          cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+params={Path(params).resolve()}", f"+run_us={run_us:g}",
+                           *plusargs], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "model.log").write_text(log)
     if done.returncode != 0 or "FATAL" in log or "ERROR" in log:

@@ -3,7 +3,6 @@
 assumed Gaussian noise and random jitter added to the model's noiseless eye."""
 import argparse
 import math
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.modelflow import MODEL_SOURCES, RUN_US  # noqa: E402
+from benches import modelflow  # noqa: E402
 from tools import plot_eye, spice  # noqa: E402
 
 UI = 100e-12
@@ -192,24 +191,17 @@ def run_model(params, folder):
     """Reruns model_tb on PARAMS with its far-end dump; returns (dump path, printed figures, CPU
     seconds)."""
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "model_tb.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(image),
-                            *[str(ROOT / source) for source in MODEL_SOURCES]], capture_output=True, text=True)
-    if built.returncode != 0:
-        raise BathtubError(f"iverilog failed:\n{built.stderr.strip()}")
     dump = folder / "far_dump.txt"
     dump.unlink(missing_ok=True)
     before = spice.cpu_seconds()
-    done = subprocess.run(["vvp", "-n", str(image), f"+params={Path(params).resolve()}", f"+run_us={RUN_US:g}",
-                           f"+far_dump={dump}"], cwd=folder, capture_output=True, text=True)
+    try:
+        figures = modelflow.run_model(params, folder, plusargs=[f"+far_dump={dump}"])
+    except modelflow.FlowError as error:
+        raise BathtubError(str(error)) from None
     seconds = spice.cpu_seconds() - before
-    log = done.stdout + done.stderr
-    (folder / "model.log").write_text(log)
-    if done.returncode != 0 or "FATAL" in log or "ERROR" in log or not dump.exists():
-        tail = "\n".join(log.strip().splitlines()[-8:])
-        raise BathtubError(f"the model run failed (exit {done.returncode}):\n{tail}")
-    return dump, spice.figures(log), seconds
+    if not dump.exists():
+        raise BathtubError(f"the model run wrote no far-end dump {dump}")
+    return dump, figures, seconds
 
 
 def eye_height(dump):
