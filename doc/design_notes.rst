@@ -374,7 +374,17 @@ Wake kick on the DAC
   0.5 V. 20 kohm in series with the switch gates and stronger inverters on bits 5 and 6 stop it.
 
 Output-pair Vbc at extreme codes
-  With a 190 ohm common load resistor the output pair reached 0.27 V of Vbc. It is 260 ohm now.
+  With a 190 ohm common load resistor the output pair reached 0.27 V of Vbc, and it went to 260
+  ohm. It is 145 ohm now, with the reference capacitor below holding the pair under 0.3 V.
+
+Reference kicked at release
+  The stress bench found the first stage at 0.37 to 0.38 V of Vbc for about 2 ns after release, and
+  the second stage holding 1.49 to 1.67 V of Vce with its base 560 to 612 ohm from vcc. At release
+  the tail mirrors' drains jump from 0 V and their gate capacitance kicked ib up by 40 to 55 mV for
+  about 3 ns, so every tail ran about 30% high. A 5.4 pF cap_cmim on ib holds the kick to about
+  15 mV, and the common-mode resistor at 145 ohm puts the second stage's base under 500 ohm from
+  vcc. The resistor alone left the second stage at 0.303 V in wake
+  (``doc/attempts/stress_clock_buffer-1.rst`` and ``-2.rst``).
 
 Lane
 ----
@@ -674,6 +684,15 @@ Precharge kick on the StrongARM gates
   the 1.32 V of sg13_lv. The divider is now 0.6 and each gate carries 200 fF, which keeps the peak
   at 1.22 V. An operating point alone would not have shown it, so the block testbench checks a
   whole wclk period.
+
+Rating mend slowed the decision
+  The stress bench found the first stage over 0.3 V of Vbc after release, the StrongARM's outputs
+  above vdd while precharging and the kit NOR2 latch's series node pumped to 1.47 V. Capacitors
+  across the filter's pairs, a wider precharge and a cross-coupled latch met every rating, but the
+  weaker latch brought up 994 ps after wclk at ss, 105 C, against the 0.75 ns that the logic's
+  constraints take, and a sharper StrongARM clock put its outputs back over the rating at ff. The
+  detector is unchanged until the constraints and the flow are renewed with the mend
+  (``doc/attempts/stress_detector-1.rst`` to ``-3.rst``).
 
 Real-number model
 -----------------
