@@ -7,7 +7,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: lane driver codes duty detector detector-phase model model-params logic logic-image
-.PHONY: training-plot retime block check test signoff deps channel-plot clean wake layout extraction stress flow
+.PHONY: training-plot retime convergence block check test signoff deps channel-plot clean wake layout extraction stress flow
 
 deps: build/.deps
 build/.deps: requirements.txt
@@ -64,6 +64,22 @@ retime: deps
 	signoff sim build/retime/retime.toml retime --corner ss -j 1 --out build/retime/ss
 	signoff sim build/retime/retime.toml retime --corner ss --at temp=-20 -j 1 --out build/retime/ss_cold
 	signoff sim build/retime/retime.toml retime --corner ff -j 1 --out build/retime/ff
+
+# The duty deck at ss, -20 C over 25 ns at both deck forms, each at its own solver and at the reference
+# solver, from a configuration of its own (the lane's with one more bench). The reference runs take
+# up to an hour each, so this stays out of CI (doc/duty.rst, convergence).
+CONVERGENCE_RUNS = bench-bench bench-reference lane-lane lane-reference
+CONVERGENCE_CELLS = "bias", "clock_buffer", "cml_mux2", "driver", "duty_detector"
+CONVERGENCE_CODE ?= 47
+convergence: deps extraction
+	@mkdir -p build/convergence
+	{ cat signoff/lane.toml; printf '\n[[bench]]\nname = "convergence"\ncommand = "python3 benches/convergence.py"\ncell = [%s]\nminutes = 240\n' '$(CONVERGENCE_CELLS)'; } > build/convergence/convergence.toml
+	@for run in $(CONVERGENCE_RUNS); do \
+	  CONVERGENCE_CODE=$(CONVERGENCE_CODE) CONVERGENCE_FORM=$${run%-*} CONVERGENCE_SOLVER=$${run#*-} \
+	    signoff sim build/convergence/convergence.toml convergence --corner ss --at temp=-20 -j 1 \
+	    --out build/convergence/$$run > build/convergence/$$run.log 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	grep -h -e '^convergence' -e 'window_[0-9]*_ps' build/convergence/*.log; exit $$status
 
 block:
 	bash tools/blocksim.sh $(BLOCK) $(CORNER)

@@ -46,8 +46,9 @@ def static_data():
     return lines
 
 
-def deck(header, netlist, duty_code, edge_code, detector):
-    stop = SETTLE + 2 * HALF
+def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF, clock=None):
+    """The bench's deck up to STOP. CLOCK, where given, returns the lines of the c5g sources in place
+    of the bench's own."""
     references = ["ib_ckbuf", "ib_mux2", "ib_drv"]
     lines = [f"* duty bench, duty code {duty_code}, edge code {edge_code}",
              f'.include "{header}"',
@@ -57,7 +58,7 @@ def deck(header, netlist, duty_code, edge_code, detector):
              "vvdd vdd 0 {vdd}",
              "vtail_en tail_en 0 {vdd}",
              *[f"i{name} vdd {name} 100u" for name in references],
-             *centred(clock_source(periods=int(round(stop / PERIOD))), "c5g", "ckp", "ckn"),
+             *centred(clock() if clock else clock_source(periods=int(round(stop / PERIOD))), "c5g", "ckp", "ckn"),
              *static_data(),
              *duty_pins(duty_code),
              *edge_pins(edge_code),
