@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import duty, lanedeck  # noqa: E402
+from benches import duty, modelflow  # noqa: E402
 from benches.driverdeck import BenchError  # noqa: E402
 from tools import codes, evenodd, spice, waves  # noqa: E402
 
@@ -24,47 +24,46 @@ SOLVERS = {
     "lane": (".options method=gear reltol=1e-3 trtol=3", "tran 1p {stop} 0 5p"),
     "reference": (".options method=trap reltol=1e-4", "tran 0.5p {stop} 0 0.5p"),
 }
-FORMS = ("bench", "lane")
+# deck forms by (references, c5g): the duty bench's earlier ideal references and clock of linear ramps,
+# the lane's, and each of the two changes alone
+FORMS = {"bench": ("ideal", "ramps"), "lane": ("bias", "lane"), "bias": ("bias", "ramps"), "c5g": ("ideal", "lane")}
 TRAN = re.compile(r"^tran \S+ \S+ 0 \S+$", re.MULTILINE)
-REFERENCE = re.compile(r"^i(ib_\w+) vdd \1 100u$", re.MULTILINE)
 
 
 class ConvergenceError(RuntimeError):
     pass
 
 
-def lane_clock():
-    """c5g as the lane deck makes it: tanh of a sine, 25 ps edges, high for 45%."""
-    clock = next(clock for clock in lanedeck.CLOCKS if clock.name == "c5g")
-    lane = lanedeck.Lane(bits=127, vdd=1.2, vcc=2.5, clocks=[clock])
-    return [line for line in lane.clock_sources() if not line.startswith("*")]
-
-
-def bias_lines():
-    """The bias block in place of the bench's ideal 100 uA references, fed as in the lane."""
-    outputs = [f"ib_ls{k}" for k in range(8)] + ["ib_mux4e", "ib_mux4o", "ib_mux2", "ib_ckbuf", "ib_drv", "ib_det"]
-    return ["iiref vdd iref_src 100u", "riref iref_src iref 1k", "rirefpar vdd iref_src 1meg",
-            "xbias iref bias_ok " + " ".join(outputs) + " vdd vcc 0 bias",
-            ".nodeset " + " ".join(f"v({node})={lanedeck.NODESET[node]}" for node in ("iref", "xbias.pgate"))]
-
-
 def make_deck(header, netlist, code, edge_code, form, solver):
     if form not in FORMS or solver not in SOLVERS:
         raise ConvergenceError(f"form {form!r} or solver {solver!r} is not known")
-    clock = lane_clock if form == "lane" else None
-    text = duty.deck(header, netlist, code, edge_code, True, stop=STOP, clock=clock)
-    if form == "lane":
-        text, count = REFERENCE.subn("", text)
-        if count != 4:
-            raise ConvergenceError(f"the duty deck holds {count} ideal references, not 4")
-        text = text.replace(".control\n", "\n".join(bias_lines()) + "\n.control\n", 1)
+    references, clock = FORMS[form]
+    text = duty.deck(header, netlist, code, edge_code, True, stop=STOP, clock=clock, references=references)
+    return with_solver(text, solver, STOP)
+
+
+def with_solver(text, solver, stop=None):
+    """TEXT with the options and transient line of SOLVER, up to STOP or to the deck's own stop."""
     options, tran = SOLVERS[solver]
-    text, count = TRAN.subn(tran.format(stop=duty.ps(STOP)), text)
-    if count != 1:
-        raise ConvergenceError("the duty deck has no transient line of the expected form")
+    found = TRAN.search(text)
+    if not found:
+        raise ConvergenceError("the deck has no transient line of the expected form")
+    text = TRAN.sub(tran.format(stop=duty.ps(stop) if stop else found.group(0).split()[2]), text, count=1)
     if options:
         text = text.replace(".control\n", options + "\n.control\n", 1)
     return text
+
+
+def skew_runs(header, netlist, vdd, edge_code, folder):
+    """The model flow's skew runs at their own solver and at the reference: (solver, raw skew, step
+    a code, clock to pad delay, edge into and out of a lone bit), all in s."""
+    found = []
+    for solver in ("skew", "reference"):
+        raw, step, delay, (into, out_of) = modelflow.skew(
+            header, netlist, vdd, edge_code, folder / solver,
+            rewrite=None if solver == "skew" else lambda text: with_solver(text, "reference"))
+        found.append((solver, raw, step, delay, into, out_of))
+    return found
 
 
 def windows(t, pad):
@@ -79,10 +78,11 @@ def windows(t, pad):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=int(os.environ.get("CONVERGENCE_CODE", "47")))
-    parser.add_argument("--form", choices=FORMS, default=os.environ.get("CONVERGENCE_FORM", "bench"))
+    parser.add_argument("--form", choices=sorted(FORMS) + ["skew"], default=os.environ.get("CONVERGENCE_FORM", "bench"),
+                        help="a form of the duty deck, or skew for the model flow's skew runs at both solvers")
     parser.add_argument("--solver", choices=sorted(SOLVERS), default=os.environ.get("CONVERGENCE_SOLVER"))
     args = parser.parse_args()
-    solver = args.solver or args.form
+    solver = args.solver or ("lane" if args.form == "lane" else "bench")
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -91,6 +91,20 @@ def main():
         sys.exit(f"convergence: {missing} is not set; run it through signoff sim")
 
     before = spice.cpu_seconds()
+    if args.form == "skew":
+        try:
+            found = skew_runs(header, netlist, modelflow.header_value(header, "vdd"), codes.stored_codes()["10G"], folder)
+        except (modelflow.FlowError, spice.SimulationError, waves.WaveError, codes.CodeError) as error:
+            print(f"convergence: {error}", file=sys.stderr)
+            return 1
+        for solver, raw, step, delay, into, out_of in found:
+            print(f"{solver}_raw_ps = {raw * 1e12:.3f}")
+            print(f"{solver}_per_code_ps = {step * 1e12:.4f}")
+            print(f"{solver}_clock_to_pad_ps = {delay * 1e12:.3f}")
+            print(f"{solver}_into_lone_ps = {into * 1e12:.3f}")
+            print(f"{solver}_out_of_lone_ps = {out_of * 1e12:.3f}")
+        print(f"cpu_seconds = {spice.cpu_seconds() - before:.1f}")
+        return 0
     try:
         text = make_deck(header, netlist, args.code, codes.stored_codes()["10G"], args.form, solver)
         spice.run(text, folder, "convergence")

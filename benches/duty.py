@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.driverdeck import (DUTY_BITS, PERIOD, BenchError, carries_detector, check_nan,  # noqa: E402
                                 checked_code, clock_source, detector_lines, duty_pins, edge_pins, ps)
-from benches.lanedeck import NODESET, centred  # noqa: E402
+from benches.lanedeck import C5G, NODESET, bias_lines, centred, clock_lines  # noqa: E402
 from tools import codes, evenodd, spice, waves  # noqa: E402
 
 # Each code runs from an operating point of its own, held there with the clock centred on the
@@ -46,10 +46,22 @@ def static_data():
     return lines
 
 
-def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF, clock=None):
-    """The bench's deck up to STOP. CLOCK, where given, returns the lines of the c5g sources in place
-    of the bench's own."""
-    references = ["ib_ckbuf", "ib_mux2", "ib_drv"]
+# c5g and the references: the lane's by default, or the bench's earlier PWL clock of linear ramps and
+# ideal 100 uA sources
+CLOCKS = ("lane", "ramps")
+REFERENCES = ("bias", "ideal")
+
+
+def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF, clock="lane", references="bias"):
+    """The bench's deck up to STOP."""
+    if clock not in CLOCKS or references not in REFERENCES:
+        raise BenchError(f"no deck with clock {clock!r} and references {references!r}")
+    nets = ["ib_ckbuf", "ib_mux2", "ib_drv"]
+    if references == "bias":
+        supplies = bias_lines() + [f".nodeset v(iref)={NODESET['iref']} v(xbias.pgate)={NODESET['xbias.pgate']}"]
+    else:
+        supplies = [f"i{name} vdd {name} 100u" for name in nets]
+    sources = clock_lines(C5G) if clock == "lane" else clock_source(periods=int(round(stop / PERIOD)))
     lines = [f"* duty bench, duty code {duty_code}, edge code {edge_code}",
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -57,8 +69,8 @@ def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF
              "vvcc vcc 0 {vcc}",
              "vvdd vdd 0 {vdd}",
              "vtail_en tail_en 0 {vdd}",
-             *[f"i{name} vdd {name} 100u" for name in references],
-             *centred(clock() if clock else clock_source(periods=int(round(stop / PERIOD))), "c5g", "ckp", "ckn"),
+             *supplies,
+             *centred(sources, "c5g", "ckp", "ckn"),
              *static_data(),
              *duty_pins(duty_code),
              *edge_pins(edge_code),
@@ -69,8 +81,8 @@ def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF
              "xchannel padp padn farp farn channel",
              "xreceiver farp farn receiver"]
     if detector:
-        lines += detector_lines(netlist)
-    lines += [".nodeset " + " ".join(f"v({name})={NODESET[name]}" for name in references)
+        lines += [line for line in detector_lines(netlist) if references == "ideal" or not line.startswith("iib_det ")]
+    lines += [".nodeset " + " ".join(f"v({name})={NODESET[name]}" for name in nets)
               + " v(c5gp)={vcc-0.15} v(c5gn)={vcc-0.15}",
               ".control",
               "set num_threads=1",

@@ -97,6 +97,35 @@ def rising_crossing(clock):
     return clock.delay + clock.edge_2080 / 0.6 / 2
 
 
+def clock_lines(clock):
+    """The sources of one bench clock through 50 ohm. A CML clock sits on vcc, so it follows each
+    corner's rail."""
+    shape = clock_shape(clock)
+    if clock.kind == "cmos":
+        return [f"b{clock.name} {clock.name}_src 0 v={{vdd}}/2*(1+{shape})",
+                f"r{clock.name} {clock.name}_src {clock.name} 50"]
+    return [f"b{clock.name}p {clock.name}p_src vcc v=-0.15+0.15*{shape}",
+            f"b{clock.name}n {clock.name}n_src vcc v=-0.15-0.15*{shape}",
+            f"r{clock.name}p {clock.name}p_src {clock.name}p 50",
+            f"r{clock.name}n {clock.name}n_src {clock.name}n 50"]
+
+
+# The lane's c5g. The duty bench and the model's skew runs drive the clock buffer with it too: their
+# earlier clock of linear 42 ps ramps read 1.1 to 1.5 ps more positive at the pad at ss, -20 C.
+C5G = next(clock for clock in CLOCKS if clock.name == "c5g")
+
+BIAS_OUTPUTS = [f"ib_ls{k}" for k in range(8)] + ["ib_mux4e", "ib_mux4o", "ib_mux2", "ib_ckbuf", "ib_drv", "ib_det"]
+
+
+def bias_lines(vdd="vdd", vcc="vcc"):
+    """The bias block fed as in the lane, with iref through a real source impedance. Its outputs are
+    the lane's reference nets (BIAS_OUTPUTS); an output that nothing loads sits at vdd."""
+    return [f"iiref {vdd} iref_src 100u",
+            "riref iref_src iref 1k",
+            f"rirefpar {vdd} iref_src 1meg",
+            "xbias iref bias_ok " + " ".join(BIAS_OUTPUTS) + f" {vdd} {vcc} 0 bias"]
+
+
 # From the wclk edge on which ser2 sends bit 0 of a half word to the start of that bit at the far
 # end, from a lane run at tt: the pipeline of 42 c5g periods, the d_cosim delay, the driver and the
 # channel
@@ -210,16 +239,7 @@ class Lane:
     def clock_sources(self):
         lines = ["* bench clocks, each through 50 ohm"]
         for clock in self.clocks:
-            shape = clock_shape(clock)
-            if clock.kind == "cmos":
-                lines.append(f"b{clock.name} {clock.name}_src 0 v={{vdd}}/2*(1+{shape})")
-                lines.append(f"r{clock.name} {clock.name}_src {clock.name} 50")
-            else:
-                # CML clocks sit on vcc, so they follow each corner's rail
-                lines.append(f"b{clock.name}p {clock.name}p_src vcc v=-0.15+0.15*{shape}")
-                lines.append(f"b{clock.name}n {clock.name}n_src vcc v=-0.15-0.15*{shape}")
-                lines.append(f"r{clock.name}p {clock.name}p_src {clock.name}p 50")
-                lines.append(f"r{clock.name}n {clock.name}n_src {clock.name}n 50")
+            lines += clock_lines(clock)
         return lines
 
     def supply_sources(self):
@@ -236,11 +256,7 @@ class Lane:
         lines = ["* logic through d_cosim, bridges and kit buffers",
                  f"xlogic wclk hclk bias_ok up {data} {en} {duty} tail_en clk_en vdd_logic 0 logic_front",
                  "* bias, iref through a real source impedance",
-                 "iiref vdd_bias iref_src 100u",
-                 "riref iref_src iref 1k",
-                 "rirefpar vdd_bias iref_src 1meg",
-                 "xbias iref bias_ok " + " ".join(f"ib_ls{k}" for k in range(8))
-                 + " ib_mux4e ib_mux4o ib_mux2 ib_ckbuf ib_drv ib_det vdd_bias vcc_bias 0 bias",
+                 *bias_lines("vdd_bias", "vcc_bias"),
                  "* duty detector on the pads, its decision to the logic",
                  "xdetector padp padn wclk ib_det up vcc_detector vdd_detector 0 duty_detector"]
         lines.append("xclockgate hclk c625 clk_en gh ghb gc gcb vdd_mux4cmos 0 cmos_clock_gate")

@@ -17,9 +17,8 @@ from tools import codes, spice, waves  # noqa: E402
 
 UI = 100e-12
 F5G = 5e9
-CLOCK_EDGE = 25e-12
-# the bench clock is high for 45% of its period, which makes the odd UI short
-CLOCK_HIGH = 0.45
+# the lane's c5g, high for 45% of its period, which makes the odd UI short
+CLOCK_HIGH = lanedeck.C5G.high
 
 
 class FlowError(RuntimeError):
@@ -31,29 +30,6 @@ def clean(log, folder, name):
     driver and duty benches do. The tail and filter runs log it once in an operating point that
     a pseudo-transient does not reach correctly, so they are judged by their results instead."""
     driverdeck.check_nan(log, folder, name, FlowError)
-
-
-def clock_source(high=CLOCK_HIGH):
-    """5 GHz CML clock through 50 ohm with real edges, both sides starting at their crossing.
-
-    A static start would leave one device of each pair hotter than its partner, and the
-    npn13G2 self-heating would hold that as a few ps of duty error for longer than the run.
-    The repeated segment runs from one rising crossing to the next, so every edge is a whole
-    ramp."""
-    period = 1 / F5G
-    ramp = CLOCK_EDGE / 0.6
-    start = 50e-12
-    fall = start + high * period
-
-    def pwl(sign):
-        top, low = -0.15 + 0.15 * sign, -0.15 - 0.15 * sign
-        points = [(0, -0.15), (start, -0.15), (start + ramp / 2, top), (fall - ramp / 2, top),
-                  (fall + ramp / 2, low), (start + period - ramp / 2, low), (start + period, -0.15)]
-        return " ".join(f"{t * 1e12:.0f}p {v:.3f}" for t, v in points)
-
-    return [f"vckp ckp_src vref pwl({pwl(1)}) r={start * 1e12:.0f}p",
-            f"vckn ckn_src vref pwl({pwl(-1)}) r={start * 1e12:.0f}p",
-            "rckp ckp_src cp 50", "rckn ckn_src cn 50"]
 
 
 def level(name, high):
@@ -82,9 +58,11 @@ def stream(name, first, changes, ramp=42e-12):
 # A run is read over its last SKEW_WINDOW, which holds two whole periods of the pattern from any
 # phase. The window must open after the start-up edges have passed (about 0.3 ns) and close before
 # their reflection from the far end is back at the pad (about 1.6 ns), which moves the read by up
-# to 0.6 ps until about 2.3 ns.
+# to 0.6 ps until about 2.3 ns. SKEW_STOP also sits 30 to 60 ps after a falling crossing of the
+# lane's c5g (1231 ps), so that the lone-bit run below finds the pattern's last rise at the pad as
+# the first crossing after it, for clock-to-pad delays from 60 to 130 ps.
 SKEW_CODES = (0, 40)
-SKEW_STOP = 1.2e-9
+SKEW_STOP = 1.275e-9
 SKEW_WINDOW = 0.7e-9
 # the clock pattern at the pads, 1010 at 10 Gb/s, swings well over this
 MIN_PATTERN_SWING = 0.2
@@ -95,8 +73,10 @@ MIN_PATTERN_SWING = 0.2
 # lone bits and hides this. The run at the second code therefore goes on past SKEW_STOP with E and
 # O carrying data, which cml_mux2 retimes onto the pad two slots later: after the clock pattern's
 # last 1 the pad carries 0 0 1 0 0. Each data change comes 15 ps after the clock input's crossing
-# that starts the other input's half, well inside the latch's setup.
-LONE_STOP = SKEW_STOP + 0.5e-9
+# that starts the other input's half, well inside the latch's setup. The data starts from the clock
+# input's falling crossing nearest LONE_LEAD_STOP before SKEW_STOP.
+LONE_STOP = SKEW_STOP + 0.6e-9
+LONE_LEAD_STOP = 45e-12
 LONE_CHANGES = {"e": [(0, 0), (2, 0)], "o": [(1, 1), (3, 0)]}
 LONE_LEAD = 15e-12
 
@@ -111,11 +91,11 @@ def duty_levels(vdd, duty):
 def lone_sources():
     """E and O: the clock pattern (E at 1, O at 0) up to SKEW_STOP, then the data of LONE_CHANGES.
     Slot k of the data changes E (k even) or O (k odd) LONE_LEAD after the clock input's falling
-    (E) or rising crossing, counted from the last falling crossing before SKEW_STOP."""
+    (E) or rising crossing, counted from the falling crossing nearest LONE_LEAD_STOP before
+    SKEW_STOP."""
     period = 1 / F5G
-    start = 50e-12
-    fall = start + CLOCK_HIGH * period
-    first = fall + math.floor((SKEW_STOP - fall) / period) * period
+    fall = lanedeck.rising_crossing(lanedeck.C5G) + CLOCK_HIGH * period
+    first = fall + round((SKEW_STOP - LONE_LEAD_STOP - fall) / period) * period
     lines = []
     for side, initial in (("e", 1), ("o", 0)):
         changes = [(first + (slot // 2) * period + ((1 - CLOCK_HIGH) * period if slot % 2 else 0) + LONE_LEAD, bit)
@@ -138,21 +118,19 @@ def skew_deck(header, netlist, vdd, code, data_file, duty, lone=False):
              "vvcc vcc 0 {vcc}",
              "vvdd vdd 0 {vdd}",
              "vtail tail_en 0 {vdd}",
-             "iib_clock vdd ib_clock 100u",
-             "iib_mux vdd ib_mux 100u",
-             "iib_driver vdd ib_driver 100u",
-             *centred(clock_source(), "ck", "ckp", "ckn"),
+             *lanedeck.bias_lines(),
+             *centred(lanedeck.clock_lines(lanedeck.C5G), "c5g", "ckp", "ckn"),
              *inputs, *duty_levels(vdd, duty), *driverdeck.edge_pins(code),
-             "xclock cp cn duty0 duty1 duty2 duty3 duty4 duty5 duty6 ib_clock tail_en ckp ckn vcc vdd 0 clock_buffer",
-             "xmux ep en op on ckp ckn ib_mux tail_en dp dn vcc vdd 0 cml_mux2",
-             "xdut dp dn en0 en1 en2 en3 en4 ib_driver tail_en padp padn vcc vdd 0 driver",
+             "xclock c5gp c5gn duty0 duty1 duty2 duty3 duty4 duty5 duty6 ib_ckbuf tail_en ckp ckn vcc vdd 0 clock_buffer",
+             "xmux ep en op on ckp ckn ib_mux2 tail_en dp dn vcc vdd 0 cml_mux2",
+             "xdut dp dn en0 en1 en2 en3 en4 ib_drv tail_en padp padn vcc vdd 0 driver",
              # The channel and its receiver, as in the lane. A lumped 200 fF and 50 ohm a side left
              # the operating point failing at ss, -20 C.
              f'.include "{ROOT}/channel/channel.sp"',
              "xchannel padp padn farp farn channel",
              "xreceiver farp farn receiver",
-             f".nodeset v(ib_clock)={NODESET['ib_ckbuf']} v(ib_mux)={NODESET['ib_mux2']} "
-             f"v(ib_driver)={NODESET['ib_drv']} v(cp)={{vcc-0.15}} v(cn)={{vcc-0.15}}",
+             ".nodeset " + " ".join(f"v({node})={NODESET[node]}" for node in ("iref", "xbias.pgate", "ib_ckbuf", "ib_mux2", "ib_drv"))
+             + " v(c5gp)={vcc-0.15} v(c5gn)={vcc-0.15}",
              ".control",
              "set num_threads=1",
              # Newton sends the npn13G2 self-heating to NaN at ss, and gmin and source stepping
@@ -161,7 +139,7 @@ def skew_deck(header, netlist, vdd, code, data_file, duty, lone=False):
              # 50 ns left that gate near 0 V and the clock dead.
              "optran 0 0 0 0.5n 400n 0",
              f"tran 1p {(LONE_STOP if lone else SKEW_STOP) * 1e12:.0f}p 0 1p",
-             f"wrdata {data_file} v(padp)-v(padn) v(cp)-v(cn)",
+             f"wrdata {data_file} v(padp)-v(padn) v(c5gp)-v(c5gn)",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -276,16 +254,18 @@ def skew_figures(runs, duty_codes=SKEW_CODES):
     return found[0], (found[1] - found[0]) / duty_codes[1], delay
 
 
-def skew(header, netlist, vdd, code, folder, duty_codes=SKEW_CODES):
+def skew(header, netlist, vdd, code, folder, duty_codes=SKEW_CODES, rewrite=None):
     """(skew_raw_s, skew_per_code_s, clock to pad delay, lone-bit shifts): even UI minus odd UI at
     duty code 0 with the 45/55 clock, its change for one step of code, the delay from the clock's
     falling crossing to the start of the even UI at the pad, from one run at each code, and
-    lone_shifts() of the last code's run."""
+    lone_shifts() of the last code's run. REWRITE, where given, takes each deck's text and returns
+    the text to run (the convergence bench changes the solver with it)."""
     runs = []
     for duty in duty_codes:
         name = f"skew_{duty}" if duty >= 0 else f"skew_m{-duty}"
         lone = duty == duty_codes[-1]
-        log = spice.run(skew_deck(header, netlist, vdd, code, f"{name}.data", duty, lone), folder, name)
+        text = skew_deck(header, netlist, vdd, code, f"{name}.data", duty, lone)
+        log = spice.run(rewrite(text) if rewrite else text, folder, name)
         clean(log, folder, name)
         t, wave = waves.load(Path(folder) / f"{name}.data", ["pad", "clock"])
         runs.append((t, wave["pad"], wave["clock"]))

@@ -73,10 +73,21 @@ def test_deck_holds_its_code_with_the_clock_centred():
     for bit, level in enumerate("0001010"):
         assert f"vduty{bit} duty{bit} 0 {{{'vdd' if level == '1' else 0}}}" in lines
     assert not any(line.startswith("vduty") and "pwl" in line for line in lines)
-    assert any(line.startswith("bc5gp_centre c5gp_source ") for line in lines)
-    assert any(line.startswith("bc5gn_centre c5gn_source ") for line in lines)
+    # the lane's c5g with the centring offset added, and the lane's bias block
+    assert any(line.startswith("bc5gp c5gp_src vcc v=") and "v(c5g_centre)/2" in line for line in lines)
+    assert any(line.startswith("bc5gn c5gn_src vcc v=") and "-v(c5g_centre)/2" in line for line in lines)
     assert any(line.startswith("bc5g_centre c5g_centre 0 i=") and "v(ckp)-v(ckn)" in line for line in lines)
+    assert any(line.startswith("xbias iref bias_ok ") for line in lines)
+    assert not any(line.startswith("iib_") for line in lines)
     assert f"tran 2p {round((duty.SETTLE + 2 * duty.HALF) * 1e12)}p 0 2p" in lines
+
+
+def test_deck_of_the_earlier_bench_form():
+    lines = duty.deck("header.spice", "cells.spice", 40, "01011", False, clock="ramps", references="ideal").splitlines()
+    assert any(line.startswith("bc5gp_centre c5gp_source ") for line in lines)
+    assert "iib_ckbuf vdd ib_ckbuf 100u" in lines and not any(line.startswith("xbias ") for line in lines)
+    with pytest.raises(driverdeck.BenchError):
+        duty.deck("header.spice", "cells.spice", 40, "01011", False, clock="nokind")
 
 
 def pattern(first_even, second_even, step=0.5e-12, swing=0.8):

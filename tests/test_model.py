@@ -450,7 +450,7 @@ def lone_run(shifts, step=0.25e-12):
     """Pads carrying the clock pattern (even UI high) to SKEW_STOP, then the clock pattern's last 1
     and 0 0 1 0 0, with the three data edges moved by SHIFTS."""
     t = np.arange(0, modelflow.LONE_STOP, step)
-    start = 50.125e-12
+    start = (modelflow.SKEW_STOP + 40.125e-12) % (2 * UI)
     last = start + 2 * UI * math.ceil((modelflow.SKEW_STOP - start) / (2 * UI))
     pad = np.where(np.mod(t - start, 2 * UI) < UI, 0.4, -0.4)
     edges = [last + UI + shifts[0], last + 3 * UI + shifts[1], last + 4 * UI + shifts[2]]
@@ -475,9 +475,10 @@ def test_lone_shifts_refuse_other_data():
 
 def test_lone_sources_follow_the_clock():
     lines = modelflow.lone_sources()
-    # E falls 15 ps after the clock's falling crossing at 1140 ps, O rises 15 ps after its rising one
-    assert "vep ep_src vref pwl(0p 0.000 1134p 0.000 1176p -0.300)" in lines
-    assert "vop op_src vref pwl(0p -0.300 1244p -0.300 1286p 0.000 1444p 0.000 1486p -0.300)" in lines
+    # c5g rises through its crossing at 140.8 ps and falls 90 ps later, so E falls 15 ps after the
+    # falling crossing at 1230.8 ps and O rises 15 ps after the rising one at 1340.8 ps
+    assert "vep ep_src vref pwl(0p 0.000 1225p 0.000 1267p -0.300)" in lines
+    assert "vop op_src vref pwl(0p -0.300 1335p -0.300 1377p 0.000 1535p 0.000 1577p -0.300)" in lines
     assert sum(line.startswith(("ren ", "rep ", "ron ", "rop ")) for line in lines) == 4
 
 
@@ -492,8 +493,10 @@ def test_skew_deck_holds_its_code_with_the_clock_centred():
     # 40 is 0101000, bit 0 first
     for bit, level in enumerate("0001010"):
         assert f"vduty{bit} duty{bit} 0 {1.2 if level == '1' else 0:g}" in lines
-    assert any(line.startswith("bckp_centre ckp_src ") for line in lines)
-    assert any(line.startswith("bck_centre ck_centre 0 i=") and "v(ckp)-v(ckn)" in line for line in lines)
+    assert any(line.startswith("bc5gp c5gp_src vcc v=") and "v(c5g_centre)/2" in line for line in lines)
+    assert any(line.startswith("bc5g_centre c5g_centre 0 i=") and "v(ckp)-v(ckn)" in line for line in lines)
+    assert any(line.startswith("xbias iref bias_ok ") for line in lines)
+    assert not any(line.startswith("iib_") for line in lines)
     assert f"tran 1p {round(modelflow.SKEW_STOP * 1e12)}p 0 1p" in lines
     with pytest.raises(modelflow.FlowError):
         modelflow.skew_deck("header.spice", "cells.spice", 1.2, "01011", "skew.data", 64)
