@@ -80,6 +80,9 @@ the raw file. A transient that stops on too small a time step is run once more a
 configuration with three crossings and the benches stress, stress_iref and stress_vcc_first) and
 runs the seven points below, three at a time, each into ``build/stress/POINT``. It then writes
 ``build/stress/table.rst`` and ``build/stress/cells.rst``.
+``python3 tools/stress_record.py build/stress --commit HASH`` turns the run into ``doc/runs/stress.csv``
+for the datasheet. Its header names the run by ``make stress`` and the commit alone, so that no folder
+of the machine that ran it reaches the documents.
 
 =========================== ======== ==== ============= ============= ====== ===== ========
 Point                       MOS      HBT  rppd, MIM     vdd, V        vcc, V Temp  State
