@@ -1,5 +1,6 @@
-# lissom-slew: make lane [CORNER=tt] [RATE=5G], make driver RATE=10G|5G EN=xxxxx, make logic, make check
+# lissom-slew: make lane [CORNER=tt] [TEMP=-20] [RATE=5G], make driver RATE=10G|5G EN=xxxxx, make logic, make check
 CORNER ?= tt
+TEMP ?=
 RATE ?= 10G
 EN ?=
 BLOCK ?= bias
@@ -20,17 +21,22 @@ logic-image: build/logic/logic_front.vvp
 build/logic/logic_front.vvp: tools/build_logic.sh rtl/logic_front.sv rtl/lane_logic.sv rtl/lane_ctrl.sv rtl/ser2.sv
 	bash tools/build_logic.sh
 
-# transistor benches, one corner at a time through signoff sim
-# A 5 Gb/s point simulates about twice the time of a 10 Gb/s one, so the lane bench gets 120 minutes in a
-# copy of the configuration.
+# Point runs: the bench at CORNER (and TEMP) alone, from a copy of the configuration in which it is
+# renamed BENCH_point. Under its own name signoff sim would also run each row's own points (the -20 C
+# twins) and judge one rate's figures by the other rate's rows. No row names the copy's bench, so the
+# target exits with the bench's own code, and signoff run judges the rows.
+POINT = $(CORNER)$(if $(TEMP),_temp_$(TEMP))
+POINT_SIM = --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) -j 1
+
+# A 5 Gb/s point simulates about twice the time of a 10 Gb/s one, so the lane bench gets 120 minutes.
 lane: deps logic-image extraction
-	@mkdir -p build/lane
-	awk '/^name = "lane"$$/ { lane = 1 } lane && /^minutes = / { $$0 = "minutes = 120"; lane = 0 } { print }' \
-	  signoff/lane.toml > build/lane/lane.toml
-	LANE_RATE=$(RATE) signoff sim build/lane/lane.toml lane --corner $(CORNER) --out build/lane/$(RATE)-$(CORNER)
+	$(PYTHON) tools/point_config.py lane --minutes 120 --out build/lane/lane.toml
+	LANE_RATE=$(RATE) signoff sim build/lane/lane.toml lane_point $(POINT_SIM) --out build/lane/$(RATE)-$(POINT)
 
 driver: deps extraction
-	DRIVER_RATE=$(RATE) DRIVER_EN=$(EN) signoff sim signoff/lane.toml driver --corner $(CORNER)
+	$(PYTHON) tools/point_config.py driver --out build/driver/driver.toml
+	DRIVER_RATE=$(RATE) DRIVER_EN=$(EN) signoff sim build/driver/driver.toml driver_point $(POINT_SIM) \
+	  --out build/driver/$(RATE)$(if $(EN),-$(EN))-$(POINT)
 
 # on the drawn driver's configuration, so the sweep runs on the extraction
 codes: deps extraction
@@ -46,7 +52,8 @@ detector-phase: deps extraction
 	DETECTOR_PHASE_SWEEP=1 signoff sim signoff/lane.toml detector --corner tt --samples 1
 
 wake: deps extraction
-	signoff sim signoff/lane.toml wake --corner $(CORNER)
+	$(PYTHON) tools/point_config.py wake --out build/wake/wake.toml
+	signoff sim build/wake/wake.toml wake_point $(POINT_SIM) --out build/wake/$(POINT)
 
 model: deps extraction
 	signoff sim signoff/lane.toml model --corner $(CORNER)

@@ -116,7 +116,9 @@ when it fails. A log that carries the NaN line fails the bench.
 The bench runs only through ``signoff sim``, which supplies the corner. ``make driver RATE=5G
 EN=10101 CORNER=ss`` runs one rate with another code, and without ``EN`` the bench reads the stored
 codes through ``tools/codes.py``. The make target passes its settings as ``DRIVER_RATE`` and
-``DRIVER_EN``. ``--front`` feeds the driver through ``cml_mux2`` and ``clock_buffer``, and ``--alone``
+``DRIVER_EN``, and runs the bench under another name, so the rows, which hold the stored codes of
+both rates, do not judge it. It exits 0 once the bench has printed the rate's figures. In
+``signoff run`` the bench runs without these settings and prints both rates at their stored codes. ``--front`` feeds the driver through ``cml_mux2`` and ``clock_buffer``, and ``--alone``
 (the drawn driver's configuration) runs the driver without the detector behind the bench source.
 
 Sweep of every code

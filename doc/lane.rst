@@ -170,7 +170,8 @@ clock. The model's eye is at 10 Gb/s, so no agreement is printed.
 
 The runs below are recorded in ``doc/runs/lane_5g_*.txt`` (commit a0a8bd7). Each simulated 246 bits
 of 5 Gb/s with the extracted driver and every other block from its schematic. The two ss points ran
-side by side, as ``signoff sim --corner ss`` runs them. A first ss run on a loaded machine hit the
+side by side, as ``signoff sim --corner ss`` then ran them. ``make lane`` now runs one point, so the
+cold end is ``make lane CORNER=ss TEMP=-20 RATE=5G``. A first ss run on a loaded machine hit the
 lane bench's 40 minute time-out, so ``make lane`` runs a copy of the configuration whose lane bench
 has 120 minutes. Runs of the same points on e22f561, before the clock buffer's reference capacitor and
 the driver's reference detector, gave 0 errors and eyes within 0.5 mV of these.

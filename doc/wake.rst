@@ -11,7 +11,7 @@ pads is defined from the first bit after release.
 The wake bench
 --------------
 
-``benches/wake.py`` (bench ``wake``, ``make wake [CORNER=ss]``) simulates the gated part of the
+``benches/wake.py`` (bench ``wake``, ``make wake [CORNER=ss] [TEMP=-20]``) simulates the gated part of the
 lane: bias, the eight level shifters, both cml_mux4, cml_mux2, clock_buffer with the trained duty
 code, the driver with the stored 10 Gb/s code, the duty detector on the pads, and the pads and
 channel with the receiver load. It builds these from the lane deck (``benches/lanedeck.py``) with the

@@ -152,18 +152,18 @@ Icarus Verilog, KLayout, Magic, netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt] [RATE=5G]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one corner through `signoff sim`, with the model's block runs and training first (13 to 16 CPU minutes a point at 10 Gb/s and 20 to 25 at 5 Gb/s; `signoff sim` also runs the lane at -20 C at that corner, for the rows of the slow corner's cold end). `LANE_BITS=381` compares three PRBS7 periods and prints the two after the first as `later_...`, and `LANE_DUTY=N` holds duty code N in place of the model's, without the model. `RATE=5G` runs the 5 Gb/s mode: the 5 Gb/s edge code, each PRBS7 bit sent twice after the same clock-pattern fill, and 127 bits compared in 5 Gb/s UI. The run goes to `build/lane/RATE-CORNER` |
+| `make lane [CORNER=tt] [TEMP=-20] [RATE=5G]` | installs the Python packages, builds the logic's d_cosim image, draws and extracts the driver, and runs the transistor lane at one point through `signoff sim`, the corner at its own temperature or at `TEMP`, with the model's block runs and training first (13 to 16 CPU minutes a point at 10 Gb/s and 20 to 25 at 5 Gb/s). It prints the figures and exits 0 once the bench has printed them, and no row judges them (see below). `LANE_BITS=381` compares three PRBS7 periods and prints the two after the first as `later_...`, and `LANE_DUTY=N` holds duty code N in place of the model's, without the model. `RATE=5G` runs the 5 Gb/s mode: the 5 Gb/s edge code, each PRBS7 bit sent twice after the same clock-pattern fill, and 127 bits compared in 5 Gb/s UI. The run goes to `build/lane/RATE-CORNER`, or `build/lane/RATE-CORNER_temp_TEMP` |
 | `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise:
+Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it says otherwise. `make lane`, `make driver` and `make wake` run their bench at that one point (`TEMP` sets its temperature) from a copy of the configuration in `build/BENCH/` in which the bench is renamed `BENCH_point`. No row names it there, so the rows' own points (the -20 C twin of a slow-corner row) are not run, no row judges one rate's figures against the other's, and the target exits with the bench's own code. The rows are judged by `signoff run` alone.
 
 | Target | What it does |
 |---|---|
 | `make logic` | the logic's self-checking bench around the model, and the Icarus reset test |
 | `make model` | the model's block runs at the corner, then the logic on the model from reset |
-| `make driver RATE=10G\|5G [EN=xxxxx]` | the driver's edge, swing and leg steering bench |
+| `make driver RATE=10G\|5G [EN=xxxxx]` | the driver's edge, swing and leg steering bench at one rate, with its stored code or `EN`, into `build/driver/RATE[-EN]-CORNER` |
 | `make codes` | all 32 en codes on the extracted driver at tt |
-| `make wake [CORNER=ss]` | idle currents and idle power of the lane's gated part, and at ss the swing settling after idle release (`doc/wake.rst`) |
+| `make wake [CORNER=ss] [TEMP=-20]` | idle currents and idle power of the lane's gated part, and at ss the swing settling after idle release (`doc/wake.rst`), into `build/wake/CORNER` |
 | `make layout` | draws the driver (`build/layout/driver.gds`, not committed) and `doc/driver_layout.png` (`doc/driver_layout.rst`) |
 | `make extraction` | Magic's extraction of the drawn driver through `signoff extract`, with its MOS fingers joined, which every bench that holds the driver simulates |
 | `make duty` | even/odd mismatch at the pad before and after correction, at ss (both temperatures) |
