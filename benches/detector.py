@@ -38,9 +38,13 @@ PATTERN_STEP = 5e-12
 PHASES = 8
 SETTLE = 3e-9
 
-# wclk rises at 300 ps (100 ps ramp, 60 ps from 20 to 80%), and up is read 1 ns after its middle
+# wclk rises at 300 ps (100 ps ramp, 60 ps from 20 to 80%), and up is read 2 ns after its middle.
+# The slowest decision of the block testbench (2 mV at the pads, ss at 105 C) reaches half of vdd
+# 0.99 ns after the edge and 90% of it at 1.03 ns. The extra ns lets the bisection's decisions close
+# to the trip point resolve as well. The logic's constraints take the same 2 ns as up's latest
+# arrival.
 CLOCK_EDGE = 300e-12
-DECISION_AT = 1.35e-9
+DECISION_AT = 2.35e-9
 
 TRIP_NAMES = ("trip_v", "preamp_zero_v", "filter_share_v", "decision_above", "decision_below")
 PAD_NAMES = ("diff_one", "diff_zero", "cm_one", "cm_zero")

@@ -13,11 +13,13 @@ vvdd vdd 0 {vdd}
 vvddb vddb 0 {vdd}
 iib vddb ib 100u
 .nodeset v(ib)=0.85
-* latch cleared before each transient, so a decision of 1 shows its delay
+* latch cleared before each transient, so a decision of 1 shows its delay, and set (start_q at vdd)
+* for the delay of a decision of 0
 * A nodeset is dropped once the operating point falls back to gmin stepping, as it does at ss and
 * at the hot crossings, and the latch then settles either way. .ic holds the latch through each
 * transient's operating point and lets go at t=0, 300 ps ahead of the first wclk edge.
-.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+.param start_q=0
+.ic v(xdut.q)={start_q} v(xdut.qb)={vdd-start_q}
 
 * pads through the 25 ohm of the driver's back-termination and line
 vcm cmn 0 {cm}
@@ -121,6 +123,9 @@ let vbc_idle = vecmax(vbc)
 echo "vbc_max_idle_v = $&vbc_idle"
 
 * StrongARM gates with iref missing, then with vcc up before vdd
+* With the filter's capacitors across the pair, gmin and source stepping both fail on this operating
+* point at ss, 105 C. A 1 Tohm shunt on every node lets it converge and moves no printed figure.
+option rshunt=1e12
 alter iib dc = 0
 op
 let gate = vector(2)
@@ -164,21 +169,44 @@ echo "filter_tau1_ns = $&tau1"
 echo "filter_tau2_ns = $&tau2"
 echo "ripple_uv = $&ripple"
 
-* decisions 2 mV either side, and the delay from wclk to up
+* decisions 2 mV either side, read where the detector bench reads them, 2 ns after the wclk edge
+* Each gives its delay from wclk to up at half of vdd, and to 90% of the swing.
 alter vdp dc = 1m
 alter vdn dc = 1m
-tran 5p 1.4n
+tran 5p 3.4n
 meas tran up_start find v(up) at=0.3n
-meas tran up_above find v(up) at=1.35n
-let half = $vdd/2
-meas tran t_clk when v(wclk)=$&half rise=1
-meas tran t_up when v(up)=$&half rise=1
+meas tran up_above find v(up) at=2.35n
+let level = $vdd/2
+set half = "$&level"
+let level = 0.9*$vdd
+set high = "$&level"
+let level = 0.1*$vdd
+set low = "$&level"
+meas tran t_clk when v(wclk)=$half rise=1
+meas tran t_up when v(up)=$half rise=1
+meas tran t_up_settled when v(up)=$high rise=1
 let delay = 1e12*(t_up - t_clk)
+let settled = 1e12*(t_up_settled - t_clk)
 echo "up_delay_ps = $&delay"
+echo "up_settle_ps = $&settled"
+
+* A decision of 0 needs the latch set, and .ic is only read again after a reset.
+alterparam start_q = $vdd
+reset
 alter vdp dc = -1m
 alter vdn dc = -1m
-tran 5p 1.4n
-meas tran up_below find v(up) at=1.35n
+tran 5p 3.4n
+meas tran up_start_set find v(up) at=0.3n
+meas tran up_below find v(up) at=2.35n
+meas tran t_clk_fall when v(wclk)=$half rise=1
+meas tran t_down when v(up)=$half fall=1
+meas tran t_down_settled when v(up)=$low fall=1
+let delay = 1e12*(t_down - t_clk_fall)
+let settled = 1e12*(t_down_settled - t_clk_fall)
+echo "down_delay_ps = $&delay"
+echo "down_settle_ps = $&settled"
+alterparam start_q = 0
+reset
 
 * StrongARM gates over a whole wclk period with the data held, kicks included
 * The cleared latch sets on the first edge, so the supply current is averaged over the second

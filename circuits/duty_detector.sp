@@ -10,7 +10,7 @@ xb outp inn emit gnd npn13G2 Nx=1
 * StrongARM. Both outputs are precharged high while clk is low. Once clk rises, the half whose
 * gate is higher pulls its output low.
 .subckt duty_detector_strongarm ina inb outa outb clk vdd gnd
-* up settles 0.75 ns after the clock at ss, 105 C
+* up reaches half of vdd 0.99 ns after the clock at ss, 105 C
 xtail tail clk gnd gnd sg13_lv_nmos w=8u l=0.13u ng=4
 * 8 um by 0.5 um, about 3 mV of offset sigma for the pair
 xina xa ina tail gnd sg13_lv_nmos w=8u l=0.5u ng=4
@@ -21,11 +21,19 @@ xcross_nb outb outa xb gnd sg13_lv_nmos w=2u l=0.3u
 xcross_pa outa outb vdd vdd sg13_lv_pmos w=4u l=0.3u
 xcross_pb outb outa vdd vdd sg13_lv_pmos w=4u l=0.3u
 
-* precharge, small since the reset half of wclk lasts 3.2 ns
+* precharge, small on the x nodes since the reset half of wclk lasts 3.2 ns
 xpre_xa xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpre_xb xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpre_oa outa clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpre_ob outb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+* 8 um on the outputs: as precharge starts, the low output rises under the cross-coupled gates and
+* lifts the high one through them. With 1 um the high output reached 1.393 V at vdd 1.26 V.
+xpre_oa outa clk vdd vdd sg13_lv_pmos w=8u l=0.13u
+xpre_ob outb clk vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+* About 10 fF on each x node and output holds down the kick of the clock's rising edge.
+xcxa xa gnd cap_cmim w=2.6u l=2.6u
+xcxb xb gnd cap_cmim w=2.6u l=2.6u
+xcoa outa gnd cap_cmim w=2.6u l=2.6u
+xcob outb gnd cap_cmim w=2.6u l=2.6u
 .ends duty_detector_strongarm
 
 .subckt duty_detector padp padn wclk ib up vcc vdd gnd
@@ -34,19 +42,19 @@ xpre_ob outb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 * 20 um of sg13_hv keeps ib under 0.9 V at ss, -20 C
 xref ib ib gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4
 
-* filter, 5 kohm and 1 pF, then 8 kohm and 300 fF a side
-* The first stage's input, about 0.33 pF a side at low frequency with its Miller capacitance, adds
-* to the second section's 300 fF. A small first resistor into a large capacitor keeps the two
-* sections apart, which holds the slow pole near 11 ns for the 5 GHz ripple that they leave. The
-* first resistors put about 0.5 fF on each pad.
+* filter, 5 kohm a side into 0.5 pF across the pair, then 8 kohm a side into 150 fF across it
+* For the difference this is 1 pF and then 300 fF a side to ground. The first stage's input, about
+* 0.33 pF a side at low frequency with its Miller capacitance, adds to the second section. A small
+* first resistor into a large capacitor keeps the two sections apart, which holds the slow pole
+* near 11 ns for the 5 GHz ripple that they leave. The first resistors put about 0.5 fF on each pad.
+* The capacitors sit across the pair, so the common mode follows the pads. With them to ground the
+* bases stayed near vcc after release while the stage steered, and its Vbc reached 0.444 V.
 xr1p padp f1p gnd rppd w=0.5u l=9.5u
 xr1n padn f1n gnd rppd w=0.5u l=9.5u
-xc1p f1p gnd cap_cmim w=25.8u l=25.8u
-xc1n f1n gnd cap_cmim w=25.8u l=25.8u
+xc1 f1p f1n cap_cmim w=18.2u l=18.2u
 xr2p f1p f2p gnd rppd w=0.5u l=15.3u
 xr2n f1n f2n gnd rppd w=0.5u l=15.3u
-xc2p f2p gnd cap_cmim w=14.1u l=14.1u
-xc2n f2n gnd cap_cmim w=14.1u l=14.1u
+xc2 f2p f2n cap_cmim w=10u l=10u
 
 * first stage, 16 units a side at about 2 uA each
 * The pads' high side sits about 0.2 V below vcc, so 0.44 V across the loads (70 uA into 6.3 kohm)
@@ -122,8 +130,20 @@ xsa sap san set_n reset_n clk vdd gnd duty_detector_strongarm
 * With the latch's own gates on them, its state moved the trip point by up to 0.2 mV.
 xinv_set set set_n vdd gnd sg13g2_inv_1
 xinv_reset reset reset_n vdd gnd sg13g2_inv_1
-xlatch_q q reset qb vdd gnd sg13g2_nor2_1
-xlatch_qb qb set q vdd gnd sg13g2_nor2_1
+
+* latch, cross-coupled inverters that set and reset pull down
+* The kit NOR2 latch put 1.468 V on its series PMOS node, kicked by whichever gate turned the upper
+* PMOS off. The pull-downs are 2 um and the cross-coupled PMOS 1 um, so that up reaches 90% of vdd
+* 1.03 ns after wclk at ss, 105 C. 10 fF on q and qb holds the latch's PMOS under the rating at ff,
+* where 5 fF let them reach 1.328 V.
+xset_pull qb set gnd gnd sg13_lv_nmos w=2u l=0.13u
+xreset_pull q reset gnd gnd sg13_lv_nmos w=2u l=0.13u
+xkeep_qp q qb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xkeep_qn q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xkeep_qbp qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
+xkeep_qbn qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xcq q gnd cap_cmim w=2.6u l=2.6u
+xcqb qb gnd cap_cmim w=2.6u l=2.6u
 xout up q vdd gnd sg13g2_buf_1
 
 * wire load estimate

@@ -31,9 +31,11 @@ set_timing_derate -late 1.05 -net_delay
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# Duty detector decision (its block testbench: wclk to up 371 ps at ff, 749.5 ps at ss)
-set_input_delay -clock wclk -min 0.37 [get_ports up]
-set_input_delay -clock wclk -max 0.75 [get_ports up]
+# Duty detector decision, wclk to up at half of vdd from its block testbench with 2 mV at the pads:
+# 406 ps at ff (a decision of 0) to 994 ps at ss, 105 C (a decision of 1). The maximum adds 1 ns of
+# margin, and the detector bench reads up at that time too. lane_ctrl uses up a word clock later.
+set_input_delay -clock wclk -min 0.40 [get_ports up]
+set_input_delay -clock wclk -max 2.0 [get_ports up]
 
 # bias_ok has no clock and reaches only control.bias_sync[0], the first stage of its synchroniser.
 set_false_path -from [get_ports bias_ok]

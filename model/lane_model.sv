@@ -28,8 +28,8 @@ module lane_model (
   localparam int BIT_RING = 1024;
   localparam int WORD_RING = BIT_RING / BITS;
   localparam int RX_QUEUE = 8;
-  // up settles within 1 ns of the rising edge of wclk
-  localparam real DECISION_DELAY = 500e-12;
+  // up reaches half of vdd at most 0.99 ns after the rising edge of wclk (ss, 105 C)
+  localparam real DECISION_DELAY = 1000e-12;
 
   // Parameters
   real driver_swing_10g_vppd, driver_swing_5g_vppd, driver_edge_10g_s, driver_edge_5g_s;

@@ -87,3 +87,17 @@ def test_bad_code_fails_before_simulating(tmp_path, code):
     with pytest.raises(detector.BenchError):
         detector.pad_levels(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, code)
     assert not (tmp_path / "pads.sp").exists()
+
+
+def test_up_is_read_two_ns_after_the_clock_edge():
+    lines = detector.decide("lo")
+    assert "tran 10p 2400p" in lines
+    assert "meas tran upv find v(up) at=2350p" in lines
+
+
+def test_a_later_clock_edge_moves_the_read(monkeypatch):
+    monkeypatch.setattr(detector, "stdcells", lambda: "cells.spice")
+    deck = detector.trip_deck("header.spice", "cells.spice", 2.0, window=(-1e-3, 1e-3), pattern=0.8,
+                              clock_edge=3.05e-9)
+    assert "meas tran upv find v(up) at=5100p" in deck
+    assert "at=2350p" not in deck
