@@ -57,10 +57,13 @@ while the logic sends the clock pattern. One ps of even/odd mismatch moves that 
 2 mV at tt), so the detector has to resolve well under a millivolt and hold its own offset within 2 ps.
 ``up`` is 1 when the filtered v(padp) - v(padn) is above the trip point.
 
-Each pad feeds two RC sections, 5 kohm into 1 pF and then 8 kohm into 300 fF, so the pad sees about
-0.5 fF. The first stage's input adds about 0.33 pF a side to the second node, mostly Miller capacitance,
-and the slow pole is 10 to 14 ns over corners, against a decision every 51 ns. The 5 GHz ripple that
-reaches the preamp is 24 to 54 uV.
+Each pad feeds two RC sections, 5 kohm into 0.5 pF across the pair and then 8 kohm into 150 fF across
+it, so the pad sees about 0.5 fF. For the difference these are 1 pF and 300 fF a side. The capacitors sit
+across the pair rather than to ground, so the filter's common mode follows the pads. With grounded
+capacitors the first stage's bases stayed near vcc for a while after release, when the pads drop, and
+its Vbc reached 0.444 V. The first stage's input adds about 0.33 pF a side to the second node, mostly
+Miller capacitance, and the slow pole is 9 to 14 ns over corners, against a decision every 51 ns. The
+5 GHz ripple that reaches the preamp is 23 to 53 uV.
 
 The preamp has three npn13G2 stages. The first is built from 16 separate instances a side, because the
 kit draws one area factor for each instance whatever its Nx, and averaging them brings the pair's offset
@@ -68,33 +71,44 @@ sigma from 3.7 mV to about 0.9 mV. The second and third stages have 4 and 1 unit
 stage's load drop so that no npn13G2 reaches 0.3 V of Vbc with the data held one way, with rppd at wcs and
 the rails high too. An emitter follower and a 0.6 divider a side bring the output to the StrongARM's gates
 at 0.86 to 1.01 V. The divider and a trickle resistor in every tail keep those gates under 1.1 V when ib
-or vdd is missing. 200 fF on each gate holds the StrongARM's precharge kick to 0.13 V, so no sg13_lv
-device sees more than 1.26 V.
+or vdd is missing. 200 fF on each gate holds the StrongARM's precharge kick to 0.13 V.
 
-The sg13_lv StrongARM decides on the rising edge of wclk. Each output drives one inverter, so both see the
-same load whatever the latch holds. The NOR latch leaves through sg13g2_buf_1 as ``up``, 0.37 to 0.75 ns
-after the clock (block testbench at tt, ss and ff, schematic), and holds until the next decision. The block takes about 350 uA of vcc and 30 uA of vdd,
-and stays biased in idle.
+The sg13_lv StrongARM decides on the rising edge of wclk. Its outputs are precharged by 8 um PMOS, and
+each x node and output carries about 10 fF (cap_cmim, 2.6 by 2.6 um). With 1 um of precharge the high
+output was lifted to 1.393 V at vdd 1.26 V when precharge began, because the low output rising under the
+cross-coupled gates pulled it up. Each output drives one inverter, so both see the same load whatever the
+latch holds. The latch is a pair of cross-coupled inverters (1 um PMOS, 0.5 um NMOS) with about 10 fF on
+q and qb, which the set and reset NMOS (2 um) pull down. It replaced a latch of two kit NOR2, whose
+series PMOS node was kicked to 1.468 V. ``up`` leaves through sg13g2_buf_1 and holds until the next
+decision. It reaches half of vdd 0.41 to 0.99 ns after wclk at the locked corners, and 90% of its
+swing within 1.04 ns. That is slower than the NOR latch's 0.37 to 0.75 ns, partly because the 8 um
+precharge gates load the clock buffer (183 ps from wclk to the StrongARM's clock at tt). The logic
+takes ``up`` a word clock later, so only its constraints and the detector bench's read time follow
+from this delay. The block takes about 350 uA of vcc and, with wclk running, 38 uA of vdd. It stays
+biased in idle. At its operating point the latch sits midway and draws about 31 uA of vdd until the
+first decision.
 
-The figures below are from the block testbench (benches/duty_detector.sp, schematic) before the first
-stage's loads were shortened for the crossed corners (43.3 and 14.3 um from 48.6 and 14.9 um), which
-lowers the gain of the first two stages by about 15%.
+The figures below are from the block testbench (``benches/duty_detector.sp``, schematic) with 2 mV at
+the pads for the delays. A decision of 1 starts from a cleared latch, and one of 0 from a set latch.
 
 =============================== ========== =========== =========== ==========
 Figure                          tt, 27 C   ss, 105 C   ss, -20 C   ff, -20 C
 =============================== ========== =========== =========== ==========
-Gain, pads to StrongARM         96         53          157         139
-Slow filter pole (ns)           11.4       12.9        14.2        9.7
-Largest Vbc, data held (V)      0.265      0.284       0.273       0.253
-Largest StrongARM gate (V)      1.13       1.08        0.99        1.22
-wclk to up (ps)                 512        743         674         371
+Gain, pads to StrongARM         83         46          139         122
+Slow filter pole (ns)           11.0       12.5        13.7        9.4
+Largest Vbc, data held (V)      0.254      0.269       0.263       0.243
+Largest StrongARM gate (V)      1.13       1.08        0.99        1.21
+wclk to up rising (ps)          668        994         880         474
+wclk to up falling (ps)         566        843         730         406
 =============================== ========== =========== =========== ==========
 
 The mismatch bench (bench ``detector``) takes the pads' swing and common mode from the driver's operating
 point at the stored 10 Gb/s code, with the data held each way into the channel. It then bisects on the
 StrongARM's decision with a DC input at that common mode, and prints the decision 3 mV either side of
 the trip point. That sign goes to the model, so a crossed connection turns the model's duty loop the
-wrong way.
+wrong way. Each decision is read 2 ns after the wclk edge, about 1 ns after the slowest decision of the
+table above has settled, and a decision 3 mV from the trip point that has not settled by then fails the
+bench.
 
 Bit order and retiming
 ----------------------

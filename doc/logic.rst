@@ -175,8 +175,9 @@ Port                             Delay                  Source
 ================================ ====================== ============================================
 wclk, hclk                       6.4 and 3.2 ns,        one divider outside the block
                                  rising together
-up                               0.37 ns min, 0.75 max  duty detector testbench, wclk to up at ff
-                                 after wclk             and ss
+up                               0.40 ns min, 2.0 max   duty detector testbench, wclk to up at ff
+                                 after wclk             and ss (0.41 and 0.99 ns), 1 ns of margin
+                                                        on the maximum
 bias_ok                          false path             synchronised by two flops inside
 preset, preset_duty              false path             straps, held from before reset
 reg_addr, reg_write, reg_wdata,  50% max, 10% min of    the register bus and the port's words
@@ -193,23 +194,22 @@ Clock uncertainty is 0.10 ns for setup and 0.05 ns for hold, our own margin for 
 is held at 25% utilisation, because a sparse core roughly halves the detailed router's time, and the
 global router keeps most of Metal2 and half of Metal3 for pin access (``flow/fastroute.tcl``).
 
-The figures below are from the flow bench in the clean-clone CI run of b4cf6e4, and a run of
-``flow/run.sh`` outside CI on the same files gave the same figures.
+The figures below are from ``make flow`` on commit ae338e4, outside CI.
 
 ================================ ============= =============
 Figure                           slow          fast
 ================================ ============= =============
-Worst setup slack                +0.302 ns     +1.196 ns
-Worst hold slack                 +0.143 ns     +0.075 ns
+Worst setup slack                +0.352 ns     +1.202 ns
+Worst hold slack                 +0.113 ns     +0.072 ns
 ================================ ============= =============
 
-The routed block has 4,871 cells without fill (606 flops, 901 timing repair buffers and 246 clock
-buffers and inverters), 80,104 um2 of them in a core at 30% utilisation, and 0 violations after
+The routed block has 4,861 cells without fill (606 flops, 902 timing repair buffers and 237 clock
+buffers and inverters), 79,844 um2 of them in a core at 30% utilisation, and 0 violations after
 detailed routing. The derate measured on the worst paths is 5.00% on cells and nets, early and late.
 The worst setup path at the slow corner runs from the sequencer's state to ``ser2``'s held word, the
-half word clock of the handoff, and the worst hold path at the fast corner ends on ``ser2``'s
-middle-edge register. The whole flow took 9.3 CPU minutes on one core in that CI run, and 7.6 in the
-run outside CI.
+half word clock of the handoff, and the worst hold path at the fast corner runs between the two flops
+of the bias_ok synchroniser. The paths from ``up`` keep 0.56 ns of setup slack at the slow corner and 0.39 ns
+of hold slack at the fast corner. The whole flow took 15.0 CPU minutes on one core on a shared machine.
 
 .. figure:: logic_layout.png
 

@@ -21,7 +21,7 @@ duty         in     duty code, two's complement
 tail_en      in     tails on; the launch swing follows it
 clk_en       in     serialiser clocks on; while low the launch holds a 0
 bias_ok      out    rises bias_up_s after time 0 (power-up)
-up           out    detector decision, taken on the rising edge of wclk, valid 0.5 ns later
+up           out    detector decision, taken on the rising edge of wclk, valid 1 ns later
 rx_word      out    far-end bits of one word, handed over on the first wclk edge after its last sample
 ============ ====== ================================================================================
 
