@@ -88,8 +88,9 @@ from this delay. The block takes about 350 uA of vcc and, with wclk running, 38 
 biased in idle. At its operating point the latch sits midway and draws about 31 uA of vdd until the
 first decision.
 
-The figures below are from the block testbench (``benches/duty_detector.sp``, schematic) with 2 mV at
-the pads for the delays. A decision of 1 starts from a cleared latch, and one of 0 from a set latch.
+The figures below are from the block testbench (``benches/duty_detector.sp``, schematic) on commit
+ae338e4, run at each corner as ``make block BLOCK=duty_detector`` runs it, with 2 mV at the pads for the
+delays. A decision of 1 starts from a cleared latch, and one of 0 from a set latch.
 
 =============================== ========== =========== =========== ==========
 Figure                          tt, 27 C   ss, 105 C   ss, -20 C   ff, -20 C
