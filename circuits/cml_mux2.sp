@@ -50,23 +50,25 @@ xsink_n kn ib sink_n gnd sg13_hv_nmos w=80u l=0.5u ng=16
 xsink_switch_p sink_p tail_en gnd gnd sg13_lv_nmos w=16u l=0.13u ng=16
 xsink_switch_n sink_n tail_en gnd gnd sg13_lv_nmos w=16u l=0.13u ng=16
 
-* The latches swing 250 mV and the output 270 mV. A hold pair's Vbc is its own swing plus
-* its overshoot, and with 270 mV latches it reached 0.32 V at ss, 105 C.
+* The latches swing about 215 mV and the output 215 mV at tt. A hold pair's Vbc is its own swing
+* plus its overshoot, and the selector's data pair sees a latch's high level against its own low
+* level. With 250 mV latches both reached 0.33 V at passives_slow_devices_fast, over the
+* npn13G2's 0.3 V.
 
 * Retiming. E passes a flip-flop, O a flip-flop and a latch, both taken on the rising edge
 * of ck. The selector sends E while ck is low and O while it is high.
-* latches 0.4 mA into 625 ohm with 300 ohm degeneration
-xe_master ep en e1p e1n kn kp e1p e1n ib tail_en vcc gnd cml_mux2_gate lload=2.18u ldegen=2.07u units=16
-xe_slave e1p e1n e2p e2n kp kn e2p e2n ib tail_en vcc gnd cml_mux2_gate lload=2.18u ldegen=2.07u units=16
-xo_master op on o1p o1n kn kp o1p o1n ib tail_en vcc gnd cml_mux2_gate lload=2.18u ldegen=2.07u units=16
-xo_slave o1p o1n o2p o2n kp kn o2p o2n ib tail_en vcc gnd cml_mux2_gate lload=2.18u ldegen=2.07u units=16
-xo_delay o2p o2n o3p o3n kn kp o3p o3n ib tail_en vcc gnd cml_mux2_gate lload=2.18u ldegen=2.07u units=16
+* latches 0.4 mA into 545 ohm with 300 ohm degeneration
+xe_master ep en e1p e1n kn kp e1p e1n ib tail_en vcc gnd cml_mux2_gate lload=1.89u ldegen=2.07u units=16
+xe_slave e1p e1n e2p e2n kp kn e2p e2n ib tail_en vcc gnd cml_mux2_gate lload=1.89u ldegen=2.07u units=16
+xo_master op on o1p o1n kn kp o1p o1n ib tail_en vcc gnd cml_mux2_gate lload=1.89u ldegen=2.07u units=16
+xo_slave o1p o1n o2p o2n kp kn o2p o2n ib tail_en vcc gnd cml_mux2_gate lload=1.89u ldegen=2.07u units=16
+xo_delay o2p o2n o3p o3n kn kp o3p o3n ib tail_en vcc gnd cml_mux2_gate lload=1.89u ldegen=2.07u units=16
 
 * selector
-* 1.6 mA into 169 ohm for about 90 fF a side of driver input and route, 75 ohm degeneration
+* 1.6 mA into 139 ohm for about 90 fF a side of driver input and route, 75 ohm degeneration
 * 4 um wide loads keep rppd under 0.4 mA/um
 xselect e2p e2n o3p o3n kn kp qp qn ib tail_en vcc gnd cml_mux2_gate
-+ wload=4u lload=2.36u wdegen=8u ldegen=2.07u units=64
++ wload=4u lload=1.93u wdegen=8u ldegen=2.07u units=64
 
 * wire load estimate
 cw_kp kp gnd 10f

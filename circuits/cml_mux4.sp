@@ -36,16 +36,16 @@ cw_qn qn gnd 3f
 * both are taken on the rising edge of ck. The selector sends A while ck is low and B while
 * it is high, so it never switches while its inputs move.
 .subckt cml_mux4_half ap an bp bn ckp ckn qp qn ib enable vcc gnd
-+ params: lload=5u ldegen=2u units=6 wsel=1u lsel=5u wseldegen=1u lseldegen=2u selunits=8
++ params: lmaster=5u lload=5u ldegen=2u units=6 wsel=1u lsel=5u wseldegen=1u lseldegen=2u selunits=8
 * A path, flip-flop
 xa_master ap an a1p a1n ckn ckp a1p a1n ib enable vcc gnd cml_mux4_gate
-+ lload={lload} ldegen={ldegen} units={units}
++ lload={lmaster} ldegen={ldegen} units={units}
 xa_slave a1p a1n a2p a2n ckp ckn a2p a2n ib enable vcc gnd cml_mux4_gate
 + lload={lload} ldegen={ldegen} units={units}
 
 * B path, flip-flop and latch
 xb_master bp bn b1p b1n ckn ckp b1p b1n ib enable vcc gnd cml_mux4_gate
-+ lload={lload} ldegen={ldegen} units={units}
++ lload={lmaster} ldegen={ldegen} units={units}
 xb_slave b1p b1n b2p b2n ckp ckn b2p b2n ib enable vcc gnd cml_mux4_gate
 + lload={lload} ldegen={ldegen} units={units}
 xb_delay b2p b2n b3p b3n ckn ckp b3p b3n ib enable vcc gnd cml_mux4_gate
@@ -81,21 +81,26 @@ xref_switch ref_source vdd gnd gnd sg13_lv_nmos w=4u l=0.13u ng=4
 xfollow1 c1g25p c1g25n k1p k1n ib tail_en vcc gnd cml_mux4_follower units=10
 xfollow2 c2g5p c2g5n k2p k2n ib tail_en vcc gnd cml_mux4_follower units=10
 
-* Inner gates swing 250 mV and the output 270 mV. A hold pair's Vbc is its own swing plus
-* its overshoot, and with 270 mV inner swings it reached 0.32 V at ss, 105 C.
+* Inner gates swing about 220 mV and the output 225 mV at tt. A hold pair's Vbc is its own
+* swing plus its overshoot, and a selector's data pair sees the feeding latch's high level against
+* its own low level. With 250 mV gates both reached 0.33 V at ss_hot_high and
+* passives_slow_devices_fast, over the npn13G2's 0.3 V.
 
 * first stage, 1.25 GHz
-* latches 0.15 mA into 1.67 kohm, selectors 0.2 mA into 1.25 kohm, 800 and 600 ohm degeneration
+* masters 0.15 mA into 1.30 kohm, slaves and delay 0.15 mA into 1.47 kohm, 800 ohm degeneration
+* The masters swing least (195 mV) because their input pair sees the lane, whose high side
+* a lane edge lifts about 60 mV over vcc at passives_slow_devices_fast. At 1.67 kohm it read 0.34 V.
+* selectors 0.2 mA into 1.10 kohm with 600 ohm degeneration
 xfirst_even d0p d0n d2p d2n k1p k1n even_p even_n ib tail_en vcc gnd cml_mux4_half
-+ lload=6.21u ldegen=2.85u units=6 lsel=4.59u lseldegen=2.08u selunits=8
++ lmaster=4.80u lload=5.44u ldegen=2.85u units=6 lsel=4.01u lseldegen=2.08u selunits=8
 xfirst_odd d1p d1n d3p d3n k1p k1n odd_p odd_n ib tail_en vcc gnd cml_mux4_half
-+ lload=6.21u ldegen=2.85u units=6 lsel=4.59u lseldegen=2.08u selunits=8
++ lmaster=4.80u lload=5.44u ldegen=2.85u units=6 lsel=4.01u lseldegen=2.08u selunits=8
 
 * second stage, 2.5 GHz
-* latches 0.25 mA into 1 kohm with 480 ohm degeneration
-* selector 0.5 mA into 540 ohm with 240 ohm degeneration, for the route to cml_mux2
+* latches 0.25 mA into 880 ohm with 480 ohm degeneration
+* selector 0.5 mA into 445 ohm with 240 ohm degeneration, for the route to cml_mux2
 xsecond even_p even_n odd_p odd_n k2p k2n qp qn ib tail_en vcc gnd cml_mux4_half
-+ lload=3.63u ldegen=1.62u units=10 lsel=1.85u wseldegen=2u lseldegen=1.61u selunits=20
++ lmaster=3.17u lload=3.17u ldegen=1.62u units=10 lsel=1.50u wseldegen=2u lseldegen=1.61u selunits=20
 
 * wire load estimate
 cw_k1p k1p gnd 20f
