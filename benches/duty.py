@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Even/odd UI mismatch at the pad before and after duty correction."""
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -25,6 +26,17 @@ SETTLE = 1.6e-9
 HALF = 2e-9
 SETTLED = 0.3e-12
 
+# Every run starts from the operating point of one short run of the same deck at START_CODE and
+# START_TEMPERATURE, handed to it as a nodeset of every node. From the bench's few nodesets alone
+# (the other nodes start at 0 V) the pseudo-transient at ss, 105 C sent the clock buffer's input
+# follower (xclockbuf.xqfp) through the self-heating NaN at most codes, among them 0, 10, 20, 50,
+# -10, -20 and -40 at every step of the retry ladder. At -20 C it converged at its first step at
+# every code tried, and from that point each run's own pseudo-transient converged at its first step.
+START_CODE = 0
+START_TEMPERATURE = -20
+OPERATING_POINT = "operating_point.raw"
+NODESETS_PER_LINE = 8
+
 
 @dataclass
 class Read:
@@ -46,10 +58,71 @@ def static_data():
     return lines
 
 
-def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF, clock=None):
-    """The bench's deck up to STOP. CLOCK, where given, returns the lines of the c5g sources in place
-    of the bench's own."""
+def operating_point(path):
+    """Volts by node at time 0 of an ngspice ASCII raw file of a transient, which is the run's
+    operating point. Branch currents and device-internal nodes (names with #) are left out."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read the operating point {path}: {error}") from None
+    head, found, values = text.partition("\nValues:\n")
+    head, listed, variables = head.partition("\nVariables:\n")
+    if not found or not listed:
+        raise BenchError(f"{path} is not an ASCII raw file with variables and values")
+
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line)
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} gives no number of variables or points") from None
+    names = []
+    for index, line in enumerate(variables.splitlines()):
+        words = line.split()
+        if len(words) != 3 or words[0] != str(index):
+            raise BenchError(f"{path}: variable line {line.strip()!r} is not number {index}, name and type")
+        names.append((words[1], words[2]))
+    if len(names) != count or names[:1] != [("time", "time")]:
+        raise BenchError(f"{path} lists {len(names)} variables for {count}, or is no transient")
+
+    # each point is its number and then one value a variable
+    numbers = values.split()
+    if points < 1 or len(numbers) != points * (count + 1) or numbers[0] != "0":
+        raise BenchError(f"{path} holds {len(numbers)} numbers for {points} points of {count} variables")
+    try:
+        first = [float(number) for number in numbers[1:count + 1]]
+    except ValueError:
+        raise BenchError(f"{path}: a value of the first point is not a number") from None
+    if not all(math.isfinite(value) for value in first):
+        raise BenchError(f"{path}: the operating point holds NaN or inf")
+    if first[0] != 0:
+        raise BenchError(f"{path} starts at {first[0]:g} s, not at the operating point")
+
+    found = {}
+    for (name, kind), value in zip(names, first):
+        if kind == "voltage" and "#" not in name:
+            found[name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name] = value
+    if not found:
+        raise BenchError(f"{path} holds no node voltage")
+    return found
+
+
+def nodeset_lines(volts):
+    """.nodeset lines that hold every node of VOLTS (volts by node)."""
+    names = sorted(volts)
+    return [".nodeset " + " ".join(f"v({name})={volts[name]:.9g}" for name in names[first:first + NODESETS_PER_LINE])
+            for first in range(0, len(names), NODESETS_PER_LINE)]
+
+
+def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF, clock=None, start=None,
+         temperature=None):
+    """The bench's deck up to STOP, or, where STOP is None, one step of it written whole to
+    OPERATING_POINT. CLOCK, where given, returns the lines of the c5g sources in place of the bench's
+    own. START, where given, is an operating point (volts by node) that every node starts from, and
+    TEMPERATURE one in place of the header's."""
     references = ["ib_ckbuf", "ib_mux2", "ib_drv"]
+    periods = int(round(stop / PERIOD)) if stop else 1
     lines = [f"* duty bench, duty code {duty_code}, edge code {edge_code}",
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -58,7 +131,7 @@ def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF
              "vvdd vdd 0 {vdd}",
              "vtail_en tail_en 0 {vdd}",
              *[f"i{name} vdd {name} 100u" for name in references],
-             *centred(clock() if clock else clock_source(periods=int(round(stop / PERIOD))), "c5g", "ckp", "ckn"),
+             *centred(clock() if clock else clock_source(periods=periods), "c5g", "ckp", "ckn"),
              *static_data(),
              *duty_pins(duty_code),
              *edge_pins(edge_code),
@@ -70,17 +143,24 @@ def deck(header, netlist, duty_code, edge_code, detector, stop=SETTLE + 2 * HALF
              "xreceiver farp farn receiver"]
     if detector:
         lines += detector_lines(netlist)
-    lines += [".nodeset " + " ".join(f"v({name})={NODESET[name]}" for name in references)
-              + " v(c5gp)={vcc-0.15} v(c5gn)={vcc-0.15}",
-              ".control",
+    if start:
+        lines += nodeset_lines(start)
+    else:
+        lines.append(".nodeset " + " ".join(f"v({name})={NODESET[name]}" for name in references)
+                     + " v(c5gp)={vcc-0.15} v(c5gn)={vcc-0.15}")
+    if stop:
+        analysis = [f"tran 2p {ps(stop)} 0 2p", "wrdata pad.txt v(padp)-v(padn)"]
+    else:
+        analysis = ["tran 2p 2p 0 2p", "set filetype=ascii", f"write {OPERATING_POINT}"]
+    lines += [".control",
               "set num_threads=1",
+              *([f"option temp={temperature:g}"] if temperature is not None else []),
               # Newton sends the npn13G2 self-heating to NaN on this deck at ss, and gmin and source
-              # stepping don't recover, so the operating point comes from a pseudo-transient alone.
-              # It starts from the nodesets, without which it fails the same way at 105 C, and its
-              # 400 ns cover the clock buffer's cascode gate (5.4 pF from about 50 kohm).
+              # stepping don't recover, so the operating point comes from a pseudo-transient alone
+              # (the first 0 skips Newton). It starts from the nodesets, and its 400 ns cover the
+              # clock buffer's cascode gate (5.4 pF from about 50 kohm).
               "optran 0 0 0 0.5n 400n 0",
-              f"tran 2p {ps(stop)} 0 2p",
-              "wrdata pad.txt v(padp)-v(padn)",
+              *analysis,
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -98,10 +178,20 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
-def mismatch(header, netlist, folder, duty_code, edge_code, detector):
-    """The Read at DUTY_CODE from its own run."""
+def start_point(header, netlist, folder, edge_code, detector):
+    """The operating point at START_CODE and START_TEMPERATURE, from a run of its own."""
+    rundir = folder / "start"
+    (rundir / OPERATING_POINT).unlink(missing_ok=True)
+    text = deck(header, netlist, START_CODE, edge_code, detector, stop=None, temperature=START_TEMPERATURE)
+    log = spice.run(text, rundir, "start")
+    check_nan(log, rundir, "start")
+    return operating_point(rundir / OPERATING_POINT)
+
+
+def mismatch(header, netlist, folder, duty_code, edge_code, detector, start):
+    """The Read at DUTY_CODE from its own run, started from the operating point START."""
     rundir = folder / f"code_{code_name(duty_code)}"
-    log = spice.run(deck(header, netlist, duty_code, edge_code, detector), rundir, "duty")
+    log = spice.run(deck(header, netlist, duty_code, edge_code, detector, start=start), rundir, "duty")
     check_nan(log, rundir, "duty")
     t, values = waves.load(rundir / "pad.txt", "pad")
     if t[-1] < SETTLE + 2 * HALF - PERIOD:
@@ -167,8 +257,9 @@ def main():
         detector = True
         edge_code = codes.stored_codes()["10G"]
         if sweep:
+            start = start_point(header, netlist, folder, edge_code, detector)
             for code in sweep:
-                read = mismatch(header, netlist, folder, code, edge_code, detector)
+                read = mismatch(header, netlist, folder, code, edge_code, detector, start)
                 print(f"skew_code_{code_name(code)}_ps = {read.whole * 1e12:.3f}")
                 report(f"skew_code_{code_name(code)}_", read)
         else:
@@ -177,8 +268,9 @@ def main():
             # The model flow's skew run already held code 0 from a centred operating point through
             # the same clock buffer, final mux, driver and channel, so its read is the raw figure,
             # and code 0 needs no run of its own here.
-            raw = mismatch(header, netlist, folder, 0, edge_code, detector) if model_raw is None else None
-            corrected = mismatch(header, netlist, folder, code, edge_code, detector)
+            start = start_point(header, netlist, folder, edge_code, detector)
+            raw = mismatch(header, netlist, folder, 0, edge_code, detector, start) if model_raw is None else None
+            corrected = mismatch(header, netlist, folder, code, edge_code, detector, start)
             if abs(corrected.drift) > SETTLED:
                 print(f"duty bench: the corrected read at code {code} moved by {corrected.drift * 1e12:.2f} ps "
                       f"from its first half to its second, more than {SETTLED * 1e12:g} ps, so it has not "

@@ -1,9 +1,14 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import driverdeck, duty
+
+# ngspice's transient of a 3 V supply into 1k, 1k (subcircuit divider, node inner between them) and
+# 2k parallel to a 2k load, and of a diode through 10k, the supply rising to 6 V over the first 1 ns
+DIVIDER = Path(__file__).resolve().parent / "cases" / "operating_point_divider.raw"
 
 
 def pwl_points(line):
@@ -63,7 +68,7 @@ def test_nan_in_log_fails(tmp_path, monkeypatch):
     log = "The temperature limiting function received NaN.\n"
     monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: log)
     with pytest.raises(driverdeck.BenchError, match="received NaN"):
-        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 21, "01011", False)
+        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 21, "01011", False, None)
 
 
 def test_deck_holds_its_code_with_the_clock_centred():
@@ -114,7 +119,7 @@ def test_short_run_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(duty.spice, "run", run)
     with pytest.raises(driverdeck.BenchError, match="stops at"):
-        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 0, "01011", False)
+        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 0, "01011", False, None)
 
 
 @pytest.mark.parametrize("sweep", ["16,x", "16,70"])
@@ -123,3 +128,91 @@ def test_bad_sweep_fails(monkeypatch, sweep):
     with pytest.raises(SystemExit) as stopped:
         duty.main()
     assert stopped.value.code != 0
+
+
+def test_operating_point_of_known_divider():
+    # the first point, not the later ones at up to 6 V
+    volts = duty.operating_point(DIVIDER)
+    assert sorted(volts) == ["anode", "supply", "tap", "xdivider.inner"]
+    assert volts["supply"] == pytest.approx(3.0, abs=1e-12)
+    assert volts["xdivider.inner"] == pytest.approx(2.0, abs=1e-12)
+    assert volts["tap"] == pytest.approx(1.0, abs=1e-12)
+    assert volts["anode"] == pytest.approx(0.6413, abs=1e-4)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(driverdeck.BenchError, match="cannot read"):
+        duty.operating_point(tmp_path / "none.raw")
+
+
+def garbled(text):
+    values = text.index("Values:")
+    return {
+        "truncated": text[:values + 400],
+        "no values": text[:values],
+        "nan": text.replace("\t1.000000000000000e+00\n", "\tnan\n", 1),
+        "not a number": text.replace("\t1.000000000000000e+00\n", "\t1.0x\n", 1),
+        "later start": text.replace(" 0\t0.000000000000000e+00", " 0\t1.000000000000000e-13", 1),
+        "no count": text.replace("No. Variables: 6", "Variables counted: 6"),
+        "variable missing": text.replace("\t5\tv(xdivider.inner)\tvoltage\n", ""),
+        "no time": text.replace("\t0\ttime\ttime", "\t0\tv(time)\tvoltage"),
+        "no voltage": text.replace("\tvoltage", "\tcurrent"),
+    }
+
+
+@pytest.mark.parametrize("kind", sorted(garbled(DIVIDER.read_text())))
+def test_garbled_operating_point_fails(tmp_path, kind):
+    path = tmp_path / "op.raw"
+    path.write_text(garbled(DIVIDER.read_text())[kind])
+    with pytest.raises(driverdeck.BenchError):
+        duty.operating_point(path)
+
+
+def test_nodesets_hold_every_node_once():
+    volts = {f"node{index}": 0.1 * index + 1e-7 for index in range(19)}
+    lines = duty.nodeset_lines(volts)
+    assert len(lines) == 3 and all(line.startswith(".nodeset ") for line in lines)
+    held = dict(re.findall(r"v\((\w+)\)=(\S+)", " ".join(lines)))
+    assert sorted(held) == sorted(volts)
+    assert all(float(held[name]) == pytest.approx(value, abs=1e-9) for name, value in volts.items())
+
+
+def test_deck_starts_from_a_given_operating_point():
+    volts = duty.operating_point(DIVIDER)
+    lines = duty.deck("header.spice", "cells.spice", 36, "01011", False, start=volts).splitlines()
+    assert ".nodeset v(anode)=0.641347213 v(supply)=3 v(tap)=1 v(xdivider.inner)=2" in lines
+    assert not any("v(ib_ckbuf)" in line for line in lines)
+    assert any(line.startswith("tran 2p ") for line in lines)
+
+
+def test_operating_point_deck_writes_one_step_at_its_own_temperature():
+    lines = duty.deck("header.spice", "cells.spice", duty.START_CODE, "01011", False, stop=None,
+                      temperature=-20).splitlines()
+    control = lines[lines.index(".control"):]
+    assert control.index("option temp=-20") < control.index("optran 0 0 0 0.5n 400n 0")
+    assert control.index("tran 2p 2p 0 2p") < control.index("set filetype=ascii") < control.index(
+        f"write {duty.OPERATING_POINT}")
+    assert not any(line.startswith("wrdata") for line in lines)
+    assert any(line.startswith(".nodeset v(ib_ckbuf)=") for line in lines)
+    assert not any(line.startswith("option temp") for line in duty.deck("h", "c", 0, "01011", False).splitlines())
+
+
+def test_start_point_without_its_file_fails(tmp_path, monkeypatch):
+    # an earlier run's point is no answer
+    (tmp_path / "start").mkdir()
+    (tmp_path / "start" / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+    monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: "")
+    with pytest.raises(driverdeck.BenchError, match="cannot read"):
+        duty.start_point("header.spice", tmp_path / "cells.spice", tmp_path, "01011", False)
+
+
+def test_start_point_reads_what_the_run_wrote(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        assert "\noption temp=-20\n" in text and "\ntran 2p 2p 0 2p\n" in text and name == "start"
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+        return ""
+
+    monkeypatch.setattr(duty.spice, "run", run)
+    volts = duty.start_point("header.spice", tmp_path / "cells.spice", tmp_path, "01011", False)
+    assert volts["tap"] == pytest.approx(1.0, abs=1e-12)
