@@ -72,10 +72,11 @@ retime: deps
 	signoff sim build/retime/retime.toml retime --corner ss --at temp=-20 -j 1 --out build/retime/ss_cold
 	signoff sim build/retime/retime.toml retime --corner ff -j 1 --out build/retime/ff
 
-# The duty deck at ss, -20 C over 25 ns at both deck forms, each at its own solver and at the reference
-# solver, from a configuration of its own (the lane's with one more bench). The reference runs take
-# up to an hour each, so this stays out of CI (doc/duty.rst, convergence).
-CONVERGENCE_RUNS = bench-bench bench-reference lane-lane lane-reference
+# The duty deck at ss, -20 C over 25.6 ns at both deck forms, each at its own solver and at the reference
+# solver, each of the lane's two changes alone, and the model's skew runs at both solvers, from a
+# configuration of its own (the lane's with one more bench). The reference runs take about 17 CPU
+# minutes each, so this stays out of CI (doc/duty.rst, Convergence).
+CONVERGENCE_RUNS = bench-bench bench-reference bench-lane lane-lane lane-reference bias-bench c5g-bench skew-bench
 CONVERGENCE_CELLS = "bias", "clock_buffer", "cml_mux2", "driver", "duty_detector"
 CONVERGENCE_CODE ?= 47
 convergence: deps extraction
@@ -86,7 +87,7 @@ convergence: deps extraction
 	    signoff sim build/convergence/convergence.toml convergence --corner ss --at temp=-20 -j 1 \
 	    --out build/convergence/$$run > build/convergence/$$run.log 2>&1 & \
 	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	grep -h -e '^convergence' -e 'window_[0-9]*_ps' build/convergence/*.log; exit $$status
+	grep -h -e '^convergence' build/convergence/*.log; exit $$status
 
 block:
 	bash tools/blocksim.sh $(BLOCK) $(CORNER)

@@ -140,6 +140,24 @@ Measure lines read as figures
   reads the number and drops the rest, and a failed measure still fails the run because ngspice
   reports it as an error.
 
+Make targets judged every row
+  ``make lane RATE=5G`` printed the 5 Gb/s figures and then exited 1, because ``signoff sim`` judged
+  every row that names the lane bench, the 10 Gb/s energy and model agreement among them, and ran
+  each row's -20 C twin at tt too. ``make driver RATE=5G EN=10101`` failed the same way on the stored
+  codes' rows. The targets now run their bench under another name from a copy of the configuration
+  (``tools/point_config.py``), so no row names it, ``signoff sim`` runs the asked point alone and the
+  target exits with the bench's own code. CI's configuration is unchanged.
+
+Fault patches drifted
+  Edits above their hunks left the planted faults' patches applying at offsets of 6 to 68 lines,
+  which the next nearby edit would have broken. Every patch is renewed against today's files and
+  applies with no offset or fuzz.
+
+Stress record named a folder
+  The stress record and the datasheet copied the folder of the machine that ran make stress into
+  their text. ``tools/stress_record.py`` takes the commit instead and names the run by its make
+  target, and the datasheet accepts only that header.
+
 Driver
 ------
 
@@ -548,8 +566,12 @@ Smaller bias reference without a lane operating point
 Shorter CML loads without a duty operating point
   Loads of about 220 mV a side in cml_mux4 and cml_mux2 brought every Vbc under 0.3 V at the stress
   points, but the duty bench's corrected run at ss, 105 C then found no operating point down to
-  0.1 ns steps and converged only at 0.05 ns, which would cost every lane point that needs it. Not
-  taken (``doc/attempts/stress_cml_vbc-2.rst``).
+  0.1 ns steps and converged only at 0.05 ns, which would cost every lane point that needs it
+  (``doc/attempts/stress_cml_vbc-2.rst``). From the bench's few nodesets the other nodes start at
+  0 V, and the pseudo-transient sent the clock buffer's input follower through the self-heating NaN
+  at most codes at 105 C, while at -20 C it converged at its first step at every code. The bench now
+  runs one short run at code 0 and -20 C and hands its operating point to every run as a nodeset of
+  every node, and each run then converges at its first step. The shorter loads are taken with it.
 
 Lane controller
 ---------------
@@ -690,9 +712,21 @@ Rating mend slowed the decision
   above vdd while precharging and the kit NOR2 latch's series node pumped to 1.47 V. Capacitors
   across the filter's pairs, a wider precharge and a cross-coupled latch met every rating, but the
   weaker latch brought up 994 ps after wclk at ss, 105 C, against the 0.75 ns that the logic's
-  constraints take, and a sharper StrongARM clock put its outputs back over the rating at ff. The
-  detector is unchanged until the constraints and the flow are renewed with the mend
-  (``doc/attempts/stress_detector-1.rst`` to ``-3.rst``).
+  constraints took, and a sharper StrongARM clock put its outputs back over the rating at ff
+  (``doc/attempts/stress_detector-1.rst`` to ``-3.rst``). The logic samples up a whole word clock
+  later, so the 0.75 ns only restated the old bench figure. The mend is now taken with up
+  constrained from 0.40 ns (406 ps at ff) to 2.0 ns (994 ps at ss, 105 C with 1 ns of margin) after
+  wclk, the detector bench reading up 2 ns after the wclk edge and the model's decision delay at 1 ns.
+
+Operating point with iref missing
+  With the capacitors across the pair, the block testbench's operating point with iref missing at
+  ss, 105 C failed in Newton, gmin and source stepping and the pseudo-transient (singular matrix at
+  f1p, which only the capacitor and the open reference reach). ``option rshunt=1e12`` before that
+  operating point gives it, and the figure (1.00122 V) is the one that the old circuit gave.
+
+Block testbench window too short
+  The block testbench stopped at 1.4 ns, and the slower decision crossed half of vdd at 1.344 ns at
+  ss. It runs to 3.4 ns and times a decision of 1 from a cleared latch and of 0 from a set one.
 
 Real-number model
 -----------------
@@ -826,6 +860,24 @@ Self-heating drift of the mismatch
   from 27.2 ps at 1.6 ns to 28.1 ps at 3.6 ns and 29.8 ps at 12 ns (ss, 105 C, code 0, no
   detector), because the npn13G2 self-heating settles over about 10 ns. The short run therefore
   reads 2 to 3 ps below what the loop sees after microseconds. It is kept short for CI time.
+
+Bench clock and references unlike the lane's
+  At the code that the logic found on the model the lane's pad read -3.56 ps at ss, -20 C (code 47)
+  and -1.43 ps at ss, 105 C, while the duty bench read -0.79 and +0.30 ps. The integration was not the
+  cause: against a reference run the duty bench's solver is within 0.03 ps and the lane's within
+  0.24 ps (``doc/duty.rst``, Convergence). The decks were. The duty bench and the model's skew runs
+  drove the clock buffer with a PWL clock of linear 42 ps ramps and fed their references from ideal
+  100 uA sources, where the lane has a tanh-of-sine c5g and the bias block. The clock alone moved the
+  figure by 1.1 to 1.5 ps and the bias block's currents (96.7 to 99.75 uA) by 0.5 ps, both the same
+  way as the lane. Both now take the lane's c5g and bias block, the model's codes moved from 38 and 47
+  to 37 and 43, and the lane read -0.62 and -0.98 ps there, on the circuits before the CML loads and
+  the detector mend (``signoff sim signoff/lane.toml lane --corner ss``).
+
+Skew read against the lane's clock phase
+  The lane's c5g crosses about 90 ps later in its period than the bench clock did, so the lone-bit run
+  found the pattern's last fall after SKEW_STOP and counted five crossings. SKEW_STOP moves to
+  1.275 ns, 30 to 60 ps after a falling crossing of c5g, and the data start from the falling crossing
+  45 ps before it.
 
 Driver bench NaN not cured by nodesets
   The driver bench logged the self-heating NaN in its operating point at every corner. A nodeset on

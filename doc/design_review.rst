@@ -325,3 +325,100 @@ N1 to N5. Each fix belongs to the step that it concerns, and no limit moved.
      - cmos_mux4 block testbench at tt, ss and ff (setup -43.9 to -36.7 ps, hold 70.3 to 109.3 ps,
        ``doc/blocks.rst``), whose worst values are the output delays on d in ``flow/lane_logic.sdc``;
        the flow bench's hold slack at both corners.
+
+Review of the built specification and of the steps beyond it
+------------------------------------------------------------
+
+With every locked row met, the landed lane (716a015) was read again as at a design review: a
+clean-clone CI run, the lane's pad and far-end waveforms read by scripts outside the project, and the
+lane at both ss points run for 381 compared bits. That reading gave E1 to E4. A reviewer who had no
+part in the plan then read its section on de-emphasis and more drawn blocks against the built
+project and found B1 to B5, whose steps come after E1 to E4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At the code that the logic found on the model the lane's pad read -3.56 ps of fitted PRBS7
+       even/odd mismatch over the compared bits at ss, -20 C (code 47) and -4.02 ps over the two
+       PRBS7 periods after them, while the duty bench passed duty_corrected at -0.79 ps for the same
+       code. Every CI point read -1.4 to -3.6 ps in the lane, always the same sign.
+     - a binding row passes falsely
+     - The duty bench and the model's skew runs drove the clock buffer with a clock of linear ramps
+       and ideal references, where the lane has its tanh-of-sine c5g and the bias block. Both now take
+       the lane's, which moves the model's codes by 1 to 4 and brings the lane and the bench within
+       1 ps of each other (``doc/duty.rst``).
+     - locked rows duty_corrected_lane and duty_corrected_lane_cold on the lane bench at both ss
+       points in CI; recorded 381-bit lane runs at both ss points (``doc/runs/``)
+   * - E2
+     - The duty deck read -1.20 ps after 25.6 ns with the bench's solver and -2.69 ps with the lane's
+       references, c5g and solver, so half the row's limit rested partly on solver settings that no
+       reference had checked.
+     - a row's figure has an unknown error
+     - The duty deck at ss, -20 C over 25.6 ns at both deck forms, at each bench's solver and at a
+       reference (trapezoidal, reltol 1e-4, steps of at most 0.5 ps). The bench's solver is within
+       0.03 ps of the reference, the lane's within 0.24 ps and the skew runs' within 0.03 ps, so each
+       keeps its settings. The gap between bench and lane was the deck (E1), not the solver.
+     - ``make convergence``; the table in ``doc/duty.rst``
+   * - E3
+     - make stress found the duty detector over its ratings at six of seven points (first-stage Vbc
+       0.444 V, StrongARM outputs 1.393 V, latch NOR2 1.468 V) and the CML serialiser's Vbc at up to
+       0.341 V. The detector's mend waited on a constraint of 0.75 ns that only restated the old bench
+       figure, and the CML mend on the duty bench's operating point at ss, 105 C.
+     - reliability of the product
+     - The detector's mend with up constrained from 0.40 to 2.0 ns after wclk, the flow rerun and the
+       detector bench reading 2 ns after the edge. The CML serialiser's shorter loads, with the duty
+       bench starting every run from a nodeset of every node taken from a short run at code 0 and
+       -20 C.
+     - make stress at its seven points (``doc/stress.rst``, ``doc/runs/stress.csv``); flow rows;
+       detector offset row; duty rows at both ss points
+   * - E4
+     - ``make driver RATE=5G EN=10101`` and ``make lane RATE=5G`` printed good figures and exited 1,
+       because every row naming their bench judged the run, and ``make lane`` also ran a -20 C twin at
+       tt. The planted faults' patches applied at offsets of 6 to 68 lines. The stress record and the
+       datasheet named a folder of the machine that ran make stress.
+     - usability, and a fault check at risk
+     - Make targets run their bench under another name from a copy of the configuration, so only the
+       asked point runs and the bench's own exit code stands. The patches are renewed with no offset.
+       Runs are named by make target and commit.
+     - ``tests/test_point_config.py``; ``make driver RATE=5G EN=10101`` and ``make lane RATE=5G`` at
+       tt, each exit 0; the faults check in CI
+   * - B1
+     - A sign-sign adapter stops at code 5 or 6 (10 or 11 on the long channel) where the sweep's best
+       eye is at code 8 (14), with no reversal to send done.
+     - misses two planned rows
+     - Accumulate the signed product e[n] d[n-1] over whole PRBS7 periods, with a dead band in mV,
+       and send done after four reversals or three sums inside the dead band.
+     - not built yet
+   * - B2
+     - Five more trained-tap lane points would take CI to 185 to 198 CPU minutes and past 26 minutes
+       of wall time.
+     - breaks CI
+     - Five lane points in all, the 1.2 times row on the model, and the long channel at ss, -20 C as
+       a recorded make target.
+     - not built yet
+   * - B3
+     - Equal 0.5 mA post-cursor units reach only 7.7 to 8.2 dB at ss.
+     - misses a planned row
+     - Thermometer units that fall in size, about 7.9 mA in all, mirrored from the legs' reference at
+       the legs' drain voltage.
+     - not built yet
+   * - B4
+     - The post-cursor step reaches the pad 15 to 20 ps early, because its path lacks the main
+       path's pre-driver, follower and line segments.
+     - costs margin; a model row at risk
+     - driver_post takes the leg's own input chain, and the model takes the post delay measured at
+       each corner.
+     - not built yet
+   * - B5
+     - tap_timeout rises falsely when idle or a rate change falls inside the 20 us after the first
+       request.
+     - a false failure flag
+     - One timer a rate that counts only in ready, started by that rate's first request.
+     - not built yet

@@ -169,6 +169,7 @@ Other targets, each through `signoff sim` at `CORNER` (tt by default) unless it 
 | `make duty` | even/odd mismatch at the pad before and after correction, at ss (both temperatures) |
 | `make detector` | the detector's trip point over its 20 mismatch samples at tt |
 | `make detector-phase` | one sample of the detector with its clock swept across the clock pattern |
+| `make convergence` | the duty deck at ss, -20 C and code 47 over 25.6 ns at the duty bench's and the lane's deck forms, each at its own solver and at a reference solver, and the model's skew runs at both solvers, about 70 CPU minutes (`doc/duty.rst`, Convergence) |
 | `make retime` | the sweep of lane delay against c1g25 on level_shifter and cml_mux4 at tt, ss, ss at -20 C and ff, 16 to 22 CPU minutes a point (`doc/retime.rst`) |
 | `make block BLOCK=NAME` | a block testbench deck (`benches/NAME.sp`); for cmos_mux4 it also searches the first stage's setup and hold |
 | `make flow` | the logic through ORFS (`flow/run.sh`) with its slack at the slow and fast corners, and `doc/logic_layout.png` (`doc/logic.rst`) |
