@@ -37,7 +37,10 @@ adrive [ d0_out_dig d1_out_dig d2_out_dig d3_out_dig d4_out_dig d5_out_dig d6_ou
 * there. Each duty bit passes an inverter where the bench's duty code has a 1 and a buffer where it
 * has a 0, which the lane script fills in for $DUTY_CELLk, so the clock buffer holds that code from
 * its operating point. An sg13g2_inv_1 has the output stage of sg13g2_buf_1 and half its devices.
-* tail_en and clk_en fan out to every gated block, so they get sg13g2_inv_16.
+* tail_en fans out to every gated block, so it gets sg13g2_inv_16. clk_en reaches only the clock gate
+* (its 20 fF of wire and two latch inputs), and sg13g2_inv_16 there took it about 70 mV under ground
+* at release, which put 1.329 V across its PMOS at ss_hot_high (make stress), so
+* it gets sg13g2_inv_4.
 xinv_d0 d0 d0_out_drv vdd gnd sg13g2_inv_1
 xbuf_d1 d1 d1_out_drv vdd gnd sg13g2_buf_1
 xinv_d2 d2 d2_out_drv vdd gnd sg13g2_inv_1
@@ -83,7 +86,7 @@ xduty4 duty4 duty4_out_drv vdd gnd $DUTY_CELL4
 xduty5 duty5 duty5_out_drv vdd gnd $DUTY_CELL5
 xduty6 duty6 duty6_out_drv vdd gnd $DUTY_CELL6
 xinv_tail_en tail_en tail_en_n_drv vdd gnd sg13g2_inv_16
-xinv_clk_en clk_en clk_en_n_drv vdd gnd sg13g2_inv_16
+xinv_clk_en clk_en clk_en_n_drv vdd gnd sg13g2_inv_4
 
 * wire load estimate
 cw_d0 d0 gnd 15f

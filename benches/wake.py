@@ -180,7 +180,7 @@ def logic_sources(times, wake, code):
              bridge_source("tail_en_drv", "tail_en_n_drv", True, change),
              bridge_source("clk_en_drv", "clk_en_n_drv", True, change),
              "xinv_tail_en tail_en tail_en_n_drv vdd_logic 0 sg13g2_inv_16",
-             "xinv_clk_en clk_en clk_en_n_drv vdd_logic 0 sg13g2_inv_16",
+             "xinv_clk_en clk_en clk_en_n_drv vdd_logic 0 sg13g2_inv_4",
              "cw_tail_en tail_en 0 30f",
              "cw_clk_en clk_en 0 20f"]
     for k in range(8):

@@ -253,17 +253,29 @@ Given ``--code``, the bench runs code 0 itself as before.
 Against the lane
 ----------------
 
-The lane holds the same codes behind the same 45/55 clock (``doc/lane.rst``). Over two settled PRBS7
-periods of recorded runs of 381 bits (before the clock buffer and driver changes) its pad read -0.63
-ps at ss, 105 C and -2.82 ps at ss, -20 C, 0.67 and 2.13 ps from this bench's clock pattern. The
-lane's own clock-pattern figure, read from the fill before its first word, follows the pipeline's
-start-up and drifts, so it does not show the settled clock pattern either. With four more words of
-fill, the lane's clock pattern settles near -2.8 ps at ss, -20 C, the same as PRBS7, so the
-difference is not the pattern. It lies in this bench and in the model's skew runs that set the code:
-their reads are short and have not settled (held at code 45 for 25.6 ns, the bench's deck drifts
-from -0.63 to -1.20 ps), and their ideal references and finer time steps differ from the lane's.
-Fed ideal references, the lane moves by only +0.38 ps. Both items and their attempts are in the
-pending list (duty_pattern, lane_fill_duty) and in ``doc/attempts/``.
+The lane holds the code that the logic found on the model behind the same 45/55 clock
+(``doc/lane.rst``), and the locked rows duty_corrected_lane and duty_corrected_lane_cold read its
+pad's fitted PRBS7 figure over the compared bits. Before the duty bench and the model's skew runs took
+the lane's c5g and bias block, the lane read -1.43 ps at ss, 105 C (code 38) and -3.56 ps at ss,
+-20 C (code 47) in the clean-clone CI run of a0a8bd7, against +0.30 and -0.79 ps on this bench. With
+them, and with the CML serialiser's shorter loads and the detector's mend, the model finds codes 36
+and 42, and runs of 381 compared bits (552 simulated, ``doc/runs/lane_381_ss.txt`` and
+``lane_381_ss_cold.txt``, a24a433, extracted driver) read:
+
+=============== ====== ================= ================= ==================
+Point           Code   Lane, compared    Lane, two later   Duty bench,
+                       bits (ps)         periods (ps)      corrected (ps)
+=============== ====== ================= ================= ==================
+ss, 105 C       36     -0.51             -0.40             +0.00
+ss, -20 C       42     -0.94             -1.34             -0.53
+=============== ====== ================= ================= ==================
+
+The duty bench ran on the same circuits (``signoff sim signoff/lane.toml duty --corner ss``, 6.5 and
+5.8 CPU minutes). Bench and lane now agree within 0.51 ps over the compared bits and 0.81 ps over the
+later periods, and the lane moves by at most 0.4 ps from one to the other. What is left is the slow
+settling of the self-heating and of the clock buffer's cascode gate that the convergence table shows
+on the lane form (0.34 ps over 24 ns), and the real front's data edges, which the bench's static
+inputs do not have.
 
 The planted fault ``tests/faults/duty_dac_bits_crossed.patch`` crosses bits 4 and 5 at the steering
 switches. At code 40 the model then sees 24 units of DAC current instead of 40, so its loop runs high.
