@@ -101,119 +101,118 @@ document's last driver row (ff devices, 105 C, high rails).
 Results
 -------
 
-From ``make stress`` on commit 66a5acf with the clock buffer's reference capacitor and common-mode
-resistor and the driver's reference detector of the following commit in the working tree (the
-circuits that this bench reads are those of that commit). Every block is its schematic except the
-driver, which is its extraction (``build/layout/driver_extracted.spice``). The seven runs took 34.6
-CPU minutes in all (signoff and ngspice), three at a time beside the lane bench. Runs of the earlier
-circuits gave the same figures in 16.0 to 38.6 CPU minutes, so the load on the machine moves the cost
-by more than a factor of two. "ss, -20 C" is the slow corner at its cold end (``--at temp=-20``).
-Values over a hard rating are in bold. ``doc/runs/stress.csv`` holds the same run for the datasheet.
+From ``make stress`` on the circuits of commit 4425bf4: the duty detector's rating mend, the CML
+serialiser's shorter loads and clk_en through sg13g2_inv_4 (the run was made on the working tree that
+commit then took, so every file that the bench reads is the commit's). Every block is its schematic
+except the driver, which is its extraction (``build/layout/driver_extracted.spice``). The seven runs
+took 63.8 CPU minutes in all (signoff and ngspice), three at a time beside two lane runs and other
+benches, so the load on the machine moves the cost by up to a factor of two (34.6 CPU minutes for
+the earlier circuits on a quieter machine). "ss, -20 C" is the slow corner at its cold end (``--at
+temp=-20``). No value is over a hard rating. ``doc/runs/stress.csv`` holds the same run for the
+datasheet.
 
 The largest sg13_lv voltage of each window:
 
-============ ================================= ======== ========== ======================= ========= ========
-State        Point                             Window   sg13_lv, V Device                  Terminals Time, ns
-============ ================================= ======== ========== ======================= ========= ========
-normal       ss, -20 C                         idle     **1.329**  xdetector.xlatch_q.xp1  b-g       1.02
-normal       ss, -20 C                         wake     **1.360**  xdetector.xlatch_q.xp1  s-d       16.42
-normal       ss, -20 C                         data     **1.365**  xdetector.xlatch_q.xp1  s-d       35.63
-normal       ff, -20 C                         idle     **1.384**  xdetector.xsa.xcross_na d-b       3.51
-normal       ff, -20 C                         wake     **1.468**  xdetector.xlatch_q.xp1  s-d       19.55
-normal       ff, -20 C                         data     **1.468**  xdetector.xlatch_q.xp1  s-d       45.15
-iref_missing tt, 27 C                          idle     1.312      xdetector.xsa.xcross_na g-b       3.60
-iref_missing tt, 27 C                          released 1.311      xdetector.xsa.xcross_na d-b       10.00
-vcc_first    tt, 27 C                          vdd_off  1.028      xdetector.xsa.xinb      g-b       1.99
-vcc_first    tt, 27 C                          vdd_ramp 1.199      xinv_tail_en.xn0        g-s       11.99
-vcc_first    tt, 27 C                          vdd_up   1.311      xdetector.xsa.xcross_na d-b       16.41
-normal       ss_hot_high, 105 C                idle     **1.373**  xdetector.xsa.xcross_na g-b       3.65
-normal       ss_hot_high, 105 C                wake     **1.440**  xdetector.xlatch_q.xp1  s-d       13.36
-normal       ss_hot_high, 105 C                data     **1.447**  xdetector.xlatch_q.xp1  s-d       26.12
-normal       ff_hot_high, 105 C                idle     **1.363**  xdetector.xinv_set.xn0  g-d       3.55
-normal       ff_hot_high, 105 C                wake     **1.410**  xdetector.xlatch_q.xp1  s-d       19.57
-normal       ff_hot_high, 105 C                data     **1.410**  xdetector.xlatch_q.xp1  s-d       25.98
-normal       passives_slow_devices_fast, -20 C idle     **1.393**  xdetector.xlatch_q.xp1  b-g       0.38
-normal       passives_slow_devices_fast, -20 C wake     **1.468**  xdetector.xlatch_q.xp1  s-d       19.54
-normal       passives_slow_devices_fast, -20 C data     **1.468**  xdetector.xlatch_q.xp1  s-d       38.74
-============ ================================= ======== ========== ======================= ========= ========
+============ ================================= ======== ========== ====================== ========= ========
+State        Point                             Window   sg13_lv, V Device                 Terminals Time, ns
+============ ================================= ======== ========== ====================== ========= ========
+normal       ss, -20 C                         idle     1.210      xdetector.xout.xn1     d-s       1.39
+normal       ss, -20 C                         wake     1.208      xdetector.xbuf_clk.xn0 d-s       12.86
+normal       ss, -20 C                         data     1.213      xshift1.xsplit_n       d-s       37.36
+normal       ff, -20 C                         idle     1.311      xdetector.xout.xn1     d-s       0.57
+normal       ff, -20 C                         wake     1.305      xdetector.xkeep_qp     s-d       9.88
+normal       ff, -20 C                         data     1.319      xshift7.xdrive_dn_n    d-s       42.15
+iref_missing tt, 27 C                          idle     1.240      xdetector.xkeep_qp     s-g       3.56
+iref_missing tt, 27 C                          released 1.251      xshift6.xdrive_dn_n    d-s       19.79
+vcc_first    tt, 27 C                          vdd_off  1.028      xdetector.xsa.xinb     g-b       1.99
+vcc_first    tt, 27 C                          vdd_ramp 1.199      xinv_tail_en.xn0       g-s       11.99
+vcc_first    tt, 27 C                          vdd_up   1.240      xdetector.xout.xn1     d-s       13.68
+normal       ss_hot_high, 105 C                idle     1.299      xdetector.xbuf_clk.xn0 d-s       6.44
+normal       ss_hot_high, 105 C                wake     1.307      xinv_clk_en.xp0        s-d       6.65
+normal       ss_hot_high, 105 C                data     1.313      xshift4.xdrive_dn_n    d-s       47.01
+normal       ff_hot_high, 105 C                idle     1.302      xdetector.xkeep_qp     s-d       3.49
+normal       ff_hot_high, 105 C                wake     1.310      xdetector.xsa.xinb     g-b       16.53
+normal       ff_hot_high, 105 C                data     1.313      xdetector.xsa.xinb     g-b       35.73
+normal       passives_slow_devices_fast, -20 C idle     1.308      xdetector.xout.xn1     d-s       0.52
+normal       passives_slow_devices_fast, -20 C wake     1.301      xinv_clk_en.xp0        s-d       6.65
+normal       passives_slow_devices_fast, -20 C data     1.317      xshift5.xdrive_dn_n    d-s       46.15
+============ ================================= ======== ========== ====================== ========= ========
 
 The largest npn13G2 voltages of each window (Vce above 1.4 V is discussed below):
 
-============ ================================= ======== ========= ================================= ====== ================= ====== =================
-State        Point                             Window   Vbc, V    Device                            Vce, V Device            Vcb, V Device
-============ ================================= ======== ========= ================================= ====== ================= ====== =================
-normal       ss, -20 C                         idle     0.218     xdetector.xin1.xb                 1.343  xdriver.xpre0_xqb 0.717  xclockbuf.xq1b
-normal       ss, -20 C                         wake     **0.377** xdetector.xin1.xb                 1.859  xdriver.xleg0_xqa 1.162  xdriver.xpre0_xqa
-normal       ss, -20 C                         data     **0.331** xdetector.xin1.xb                 1.890  xdriver.xpre3_xqa 1.169  xdriver.xpre0_xqb
-normal       ff, -20 C                         idle     0.215     xdetector.xin1.xb                 1.334  xdriver.xpre0_xqa 0.742  xclockbuf.xq1b
-normal       ff, -20 C                         wake     **0.376** xdetector.xin1.xb                 1.872  xdriver.xleg0_xqa 1.143  xdriver.xpre0_xqa
-normal       ff, -20 C                         data     0.291     xmux4e.xfirst_even.xa_master.xa_p 1.857  xdriver.xpre3_xqa 1.146  xdriver.xpre0_xqb
-iref_missing tt, 27 C                          idle     0.053     xdetector.xin1.xb                 1.223  xdriver.xpre0_xqa 0.724  xclockbuf.xq1b
-iref_missing tt, 27 C                          released 0.054     xdetector.xin1.xa                 1.420  xclockbuf.xq1b    0.808  xclockbuf.xq1b
-vcc_first    tt, 27 C                          vdd_off  0.053     xdetector.xin1.xb                 1.200  xdriver.xleg0_xqa 0.743  xclockbuf.xq1b
-vcc_first    tt, 27 C                          vdd_ramp 0.087     xmux2.xselect.xsel_b              1.218  xdriver.xleg4_xqb 0.695  xclockbuf.xq1b
-vcc_first    tt, 27 C                          vdd_up   0.123     xmux2.xselect.xsel_b              1.240  xdriver.xleg4_xqb 0.659  xclockbuf.xq1b
-normal       ss_hot_high, 105 C                idle     0.242     xdetector.xin1.xb                 1.039  xdriver.xpre0_xqa 0.671  xclockbuf.xq1b
-normal       ss_hot_high, 105 C                wake     **0.396** xdetector.xin1.xb                 1.742  xdriver.xleg4_xqa 1.092  xdriver.xleg0_xqa
-normal       ss_hot_high, 105 C                data     **0.356** xdetector.xin1.xb                 1.714  xdriver.xpre3_xqa 1.101  xdriver.xpre0_xqb
-normal       ff_hot_high, 105 C                idle     0.219     xdetector.xin1.xb                 1.041  xdriver.xpre0_xqa 0.740  xclockbuf.xq1b
-normal       ff_hot_high, 105 C                wake     **0.352** xdetector.xin1.xb                 1.671  xdriver.xleg0_xqa 1.042  xdriver.xpre0_xqa
-normal       ff_hot_high, 105 C                data     0.294     xmux4e.xsecond.xselect.xa_n       1.654  xdriver.xpre3_xqa 1.046  xdriver.xpre0_xqa
-normal       passives_slow_devices_fast, -20 C idle     0.251     xdetector.xin1.xb                 1.348  xdriver.xpre0_xqa 0.697  xclockbuf.xq1b
-normal       passives_slow_devices_fast, -20 C wake     **0.444** xdetector.xin1.xb                 1.877  xdriver.xleg4_xqa 1.192  xdriver.xpre0_xqa
-normal       passives_slow_devices_fast, -20 C data     **0.354** xdetector.xin1.xb                 1.871  xdriver.xpre3_xqa 1.196  xdriver.xpre0_xqb
-============ ================================= ======== ========= ================================= ====== ================= ====== =================
+============ ================================= ======== ====== ==================== ====== ================= ====== =================
+State        Point                             Window   Vbc, V Device               Vce, V Device            Vcb, V Device
+============ ================================= ======== ====== ==================== ====== ================= ====== =================
+normal       ss, -20 C                         idle     0.218  xdetector.xin1.xb    1.343  xdriver.xpre0_xqa 0.716  xclockbuf.xq1b
+normal       ss, -20 C                         wake     0.256  xdetector.xlast.xb   1.873  xdriver.xleg0_xqa 1.146  xdriver.xleg0_xqa
+normal       ss, -20 C                         data     0.258  xdetector.xmid1.xb   1.876  xdriver.xpre3_xqa 1.124  xdriver.xpre0_xqb
+normal       ff, -20 C                         idle     0.215  xdetector.xin1.xb    1.333  xdriver.xpre0_xqa 0.742  xclockbuf.xq1b
+normal       ff, -20 C                         wake     0.249  xdetector.xlast.xb   1.870  xdriver.xleg0_xqa 1.109  xdriver.xleg0_xqa
+normal       ff, -20 C                         data     0.252  xdetector.xmid1.xb   1.845  xdriver.xpre3_xqa 1.103  xdriver.xpre0_xqb
+iref_missing tt, 27 C                          idle     0.053  xdetector.xin1.xb    1.223  xdriver.xpre0_xqa 0.723  xclockbuf.xq1b
+iref_missing tt, 27 C                          released 0.054  xdetector.xin1.xb    1.420  xclockbuf.xq1b    0.808  xclockbuf.xq1b
+vcc_first    tt, 27 C                          vdd_off  0.053  xdetector.xin1.xb    1.199  xdriver.xleg0_xqa 0.743  xclockbuf.xq1b
+vcc_first    tt, 27 C                          vdd_ramp 0.087  xmux2.xselect.xsel_b 1.217  xdriver.xleg4_xqb 0.695  xclockbuf.xq1b
+vcc_first    tt, 27 C                          vdd_up   0.123  xmux2.xselect.xsel_b 1.239  xdriver.xleg4_xqb 0.659  xclockbuf.xq1b
+normal       ss_hot_high, 105 C                idle     0.242  xdetector.xin1.xb    1.039  xdriver.xpre0_xqa 0.671  xclockbuf.xq1b
+normal       ss_hot_high, 105 C                wake     0.282  xdetector.xlast.xb   1.723  xdriver.xleg4_xqa 1.060  xdriver.xleg0_xqa
+normal       ss_hot_high, 105 C                data     0.282  xdetector.xlast.xb   1.693  xdriver.xpre3_xqa 1.047  xdriver.xpre0_xqb
+normal       ff_hot_high, 105 C                idle     0.219  xdetector.xin1.xb    1.041  xdriver.xpre0_xqa 0.740  xclockbuf.xq1b
+normal       ff_hot_high, 105 C                wake     0.250  xdetector.xlast.xb   1.670  xdriver.xleg0_xqa 0.996  xdriver.xpre0_xqa
+normal       ff_hot_high, 105 C                data     0.252  xdetector.xmid1.xb   1.634  xdriver.xpre3_xqa 1.000  xdriver.xpre0_xqa
+normal       passives_slow_devices_fast, -20 C idle     0.251  xdetector.xin1.xb    1.344  xdriver.xpre0_xqa 0.696  xclockbuf.xq1b
+normal       passives_slow_devices_fast, -20 C wake     0.296  xdetector.xlast.xb   1.860  xdriver.xleg0_xqa 1.142  xdriver.xpre0_xqa
+normal       passives_slow_devices_fast, -20 C data     0.299  xdetector.xmid1.xb   1.855  xdriver.xpre3_xqa 1.145  xdriver.xpre0_xqb
+============ ================================= ======== ====== ==================== ====== ================= ====== =================
 
 The largest value in each block (``build/stress/cells.rst``):
 
 ============ ================================= ======== ================ ============ ============ ================ ========= ================ ================= =======
 State        Point                             Window   level_shifter lv cml_mux4 vbc cml_mux2 vbc clock_buffer vbc driver lv duty_detector lv duty_detector vbc bias lv
 ============ ================================= ======== ================ ============ ============ ================ ========= ================ ================= =======
-normal       ss, -20 C                         idle     1.140            0.024        0.025        0.000            1.140     **1.329**        0.218             1.140
-normal       ss, -20 C                         wake     1.146            0.292        0.280        0.240            1.162     **1.360**        **0.377**         1.140
-normal       ss, -20 C                         data     1.213            0.297        0.284        0.156            1.141     **1.365**        **0.331**         1.140
-normal       ff, -20 C                         idle     1.260            0.015        0.018        0.000            1.260     **1.384**        0.215             1.260
-normal       ff, -20 C                         wake     1.267            0.283        0.276        0.228            1.267     **1.468**        **0.376**         1.260
-normal       ff, -20 C                         data     1.319            0.291        0.279        0.123            1.262     **1.468**        0.269             1.260
-iref_missing tt, 27 C                          idle     1.200            0.011        0.014        0.000            1.200     1.312            0.053             1.200
-iref_missing tt, 27 C                          released 1.251            0.036        0.023        0.003            1.207     1.311            0.054             1.200
+normal       ss, -20 C                         idle     1.140            0.024        0.025        0.000            1.140     1.210            0.218             1.140
+normal       ss, -20 C                         wake     1.146            0.246        0.238        0.239            1.162     1.208            0.256             1.140
+normal       ss, -20 C                         data     1.213            0.250        0.246        0.156            1.141     1.208            0.258             1.140
+normal       ff, -20 C                         idle     1.260            0.015        0.018        0.000            1.260     1.311            0.215             1.260
+normal       ff, -20 C                         wake     1.267            0.239        0.233        0.228            1.267     1.305            0.249             1.260
+normal       ff, -20 C                         data     1.319            0.242        0.236        0.123            1.262     1.305            0.252             1.260
+iref_missing tt, 27 C                          idle     1.200            0.011        0.014        0.000            1.200     1.240            0.053             1.200
+iref_missing tt, 27 C                          released 1.251            0.036        0.023        0.003            1.207     1.240            0.054             1.200
 vcc_first    tt, 27 C                          vdd_off  0.176            0.029        0.030        0.000            0.927     1.028            0.053             0.692
-vcc_first    tt, 27 C                          vdd_ramp 1.199            0.075        0.087        0.000            1.199     1.199            0.075             1.199
-vcc_first    tt, 27 C                          vdd_up   1.200            0.104        0.123        0.000            1.201     1.311            0.097             1.200
-normal       ss_hot_high, 105 C                idle     1.260            0.019        0.020        0.000            1.260     **1.373**        0.242             1.260
-normal       ss_hot_high, 105 C                wake     1.268            **0.319**    **0.311**    0.195            1.267     **1.440**        **0.396**         1.260
-normal       ss_hot_high, 105 C                data     1.313            **0.329**    **0.320**    0.092            1.261     **1.447**        **0.356**         1.260
-normal       ff_hot_high, 105 C                idle     1.260            0.001        0.000        0.001            1.260     **1.363**        0.219             1.260
-normal       ff_hot_high, 105 C                wake     1.269            0.287        0.277        0.181            1.266     **1.410**        **0.352**         1.260
-normal       ff_hot_high, 105 C                data     1.304            0.294        0.284        0.100            1.262     **1.410**        0.270             1.260
-normal       passives_slow_devices_fast, -20 C idle     1.260            0.015        0.018        0.087            1.260     **1.393**        0.251             1.260
-normal       passives_slow_devices_fast, -20 C wake     1.267            **0.331**    **0.324**    0.262            1.267     **1.468**        **0.444**         1.260
-normal       passives_slow_devices_fast, -20 C data     1.317            **0.341**    **0.328**    0.154            1.262     **1.468**        **0.354**         1.260
+vcc_first    tt, 27 C                          vdd_ramp 1.199            0.075        0.087        0.000            1.199     1.199            0.073             1.199
+vcc_first    tt, 27 C                          vdd_up   1.200            0.104        0.123        0.000            1.201     1.240            0.094             1.200
+normal       ss_hot_high, 105 C                idle     1.260            0.019        0.020        0.000            1.260     1.299            0.242             1.260
+normal       ss_hot_high, 105 C                wake     1.268            0.267        0.263        0.195            1.267     1.301            0.282             1.260
+normal       ss_hot_high, 105 C                data     1.313            0.276        0.274        0.092            1.261     1.302            0.282             1.260
+normal       ff_hot_high, 105 C                idle     1.260            0.001        0.000        0.001            1.260     1.302            0.219             1.260
+normal       ff_hot_high, 105 C                wake     1.269            0.240        0.234        0.180            1.266     1.310            0.250             1.260
+normal       ff_hot_high, 105 C                data     1.304            0.247        0.243        0.100            1.262     1.313            0.252             1.260
+normal       passives_slow_devices_fast, -20 C idle     1.260            0.015        0.018        0.089            1.260     1.308            0.251             1.260
+normal       passives_slow_devices_fast, -20 C wake     1.267            0.278        0.272        0.263            1.267     1.300            0.296             1.260
+normal       passives_slow_devices_fast, -20 C data     1.317            0.281        0.278        0.155            1.262     1.301            0.299             1.260
 ============ ================================= ======== ================ ============ ============ ================ ========= ================ ================= =======
 
-Devices over their rating
--------------------------
+Devices that were over their rating
+-----------------------------------
 
-The known cases of ``doc/crossed_corners.rst`` first, then what this bench found beyond them.
+Every device is now within its rating. The known cases of ``doc/crossed_corners.rst`` come first, then what this bench found beyond them, each with its mend.
 
 cml_mux4 and cml_mux2 Vbc
-  At ss_hot_high cml_mux4's second-stage selector (``xsecond.xselect``) reaches 0.329 V in data and
-  0.319 V in wake, and cml_mux2's output selector (``xselect``) 0.320 V. At
-  passives_slow_devices_fast they reach 0.331 and 0.328 V. With PRBS7 a lane can hold one level for
-  several lane bits, and then the input pair of cml_mux4's first-stage master latch reaches 0.341 V,
-  because each lane edge lifts the level shifter's high side about 60 mV above vcc. At every other
-  point both blocks stay at or under 0.297 V. Three mends were tried on private copies
-  (``doc/attempts/stress_cml_vbc-1.rst`` to ``-3.rst``). The 24u reference leaves cml_mux4 at 0.317
-  V at passives_slow_devices_fast. Shorter loads, for about 220 mV a side, bring every Vbc to 0.281
-  V at most and the block testbenches pass, but the duty bench's corrected run at ss, 105 C then
-  finds no operating point at any step of its pseudo-transient, so neither is taken.
+  With the earlier loads, cml_mux4's second-stage selector reached 0.329 V at ss_hot_high and 0.331 V
+  at passives_slow_devices_fast, cml_mux2's output selector 0.320 and 0.328 V, and with PRBS7 the
+  input pair of cml_mux4's first-stage master latch 0.341 V, because each lane edge lifts the level
+  shifter's high side about 60 mV above vcc. The loads are now shorter at the same tails (about
+  220 mV a side at tt, ``doc/attempts/stress_cml_vbc-2.rst``), and both blocks stay at 0.281 V at
+  most at every point. The duty bench's operating point at ss, 105 C, which the shorter loads first
+  broke, now starts from a nodeset of every node (``doc/duty.rst``).
 
 Level shifter overshoot
-  The level shifters stay under the rating on this bench: 1.317 V at passives_slow_devices_fast,
-  1.316 V at ff and 1.313 V at ss_hot_high (dn above vdd after a data edge), against 1.343 V in the
-  block bench. Here the lanes come through a kit inverter (sg13g2_inv_1, as in the wake bench), whose
-  edges are slower than the block bench's source. At 5 ps steps the same point gives 1.319 V, so the
-  margin is 1 to 3 mV. The 40 fF mend on dp and dn (``doc/crossed_corners.rst``) is not needed by
+  The level shifters stay under the rating on this bench: 1.319 V at ff, 1.317 V at
+  passives_slow_devices_fast and 1.313 V at ss_hot_high (dn above vdd after a data edge), against
+  1.343 V in the block bench. Here the lanes come through a kit inverter (sg13g2_inv_1, as in the wake
+  bench), whose edges are slower than the block bench's source. At 5 ps steps an earlier run at
+  passives_slow_devices_fast read 2 mV more, so the margin is 1 to 3 mV, and ff has not been run at
+  5 ps steps. The 40 fF mend on dp and dn (``doc/crossed_corners.rst``) is not needed by
   this bench, but a faster cmos_mux4 output could bring the overshoot back.
 
 Driver tails in idle
@@ -236,25 +235,16 @@ Driver tails with iref missing
   drains were tried first (``doc/attempts/stress_driver_iref-1.rst`` and ``-2.rst``).
 
 Duty detector
-  The detector was not among the known cases, and it has three:
-
-  * The first stage's Vbc (``xin1`` to ``xin16``, base f2n, collector o1p) reaches 0.331 to 0.444 V
-    after release and stays above 0.3 V for 5 to 13 ns. In idle both pads sit at vcc. After release
-    the driver pulls one pad down by its full swing, and the stage steers at once while the filter
-    (11 ns pole) still holds its bases near vcc. The detector's block bench starts with its pads at
-    their running levels, so it did not see this.
-  * The StrongARM's outputs (set_n, reset_n) and its x nodes rise above vdd while precharging, to
-    1.363 to 1.393 V at vdd = 1.26 V for up to 230 ps in every wclk period, in idle as well.
-  * In the SR latch, the internal node between the two series PMOS of the kit NOR2 (``xlatch_q``)
-    is pumped above vdd while both are off, so ``xlatch_q.xp1`` sees 1.41 to 1.47 V from source to
-    drain at vdd = 1.26 V, and 1.365 V at ss, -20 C, for up to 3.2 ns at a time.
-
-  Three mends were tried (``doc/attempts/stress_detector-1.rst`` to ``-3.rst``). Capacitors across
-  the filter's pairs instead of to ground, so that the first stage's bases follow the pads, a wider
-  precharge and a latch of cross-coupled inverters meet every rating at all seven points. The
-  decision then comes 994 ps after wclk at ss, 105 C against the 0.75 ns that the logic's
-  constraints take from the detector, so it is left until those constraints, the flow and the
-  detector bench's read time are renewed with it.
+  The detector was not among the known cases, and it had three. The first stage's Vbc reached 0.331
+  to 0.444 V after release, while the grounded filter capacitors held its bases near vcc as the
+  driver pulled one pad down. The StrongARM's outputs and x nodes rose to 1.363 to 1.393 V at vdd =
+  1.26 V while precharging. The kit NOR2 latch's node between its series PMOS was pumped to 1.41 to
+  1.47 V. The filter's capacitors now sit across the pairs, so the first stage's bases follow the
+  pads, the precharge is wider with capacitance on the x nodes and outputs, and the latch is a pair
+  of cross-coupled inverters (``doc/attempts/stress_detector-2.rst``). The detector now stays at
+  1.311 V and 0.299 V of Vbc at most, the latter in its second stage at passives_slow_devices_fast.
+  The decision comes later (994 ps after wclk at ss, 105 C), and the logic's constraints, the flow
+  and the detector bench's read time were renewed with it (``doc/logic.rst``).
 
 Clock buffer after release
   At release the tail mirrors' drains jump from 0 V and kick the clock buffer's ib up through their
@@ -265,10 +255,11 @@ Clock buffer after release
   at most. The first try, the resistor alone, left the second stage at 0.303 V in wake
   (``doc/attempts/stress_clock_buffer-1.rst`` and ``-2.rst``).
 
-Bench inverter on clk_en
-  At ss_hot_high the kit inverter on clk_en (``xinv_clk_en``, sg13g2_inv_16) sees 1.329 V for 9 ps
-  at release, as clk_en undershoots ground. In this deck clk_en drives only its 20 fF wire load,
-  because the clock gate is left out, so the edge is faster than in the lane.
+Inverter on clk_en
+  At ss_hot_high the kit inverter on clk_en (``xinv_clk_en``) saw 1.329 V for 9 ps at release, as
+  clk_en went about 70 mV under ground. clk_en reaches only the clock gate, and sg13g2_inv_16 was far
+  larger than its 20 fF of wire and two latch inputs need. The logic front and this bench now drive
+  it through sg13g2_inv_4, and it stays at 1.307 V.
 
 vcc up before vdd
   With vdd at 0 every sg13_lv device stays under 1.03 V, and during the ramp and after it under 1.32 V.
