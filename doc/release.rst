@@ -13,21 +13,19 @@ Item                Best figure                                           Attemp
 runs_nan            NaN line gone from the bias, filter and pads runs,     ``runs_nan-1`` to ``-3``
                     still in the tail and trip runs
 lane_fill_duty      fill -1.52 ps against the duty bench's +0.04 ps at    ``lane_fill_duty-1`` to ``-3``
-                    ss, 105 C, with four more fill words
+                    ss, 105 C, with four more fill words (earlier
+                    circuits)
 lane_startup_ss105  0.3% between the compared and the later eye, with     ``lane_startup_ss105-1`` to
                     a deck that fails at ff                               ``-3``
-duty_pattern        -0.24 ps over two settled PRBS7 periods at ss,        ``duty_pattern-1`` to ``-3``
-                    -20 C with the code held four lower
-stress_cml_vbc      0.281 V of Vbc with shorter loads, which leave the    ``stress_cml_vbc-1`` to ``-3``
-                    duty bench without an operating point
-stress_detector     every rating met, with the decision 994 ps after      ``stress_detector-1`` to ``-3``
-                    wclk against 0.75 ns
 =================== ===================================================== ==============================
 
 The stretch row idle_power (4.33 mW at ff against 4 mW) gates nothing and is not pending. Its three
 attempts are recorded as ``idle_power-1`` to ``-3``. The clock buffer and the driver with iref
 missing were brought within their ratings (``stress_clock_buffer-1`` and ``-2``,
-``stress_driver_iref-1`` to ``-3``).
+``stress_driver_iref-1`` to ``-3``), and later the duty detector and the CML serialiser, with the
+mends of ``stress_detector-2`` and ``stress_cml_vbc-2`` (``doc/stress.rst``). The difference between
+the duty bench and the running lane (``duty_pattern-1`` to ``-3``) was found in the bench's clock and
+references and mended (``doc/duty.rst``).
 
 Release runs
 ------------

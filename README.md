@@ -128,16 +128,19 @@ code from a run of its own that holds it from the operating point. The wake benc
 from a real idle operating point. The logic (`lane_ctrl` and `ser2`) is placed and routed by the
 kit's stock OpenROAD flow in CI, and `make stress` checks every device's rating in idle, wake and data
 at the locked corners and at three crossings (`doc/stress.rst`). The clock buffer now holds its
-reference through release and the driver keeps its tails off without its reference, so both are
-within their ratings. `doc/datasheet.rst` is generated from the sign-off run by `make datasheet`.
+reference through release and the driver keeps its tails off without its reference, the duty
+detector's filter, StrongARM and latch and the CML serialiser's loads were reworked for their
+ratings, so every device is within them. `doc/datasheet.rst` is generated from the sign-off run by `make datasheet`.
 
-Every locked row is met. Open, each with its best figure and three attempt records in
-`doc/attempts/`, are the devices still over their ratings in the duty detector and the CML
-serialiser, the fill's even/odd reading and the start-up that reaches the compared bits at ss, 105 C,
-the difference between the duty bench's corrected figure and the running lane's, and the self-heating
-NaN line in some block runs' operating points. The stretch row idle_power is missed at ff (three
-attempts recorded). `signoff/pending` lists each open item with its reason, and `doc/release.rst`
-records what `signoff run --release` gives on each configuration. Two departures from the plan's block
+Every locked row is met, the lane's own duty rows among them, and `make stress` finds every device
+within its rating at its seven points. The duty bench and the model's skew runs drive the clock buffer
+with the lane's c5g and bias block, so the code that the logic finds on the model corrects the
+running lane, and a convergence study shows each timing bench within 0.3 ps of a reference solver
+(`doc/duty.rst`). Open, each with its best figure and three attempt records in `doc/attempts/`, are
+the fill's even/odd reading and the start-up that reaches the compared bits at ss, 105 C, and the
+self-heating NaN line in some block runs' operating points. The stretch row idle_power is missed at
+ff (three attempts recorded). `signoff/pending` lists each open item with its reason, and
+`doc/release.rst` records what `signoff run --release` gave on each configuration. Two departures from the plan's block
 table: the level shifter switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at
 CMOS level leaves the tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300
 mV a side over the corners and their crossings rather than 300, which keeps every npn13G2 Vbc near
