@@ -121,6 +121,28 @@ lone bit, in / out  +2.19 / -2.97 ps               +1.10 / -1.45 ps
 
 The fitted figures were read from the same runs' waveforms by the present lane bench's measurement.
 
+The same runs on a24a433, after the duty bench and the model's skew runs took the lane's c5g and bias
+block and the CML serialiser and the detector were reworked for their ratings (``LANE_BITS=381``,
+552 bits simulated, ``doc/runs/lane_381_ss.txt`` and ``lane_381_ss_cold.txt``, 36 and 44 CPU minutes
+beside other runs):
+
+=================== ============================== ==============================
+Figure              ss, 105 C (code 36)            ss, -20 C (code 42)
+=================== ============================== ==============================
+bit errors          0 of 381                       0 of 381
+eye, compared bits  204.9 mV, 0.701 UI             252.4 mV, 0.767 UI
+eye, two later      212.2 mV, 0.707 UI             252.7 mV, 0.764 UI
+even/odd, fill      -6.29 ps (-7.30, -5.33)        +4.97 ps (+5.97, +3.98)
+even/odd, compared  -1.99 ps, fitted -0.51 ps      -0.94 ps, fitted -0.94 ps
+even/odd, two later -0.40 ps, fitted -0.40 ps      -1.34 ps, fitted -1.34 ps
+lone bit, in / out  +2.79 / -3.42 ps               +1.23 / -1.64 ps
+=================== ============================== ==============================
+
+The settled PRBS7 figure is now within 1.4 ps of zero at both ends and within 0.81 ps of the duty
+bench (``doc/duty.rst``, Against the lane). The eye at ss, 105 C is 13 mV lower than before. The CML
+serialiser's shorter loads give the driver's input 16 to 18% less swing, which is the likely cause,
+but no run separated it from the other changes.
+
 At ss, -20 C the compared bits are free of the start-up: their eye is within 0.7% of the later one,
 and their fitted even/odd figure within 0.4 ps. At ss, 105 C the fitted figure is within 0.03 ps,
 but the eye is 3.4% lower. From the same run, 127 bits from bit 20 give 229.9 mV and from bit 127
