@@ -26,13 +26,12 @@ SETTLE = 1.6e-9
 HALF = 2e-9
 SETTLED = 0.3e-12
 
-# Every run starts from the operating point of one short run of the same deck at START_CODE and
-# START_TEMPERATURE, handed to it as a nodeset of every node. From the bench's few nodesets alone
-# (the other nodes start at 0 V) the pseudo-transient at ss, 105 C sent the clock buffer's input
-# follower (xclockbuf.xqfp) through the self-heating NaN at most codes, among them 0, 10, 20, 50,
-# -10, -20 and -40 at every step of the retry ladder. At -20 C it converged at its first step at
-# every code tried, and from that point each run's own pseudo-transient converged at its first step.
-START_CODE = 0
+# Every run starts from the operating point of a short run of the same deck at START_TEMPERATURE,
+# handed to it as a nodeset of every node. From the bench's few nodesets alone (the other nodes start
+# at 0 V) the pseudo-transient at ss, 105 C sent the clock buffer's input follower (xclockbuf.xqfp)
+# through the self-heating NaN at most codes, among them 0, 10, 20, 50, -10, -20 and -40 at every
+# step of the retry ladder. At -20 C it converged at its first step at every code tried, and from
+# that point the run at 105 C converged at its first step too.
 START_TEMPERATURE = -20
 OPERATING_POINT = "operating_point.raw"
 NODESETS_PER_LINE = 8
@@ -178,19 +177,19 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
-def start_point(header, netlist, folder, edge_code, detector):
-    """The operating point at START_CODE and START_TEMPERATURE, from a run of its own."""
-    rundir = folder / "start"
-    (rundir / OPERATING_POINT).unlink(missing_ok=True)
-    text = deck(header, netlist, START_CODE, edge_code, detector, stop=None, temperature=START_TEMPERATURE)
-    log = spice.run(text, rundir, "start")
-    check_nan(log, rundir, "start")
-    return operating_point(rundir / OPERATING_POINT)
+def start_point(header, netlist, folder, duty_code, edge_code, detector):
+    """The operating point at DUTY_CODE and START_TEMPERATURE, from a run in FOLDER."""
+    (folder / OPERATING_POINT).unlink(missing_ok=True)
+    text = deck(header, netlist, duty_code, edge_code, detector, stop=None, temperature=START_TEMPERATURE)
+    log = spice.run(text, folder, "start")
+    check_nan(log, folder, "start")
+    return operating_point(folder / OPERATING_POINT)
 
 
-def mismatch(header, netlist, folder, duty_code, edge_code, detector, start):
-    """The Read at DUTY_CODE from its own run, started from the operating point START."""
+def mismatch(header, netlist, folder, duty_code, edge_code, detector):
+    """The Read at DUTY_CODE from its own run, started from start_point()."""
     rundir = folder / f"code_{code_name(duty_code)}"
+    start = start_point(header, netlist, rundir / "start", duty_code, edge_code, detector)
     log = spice.run(deck(header, netlist, duty_code, edge_code, detector, start=start), rundir, "duty")
     check_nan(log, rundir, "duty")
     t, values = waves.load(rundir / "pad.txt", "pad")
@@ -257,9 +256,8 @@ def main():
         detector = True
         edge_code = codes.stored_codes()["10G"]
         if sweep:
-            start = start_point(header, netlist, folder, edge_code, detector)
             for code in sweep:
-                read = mismatch(header, netlist, folder, code, edge_code, detector, start)
+                read = mismatch(header, netlist, folder, code, edge_code, detector)
                 print(f"skew_code_{code_name(code)}_ps = {read.whole * 1e12:.3f}")
                 report(f"skew_code_{code_name(code)}_", read)
         else:
@@ -268,9 +266,8 @@ def main():
             # The model flow's skew run already held code 0 from a centred operating point through
             # the same clock buffer, final mux, driver and channel, so its read is the raw figure,
             # and code 0 needs no run of its own here.
-            start = start_point(header, netlist, folder, edge_code, detector)
-            raw = mismatch(header, netlist, folder, 0, edge_code, detector, start) if model_raw is None else None
-            corrected = mismatch(header, netlist, folder, code, edge_code, detector, start)
+            raw = mismatch(header, netlist, folder, 0, edge_code, detector) if model_raw is None else None
+            corrected = mismatch(header, netlist, folder, code, edge_code, detector)
             if abs(corrected.drift) > SETTLED:
                 print(f"duty bench: the corrected read at code {code} moved by {corrected.drift * 1e12:.2f} ps "
                       f"from its first half to its second, more than {SETTLED * 1e12:g} ps, so it has not "

@@ -68,7 +68,7 @@ def test_nan_in_log_fails(tmp_path, monkeypatch):
     log = "The temperature limiting function received NaN.\n"
     monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: log)
     with pytest.raises(driverdeck.BenchError, match="received NaN"):
-        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 21, "01011", False, None)
+        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 21, "01011", False)
 
 
 def test_deck_holds_its_code_with_the_clock_centred():
@@ -114,12 +114,15 @@ def test_short_run_fails(tmp_path, monkeypatch):
 
     def run(text, folder, name):
         folder.mkdir(parents=True, exist_ok=True)
-        np.savetxt(folder / "pad.txt", np.column_stack([t[short], pad[short]]))
+        if name == "start":
+            (folder / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+        else:
+            np.savetxt(folder / "pad.txt", np.column_stack([t[short], pad[short]]))
         return ""
 
     monkeypatch.setattr(duty.spice, "run", run)
     with pytest.raises(driverdeck.BenchError, match="stops at"):
-        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 0, "01011", False, None)
+        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 0, "01011", False)
 
 
 @pytest.mark.parametrize("sweep", ["16,x", "16,70"])
@@ -186,8 +189,7 @@ def test_deck_starts_from_a_given_operating_point():
 
 
 def test_operating_point_deck_writes_one_step_at_its_own_temperature():
-    lines = duty.deck("header.spice", "cells.spice", duty.START_CODE, "01011", False, stop=None,
-                      temperature=-20).splitlines()
+    lines = duty.deck("header.spice", "cells.spice", 40, "01011", False, stop=None, temperature=-20).splitlines()
     control = lines[lines.index(".control"):]
     assert control.index("option temp=-20") < control.index("optran 0 0 0 0.5n 400n 0")
     assert control.index("tran 2p 2p 0 2p") < control.index("set filetype=ascii") < control.index(
@@ -199,20 +201,31 @@ def test_operating_point_deck_writes_one_step_at_its_own_temperature():
 
 def test_start_point_without_its_file_fails(tmp_path, monkeypatch):
     # an earlier run's point is no answer
-    (tmp_path / "start").mkdir()
-    (tmp_path / "start" / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+    (tmp_path / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
     monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: "")
     with pytest.raises(driverdeck.BenchError, match="cannot read"):
-        duty.start_point("header.spice", tmp_path / "cells.spice", tmp_path, "01011", False)
+        duty.start_point("header.spice", tmp_path / "cells.spice", tmp_path, 40, "01011", False)
 
 
-def test_start_point_reads_what_the_run_wrote(tmp_path, monkeypatch):
+def test_each_run_starts_from_its_own_cold_point(tmp_path, monkeypatch):
+    t, pad = pattern(110e-12, 110e-12)
+    decks = {}
+
     def run(text, folder, name):
-        assert "\noption temp=-20\n" in text and "\ntran 2p 2p 0 2p\n" in text and name == "start"
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+        decks[name] = text
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "start":
+            (folder / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+        else:
+            np.savetxt(folder / "pad.txt", np.column_stack([t, pad]))
         return ""
 
     monkeypatch.setattr(duty.spice, "run", run)
-    volts = duty.start_point("header.spice", tmp_path / "cells.spice", tmp_path, "01011", False)
-    assert volts["tap"] == pytest.approx(1.0, abs=1e-12)
+    read = duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 37, "01011", False)
+    assert read.whole == pytest.approx(20e-12, abs=0.2e-12)
+    for name in ("start", "duty"):
+        assert "vduty0 duty0 0 {vdd}" in decks[name] and "vduty5 duty5 0 {vdd}" in decks[name]
+    assert "\noption temp=-20\n" in decks["start"] and "\ntran 2p 2p 0 2p\n" in decks["start"]
+    assert "option temp" not in decks["duty"]
+    assert "v(tap)=1 v(xdivider.inner)=2" in decks["duty"]
+    assert (tmp_path / "code_37" / "start" / duty.OPERATING_POINT).is_file()
