@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,12 +27,13 @@ SETTLE = 1.6e-9
 HALF = 2e-9
 SETTLED = 0.3e-12
 
-# Every run starts from the operating point of a short run of the same deck at START_TEMPERATURE,
-# handed to it as a nodeset of every node. From the bench's few nodesets alone (the other nodes start
-# at 0 V) the pseudo-transient at ss, 105 C sent the clock buffer's input follower (xclockbuf.xqfp)
-# through the self-heating NaN at most codes, among them 0, 10, 20, 50, -10, -20 and -40 at every
-# step of the retry ladder. At -20 C it converged at its first step at every code tried, and from
-# that point the run at 105 C converged at its first step too.
+# At START_TEMPERATURE a run takes its operating point from the bench's few nodesets, as it always
+# did. At any other temperature it starts from a short run of the same deck and code at
+# START_TEMPERATURE, handed to it as a nodeset of every node. From the few nodesets alone (the other
+# nodes start at 0 V) the pseudo-transient at ss, 105 C sent the clock buffer's input follower
+# (xclockbuf.xqfp) through the self-heating NaN at most codes, among them 0, 10, 20, 50, -10, -20
+# and -40 at every step of the retry ladder, while at -20 C it converged at its first step at every
+# code tried. Newton from a nodeset at 105 C failed the same way, one code away.
 START_TEMPERATURE = -20
 OPERATING_POINT = "operating_point.raw"
 NODESETS_PER_LINE = 8
@@ -177,6 +179,21 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
+def header_temperature(header):
+    """The temperature in C that the header's .temp line sets."""
+    try:
+        text = Path(header).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read the header {header}: {error}") from None
+    found = re.findall(r"^\s*\.temp\s+(\S+)\s*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"the header {header} holds {len(found)} .temp lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"the header {header} sets .temp {found[0]}") from None
+
+
 def start_point(header, netlist, folder, duty_code, edge_code, detector):
     """The operating point at DUTY_CODE and START_TEMPERATURE, from a run in FOLDER."""
     (folder / OPERATING_POINT).unlink(missing_ok=True)
@@ -187,9 +204,11 @@ def start_point(header, netlist, folder, duty_code, edge_code, detector):
 
 
 def mismatch(header, netlist, folder, duty_code, edge_code, detector):
-    """The Read at DUTY_CODE from its own run, started from start_point()."""
+    """The Read at DUTY_CODE from its own run, started from start_point() away from START_TEMPERATURE."""
     rundir = folder / f"code_{code_name(duty_code)}"
-    start = start_point(header, netlist, rundir / "start", duty_code, edge_code, detector)
+    start = None
+    if header_temperature(header) != START_TEMPERATURE:
+        start = start_point(header, netlist, rundir / "start", duty_code, edge_code, detector)
     log = spice.run(deck(header, netlist, duty_code, edge_code, detector, start=start), rundir, "duty")
     check_nan(log, rundir, "duty")
     t, values = waves.load(rundir / "pad.txt", "pad")

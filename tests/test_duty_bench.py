@@ -11,6 +11,12 @@ from benches import driverdeck, duty
 DIVIDER = Path(__file__).resolve().parent / "cases" / "operating_point_divider.raw"
 
 
+def header_at(folder, temperature):
+    path = Path(folder) / "header.spice"
+    path.write_text(f"* ss temp={temperature}\n.lib models.lib hbt_wcs\n.temp {temperature}\n.param vcc=2.375\n")
+    return path
+
+
 def pwl_points(line):
     pairs = re.search(r"pwl\((.*)\)", line).group(1).split()
     times = [float(value.rstrip("p")) * 1e-12 for value in pairs[0::2]]
@@ -64,11 +70,12 @@ def test_static_pattern():
     assert levels == {"vep": 0, "ven": -0.3, "vop": -0.3, "von": 0}
 
 
-def test_nan_in_log_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("temperature", [-20, 105])
+def test_nan_in_log_fails(tmp_path, monkeypatch, temperature):
     log = "The temperature limiting function received NaN.\n"
     monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: log)
     with pytest.raises(driverdeck.BenchError, match="received NaN"):
-        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 21, "01011", False)
+        duty.mismatch(header_at(tmp_path, temperature), tmp_path / "cells.spice", tmp_path, 21, "01011", False)
 
 
 def test_deck_holds_its_code_with_the_clock_centred():
@@ -122,7 +129,7 @@ def test_short_run_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(duty.spice, "run", run)
     with pytest.raises(driverdeck.BenchError, match="stops at"):
-        duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 0, "01011", False)
+        duty.mismatch(header_at(tmp_path, 105), tmp_path / "cells.spice", tmp_path, 0, "01011", False)
 
 
 @pytest.mark.parametrize("sweep", ["16,x", "16,70"])
@@ -207,10 +214,7 @@ def test_start_point_without_its_file_fails(tmp_path, monkeypatch):
         duty.start_point("header.spice", tmp_path / "cells.spice", tmp_path, 40, "01011", False)
 
 
-def test_each_run_starts_from_its_own_cold_point(tmp_path, monkeypatch):
-    t, pad = pattern(110e-12, 110e-12)
-    decks = {}
-
+def fake_runs(decks, t, pad):
     def run(text, folder, name):
         decks[name] = text
         folder.mkdir(parents=True, exist_ok=True)
@@ -219,9 +223,13 @@ def test_each_run_starts_from_its_own_cold_point(tmp_path, monkeypatch):
         else:
             np.savetxt(folder / "pad.txt", np.column_stack([t, pad]))
         return ""
+    return run
 
-    monkeypatch.setattr(duty.spice, "run", run)
-    read = duty.mismatch("header.spice", tmp_path / "cells.spice", tmp_path, 37, "01011", False)
+
+def test_a_hot_run_starts_from_its_own_cold_point(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(duty.spice, "run", fake_runs(decks, *pattern(110e-12, 110e-12)))
+    read = duty.mismatch(header_at(tmp_path, 105), tmp_path / "cells.spice", tmp_path, 37, "01011", False)
     assert read.whole == pytest.approx(20e-12, abs=0.2e-12)
     for name in ("start", "duty"):
         assert "vduty0 duty0 0 {vdd}" in decks[name] and "vduty5 duty5 0 {vdd}" in decks[name]
@@ -229,3 +237,29 @@ def test_each_run_starts_from_its_own_cold_point(tmp_path, monkeypatch):
     assert "option temp" not in decks["duty"]
     assert "v(tap)=1 v(xdivider.inner)=2" in decks["duty"]
     assert (tmp_path / "code_37" / "start" / duty.OPERATING_POINT).is_file()
+
+
+def test_a_cold_run_takes_the_bench_nodesets_alone(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(duty.spice, "run", fake_runs(decks, *pattern(110e-12, 110e-12)))
+    duty.mismatch(header_at(tmp_path, "-20.0"), tmp_path / "cells.spice", tmp_path, 37, "01011", False)
+    assert sorted(decks) == ["duty"]
+    assert any(line.startswith(".nodeset v(ib_ckbuf)=") for line in decks["duty"].splitlines())
+
+
+@pytest.mark.parametrize("text, temperature", [(".temp 105\n", 105.0), ("* ff\n.TEMP -20.0\n.param vdd=1.26\n", -20.0)])
+def test_header_temperature(tmp_path, text, temperature):
+    (tmp_path / "header.spice").write_text(text)
+    assert duty.header_temperature(tmp_path / "header.spice") == temperature
+
+
+@pytest.mark.parametrize("text", ["* ss temp=105\n.param vcc=2.375\n", ".temp hot\n", ".temp 105\n.temp -20\n"])
+def test_header_without_one_temperature_fails(tmp_path, text):
+    (tmp_path / "header.spice").write_text(text)
+    with pytest.raises(driverdeck.BenchError, match="header"):
+        duty.header_temperature(tmp_path / "header.spice")
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(driverdeck.BenchError, match="cannot read"):
+        duty.header_temperature(tmp_path / "header.spice")
