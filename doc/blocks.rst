@@ -118,6 +118,67 @@ So cmos_mux4 sends d0, d1, d2, d3 in that order within one hclk period. Input j 
 half-word bit k + 8j, and lane k carries the bits with n mod 8 = k. cml_mux4 E takes lanes 0, 2, 4 and 6 on
 d0 to d3, and cml_mux4 O takes lanes 1, 3, 5 and 7.
 
+CML serialiser gates
+--------------------
+
+Every gate of cml_mux4 and cml_mux2 is a two-level npn13G2 gate with a pair of rppd loads to vcc and a
+degenerated tail mirrored from the block's reference. The loads are set by the npn13G2's Vbc rating of
+0.3 V rather than by the 300 mV CML level. A hold pair's Vbc is its own swing plus its overshoot, a
+selector's data pair sees the feeding latch's high level against its own low level, and the first
+stage's master input pairs see the lane, whose high side a lane edge lifts about 60 mV over vcc with
+fast devices and slow passives. With the earlier loads (250 mV a side inside, 270 mV at the outputs, at
+tt) these pairs reached 0.32 to 0.34 V at ss_hot_high and passives_slow_devices_fast. Every load is now 12 to 17% lower at the same tail, and
+the masters' 22%.
+
+================================================ ======= ================ ==============
+Gate                                             Tail    rppd load (w, l) Load
+================================================ ======= ================ ==============
+cml_mux4 first stage, masters (``lmaster``)      0.15 mA 1u, 4.80u        about 1.30 kohm
+cml_mux4 first stage, slaves and delay latch     0.15 mA 1u, 5.44u        about 1.47 kohm
+cml_mux4 first stage, selector                   0.2 mA  1u, 4.01u        about 1.10 kohm
+cml_mux4 second stage, five latches              0.25 mA 1u, 3.17u        about 880 ohm
+cml_mux4 second stage, selector                  0.5 mA  1u, 1.50u        about 445 ohm
+cml_mux2, five latches                           0.4 mA  1u, 1.89u        about 545 ohm
+cml_mux2, selector                               1.6 mA  4u, 1.93u        about 139 ohm
+================================================ ======= ================ ==============
+
+The block testbenches (``benches/cml_mux4.sp`` and ``benches/cml_mux2.sp``, 32 bits checked a run,
+schematic) were run with ``signoff sim`` from a copy of signoff/lane.toml that adds both decks as
+benches, at tt, ss and ff on commit 54b686b, in about 9 CPU minutes for the six runs. The swing is
+single-ended, and the delay of cml_mux4's first stage is given on its own:
+
+=========== ======== ====== ========== =========== ======= =========== =======
+Point       Block    Errors Swing (mV) Rise/fall   Delay   First stage Icc
+                                       (ps)        (ps)    (ps)        (mA)
+=========== ======== ====== ========== =========== ======= =========== =======
+tt, 27 C    cml_mux4 0      224.4      31.4/30.0   26.9    39.6        4.69
+ss, 105 C   cml_mux4 0      237.2      39.5/37.1   32.7    49.8        4.64
+ff, -20 C   cml_mux4 0      211.6      26.4/25.4   22.2    31.9        4.81
+tt, 27 C    cml_mux2 0      215.1      30.0/28.7   20.7                4.37
+ss, 105 C   cml_mux2 0      215.0      35.5/33.6   25.2                4.35
+ff, -20 C   cml_mux2 0      207.5      25.9/25.0   17.1                4.47
+=========== ======== ====== ========== =========== ======= =========== =======
+
+Against the longer loads (their runs are in "stress_cml_vbc, attempt 2") the swings are 16 to 17%
+smaller, and every edge and delay is 1 to 5 ps shorter at the same current.
+
+The stress bench (state normal, from the configuration that ``tools/stress.sh config`` writes, commit
+c620447, schematic except the extracted driver) gives the largest npn13G2 Vbc of each block below. It
+took 7.8 CPU minutes at passives_slow_devices_fast and 7.2 at ss_hot_high.
+
+=========================== ====== ========== ========== ===============================
+Point                       Window cml_mux4   cml_mux2   Device of the larger
+                                   (V)        (V)
+=========================== ====== ========== ========== ===============================
+passives_slow_devices_fast  wake   0.278      0.272      ``xmux4e.xsecond.xselect.xa_n``
+passives_slow_devices_fast  data   0.281      0.278      ``xmux4e.xsecond.xselect.xa_p``
+ss_hot_high                 wake   0.267      0.263      ``xmux4e.xsecond.xselect.xa_n``
+ss_hot_high                 data   0.276      0.274      ``xmux4o.xsecond.xselect.xb_p``
+=========================== ====== ========== ========== ===============================
+
+At passives_slow_devices_fast the first stage's master input pairs reach 0.280 V and cml_mux2's
+selector 0.275 V, both in data.
+
 cmos_mux4 input timing
 ----------------------
 

@@ -165,6 +165,60 @@ common-mode resistor and the driver's reference detector, the clean-clone CI run
 28.14 and 25.07 ps raw and +0.30 ps (code 38) and -0.79 ps (code 47) corrected, for 190 and 154 CPU s.
 Given ``--code``, the bench runs code 0 itself as before.
 
+Operating point
+~~~~~~~~~~~~~~~
+
+At -20 C each code's run takes its operating point from the bench's few nodesets (the references and
+the clock input), with the pseudo-transient and the retry ladder of ``tools/spice.py``. At any other
+temperature the bench first takes a short run of the same deck and code (one 2 ps step) at -20 C, and
+hands its operating point to the run as a nodeset of every node (1731 at ss). The run's own
+pseudo-transient then starts from there.
+
+The pseudo-transient starts at 0 V on every node without a nodeset. From the few nodesets at ss,
+105 C the clock buffer's input follower (``xclockbuf.xqfp``) went through the npn13G2 self-heating NaN
+at the first steps once cml_mux2 had the shorter loads that keep its Vbc under 0.3 V, and whether a code
+converged was close to chance. Code 37 converged at the first step of 0.5 ns, 40 at 0.25 ns and 30 and
+36 at 0.1 ns, while 0, 10, 20, 50, -10, -20 and -40 failed at every step of the ladder, each in about
+8 CPU s. At -20 C the same short run converged at its first step at each of the six codes tried (-64,
+-40, 0, 20, 50 and 63). From a cold point, codes 0, 36 and 37 converged at ss, 105 C at their first
+step.
+
+Two other starts were tried and are not used. Newton from the operating point of code 37 at 105 C failed
+for code 36 with the same NaN (``optran 1 0 0``, which tries Newton before the pseudo-transient). A
+pseudo-transient from a nodeset at the run's own temperature went through the NaN in the detector's
+follower (``xdetector.xfn``) at the first step twice at -20 C (ss, code 44 from its own point, and ff,
+code 46 from code 0's) and converged at the retry with trtol 3. The nodesets hold the named nodes
+only, so the npn13G2's internal nodes still start at 0 V. The detector's follower fails the same way at
+tt, 105 C from either start: code 37 converged at the third attempt (0.25 ns, trtol 3) both from its
+cold point and from the few nodesets, and read -0.042 and -0.037 ps.
+
+The start does not move the read. From the operating point of code 37 at 105 C in place of the cold
+one, codes 0 and 36 read 30.284 and 0.924 ps, the same to 1 fs. The runs from the bench's few nodesets
+read about 0.05 ps less: 0.869 ps at code 36 (converged at 0.1 ns) and +0.023 ps at code 37 (the duty
+bench at ss on 54b686b). We take it that a pseudo-transient started far from the solution leaves the
+clock buffer's cascode gate and reference a little short of settled after 400 ns. These figures are
+from the bench's own functions run by hand on the ss headers and cells that ``signoff sim`` wrote, with
+the circuits of commit 54b686b (schematic, extracted driver), and took about 50 CPU minutes in all.
+
+With the start point (``signoff sim signoff/lane.toml duty --corner ss -j 1``, and ``--corner tt`` and
+``--corner ff --at temp=-20`` likewise, commit ce219cd, schematic except the extracted driver):
+
+=============== ====== =========== =========== ================ =========================== ======
+Point           Code   Raw, signed Corrected,  Corrected halves Operating point of the      CPU s
+                       (ps)        signed (ps) (ps)             corrected run
+=============== ====== =========== =========== ================ =========================== ======
+ss, 105 C       37     +28.36      +0.076      +0.075, +0.073   first step, cold start      393
+ss, -20 C       44     +25.17      -0.223      -0.173, -0.274   first step                  266
+tt, 105 C       37     +24.63      -0.042      -0.029, -0.057   third attempt, cold start   352
+tt, -20 C       44     +22.73      -0.305      -0.246, -0.365   first step                  282
+ff, -20 C       46     +21.40      -1.068      -0.991, -1.144   first step                  245
+=============== ====== =========== =========== ================ =========================== ======
+
+Every raw figure comes from the model flow's skew run at code 0. The cold start cost about 30 CPU s at ss,
+105 C. At ff, 105 C the bench failed before its own runs (``--corner ff`` on c620447, whose model flow
+is the same), in the model flow's detector trip run, the detector alone, whose operating point stopped
+at ``xdut.xin1.xa``.
+
 Against the lane
 ----------------
 

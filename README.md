@@ -139,8 +139,8 @@ NaN line in some block runs' operating points. The stretch row idle_power is mis
 attempts recorded). `signoff/pending` lists each open item with its reason, and `doc/release.rst`
 records what `signoff run --release` gives on each configuration. Two departures from the plan's block
 table: the level shifter switches with an sg13_hv NMOS pair, because an npn13G2 pair with its bases at
-CMOS level leaves the tail no headroom at ss and -20 C, and the CML serialiser swings about 220 to 300
-mV a side over the corners and their crossings rather than 300, which keeps every npn13G2 Vbc near
+CMOS level leaves the tail no headroom at ss and -20 C, and the CML serialiser swings about 180 to 250
+mV a side over the corners and their crossings rather than 300, which keeps every npn13G2 Vbc under
 0.3 V with the rppd spread. One `cmos_clock_gate` serves the eight CMOS serialisers, which saves 40% of
 their devices. `doc/crossed_corners.rst` records each block at the crossings of the specification's
 ranges.
