@@ -80,19 +80,19 @@ def test_xspice_deck_is_run_again_at_a_lower_trtol_first(tmp_path, monkeypatch):
     decks = always_failing(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small\n")
     with pytest.raises(spice.SimulationError):
         spice.run("* a\nset xtrtol=7\noptran 0 0 0 0.5n 500n 0\n", tmp_path)
-    assert ["set xtrtol=7" in deck for deck in decks] == [True, False, False, False]
-    assert ["set xtrtol=3" in deck for deck in decks] == [False, True, True, True]
-    assert [spice.optran_step(deck) for deck in decks] == pytest.approx([0.5e-9, 0.5e-9, 0.25e-9, 0.1e-9])
-    assert (tmp_path / "run.optran_3.log").is_file() and not (tmp_path / "run.optran_4.log").exists()
+    assert ["set xtrtol=7" in deck for deck in decks] == [True, False, False, False, False]
+    assert ["set xtrtol=3" in deck for deck in decks] == [False, True, True, True, True]
+    assert [spice.optran_step(deck) for deck in decks] == pytest.approx([0.5e-9, 0.5e-9, 0.25e-9, 0.1e-9, 0.05e-9])
+    assert (tmp_path / "run.optran_4.log").is_file() and not (tmp_path / "run.optran_5.log").exists()
 
 
 def test_low_trtol_is_not_raised_and_a_deck_without_optran_has_no_retry():
-    assert spice.retries("* a\nset xtrtol=2\noptran 0 0 0 0.1n 500n 0\n") == []
+    assert spice.retries("* a\nset xtrtol=2\noptran 0 0 0 0.05n 500n 0\n") == []
     assert spice.retries("* a\nset xtrtol=7\ntran 1p 2n\n") == ["* a\nset xtrtol=3\ntran 1p 2n\n"]
     assert spice.retries("* a\ntran 1p 2n\n") == []
     plain = spice.retries("* a\n.options reltol=1e-3\n.control\noptran 0 0 0 0.25n 400n 0\n.endc\n")
-    assert [".options trtol=3\n.control" in deck for deck in plain] == [True, True]
-    assert [spice.optran_step(deck) for deck in plain] == pytest.approx([0.25e-9, 0.1e-9])
+    assert [".options trtol=3\n.control" in deck for deck in plain] == [True, True, True]
+    assert [spice.optran_step(deck) for deck in plain] == pytest.approx([0.25e-9, 0.1e-9, 0.05e-9])
 
 
 def test_other_failures_are_not_run_again(tmp_path, monkeypatch):

@@ -27,9 +27,10 @@ def spiceinit_path():
 # The pseudo-transient operating point of a deck with the npn13G2 self-heating can stop on "timestep
 # too small" or run into NaN. Such a deck is run again at a trtol of 3 first (xtrtol in a deck with
 # XSPICE devices, the lane at ss, -20 C needed it; trtol in one without, where ngspice's default is
-# 7), then at each finer optran step of this list (the driver bench at ss needed 0.25 ns).
+# 7), then at each finer optran step of this list (the driver bench at ss needed 0.25 ns, and the
+# model's skew run at ff, -20 C 0.05 ns once cml_mux2 had its shorter loads).
 OPTRAN = re.compile(r"^(optran 0 0 0 )(\S+)( .*)$", re.MULTILINE)
-OPTRAN_FINER = (0.25e-9, 0.1e-9)
+OPTRAN_FINER = (0.25e-9, 0.1e-9, 0.05e-9)
 OPTRAN_FAILED = ("Transient op failed", "Transient solution failed")
 XTRTOL = re.compile(r"^set xtrtol=(\d+)$", re.MULTILINE)
 XTRTOL_RETRY = 3
