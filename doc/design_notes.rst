@@ -361,7 +361,8 @@ Glitch on a held output
   about 120 mV of degeneration in each clock pair cut it to about 60 mV.
 
 Transient Vbc in the latch hold pairs
-  At 270 mV of internal swing the hold pairs saw 0.32 V of Vbc. Internal swings are 250 mV.
+  At 270 mV of internal swing the hold pairs saw 0.32 V of Vbc. Internal swings were 250 mV, and
+  are now about 180 to 250 mV a side over the corners (``doc/blocks.rst``, CML serialiser gates).
 
 Clock buffer
 ------------
@@ -570,8 +571,9 @@ Shorter CML loads without a duty operating point
   (``doc/attempts/stress_cml_vbc-2.rst``). From the bench's few nodesets the other nodes start at
   0 V, and the pseudo-transient sent the clock buffer's input follower through the self-heating NaN
   at most codes at 105 C, while at -20 C it converged at its first step at every code. The bench now
-  runs one short run at code 0 and -20 C and hands its operating point to every run as a nodeset of
-  every node, and each run then converges at its first step. The shorter loads are taken with it.
+  runs a short run of the same code at -20 C and hands its operating point to the run as a nodeset of
+  every node, away from -20 C, and each run then converges at its first step (``doc/duty.rst``,
+  Operating point). The shorter loads are taken with it.
 
 Lane controller
 ---------------
@@ -750,6 +752,14 @@ Skew deck operating point failed at ss
   crossings of flat pads gave a skew of 124 ps that passed the period check. The deck now starts
   from the lane deck's reference nodesets with a 400 ns pseudo-transient, and a run whose clock
   pattern swings less than 200 mVppd at the pads fails.
+
+Skew run at ff after the shorter CML loads
+  With cml_mux2's shorter loads, the bias block and the lane's c5g in the deck, the skew run at code 0
+  found no operating point at ff, -20 C at any step of the retry ladder down to 0.1 ns (the
+  self-heating NaN in the clock buffer's ramp pair or a driver leg), and the model bench and the lane
+  at ff stopped there in a clean-clone CI run. A start from the same deck at 27 C or 105 C failed as
+  well, and so did code 40 and gear integration for the operating point alone. The deck converged at a
+  0.05 ns step, which the retry ladder of ``tools/spice.py`` now takes after 0.1 ns.
 
 Skew window one crossing short at ff
   Each code was measured over 0.6 ns, which holds two whole periods of the clock pattern only for

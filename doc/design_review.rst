@@ -374,8 +374,8 @@ project and found B1 to B5, whose steps come after E1 to E4.
      - reliability of the product
      - The detector's mend with up constrained from 0.40 to 2.0 ns after wclk, the flow rerun and the
        detector bench reading 2 ns after the edge. The CML serialiser's shorter loads, with the duty
-       bench starting every run from a nodeset of every node taken from a short run at code 0 and
-       -20 C.
+       bench starting each run away from -20 C from a nodeset of every node, taken from a short run
+       of the same code at -20 C.
      - make stress at its seven points (``doc/stress.rst``, ``doc/runs/stress.csv``); flow rows;
        detector offset row; duty rows at both ss points
    * - E4

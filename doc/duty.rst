@@ -213,11 +213,9 @@ The duty bench (``benches/duty.py``) runs clock_buffer, cml_mux2 and the driver 
 code, with the detector on the pads and the channel and receiver as the load. The bias block feeds
 the references as in the lane, the 45/55 clock is the lane's c5g (tanh of a sine, 25 ps from 20 to
 80%) through 50 ohm, and cml_mux2's inputs are held from CML bench sources (E at 1, O at 0), so the
-pad carries 1010. Every run starts from a nodeset of every node, taken from one short run of the same
-deck at code 0 and -20 C, because from the bench's few nodesets the pseudo-transient at ss, 105 C
-sent the clock buffer's input follower through the self-heating NaN at most codes once the CML
-serialiser's loads were shortened, while at -20 C it converges at its first step. Code 0 gives the raw figure and the code that the logic found on the model at
-that corner gives the corrected one, each from its own centred run as above. The mismatch is the even
+pad carries 1010. Away from -20 C each run starts from a nodeset of every node, taken from a short
+run of the same deck and code at -20 C (Operating point, below). Code 0 gives the raw figure and the
+code that the logic found on the model at that corner gives the corrected one, each from its own centred run as above. The mismatch is the even
 UI minus the odd UI from the pad's crossings over 4 ns from 1.6 ns, since the far end's reflection
 reaches the pad at about 1.4 ns. The bench prints it signed (``raw_skew_ps``, ``skew_ps``) and as a
 magnitude (``raw_mismatch_ps``, ``mismatch_ps``), and prints each 2 ns half and their difference
