@@ -8,41 +8,44 @@ Simulation budget
 -----------------
 
 CI may run on a machine with 2 cores and has 120 minutes, so ``.ci/run`` is held under 150 CPU
-minutes in all and prints its total at the end, and a landing aims under 130 on the developer's
-machine, since machines here differ by a quarter for the same commit. The table gives each bench of
-``signoff run`` with the points that its rows name (a row with ``at = {temp = ...}`` runs at a point
-of its own) and the reruns of the planted faults, which repeat their row at every corner. The CPU
-minutes are from the clean-clone CI run of a0a8bd7 (the clock buffer's reference capacitor and the
-driver's reference detector), on a machine of 8 cores with nothing else running, which printed 118.6
-CPU minutes in all (22 minutes of wall time), under the budget of 150 and the aim of 130. Each
-bench's figure is the CPU time that its runs print (``point_cpu_seconds`` of the lane, the block
+minutes in all and 30 minutes of wall time on 8 cores, and prints its total at the end. The table
+gives each bench of ``signoff run`` with the points that its rows name (a row with ``at = {temp =
+...}`` runs at a point of its own) and the reruns of the planted faults, which repeat their row at
+every corner. The CPU minutes are from the clean-clone CI run of 9b80580 on a machine of 8 cores with
+nothing else running, which printed 195.1 CPU minutes in all and took 40.5 minutes of wall time. That
+is over the budget of 150 and the 30 minutes, and it stays open in ``signoff/pending`` (ci_budget).
+Each bench's figure is the CPU time that its runs print (``point_cpu_seconds`` of the lane, the block
 runs and the model of the model bench, ``cpu_seconds`` of the others), so signoff's own time is in
-the total alone. The faults, detector, drawn driver, unit test, logic and channel rows print no CPU
-time of their own and keep the estimates of the run of b4cf6e4, and the datasheet's is its model rerun
-(20.4 CPU s) and its plots. The run of b4cf6e4 printed 143.9. The lane's pseudo-transient at ss, 105 C now
-converges at the 0.25 ns step, where it needed 0.1 ns before, and a lane point takes 13.1 to 15.8
-CPU minutes against 15.4 to 22.0, though the same work has moved by 10 to 15% from run to run here.
+the total alone. The faults, detector, drawn driver, unit test, logic, flow and channel rows print no
+CPU time of their own, and together with signoff they take the remaining 50.8 CPU minutes.
 
 =================== ============================================ ================== ===========
 Bench               Points                                       CPU min a point    CPU min
 =================== ============================================ ================== ===========
-lane                tt, ss, ss at -20 C, ff                      13.1 to 15.8       58.1
-wake                tt, ff (operating points); ss at 105, -20 C  1.4 to 6.6         14.7
-flow                one, no corners                              8.7                8.7
-model               tt, ss, ff                                   1.7 to 2.6         6.0
-driver              tt, ss, ss at -20 C, ff                      1.5 to 1.7         6.5
-duty                ss at 105 and -20 C                          2.6 to 3.2         5.7
-faults              model at tt, ss, ff; duty at both ss points  1.5 to 4.6         about 14
-detector            20 mismatch samples at tt                    0.15               3
-driver (drawn)      layout, extraction, DRC, LVS; tt, ss, ff     0.5 a point        3
-unit tests          one                                          1.5                1.5
-datasheet           one (plots and the model's rerun at ss)      about 1            about 1
-logic               one                                          0.7                0.7
-channel             one, no corners                              0.3                0.3
+lane                tt, ss, ss at -20 C, ff                      20.2 to 25.6       88.7
+wake                tt, ff (operating points); ss at 105, -20 C  2.3 to 7.8         18.4
+model               tt, ss, ff                                   3.6 to 7.0         15.1
+duty                ss at 105 and -20 C                          5.4 to 6.5         11.8
+driver              tt, ss, ss at -20 C, ff                      2.3 to 3.1         10.3
+faults, detector,   model at tt, ss, ff and duty at both ss      (not printed)      50.8 with
+flow, drawn driver, points for the faults; 20 samples; one each                     signoff
+unit tests, logic,
+channel, datasheet
 =================== ============================================ ================== ===========
 
-A lane point is the model's block runs and training (93 to 192 CPU s), the pseudo-transient operating
-point and a transient of 29.85 ns (298 bits, 127 of them compared) at about 25 CPU s a ns. The point
+The same machine runs everything about 1.5 times slower than the one of the a0a8bd7 run (118.6 CPU
+minutes): the datasheet's model rerun, whose code did not change, took 30.6 CPU s against 20.4, the
+driver bench on the same driver, with the reworked detector on its pads, 2.3 to 3.1 CPU minutes
+against 1.5 to 1.7. On top of that the model flow costs more. Its skew runs now take the bias block and a
+400 ns pseudo-transient through it (118 to 152 CPU s at tt and ss), and at ff the skew run needs five
+attempts of the retry ladder before it converges at 0.05 ns (313 CPU s), in each of the three
+benches that run the model flow there. The flow runs 14 times in a CI run (lane, duty, model and the
+faults' reruns). The lane's transient costs 3.2 to 3.8 CPU s a bit against about 2.4 before, which
+we have not traced between the machine and the reworked detector and CML serialiser.
+
+A lane point is the model's block runs and training (93 to 192 CPU s in the run of a0a8bd7, 214 to
+274 CPU s at tt and ss in the run of 9b80580), the pseudo-transient operating point and a transient of
+29.85 ns (298 bits, 127 of them compared) at about 25 CPU s a ns (33 to 38 in the run of 9b80580). The point
 at ss, 105 C retries its pseudo-transient at finer steps when the 0.5 ns step fails (see "Lane
 operating point at ss, -20 C"), and so do the model's skew runs there. The model's block runs are repeated by the lane, duty and model benches at
 the same point, 14 times in a CI run at 2 to 4 CPU minutes each. Each skew code now runs from its

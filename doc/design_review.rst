@@ -352,8 +352,9 @@ project and found B1 to B5, whose steps come after E1 to E4.
      - a binding row passes falsely
      - The duty bench and the model's skew runs drove the clock buffer with a clock of linear ramps
        and ideal references, where the lane has its tanh-of-sine c5g and the bias block. Both now take
-       the lane's, which moves the model's codes by 1 to 4 and brings the lane and the bench within
-       1 ps of each other (``doc/duty.rst``).
+       the lane's. With the reworked CML serialiser and detector the model's codes move from 44, 38, 47
+       and 48 to 40, 36, 42 and 44 (tt, ss, ss at -20 C, ff), the lane reads -0.51 and -0.94 ps at the
+       two ss points in CI, and bench and lane agree within 0.5 ps (``doc/duty.rst``).
      - locked rows duty_corrected_lane and duty_corrected_lane_cold on the lane bench at both ss
        points in CI; recorded 381-bit lane runs at both ss points (``doc/runs/``)
    * - E2

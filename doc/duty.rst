@@ -323,7 +323,8 @@ ss, -20 C       42     -0.94             -1.34             -0.53
 =============== ====== ================= ================= ==================
 
 The duty bench ran on the same circuits (``signoff sim signoff/lane.toml duty --corner ss``, 6.5 and
-5.8 CPU minutes). Bench and lane now agree within 0.51 ps over the compared bits and 0.81 ps over the
+5.8 CPU minutes). In the clean-clone CI run of 9b80580, with each code's own start point, the duty bench
+reads +0.002 and -0.486 ps and the lane -0.51 and -0.94 ps over the compared bits, at the same codes. Bench and lane now agree within 0.51 ps over the compared bits and 0.81 ps over the
 later periods, and the lane moves by at most 0.4 ps from one to the other. What is left is the slow
 settling of the self-heating and of the clock buffer's cascode gate that the convergence table shows
 on the lane form (0.34 ps over 24 ns), and the real front's data edges, which the bench's static

@@ -37,9 +37,10 @@ clock is the 45/55 clock of the duty bench, so the trained duty code is exercise
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of a0a8bd7 (`.ci/run`, 118.6 CPU minutes against
-the budget of 150, SIGNOFF PASS on both configurations), the commit that gave the clock buffer its
-reference capacitor and the driver its reference detector. Each row says whether it is from the
+Every figure below comes from the clean-clone CI run of 9b80580 (`.ci/run`, SIGNOFF PASS on both
+configurations, 195.1 CPU minutes and 40.5 minutes of wall time, over the budget of 150 and 30, see
+`signoff/pending`), the commit that gave the duty detector and the CML serialiser their rating mends
+and the duty bench and the model the lane's clock and references. Each row says whether it is from the
 schematic, the extracted layout or the model. Every bench of the lane configuration simulates the
 driver's extraction (`make extraction`) with every other block from its schematic. `doc/datasheet.rst`
 holds every row at every point, generated from the same run. Open items are listed in
@@ -54,23 +55,24 @@ holds every row at every point, generated from the same run. Open items are list
 | 20-80% rise and fall, 10 Gb/s code 01011 | 0.2 to 0.4 UI | 0.283 / 0.285 (tt), 0.371 / 0.375 (ss, 105 C), 0.316 / 0.318 (ss, -20 C), 0.228 / 0.229 (ff) | driver bench, extracted driver |
 | 20-80% rise and fall, 5 Gb/s code 10001 | 0.2 to 0.4 UI | 0.290 / 0.289 (tt), 0.370 / 0.369 (ss, 105 C), 0.331 / 0.330 (ss, -20 C), 0.232 / 0.231 (ff) | driver bench, extracted driver |
 | Least leg steering within a bit | at least 95% | 98.37% (ss, 105 C), 99.66 to 99.90% elsewhere | driver bench, extracted driver |
-| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 298 bits simulated a point, 13.1 to 15.8 CPU minutes a point with the model's block runs |
-| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 217 mV, 0.72 UI (ss, 105 C); 248 mV, 0.76 UI (ss, -20 C); 280 mV, 0.78 UI (tt); 312 mV, 0.80 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
+| PRBS7 bit errors at the far end | 0 | 0 of 127 bits compared at tt, ss (105 and -20 C) and ff | lane bench, `benches/lane.py`, extracted driver: 298 bits simulated a point, 20.2 to 25.6 CPU minutes a point with the model's block runs |
+| Far-end eye at 10 Gb/s, unequalised | at least 120 mV and 0.55 UI at ss | 205 mV, 0.70 UI (ss, 105 C); 252 mV, 0.77 UI (ss, -20 C); 281 mV, 0.78 UI (tt); 315 mV, 0.81 UI (ff) | lane bench, extracted driver, trained duty code, 45/55 clock |
 | Energy at 10 Gb/s, tt | at most 22 pJ/bit (stretch 15) | 12.7 pJ/bit | lane bench, tt, both rails of every block |
-| Model against transistors, far-end eye height | at most 20% | 2.96% (tt), 9.82% (ss, 105 C), 8.94% (ss, -20 C), 1.43% (ff) | lane bench: model 288, 238, 271 and 308 mV against the eyes above, with the lone-bit shifts of `doc/model.rst` |
-| Cold training | at most 20 us | 2.84 us (tt), 2.79 us (ss, 105 C), 3.04 us (ff) | model bench, model with each corner's block parameters |
+| Model against transistors, far-end eye height | at most 20% | 0.16% (tt), 8.84% (ss, 105 C), 3.79% (ss, -20 C), 4.02% (ff) | lane bench: model 281, 223, 262 and 303 mV against the eyes above, with the lone-bit shifts of `doc/model.rst` |
+| Cold training | at most 20 us | 2.63 us (tt), 2.44 us (ss, 105 C), 2.83 us (ff) | model bench, model with each corner's block parameters |
 | Idle release to first error-free word | at most 64 word clocks | 8 at tt, ss and ff | model bench, model |
 | Idle release to launch swing within 10% | at most 30 ns at ss | 21.5 ns (ss, 105 C and -20 C) | wake bench, `benches/wake.py`, extracted driver |
 | Idle power (stretch) | at most 4 mW | 3.90 (tt), 3.56 (ss, 105 C), 3.49 (ss, -20 C), 4.33 mW (ff) | wake bench, extracted driver, idle operating point |
-| Even/odd mismatch after correction | at most 3 ps at ss | +0.30 ps (ss, 105 C, code 38), -0.79 ps (ss, -20 C, code 47), codes from the model | duty bench, extracted driver, code held from a centred operating point (see `doc/duty.rst`) |
-| Even/odd mismatch before correction | printed, at least 10 ps | 28.1 ps (ss, 105 C), 25.1 ps (ss, -20 C) | the duty bench's model flow, code 0 held in a run of its own, extracted driver, 45/55 clock |
-| Detector offset, worst of 20 samples | at most 2 ps | 1.27 ps | detector bench, schematic detector, 20 fixed-seed mismatch samples at tt |
+| Even/odd mismatch after correction | at most 3 ps at ss | +0.00 ps (ss, 105 C, code 36), -0.49 ps (ss, -20 C, code 42), codes from the model | duty bench, extracted driver, the lane's c5g and bias block, code held from a centred operating point (see `doc/duty.rst`) |
+| Even/odd mismatch after correction, in the running lane | within 3 ps either way at ss | -0.51 ps (ss, 105 C), -0.94 ps (ss, -20 C) over the 127 compared bits; -0.40 and -1.34 ps over two later PRBS7 periods in recorded 381-bit runs | lane bench, fitted PRBS7 figure at the pad, the model's codes; recorded runs in `doc/runs/lane_381_*.txt` |
+| Even/odd mismatch before correction | printed, at least 10 ps | 28.3 ps (ss, 105 C), 24.8 ps (ss, -20 C) | the duty bench's model flow, code 0 held in a run of its own, extracted driver, the lane's 45/55 c5g |
+| Detector offset, worst of 20 samples | at most 2 ps | 1.04 ps | detector bench, schematic detector, 20 fixed-seed mismatch samples at tt |
 | Logic self-check failures, time-out flag, unknowns after reset | 0, 1, 0 | 0, 1, 0 | logic bench around the model with the tt parameters, and the Icarus reset test of the placed block |
-| Logic routed: violations, setup / hold slack at slow and fast with 5% derate | 0, at least 0 ns, 5% | 0; +0.302 / +0.143 ns (slow), +1.196 / +0.075 ns (fast); 5.00% measured | flow bench, `benches/flow.py`, ORFS on ihp-sg13g2: 4,871 cells, 80,104 um2 at 30% utilisation (`doc/logic.rst`) |
+| Logic routed: violations, setup / hold slack at slow and fast with 5% derate | 0, at least 0 ns, 5% | 0; +0.352 / +0.113 ns (slow), +1.202 / +0.072 ns (fast); 5.00% measured | flow bench, `benches/flow.py`, ORFS on ihp-sg13g2: 4,861 cells, with up constrained from 0.40 to 2.0 ns after wclk (`doc/logic.rst`) |
 | 5 Gb/s lane, bit errors and eye | none (no row) | 0 of 127 at tt, ss (105 and -20 C); see `doc/lane.rst`, 5 Gb/s | lane bench with `RATE=5G`, extracted driver, recorded runs outside CI (`doc/runs/`) |
 
-The duty codes that the logic found on the model in that run are 44 (tt), 38 (ss, 105 C), 47 (ss,
--20 C) and 48 (ff), and the lane runs with them behind its 45/55 clock. The wake bench holds the codes
+The duty codes that the logic found on the model in that run are 40 (tt), 36 (ss, 105 C), 42 (ss,
+-20 C) and 44 (ff), and the lane runs with them behind its 45/55 clock. The wake bench holds the codes
 of an earlier model run (46, 42, 48 and 50), which move the even/odd timing by a few ps and not the
 swing that it measures.
 
@@ -81,17 +83,17 @@ pad's edges through the real front and its even/odd mismatch, from the same CI r
 
 | Point | Pad rise / fall, lane (UI) | Driver bench (UI) | Pad swing (mVppd) | Even/odd, fill / PRBS7 / PRBS7 fitted (ps) | Lone bit, in / out (ps) |
 |---|---|---|---|---|---|
-| tt | 0.279 / 0.282 | 0.283 / 0.285 | 813 | +2.65 / -2.21 / -2.38 | +1.17 / -1.00 |
-| ss, 105 C | 0.360 / 0.356 | 0.371 / 0.375 | 803 | -5.77 / -2.62 / -1.43 | +2.20 / -2.99 |
-| ss, -20 C | 0.309 / 0.311 | 0.316 / 0.318 | 781 | +1.84 / -3.52 / -3.56 | +1.10 / -1.45 |
-| ff | 0.230 / 0.232 | 0.228 / 0.229 | 825 | +1.70 / -2.48 / -2.78 | +0.83 / -0.43 |
+| tt | 0.283 / 0.286 | 0.283 / 0.285 | 813 | +5.09 / -0.21 / -0.39 | +1.35 / -1.13 |
+| ss, 105 C | 0.368 / 0.363 | 0.371 / 0.375 | 802 | -6.29 / -1.99 / -0.51 | +2.79 / -3.42 |
+| ss, -20 C | 0.312 / 0.315 | 0.316 / 0.318 | 781 | +4.97 / -0.94 / -0.94 | +1.23 / -1.64 |
+| ff | 0.232 / 0.234 | 0.228 / 0.229 | 825 | +3.83 / -0.65 / -0.95 | +0.90 / -0.47 |
 
 The fill's figure still carries the start-up of the driver. One PRBS7 period carries data-dependent
 jitter, chiefly lone bits that come out short, which the fitted figure takes out (`doc/lane.rst`).
-The settled PRBS7 figure and the duty bench's corrected figure differ by 2 to 3 ps at ss, -20 C;
-runs with a longer fill show that the lane's own clock pattern reads the same as PRBS7 there, so the
-difference lies in the duty bench's and the model's short reads. These and the start-up are open in
-`signoff/pending` with their attempt records.
+The fitted PRBS7 figure and the duty bench's corrected figure agree within 0.5 ps at both ss points
+now that the bench and the model's skew runs drive the clock buffer with the lane's c5g and bias
+block (`doc/duty.rst`). The fill's figure and the start-up are open in `signoff/pending` with their
+attempt records.
 
 Supply current of each block in the tt lane point of the same CI run (driver extracted, the rest
 schematic), averaged from the first word to the end:
@@ -105,7 +107,7 @@ schematic), averaged from the first word to the end:
 | level_shifter (eight) | 2.26 | 0.69 |
 | cmos_mux4 (eight) and cmos_clock_gate | | 0.81 |
 | bias (fourteen references) | 0.00 | 2.34 |
-| duty_detector | 0.35 | 0.03 |
+| duty_detector | 0.35 | 0.05 |
 
 The energy counts both rails of these blocks. It leaves out the synthesised logic (lane_ctrl and
 ser2), which runs in d_cosim and is not simulated in transistors.
