@@ -169,16 +169,17 @@ Window      Bench     Bench form, Bench     Lane      Lane form,  Bias      Lane
 The bench's solver stays within 0.03 ps of the reference in every window, and the lane's within 0.24 ps
 of it on the lane form (0.16 to 0.24 ps, steady from the first window to the last). Both are inside
 the 0.3 ps that a timing bench may be off. The lane's solver is 0.55 ps off on the bench form, whose
-linear ramps set breakpoints that gear at 5 ps handles worse, but no bench runs that combination.
+PWL clock sets a breakpoint at every ramp corner (the likely reason, not traced), but no bench runs
+that combination.
 The reference runs cost 17 to 18 CPU minutes each against 3 to 6 for the others.
 
 The solver does not explain the gap between the bench and the lane. The deck itself does: the lane's
 c5g moves the figure by 1.45 ps in the first window and 1.06 ps in the last, and the bias block's
 currents (99.75, 96.7 and 99.1 uA to the clock buffer, cml_mux2 and the driver against 100) by
 0.51 to 0.56 ps, both the same way. Together they take the bench form from -0.75 to -2.66 ps in the
-first window, at the reference. The two clocks cross at the same times, but the clock buffer's input
-followers and ramp pair see different slopes around the crossing, and the ramp turns that into a
-different share of the period. Neither clock is the silicon's, and the row that matters is read on the
+first window, at the reference. The two clocks cross at the same times but differ in slope and shape
+around the crossing, which we take to reach the ramp stage's crossing through the input followers;
+this was not traced further. Neither clock is the silicon's, and the row that matters is read on the
 lane, so the duty bench and the model's skew runs now take the lane's c5g and bias block (``lanedeck.C5G``,
 ``lanedeck.bias_lines``). The drift over the 24 ns is 0.34 ps on the lane form against 0.70 ps on the
 bench form. It is the npn13G2 self-heating of the clock buffer's and cml_mux2's pairs settling from
