@@ -41,7 +41,9 @@ against 1.5 to 1.7. On top of that the model flow costs more. Its skew runs now 
 attempts of the retry ladder before it converges at 0.05 ns (313 CPU s), in each of the three
 benches that run the model flow there. The flow runs 14 times in a CI run (lane, duty, model and the
 faults' reruns). The lane's transient costs 3.2 to 3.8 CPU s a bit against about 2.4 before, which
-we have not traced between the machine and the reworked detector and CML serialiser.
+we have not traced between the machine and the reworked detector and CML serialiser. ``make lane
+RATE=5G`` at tt, run alone after CI in the same clone, took 28.2 CPU minutes against 17.2 for the
+recorded run of a0a8bd7.
 
 A lane point is the model's block runs and training (93 to 192 CPU s in the run of a0a8bd7, 214 to
 274 CPU s at tt and ss in the run of 9b80580), the pseudo-transient operating point and a transient of
