@@ -6,9 +6,34 @@ import pytest
 
 from benches import driverdeck, duty
 
-# ngspice's transient of a 3 V supply into 1k, 1k (subcircuit divider, node inner between them) and
-# 2k parallel to a 2k load, and of a diode through 10k, the supply rising to 6 V over the first 1 ns
-DIVIDER = Path(__file__).resolve().parent / "cases" / "operating_point_divider.raw"
+DIVIDER_VARIABLES = [("time", "time"), ("v(anode)", "voltage"), ("v(supply)", "voltage"), ("v(tap)", "voltage"),
+                     ("i(vsupply)", "current"), ("v(xdivider.inner)", "voltage")]
+
+
+def divider_raw(points=6):
+    """An ASCII raw file in ngspice's layout for a 3 V supply into 1k, 1k (subcircuit divider, node
+    inner between them) and 2k, with a diode through 10k, the supply rising to 6 V over the first
+    1 ns. The divider's nodes scale with the supply, and the diode's anode moves a little."""
+    lines = ["Title: * three-resistor divider from 3 v, the supply stepping to 6 v after time 0",
+             "Date: Mon Dec 21 19:19:20  2026", "Command: ngspice-45", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(DIVIDER_VARIABLES)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(DIVIDER_VARIABLES)]
+    lines.append("Values:")
+    for point in range(points):
+        time = point * 0.2e-9
+        supply = 3.0 + 3.0 * point / (points - 1)
+        values = [time, 0.6413472132659220 + 0.01 * point, supply, supply / 3, -supply / 2427.5, supply * 2 / 3]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def divider(tmp_path):
+    path = tmp_path / "divider.raw"
+    path.write_text(divider_raw())
+    return path
 
 
 def header_at(folder, temperature):
@@ -133,7 +158,7 @@ def test_short_run_fails(tmp_path, monkeypatch):
     def run(text, folder, name):
         folder.mkdir(parents=True, exist_ok=True)
         if name == "start":
-            (folder / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+            (folder / duty.OPERATING_POINT).write_text(divider_raw())
         else:
             np.savetxt(folder / "pad.txt", np.column_stack([t[short], pad[short]]))
         return ""
@@ -151,9 +176,9 @@ def test_bad_sweep_fails(monkeypatch, sweep):
     assert stopped.value.code != 0
 
 
-def test_operating_point_of_known_divider():
+def test_operating_point_of_known_divider(divider):
     # the first point, not the later ones at up to 6 V
-    volts = duty.operating_point(DIVIDER)
+    volts = duty.operating_point(divider)
     assert sorted(volts) == ["anode", "supply", "tap", "xdivider.inner"]
     assert volts["supply"] == pytest.approx(3.0, abs=1e-12)
     assert volts["xdivider.inner"] == pytest.approx(2.0, abs=1e-12)
@@ -181,10 +206,10 @@ def garbled(text):
     }
 
 
-@pytest.mark.parametrize("kind", sorted(garbled(DIVIDER.read_text())))
+@pytest.mark.parametrize("kind", sorted(garbled(divider_raw())))
 def test_garbled_operating_point_fails(tmp_path, kind):
     path = tmp_path / "op.raw"
-    path.write_text(garbled(DIVIDER.read_text())[kind])
+    path.write_text(garbled(divider_raw())[kind])
     with pytest.raises(driverdeck.BenchError):
         duty.operating_point(path)
 
@@ -198,8 +223,8 @@ def test_nodesets_hold_every_node_once():
     assert all(float(held[name]) == pytest.approx(value, abs=1e-9) for name, value in volts.items())
 
 
-def test_deck_starts_from_a_given_operating_point():
-    volts = duty.operating_point(DIVIDER)
+def test_deck_starts_from_a_given_operating_point(divider):
+    volts = duty.operating_point(divider)
     lines = duty.deck("header.spice", "cells.spice", 36, "01011", False, start=volts).splitlines()
     assert ".nodeset v(anode)=0.641347213 v(supply)=3 v(tap)=1 v(xdivider.inner)=2" in lines
     assert not any("v(ib_ckbuf)" in line for line in lines)
@@ -219,7 +244,7 @@ def test_operating_point_deck_writes_one_step_at_its_own_temperature():
 
 def test_start_point_without_its_file_fails(tmp_path, monkeypatch):
     # an earlier run's point is no answer
-    (tmp_path / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+    (tmp_path / duty.OPERATING_POINT).write_text(divider_raw())
     monkeypatch.setattr(duty.spice, "run", lambda text, folder, name: "")
     with pytest.raises(driverdeck.BenchError, match="cannot read"):
         duty.start_point("header.spice", tmp_path / "cells.spice", tmp_path, 40, "01011", False)
@@ -230,7 +255,7 @@ def fake_runs(decks, t, pad):
         decks[name] = text
         folder.mkdir(parents=True, exist_ok=True)
         if name == "start":
-            (folder / duty.OPERATING_POINT).write_text(DIVIDER.read_text())
+            (folder / duty.OPERATING_POINT).write_text(divider_raw())
         else:
             np.savetxt(folder / "pad.txt", np.column_stack([t, pad]))
         return ""
